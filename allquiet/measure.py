@@ -1,0 +1,121 @@
+"""Measurements on ngspice transients: coherent Fourier terms, window means, settling."""
+import math
+import pathlib
+
+import numpy as np
+
+SOURCE_OHM = 100.0  # differential source, the reference of every dBm figure
+SETTLED = 0.01      # supply current of the last window against the window before
+STOP_TOLERANCE = 1e-6
+
+
+class MeasurementError(ValueError):
+    """The input cannot be read: a missing or garbled file, a window outside the run."""
+
+
+class NoFigure(MeasurementError):
+    """The run was read but does not earn a figure: it stopped early, or did not settle."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: time, then one value column a vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} is not a table of numbers: {error}") from error
+    if data.shape[0] < 2:
+        raise MeasurementError(f"{path} holds fewer than two points")
+    if data.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected for {names}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path} has a time column that does not rise")
+    columns = {"time": time}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+def open_circuit_peak(dbm, resistance=SOURCE_OHM):
+    """Peak open-circuit voltage of a source with this available power."""
+    watts = 1e-3 * 10 ** (dbm / 10)
+    return math.sqrt(8 * resistance * watts)
+
+
+def _window(time, start, stop):
+    if not time[0] <= start < stop <= time[-1] * (1 + STOP_TOLERANCE):
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, min(stop, time[-1])])
+    return grid
+
+
+def window_mean(time, values, start, stop):
+    """Time average over [start, stop], trapezoidal on the simulator's own steps."""
+    grid = _window(time, start, stop)
+    samples = np.interp(grid, time, values)
+    return float(np.trapezoid(samples, grid) / (grid[-1] - grid[0]))
+
+
+def fourier_term(time, values, frequency, start, stop):
+    """Complex amplitude of the term at frequency over a coherent window (peak volts, sine phase)."""
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 * max(periods, 1):
+        raise MeasurementError(f"window holds {periods:.6g} periods of {frequency:.6g} Hz, not a whole number")
+    grid = _window(time, start, stop)
+    samples = np.interp(grid, time, values)
+    # fine resampling keeps the trapezoid exact enough for sharp LO residue
+    fine = np.linspace(grid[0], grid[-1], max(len(grid) * 2, int(periods * 64) + 1))
+    samples = np.interp(fine, grid, samples)
+    kernel = np.exp(-2j * np.pi * frequency * fine)
+    return complex(2 * np.trapezoid(samples * kernel, fine) / (fine[-1] - fine[0]))
+
+
+def reached_stop(time, stop):
+    return time[-1] >= stop * (1 - STOP_TOLERANCE)
+
+
+def settled(time, current, window):
+    """The mean of the last window equals that of the window before within 1%."""
+    stop = time[-1]
+    last = window_mean(time, current, stop - window, stop)
+    before = window_mean(time, current, stop - 2 * window, stop - window)
+    if last == 0:
+        return before == 0
+    return abs(before / last - 1) <= SETTLED
+
+
+def check_run(time, current, stop, window):
+    """Raise unless the run reached its stop time and its supply current settled."""
+    if not reached_stop(time, stop):
+        raise NoFigure(f"run ended at {time[-1]:.4g} s before its stop time {stop:.4g} s")
+    if not settled(time, current, window):
+        raise NoFigure("supply current of the last window differs from the window before by more than 1%")
+
+
+def gain_db(output_peak, source_peak):
+    if output_peak <= 0 or source_peak <= 0:
+        raise MeasurementError("gain of a zero amplitude")
+    return 20 * math.log10(output_peak / source_peak)
+
+
+def settle_time(time, supply, current, vdd, window, tolerance=0.02):
+    """From the supply at 95% until the supply current stays within tolerance of its final value."""
+    above = np.nonzero(supply >= 0.95 * vdd)[0]
+    if len(above) == 0:
+        raise MeasurementError("the supply never reaches 95% of its final value")
+    start = time[above[0]]
+    final = window_mean(time, current, time[-1] - window, time[-1])
+    if final <= 0:
+        raise MeasurementError("final supply current is not positive")
+    outside = np.nonzero((time >= start) & (np.abs(current - final) > tolerance * final))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise NoFigure("the supply current is still moving at the end of the run")
+    return float(time[last + 1] - start)

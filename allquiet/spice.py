@@ -1,0 +1,81 @@
+"""Run ngspice decks with the kit's models at one of the lock's corners."""
+import os
+import pathlib
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# CORNERS
+# The same process, supply, temperature and passive corners as signoff/allquiet.limits.toml.
+CORNERS = {
+    "typical": {"process": "tt", "vdd": 1.20, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"},
+    "slow_cold": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "fast_hot": {"process": "ff", "vdd": 1.32, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+}
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise SimulationError(f"no ihp-sg13g2 ngspice models under {root}")
+    return path
+
+
+def spiceinit():
+    osdi = kit() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def header(corner, temp=None, vdd=None):
+    """The model lines of a corner, in the form that signoff writes."""
+    values = CORNERS[corner]
+    models = kit() / "models"
+    lines = [
+        f"* {corner}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{values['process']}",
+        f".lib {models / 'cornerRES.lib'} res_{values['res']}",
+        f".lib {models / 'cornerCAP.lib'} cap_{values['cap']}",
+        f".temp {values['temp'] if temp is None else temp}",
+        f".param vdd={values['vdd'] if vdd is None else vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cells(paths):
+    """Leaf cells and levels, concatenated as one netlist."""
+    return "".join(pathlib.Path(path).read_text() + "\n" for path in paths)
+
+
+def run(deck_text, folder, name="run", timeout_factor=None):
+    """Run one ngspice session in folder; return its log. Raise when ngspice fails."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck}:\n{log[-3000:]}")
+    for marker in ("Error:", "error:", "Timestep too small", "timestep too small", "simulation(s) aborted"):
+        if marker in log:
+            raise SimulationError(f"ngspice reported '{marker.strip(':')}' on {deck}:\n{log[-3000:]}")
+    return log
+
+
+def assemble(deck_text, header_text, netlist_text):
+    """Put the header and cells after the deck's title line."""
+    title, _, body = deck_text.partition("\n")
+    return f"{title}\n{header_text}\n{netlist_text}\n{body}"

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Run benches/mixer_tran.sp once a drive level and print gain_db, compression_db and power_mw."""
+import argparse
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from allquiet import measure, spice  # noqa: E402
+
+DECK = ROOT / "benches" / "mixer_tran.sp"
+LEAVES = ["coupler", "transconductor", "switch_quad", "bleeder", "load_buffer", "reference"]
+SMALL_DBM = -40.0
+LARGE_DBM = -18.0
+IF_HZ = 10e6
+RF_HZ = 2.44e9
+STOP = 300e-9
+WINDOW = 100e-9  # 243 LO, 244 RF and one IF period
+
+
+def measure_level(deck_text, header, netlist, folder, dbm):
+    """Conversion gain and supply current of one ngspice session at one RF level."""
+    text = spice.assemble(deck_text, header + f".param rf_dbm={dbm}\n", netlist)
+    spice.run(text, folder, "mixer_tran")
+    return evaluate(pathlib.Path(folder) / "mixer_tran.txt", dbm)
+
+
+def evaluate(path, dbm):
+    """Conversion gain, supply current and transconductor gate voltage over source EMF at RF."""
+    waves = measure.read_wrdata(path, ["if_diff", "supply_current", "rf_gate"])
+    time, current = waves["time"], waves["supply_current"]
+    measure.check_run(time, current, STOP, WINDOW)
+    source = measure.open_circuit_peak(dbm)
+    term = measure.fourier_term(time, waves["if_diff"], IF_HZ, STOP - WINDOW, STOP)
+    gate = measure.fourier_term(time, waves["rf_gate"], RF_HZ, STOP - WINDOW, STOP)
+    return (measure.gain_db(abs(term), source), measure.window_mean(time, current, STOP - WINDOW, STOP),
+            measure.gain_db(abs(gate), source))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typical", choices=sorted(spice.CORNERS),
+                        help="outside signoff: the corner whose kit models to load")
+    parser.add_argument("--vdd", type=float, help="outside signoff: supply other than the corner's")
+    parser.add_argument("--temp", type=float, help="outside signoff: temperature other than the corner's")
+    parser.add_argument("--deck", default=str(DECK))
+    parser.add_argument("--folder", help="outside signoff: run folder")
+    args = parser.parse_args()
+
+    if "SIGNOFF_HEADER" in os.environ:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header = spice.header(args.corner, args.temp, args.vdd)
+        netlist = spice.cells(ROOT / "circuit" / f"{name}.sp" for name in LEAVES)
+        label = args.corner + (f"-{args.vdd}V" if args.vdd else "") + (f"-{args.temp}C" if args.temp is not None else "")
+        folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"mixer_tran-{label}")
+        vdd = args.vdd or spice.CORNERS[args.corner]["vdd"]
+    deck_text = pathlib.Path(args.deck).read_text()
+
+    try:
+        small_gain, current, gate_db = measure_level(deck_text, header, netlist, folder / "small", SMALL_DBM)
+        large_gain, _, _ = measure_level(deck_text, header, netlist, folder / "large", LARGE_DBM)
+    except measure.NoFigure as error:
+        # a run that did not earn its figure fails the rows; it is no crash
+        print(f"mixer_tran: no figure: {error}", file=sys.stderr)
+        return 0
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"mixer_tran: cannot measure: {error}", file=sys.stderr)
+        return 1
+    print(f"gain_db = {small_gain:.4f}")
+    print(f"compression_db = {small_gain - large_gain:.4f}")
+    print(f"power_mw = {vdd * current * 1e3:.4f}")
+    print(f"gate_over_emf_db = {gate_db:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

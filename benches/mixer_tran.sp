@@ -1,0 +1,37 @@
+* mixer_tran: whole mixer, RF and LO from 50 ohm a side, IF into 1 kohm || 1 pF
+.param lo_dbm=0
+.param rf_freq=2.44g
+.param lo_freq=2.43g
+.param rf_peak={sqrt(800m*pwr(10, rf_dbm/10))}
+.param lo_peak={sqrt(800m*pwr(10, lo_dbm/10))}
+.include circuit/core.sp
+.include circuit/mixer.sp
+.option method=gear reltol=1e-4
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+* RF AND LO SOURCES
+vrf_p rf_source_p 0 sin(0 {rf_peak/2} {rf_freq})
+vrf_n rf_source_n 0 sin(0 {-rf_peak/2} {rf_freq})
+rrf_p rf_source_p rf_p 50
+rrf_n rf_source_n rf_n 50
+vlo_p lo_source_p 0 sin(0 {lo_peak/2} {lo_freq})
+vlo_n lo_source_n 0 sin(0 {-lo_peak/2} {lo_freq})
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+* MIXER AND IF LOAD
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n allquiet_mixer
+rif if_p if_n 1k
+cif if_p if_n 1p
+
+.control
+save v(if_p) v(if_n) i(vsup) v(xdut.gate_p) v(xdut.gate_n)
+tran 2p 300n 0 4p
+let if_diff = v(if_p) - v(if_n)
+let supply_current = -i(vsup)
+let rf_gate = v(xdut.gate_p) - v(xdut.gate_n)
+wrdata mixer_tran.txt if_diff supply_current rf_gate
+.endc
+.end

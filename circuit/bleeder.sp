@@ -1,0 +1,39 @@
+.subckt bleeder vdd bleed_gate_p bleed_gate_n common_p common_n bias_in bias_gate cascode_gate
+* SERIES PAIR
+* 54 times the replica, 2.2 mA at the crossing, so the pulse still tops 0.8 of the
+* transconductor current at the edges of the commutation window and limits itself at the centre.
+* Each PMOS sits in its own well tied to its source, which keeps the body effect off the stack.
+xtop mid bleed_gate_p vdd vdd sg13_lv_pmos w=135u l=0.13u ng=54 as=26.4p ad=25.65p ps=161.1u pd=155.5u
+xbottom bleed bleed_gate_n mid mid sg13_lv_pmos w=135u l=0.13u ng=54 as=26.4p ad=25.65p ps=161.1u pd=155.5u
+
+* SPLITTER
+* Half the pair's current each at twice the pair's density. A small bleed node swings
+* less charge, which cuts the pulse's lag behind the LO crossing.
+xsplit_p common_p cascode_gate bleed bleed sg13_lv_pmos w=35u l=0.13u ng=14 as=7.4p ad=6.65p ps=45.92u pd=40.32u
+xsplit_n common_n cascode_gate bleed bleed sg13_lv_pmos w=35u l=0.13u ng=14 as=7.4p ad=6.65p ps=45.92u pd=40.32u
+
+* REPLICA
+* One finger of the pair and a splitter at the same density, gates of the pair on the
+* splitter's drain. The splitter replica puts the pair replica's drain where the real
+* pair's drain sits at the crossing.
+xtop_rep mid_rep diode vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xbottom_rep bleed_rep diode mid_rep mid_rep sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xsplit_rep diode bias_in bleed_rep bleed_rep sg13_lv_pmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+
+* CASCODE LEVEL
+* 40 uA in rsil sets the splitter gate 50 mV under the pair's gate
+xlevel diode bias_in bias_in rsil w=0.5u l=86u b=0    ; 1.2 kohm
+
+* GATE BIAS FILTERS
+xfilter diode bias_gate bias_gate rsil w=0.5u l=72u b=0   ; 1 kohm
+xcap bias_gate vdd cap_cmim w=30u l=30u                   ; 1.35 pF
+xfilter_cascode bias_in cascode_gate cascode_gate rsil w=0.5u l=72u b=0
+xcap_cascode cascode_gate vdd cap_cmim w=30u l=30u
+
+* WIRE LOADS
+cwire_mid mid vdd 5f
+cwire_bleed bleed vdd 5f
+cwire_mid_rep mid_rep vdd 2f
+cwire_bleed_rep bleed_rep vdd 2f
+cwire_diode diode vdd 3f
+.ends bleeder

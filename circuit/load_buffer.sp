@@ -1,0 +1,28 @@
+.subckt load_buffer vdd out_p out_n if_p if_n bias_in vss
+* LOADS
+xrl_p vdd out_p vss rsil w=3u l=343u b=0   ; 800 ohm, 0.30 V drop at 0.37 mA
+xrl_n vdd out_n vss rsil w=3u l=343u b=0   ; 800 ohm
+
+* OUTPUT FILTER
+* Caps go to vdd, not across the outputs, because the LO products at 2.43 and 4.86 GHz are mostly common mode.
+xcf_p vdd out_p cap_cmim w=36.5u l=36.5u   ; 2 pF, output pole 67 MHz with the follower gate
+xcf_n vdd out_n cap_cmim w=36.5u l=36.5u   ; 2 pF
+
+* FOLLOWERS
+xmf_p vdd out_p if_p vss sg13_lv_nmos w=1400u l=1u ng=140 as=269p ad=266p ps=1474u pd=1453u   ; 1.1 mA, gm/ID 24 at slow_cold from the L=1 table, Vgs 0.37 V there
+xmf_n vdd out_n if_n vss sg13_lv_nmos w=1400u l=1u ng=140 as=269p ad=266p ps=1474u pd=1453u   ; 1.1 mA, gm/ID 24 at slow_cold from the L=1 table
+
+* SINKS
+* The sinks are drawn 1:17.5 against the diode, not 1:20, because they sit about 0.24 V higher in Vds at typical and their channel-length modulation makes up the rest.
+xmd bias_in bias_in vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; 55 uA, gm/ID 16 from the L=1 table
+xms_p if_p bias_in vss vss sg13_lv_nmos w=700u l=1u ng=70 as=136p ad=133p ps=747.2u pd=726.6u   ; 1.1 mA, gm/ID 16 from the L=1 table, Vdsat 0.14 V
+xms_n if_n bias_in vss vss sg13_lv_nmos w=700u l=1u ng=70 as=136p ad=133p ps=747.2u pd=726.6u   ; 1.1 mA, gm/ID 16 from the L=1 table
+xcb bias_in vss cap_cmim w=36.5u l=36.5u   ; 2 pF against LO and reference noise on the sink gates
+
+* WIRE LOADS
+cwire_out_p out_p vss 10f
+cwire_out_n out_n vss 10f
+cwire_if_p if_p vss 10f
+cwire_if_n if_n vss 10f
+cwire_bias bias_in vss 5f
+.ends load_buffer

@@ -1,0 +1,33 @@
+.subckt allquiet_mixer vdd vss rf_p rf_n lo_p lo_n if_p if_n
+
+* RF COUPLERS
+* 2.2 pF against about 0.12 pF of transconductor gate
+xrf_p rf_p gate_p gm_gate_bias coupler
+xrf_n rf_n gate_n gm_gate_bias coupler
+
+* LO COUPLERS
+xquad_p lo_p quad_gate_p lo_gate_bias coupler cap_w=45u cap_l=45u res_l=360u
+xquad_n lo_n quad_gate_n lo_gate_bias coupler cap_w=45u cap_l=45u res_l=360u
+xbleed_p lo_p bleed_gate_p bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=360u
+xbleed_n lo_n bleed_gate_n bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=360u
+
+* CORE
+xcore vdd vss gate_p gate_n quad_gate_p quad_gate_n bleed_gate_p bleed_gate_n out_p out_n
++ bias_gm bias_lo bias_bleed gm_gate_bias lo_gate_bias bleed_gate_bias core
+
+* LOAD AND IF BUFFER
+xload vdd out_p out_n if_p if_n bias_follower vss load_buffer
+
+* BIAS
+xreference vdd vss bias_gm bias_lo bias_bleed bias_follower reference
+
+* WIRE LOADS
+cwire_rf_p rf_p vss 20f
+cwire_rf_n rf_n vss 20f
+cwire_lo_p lo_p vss 30f
+cwire_lo_n lo_n vss 30f
+cwire_out_p out_p vss 15f
+cwire_out_n out_n vss 15f
+cwire_if_p if_p vss 20f
+cwire_if_n if_n vss 20f
+.ends allquiet_mixer

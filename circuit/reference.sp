@@ -1,0 +1,40 @@
+.subckt reference vdd vss bias_gm bias_lo bias_bleed bias_follower
+
+* BETA MULTIPLIER CORE
+* 10 uA a branch, 5 uA a finger in every mirror
+* PMOS at L = 0.5 and gm/ID 18 keep bias_lo saturated at slow_cold, where its load rises to 0.94 V.
+xcore_pd pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=18.52u l=0.5u ng=2 as=6.297p ad=3.519p ps=38.4u pd=19.28u   ; 10 uA, gm/ID 18 from the L=0.5 table
+xcore_pm nmos_gate pmos_gate vdd vdd sg13_lv_pmos w=18.52u l=0.5u ng=2 as=6.297p ad=3.519p ps=38.4u pd=19.28u   ; 10 uA, gm/ID 18 from the L=0.5 table
+xcore_nd nmos_gate nmos_gate vss vss sg13_lv_nmos w=13u l=2u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u   ; 10 uA, gm/ID 16 from the L=2 table
+xcore_nk pmos_gate nmos_gate degeneration vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u   ; K = 4, gm/ID 24 from the L=2 table
+xcore_r degeneration vss vss rsil w=0.5u l=580u b=0   ; 7.8 kohm, gm of xcore_nd 1.27/R
+
+* START-UP
+* The pull-up draws about 1 uA at all times. Once the core runs, the sense device holds startup_gate within 15 mV of vss and the kick device is off.
+xstart_pull startup_gate vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak pull-up, 0.8 to 1.3 uA
+xstart_sense startup_gate nmos_gate vss vss sg13_lv_nmos w=6.5u l=2u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u   ; one core finger, in triode against the pull-up
+xstart_kick pmos_gate startup_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; switch, L = 2 for 20 nA leakage at fast_hot
+
+* SOURCED OUTPUTS
+xout_gm bias_gm pmos_gate vdd vdd sg13_lv_pmos w=157.42u l=0.5u ng=17 as=31.3p ad=31.3p ps=173.4u pd=173.4u   ; 85 uA, gm/ID 18 from the L=0.5 table
+xout_lo bias_lo pmos_gate vdd vdd sg13_lv_pmos w=74.08u l=0.5u ng=8 as=16.85p ad=14.08p ps=96.24u pd=77.12u   ; 40 uA, gm/ID 18 from the L=0.5 table
+xout_follower bias_follower pmos_gate vdd vdd sg13_lv_pmos w=101.86u l=0.5u ng=11 as=20.74p ad=20.74p ps=115.6u pd=115.6u   ; 55 uA, gm/ID 18 from the L=0.5 table
+
+* SUNK OUTPUT
+* Fingers are 8 % narrower than the core's, because the output drain sits above the diode's and the L = 2 NMOS has gds/ID near 0.4 /V.
+xout_bleed bias_bleed nmos_gate vss vss sg13_lv_nmos w=47.68u l=2u ng=8 as=10.85p ad=9.059p ps=63.24u pd=50.72u   ; 40 uA, gm/ID 16 from the L=2 table
+
+* GATE LINE DECOUPLING
+xdecap_p pmos_gate vdd cap_cmim w=20u l=20u   ; 0.6 pF
+xdecap_n nmos_gate vss cap_cmim w=20u l=20u   ; 0.6 pF
+
+* WIRE LOADS
+cwire_pmos_gate pmos_gate vss 8f
+cwire_nmos_gate nmos_gate vss 8f
+cwire_degeneration degeneration vss 3f
+cwire_startup_gate startup_gate vss 2f
+cwire_bias_gm bias_gm vss 5f
+cwire_bias_lo bias_lo vss 5f
+cwire_bias_bleed bias_bleed vss 5f
+cwire_bias_follower bias_follower vss 5f
+.ends reference

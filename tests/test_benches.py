@@ -1,0 +1,117 @@
+import importlib.util
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from allquiet import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_table(path, time, *columns):
+    rows = []
+    for column in columns:
+        rows += [time, column]
+    np.savetxt(path, np.column_stack(rows))
+
+
+def uneven_time(stop, points):
+    steps = np.random.default_rng(2).uniform(0.5, 1.5, points)
+    return np.concatenate([[0.0], np.cumsum(steps) / steps.sum() * stop])
+
+
+# MIXER_TRAN
+def mixer_tran_waves(stop, amplitude, current_drift=0.0):
+    time = uneven_time(stop, 80000)
+    if_diff = amplitude * np.sin(2 * np.pi * 10e6 * time) + 0.05 * np.sin(2 * np.pi * 4.86e9 * time)
+    current = 4e-3 * (1 + current_drift * time / 100e-9) + 1e-3 * np.sin(2 * np.pi * 2.43e9 * time)
+    rf_gate = 0.5 * measure.open_circuit_peak(-40) * np.sin(2 * np.pi * 2.44e9 * time + 1.0)
+    return time, if_diff, current, rf_gate
+
+
+def test_mixer_tran_gain_of_known_signal(tmp_path):
+    bench = load("mixer_tran")
+    source = measure.open_circuit_peak(-40)
+    write_table(tmp_path / "run.txt", *mixer_tran_waves(300e-9, 3 * source))
+    gain, current, gate_db = bench.evaluate(tmp_path / "run.txt", -40)
+    assert gain == pytest.approx(20 * np.log10(3), abs=0.05)
+    assert current == pytest.approx(4e-3, rel=0.01)
+    assert gate_db == pytest.approx(-6.02, abs=0.05)
+
+
+def test_mixer_tran_refuses_truncated_run(tmp_path):
+    bench = load("mixer_tran")
+    write_table(tmp_path / "run.txt", *mixer_tran_waves(180e-9, 0.03))
+    with pytest.raises(measure.MeasurementError, match="stop time"):
+        bench.evaluate(tmp_path / "run.txt", -40)
+
+
+def test_mixer_tran_refuses_unsettled_supply(tmp_path):
+    bench = load("mixer_tran")
+    write_table(tmp_path / "run.txt", *mixer_tran_waves(300e-9, 0.03, current_drift=0.03))
+    with pytest.raises(measure.MeasurementError, match="1%"):
+        bench.evaluate(tmp_path / "run.txt", -40)
+
+
+# MIXER_OFFSET
+def test_mixer_offset_of_known_dc(tmp_path):
+    bench = load("mixer_offset")
+    time = uneven_time(200e-9, 80000)
+    if_diff = -7e-3 + 0.1 * np.sin(2 * np.pi * 4.86e9 * time)
+    write_table(tmp_path / "mixer_offset.txt", time, if_diff, np.full_like(time, 4e-3))
+    assert bench.offset_mv(tmp_path / "mixer_offset.txt") == pytest.approx(-7.0, abs=0.05)
+
+
+def test_mixer_offset_refuses_missing_run(tmp_path):
+    result = subprocess.run([sys.executable, ROOT / "benches" / "mixer_offset.py", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
+# STARTUP
+def write_startup(folder, op_current, final_current, tau=1e-6, ramp=1e-6, stop=None):
+    stop = stop if stop is not None else ramp + 40e-6
+    np.savetxt(folder / "startup_op.txt", [[0, op_current, 0, ramp + 40e-6]])
+    time = np.linspace(0, stop, 20001)
+    supply = np.clip(time / ramp, 0, 1) * 1.2
+    current = final_current * (1 - np.exp(-np.clip(time - 0.95 * ramp, 0, None) / tau))
+    write_table(folder / "startup.txt", time, supply, current)
+
+
+def test_startup_settle_of_known_exponential(tmp_path):
+    bench = load("startup")
+    write_startup(tmp_path, 4e-3, 4e-3)
+    assert bench.settle_us(tmp_path, 1.2) == pytest.approx(np.log(50), rel=0.03)
+
+
+def test_startup_refuses_reference_resting_at_zero(tmp_path):
+    bench = load("startup")
+    write_startup(tmp_path, 4e-3, 1e-6)
+    with pytest.raises(measure.MeasurementError, match="operating point"):
+        bench.settle_us(tmp_path, 1.2)
+
+
+def test_startup_refuses_truncated_run(tmp_path):
+    bench = load("startup")
+    write_startup(tmp_path, 4e-3, 4e-3, stop=20e-6)
+    with pytest.raises(measure.MeasurementError, match="stop time"):
+        bench.settle_us(tmp_path, 1.2)
+
+
+def test_startup_refuses_garbled_operating_point(tmp_path):
+    bench = load("startup")
+    write_startup(tmp_path, 4e-3, 4e-3)
+    (tmp_path / "startup_op.txt").write_text("nan\n")
+    with pytest.raises(measure.MeasurementError):
+        bench.settle_us(tmp_path, 1.2)
