@@ -9,10 +9,12 @@ xm_nn out_p quad_gate_n common_n vss sg13_lv_nmos w=120u l=0.13u ng=24 as=22.8p 
 
 * REPLICA
 * 40 uA in 10 um is near the density of a switch at the crossing with half the
-* transconductor current. Its source sits on a copy of the common node made by an rsil
-* resistor, a level that tracks the transconductor's overdrive under constant-gm bias.
+* transconductor current. Its source sits on an rsil level that tracks the transconductor's
+* overdrive under constant-gm bias. The level is 0.10 V, below the common node's lowest
+* point with the bleeder running, because at 1.08 V and 105 C a higher LO common mode
+* drives the conducting switch into triode at the LO peak.
 xrep bias_in bias_in copy vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u
-xcopy copy vss vss rsil w=0.5u l=357u b=0             ; 5 kohm, 0.20 V at 40 uA
+xcopy copy vss vss rsil w=0.5u l=178u b=0             ; 2.5 kohm, 0.10 V at 40 uA
 
 * GATE BIAS FILTER
 xfilter bias_in bias_gate vss rsil w=0.5u l=72u b=0   ; 1 kohm
