@@ -40,3 +40,71 @@ Bench parameter silently overridden
    A deck's own .param wins over one given before its body, so a default in
    the deck hid the value that tools/sim.py or signoff passed. Decks now leave
    run parameters (rf_dbm, ramp_us) undefined and the caller always gives them.
+
+Switch in triode at the LO peak with 20 to 50 um switches
+   With the planned switch sizes the conducting switch left saturation at the
+   LO peak, or the common node at the crossing fell under Vdsat + 50 mV. The
+   0.37 V LO peak lifts the common node about 0.26 V above its crossing level,
+   and a replica in moderate inversion set the LO common mode too high. The
+   switches are now 120 um, with a 10 um replica at about 4 uA/um.
+
+Transconductor current high from DIBL
+   A 2 kohm drain-lowering resistor in the replica was sized for the common
+   node without bleed (0.33 V). With the bleeder running the common node sits
+   at 0.47 V and the pair drew 0.97 mA. The resistor is now 300 ohm, which
+   gives 0.86 mA (benches/core_tran.sp).
+
+Bleed pulse late
+   The pulse lagged the crossing by 15 to 20 ps, and with 75 um splitters the
+   bleed fell to 0.63 of the transconductor current inside the window. The
+   bleed node must swing about 0.17 V before the splitters conduct. The
+   splitters are now 35 um, the pair 2.2 mA, and the bleeder couplers 3.75 pF.
+   Advancing the bleeder's LO with a small coupler resistor cost too much LO
+   swing and was dropped.
+
+Bleeder bias node low at slow_cold
+   With a 5 kohm cascode level the bleeder's bias node fell to 0.065 V at
+   slow_cold, because the stacked pair needs 0.88 V of gate drive. A 1.2 kohm
+   level gives 0.135 V. This is still little for the reference's sinking
+   output and stays open for the corners work.
+
+rsil body on vdd
+   The resistor model warned that a voltage exceeded its maximum with the
+   body on vdd. The bleeder's rsil bodies are now on one of their own
+   terminals.
+
+Compression at 1.08 V and 105 C
+   With the LO common mode set on a 0.20 V level, compression at the hot,
+   low-supply crossing was 1.37 dB (tt) and 1.42 dB (ff), because the
+   conducting switch was in triode at the LO peak even at small signal. The
+   level is now 0.10 V (2.5 kohm), which gives 0.20 and 0.33 dB at a cost of
+   0.5 dB of gain. A 3.5 kohm level gave 0.53 and 0.78 dB, too close to the
+   limit.
+
+mixer_offset not settled in 100 ns
+   Six of 30 mismatch samples printed no offset, because the supply current
+   still moved by more than 1% between two 40 ns windows. The operating point
+   is the crossing state (LO at rest), and the bias nets behind the LO
+   couplers take some 20 ns to settle after the LO starts. Smaller coupler
+   resistors did not help. The bench now runs 200 ns.
+
+Planted start-up fault not caught
+   The start-up post script exited with an error when the reference rested
+   at zero, and an error is no catch, so the fault check failed. A run that
+   does not earn its figure is now a miss (no figure, exit 0), and only an
+   unreadable input is an error.
+
+Bias-step comparison cannot tell the bleeder topologies apart
+   A DC step on one quad coupler's bias pin moves one LO line, which drives
+   one switch of each pair, and the two pairs cancel. It moved the IF DC by
+   no more than the bleeder step did (both numerical noise). The bench now
+   also steps the gate of a single switch, in a copy of the netlist.
+
+Switch gate error not cut by the bleeder
+   A 1 mV step on the gate of one switch moves the IF DC by 603 uV with the
+   bleeder and 658 uV without it, although the quad carries almost no current
+   in the commutation window. The charge of the common-node capacitance,
+   stepped by the gate error at each commutation, reaches IF with one sign.
+   The 120 um switches, the 140 um transconductor and the splitters put a
+   large capacitance there. This is open and stands on signoff/pending under
+   switch_noise.

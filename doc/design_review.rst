@@ -1,0 +1,236 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked cases through the plan by hand and found twelve faults, each with
+a failing case. The plan was fixed before the first circuit. A second reading
+of the fixed plan found three more cases. This note keeps the result: what
+each case was, how bad, what we changed, and which test or run covers it.
+
+Unless a row says otherwise, figures come from the schematic (every MOS with
+junction areas, estimated wire loads), simulated in ngspice 45 with the kit's
+models. "signoff run" means ``signoff run signoff/allquiet.toml`` at the
+corner named; block runs name their deck and were run with ``tools/sim.py``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - 1
+     - One PMOS stack per common node: a slow bleeder gate error moves one
+       node's bleed pulse, and that gate noise reaches IF like switch noise.
+     - serious
+     - One series PMOS pair shared by both common nodes through a PMOS
+       splitter pair (circuit/bleeder.sp).
+     - ``benches/bias_step.py`` at typical, LO running, 200 ns a case. A
+       1 mV step in series with one bleeder coupler's bias pin moves the IF
+       DC by 1.1e-7 uV, which is numerical noise. The same step on one quad
+       coupler's bias pin also moves it by only 4e-8 uV, because one LO line
+       drives one switch of each pair and the two pairs cancel. That
+       comparison therefore cannot tell the topologies apart, so the bench
+       also steps the gate of a single switch (xm_pp alone, in a copy of the
+       netlist): 603 uV in this mixer and 658 uV in the reference mixer
+       (bleeder couplers' bias pins on vdd). The bleeder's shift is under
+       1e-9 of a single switch's (limit 0.1). The model's bleeder share at
+       100 kHz comes with the model.
+   * - 2
+     - Switch-noise cut budgeted from the peak bleed, while the switch noise
+       is weighted over the whole commutation window; replica drain off the
+       real drain by 0.15 to 0.65 V.
+     - serious
+     - Pulse sized to stay at or above 0.8 of the transconductor current
+       across the window; the pair may exceed it and limit itself. The
+       replica is a finger of each pair device and a splitter, so its drain
+       sits where the real one does at the crossing.
+     - ``benches/core_tran.sp`` (ideal bias currents, rsil loads): least
+       bleed in the window 0.96 of the transconductor current at typical and
+       1.04 at slow_cold, window-weighted residual 0.002 and 0.000. The
+       model's residual at the three corners comes with the model. See also
+       case 1 of the second reading below, which this residual does not
+       cover.
+   * - 3
+     - Planted bleeder fault with both PMOS on one LO phase raises the cut
+       and passes switch_noise.
+     - serious
+     - The fault that must move a model figure takes the bleeder couplers'
+       bias pins to the quad's LO bias net, which leaves the pair off.
+     - Comes with the model (pending row bleeder_fault), since switch_noise
+       is a model row.
+   * - 4
+     - The start-up row passes a reference resting at zero, whose supply
+       current is within 2% of its own final value.
+     - serious
+     - ``benches/startup.py`` prints settle_us only when the final supply
+       current is within 5% of the .op current (with nodesets) of the same
+       circuit.
+     - [[fault]] startup_zero_current (the start-up kick device's drain on
+       the wrong gate line) is caught by spec:startup in signoff run. Clean
+       circuit: settle_us 0.09 to 3.32 us over the 12 cases (signoff run,
+       three corners, -40 and 105 C, 1 and 100 us ramps).
+       tests/test_benches.py feeds the measurement a current resting at
+       zero and expects no figure.
+   * - 5
+     - The load drop grows at hot under constant-gm bias; at 1.08 V and
+       105 C the outputs collapse and compression reaches 1.4 to 4.3 dB.
+     - serious
+     - Drop sized at the hot, low-supply crossing. The wide bleed pulse
+       carries about 0.57 of the transconductor current on average, so the
+       800 ohm loads drop 0.27 V at typical. The LO common mode was lowered
+       for this crossing (see failures).
+     - Rows conversion_gain_hot_low_supply and compression_hot_low_supply
+       in signoff/allquiet.toml (tt and ff devices at 1.08 V and 105 C), met
+       in signoff run: compression 0.20 dB (tt) and 0.33 dB (ff, bcs
+       passives). Before the fix it was 1.37 and 1.42 dB.
+   * - 6
+     - RF coupler divider left out of the gain budget: 0.5 to 1 pF against
+       85 to 140 fF of gate loses 0.7 to 2.3 dB.
+     - serious
+     - RF couplers of 2.2 pF; gain budget of at least 8 dB at every corner.
+     - Gate voltage over source EMF at 2.44 GHz: -2.05 dB at typical from
+       ``benches/rf_gate_ac.sp`` (.ac, LO at rest, which is the crossing
+       state), and -1.57 dB (typical), -1.45 dB (slow_cold), -1.75 dB
+       (fast_hot) as the 2.44 GHz term in the mixer_tran transient. This is
+       more than the 0.5 dB the plan expected, because the transconductor's
+       effective gate capacitance is about 0.3 to 0.5 pF: the starved common
+       node multiplies its Cgd. The gain rows still hold: 9.35, 7.54 and
+       11.19 dB at typical, slow_cold and fast_hot (signoff run). Larger RF
+       couplers are the remedy if a later change needs the margin.
+   * - 7
+     - Conducting switch in triode at the LO peak at slow_cold.
+     - serious
+     - 120 um switches and an LO common mode set by a 10 um replica on a
+       0.10 V rsil level (circuit/switch_quad.sp).
+     - Planned half circuit at slow_cold (below). ``benches/mixer_levels.sp``
+       at slow_cold, -18 dBm: least switch Vds - Vdsat 0.118 V, and
+       compression -0.09 dB in signoff run.
+   * - 8
+     - Follower sink starves at the IF trough.
+     - serious
+     - 1400/1 um followers (Vgs 0.37 V at slow_cold) on 700/1 um sinks.
+     - ``benches/mixer_levels.sp`` at slow_cold, -18 dBm: IF common mode
+       0.45 V, least sink Vds - Vdsat 0.209 V.
+   * - 9
+     - The model treats band-limited resistor noise as white.
+     - serious
+     - Transfers from .ac in each band k fLO +- fIF; the model splits at
+       the quad outputs (doc/model.rst).
+     - Comes with the model: NF moves less than 0.5 dB when the RF coupler
+       resistance is scaled by 10 and by 0.1.
+   * - 10
+     - Failed runs turn into passes: a failed meas keeps its old value, a
+       failed .op becomes a transient start.
+     - serious
+     - One ngspice session a drive level (benches/mixer_tran.py); a figure
+       only when the run reached its stop time and the supply current of the
+       last window equals the window before within 1%; nodesets for the
+       reference.
+     - tests/test_truncated_run.py applies tests/cases/truncated_large_run.patch
+       to a copy of the deck, so that the -18 dBm session stops at 180 ns,
+       and runs the bench: it prints no figure. tests/test_benches.py covers
+       truncated and drifting waveforms for each bench's measurement.
+   * - 11
+     - 32 frozen phases are too coarse for the switching window.
+     - serious
+     - At least 8 phases within 0.3 rad of each crossing, weighted by
+       spacing; figures move under 0.2 dB when the count doubles.
+     - Comes with the model (its convergence check and a grid shifted by half
+       a step).
+   * - 12
+     - NF referred to 290 K with the source resistors at the corner
+       temperature.
+     - minor
+     - Source resistors held at 290 K in the model's decks.
+     - Comes with the model: NF with the sources at 290 K and at the corner
+       temperature, compared once.
+
+Headroom at slow_cold
+---------------------
+
+Before any other sizing we ran one operating point of the planned half
+circuit at slow_cold (ss, 1.08 V, -40 C) with ideal biases
+(``benches/headroom_op.sp``, ``make headroom``). The right-hand column is the
+built mixer in the same corner, from ``benches/mixer_levels.sp`` with the LO
+running and RF at -18 dBm (least values over a 100 ns window).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Plan's budget
+     - Planned half circuit
+     - Built mixer
+   * - Load drop
+     - about 0.30 V
+     - 0.28 V
+     - 0.26 V (out CM 0.82 V)
+   * - Transconductor drain, lowest point
+     - Vdsat + 50 mV
+     - 0.58 V at the LO peak, Vdsat 0.12 V
+     - least Vds - Vdsat 0.037 V
+   * - Conducting switch at the LO peak and IF trough
+     - out CM - 0.20 V >= LO CM + 0.37 V - Vth
+     - misses by 0.21 V (LO CM 0.99 V)
+     - least Vds - Vdsat 0.118 V (LO CM 0.61 V)
+   * - Follower
+     - Vgs <= 0.38 V, IF CM >= 0.28 V
+     - Vgs 0.52 V, IF CM 0.28 V
+     - Vgs 0.37 V, IF CM 0.45 V
+   * - Bleeder, vdd to common node
+     - about 0.6 V
+     - not in the half circuit
+     - bleeder bias node at 0.135 V (core_tran, ideal sink)
+
+The plan's LO common mode put the switch in triode at the LO peak, because
+the conducting switch drags the common node up with its gate. The built quad
+sets the LO common mode from a wide, lightly driven replica on a low level,
+which fixed it. The bleeder's bias node at slow_cold leaves the reference's
+sinking output with little margin (its current is 23% under its share there),
+which the corners work must revisit.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Case
+     - Run and result
+     - Outcome
+   * - 1
+     - Frozen LO phases miss the common-node charge: a slow gate error on
+       one switch steps the common node at every commutation, and the charge
+       reaches IF with one sign.
+     - ``benches/bias_step.py``, typical, LO running: 1 mV on the gate of one
+       switch moves the IF DC by 603 uV in this mixer and 658 uV in the
+       reference mixer, a cut of 0.8 dB. The direct term alone would have
+       been cut by the near-zero residual (finding 2). The case held.
+     - Not built yet: the rule (low-frequency transfers from LO-running
+       transients with a DC step at each gate) is in doc/model.rst, and the
+       switch_noise row is pending with this figure. The circuit will need a
+       smaller common-node capacitance.
+   * - 2
+     - The allowed 0.55 V drop breaks the quad's headroom at 105 C and
+       1.08 V.
+     - mixer_tran at tt and ff, 1.08 V, 105 C: compression 1.37 and
+       1.42 dB with the first LO common mode. The case held.
+     - Fixed: LO common mode lowered (0.10 V replica level); 0.20 and
+       0.33 dB, kept as rows conversion_gain_hot_low_supply and
+       compression_hot_low_supply.
+   * - 3
+     - A reference mixer with its bleeder gates tied to vdd loads the LO and
+       inflates the switch-noise cut.
+     - Not run: the reference mixer belongs to the model.
+     - Not built yet: the rule (bleeder off by its couplers' bias pins on
+       vdd, equal quad-gate LO amplitude in both mixers) is in
+       doc/model.rst; benches/bias_step.py already builds its reference
+       mixer that way.
