@@ -69,7 +69,9 @@ def run(deck_text, folder, name="run", timeout_factor=None):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}:\n{log[-3000:]}")
-    for marker in ("Error:", "error:", "Timestep too small", "timestep too small", "simulation(s) aborted"):
+    # ngspice drops a malformed line with a warning and runs on, so that is a failure too
+    for marker in ("Error:", "error:", "Timestep too small", "timestep too small", "simulation(s) aborted",
+                   "ignored!", "Could not find", "could not find", "unknown subckt"):
         if marker in log:
             raise SimulationError(f"ngspice reported '{marker.strip(':')}' on {deck}:\n{log[-3000:]}")
     return log

@@ -3,22 +3,22 @@
 * 54 times the replica, 2.2 mA at the crossing, so the pulse still tops 0.8 of the
 * transconductor current at the edges of the commutation window and limits itself at the centre.
 * Each PMOS sits in its own well tied to its source, which keeps the body effect off the stack.
-xtop mid bleed_gate_p vdd vdd sg13_lv_pmos w=135u l=0.13u ng=54 as=26.4p ad=25.65p ps=161.1u pd=155.5u
-xbottom bleed bleed_gate_n mid mid sg13_lv_pmos w=135u l=0.13u ng=54 as=26.4p ad=25.65p ps=161.1u pd=155.5u
+xtop mid bleed_gate_p vdd vdd sg13_lv_pmos w=135u l=0.13u ng=54 as=26.4p ad=25.65p ps=161.1u pd=155.5u   ; 2.2 mA at the crossing, 16 uA/um, gm/ID 8.2 from the L=0.13 table
+xbottom bleed bleed_gate_n mid mid sg13_lv_pmos w=135u l=0.13u ng=54 as=26.4p ad=25.65p ps=161.1u pd=155.5u   ; same as xtop
 
 * SPLITTER
 * Half the pair's current each at twice the pair's density. A small bleed node swings
 * less charge, which cuts the pulse's lag behind the LO crossing.
-xsplit_p common_p cascode_gate bleed bleed sg13_lv_pmos w=35u l=0.13u ng=14 as=7.4p ad=6.65p ps=45.92u pd=40.32u
-xsplit_n common_n cascode_gate bleed bleed sg13_lv_pmos w=35u l=0.13u ng=14 as=7.4p ad=6.65p ps=45.92u pd=40.32u
+xsplit_p common_p cascode_gate bleed bleed sg13_lv_pmos w=35u l=0.13u ng=14 as=7.4p ad=6.65p ps=45.92u pd=40.32u   ; 1.1 mA, 31 uA/um, gm/ID 6.1 from the L=0.13 table
+xsplit_n common_n cascode_gate bleed bleed sg13_lv_pmos w=35u l=0.13u ng=14 as=7.4p ad=6.65p ps=45.92u pd=40.32u   ; same as xsplit_p
 
 * REPLICA
 * One finger of the pair and a splitter at the same density, gates of the pair on the
 * splitter's drain. The splitter replica puts the pair replica's drain where the real
 * pair's drain sits at the crossing.
-xtop_rep mid_rep diode vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xbottom_rep bleed_rep diode mid_rep mid_rep sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xsplit_rep diode bias_in bleed_rep bleed_rep sg13_lv_pmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xtop_rep mid_rep diode vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 40 uA, one finger at the pair's 16 uA/um
+xbottom_rep bleed_rep diode mid_rep mid_rep sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; same as xtop_rep
+xsplit_rep diode bias_in bleed_rep bleed_rep sg13_lv_pmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u   ; 40 uA at the splitters' 31 uA/um
 
 * CASCODE LEVEL
 * 40 uA in rsil sets the splitter gate 50 mV under the pair's gate

@@ -50,12 +50,13 @@ Findings of the first review
        across the window; the pair may exceed it and limit itself. The
        replica is a finger of each pair device and a splitter, so its drain
        sits where the real one does at the crossing.
-     - ``benches/core_tran.sp`` (ideal bias currents, rsil loads): least
-       bleed in the window 0.96 of the transconductor current at typical and
-       1.04 at slow_cold, window-weighted residual 0.002 and 0.000. The
-       model's residual at the three corners comes with the model. See also
-       case 1 of the second reading below, which this residual does not
-       cover.
+     - The model's window-weighted residual at the three corners comes with
+       the model. An early block run (``benches/core_tran.sp``, ideal bias
+       currents, with the first 0.20 V LO level; its window analysis was a
+       scratch script that the project does not keep) showed a least bleed
+       in the window of 0.96 of the transconductor current at typical and
+       1.04 at slow_cold, and a residual of 0.002 and 0.000. See also case 1
+       of the second reading below, which the residual does not cover.
    * - 3
      - Planted bleeder fault with both PMOS on one LO phase raises the cut
        and passes switch_noise.

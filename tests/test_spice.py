@@ -1,0 +1,39 @@
+import pytest
+
+from allquiet import spice
+
+
+def test_header_names_the_corner_models():
+    header = spice.header("slow_cold")
+    assert "cornerMOSlv.lib mos_ss" in header
+    assert "res_wcs" in header and "cap_wcs" in header
+    assert ".temp -40" in header and ".param vdd=1.08" in header
+
+
+def test_header_overrides_supply_and_temperature():
+    header = spice.header("fast_hot", temp=105, vdd=1.08)
+    assert "mos_ff" in header and "res_bcs" in header
+    assert ".temp 105" in header and ".param vdd=1.08" in header
+
+
+def test_header_refuses_unknown_corner():
+    with pytest.raises(KeyError):
+        spice.header("nokit_corner")
+
+
+def test_kit_refuses_missing_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SimulationError, match="ihp-sg13g2"):
+        spice.kit()
+
+
+def test_assemble_puts_models_after_title():
+    text = spice.assemble("* title\nr1 a 0 1k\n.end\n", ".temp 27\n", ".subckt cell a\n.ends\n")
+    lines = text.splitlines()
+    assert lines[0] == "* title"
+    assert lines.index(".temp 27") < lines.index(".subckt cell a") < lines.index("r1 a 0 1k")
+
+
+def test_run_fails_on_ngspice_error(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nr1 a 0\n.control\nop\n.endc\n.end\n", tmp_path)
