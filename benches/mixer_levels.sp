@@ -19,9 +19,11 @@ rif if_p if_n 1k
 cif if_p if_n 1p
 
 .control
-save v(xdut.out_p) v(if_p) v(xdut.xcore.common_p) v(xdut.lo_gate_bias)
+save v(xdut.out_p) v(if_p) v(xdut.xcore.common_p) v(xdut.lo_gate_bias) v(xdut.quad_gate_p) v(xdut.quad_gate_n)
 + @n.xdut.xcore.xquad.xm_pp.nsg13_lv_nmos[vdss] @n.xdut.xcore.xtransconductor.xm_p.nsg13_lv_nmos[vdss]
 + @n.xdut.xload.xms_p.nsg13_lv_nmos[vdss]
++ @n.xdut.xcore.xquad.xm_pp.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm_pn.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbleeder.xsplit_p.nsg13_lv_pmos[ids] @n.xdut.xcore.xtransconductor.xm_p.nsg13_lv_nmos[ids]
 tran 2p 200n 0 4p
 let switch_margin = v(xdut.out_p) - v(xdut.xcore.common_p) - @n.xdut.xcore.xquad.xm_pp.nsg13_lv_nmos[vdss]
 let gm_margin = v(xdut.xcore.common_p) - @n.xdut.xcore.xtransconductor.xm_p.nsg13_lv_nmos[vdss]
@@ -34,5 +36,8 @@ meas tran common_high max v(xdut.xcore.common_p) from=100n to=200n
 meas tran switch_margin_min min switch_margin from=100n to=200n
 meas tran gm_margin_min min gm_margin from=100n to=200n
 meas tran sink_margin_min min sink_margin from=100n to=200n
+wrdata mixer_levels.txt v(xdut.quad_gate_p) v(xdut.quad_gate_n)
++ @n.xdut.xcore.xquad.xm_pp.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm_pn.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbleeder.xsplit_p.nsg13_lv_pmos[ids] @n.xdut.xcore.xtransconductor.xm_p.nsg13_lv_nmos[ids]
 .endc
 .end

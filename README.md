@@ -16,6 +16,13 @@ a flicker corner at IF of 5 MHz or less. Supply 1.08 to 1.32 V, -40 to 105 C.
   reference (constant-gm beta multiplier, rsil, start-up) ──> bias currents to each block's replica
 ```
 
+The plot below shows the technique at typical (schematic, `benches/mixer_levels.sp`, drawn by
+`tools/plot_pulse.py`, which generates doc/bleed_pulse.png). At each LO crossing the bleeder's pulse
+takes over the transconductor's current, and the switch pair on that common node carries almost
+none while it commutates.
+
+![Bleed pulse and quad current over two LO periods](doc/bleed_pulse.png)
+
 ## Results
 
 The first circuit is built in transistors (schematic, with junction areas and estimated wire
