@@ -1,5 +1,6 @@
 """Measurements on ngspice transients: coherent Fourier terms, window means, settling."""
 import math
+import sys
 import pathlib
 
 import numpy as np
@@ -119,3 +120,22 @@ def settle_time(time, supply, current, vdd, window, tolerance=0.02):
     if last + 1 >= len(time):
         raise NoFigure("the supply current is still moving at the end of the run")
     return float(time[last + 1] - start)
+
+
+def report(bench, figures, errors=()):
+    """Print 'name = value' for each figure, or say why there is none; return the exit code.
+
+    A run that did not earn its figures is a miss, not a crash: nothing is printed, the row
+    fails, and the exit code is 0. An input that cannot be read is an error (exit 1).
+    """
+    try:
+        values = figures()
+    except NoFigure as error:
+        print(f"{bench}: no figure: {error}", file=sys.stderr)
+        return 0
+    except (MeasurementError, *errors) as error:
+        print(f"{bench}: cannot measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0

@@ -21,17 +21,7 @@ def offset_mv(path):
 
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    try:
-        value = offset_mv(folder / "mixer_offset.txt")
-    except measure.NoFigure as error:
-        # a run that did not earn its figure fails the row; it is no crash
-        print(f"mixer_offset: no figure: {error}", file=sys.stderr)
-        return 0
-    except measure.MeasurementError as error:
-        print(f"mixer_offset: cannot measure: {error}", file=sys.stderr)
-        return 1
-    print(f"offset_mv = {value:.4f}")
-    return 0
+    return measure.report("mixer_offset", lambda: {"offset_mv": offset_mv(folder / "mixer_offset.txt")})
 
 
 if __name__ == "__main__":

@@ -61,21 +61,13 @@ def main():
         vdd = args.vdd or spice.CORNERS[args.corner]["vdd"]
     deck_text = pathlib.Path(args.deck).read_text()
 
-    try:
+    def figures():
         small_gain, current, gate_db = measure_level(deck_text, header, netlist, folder / "small", SMALL_DBM)
         large_gain, _, _ = measure_level(deck_text, header, netlist, folder / "large", LARGE_DBM)
-    except measure.NoFigure as error:
-        # a run that did not earn its figure fails the rows; it is no crash
-        print(f"mixer_tran: no figure: {error}", file=sys.stderr)
-        return 0
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"mixer_tran: cannot measure: {error}", file=sys.stderr)
-        return 1
-    print(f"gain_db = {small_gain:.4f}")
-    print(f"compression_db = {small_gain - large_gain:.4f}")
-    print(f"power_mw = {vdd * current * 1e3:.4f}")
-    print(f"gate_over_emf_db = {gate_db:.4f}")
-    return 0
+        return {"gain_db": small_gain, "compression_db": small_gain - large_gain,
+                "power_mw": vdd * current * 1e3, "gate_over_emf_db": gate_db}
+
+    return measure.report("mixer_tran", figures, errors=(spice.SimulationError,))
 
 
 if __name__ == "__main__":

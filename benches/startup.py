@@ -32,17 +32,7 @@ def settle_us(folder, vdd):
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     vdd = float(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_VDD"])
-    try:
-        value = settle_us(folder, vdd)
-    except measure.NoFigure as error:
-        # a run that did not earn its figure fails the row; it is no crash
-        print(f"startup: no figure: {error}", file=sys.stderr)
-        return 0
-    except measure.MeasurementError as error:
-        print(f"startup: cannot measure: {error}", file=sys.stderr)
-        return 1
-    print(f"settle_us = {value:.4f}")
-    return 0
+    return measure.report("startup", lambda: {"settle_us": settle_us(folder, vdd)})
 
 
 if __name__ == "__main__":

@@ -115,3 +115,13 @@ def test_startup_refuses_garbled_operating_point(tmp_path):
     (tmp_path / "startup_op.txt").write_text("nan\n")
     with pytest.raises(measure.MeasurementError):
         bench.settle_us(tmp_path, 1.2)
+
+
+def test_startup_post_exit_codes(tmp_path):
+    script = ROOT / "benches" / "startup.py"
+    write_startup(tmp_path, 4e-3, 1e-6)
+    missed = subprocess.run([sys.executable, script, str(tmp_path), "1.2"], capture_output=True, text=True)
+    assert missed.returncode == 0 and missed.stdout == ""
+    (tmp_path / "startup.txt").write_text("garbled\n")
+    broken = subprocess.run([sys.executable, script, str(tmp_path), "1.2"], capture_output=True, text=True)
+    assert broken.returncode == 1 and broken.stdout == ""

@@ -145,3 +145,24 @@ def test_read_wrdata_refuses_wrong_columns(tmp_path):
     path.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
     with pytest.raises(measure.MeasurementError, match="columns"):
         measure.read_wrdata(path, ["a"])
+
+
+# REPORTING
+def test_report_prints_figures(capsys):
+    assert measure.report("bench", lambda: {"gain_db": 9.5, "power_mw": 5.0}) == 0
+    assert capsys.readouterr().out == "gain_db = 9.5000\npower_mw = 5.0000\n"
+
+
+def test_report_prints_nothing_for_a_miss(capsys):
+    def missed():
+        raise measure.NoFigure("not settled")
+    assert measure.report("bench", missed) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and "not settled" in captured.err
+
+
+def test_report_fails_on_unreadable_input(capsys):
+    def garbled():
+        raise measure.MeasurementError("garbled")
+    assert measure.report("bench", garbled) == 1
+    assert capsys.readouterr().out == ""
