@@ -1,7 +1,7 @@
 """Measurements on ngspice transients: coherent Fourier terms, window means, settling."""
 import math
-import sys
 import pathlib
+import sys
 
 import numpy as np
 

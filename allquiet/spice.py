@@ -12,6 +12,8 @@ CORNERS = {
     "slow_cold": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     "fast_hot": {"process": "ff", "vdd": 1.32, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 }
+# the leaf cells, in the order of signoff/allquiet.toml; core.sp and mixer.sp include none
+LEAVES = ["coupler", "transconductor", "switch_quad", "bleeder", "load_buffer", "reference"]
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 
@@ -57,7 +59,16 @@ def cells(paths):
     return "".join(pathlib.Path(path).read_text() + "\n" for path in paths)
 
 
-def run(deck_text, folder, name="run", timeout_factor=None):
+def leaf_texts():
+    """The leaf cells' netlists by name, as signoff lists them."""
+    return {name: (ROOT / "circuit" / f"{name}.sp").read_text() for name in LEAVES}
+
+
+def leaf_netlist():
+    return "".join(text + "\n" for text in leaf_texts().values())
+
+
+def run(deck_text, folder, name="run"):
     """Run one ngspice session in folder; return its log. Raise when ngspice fails."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -16,7 +16,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from allquiet import spice  # noqa: E402
 
-LEAVES = ["coupler", "transconductor", "switch_quad", "bleeder", "load_buffer", "reference"]
 STEP = 1e-3
 LIMIT = 0.1  # bleeder shift over one switch's shift in the reference mixer
 
@@ -61,7 +60,7 @@ def main():
     args = parser.parse_args()
     offset_mv = offset_reader()
     deck = (ROOT / "benches" / "bias_step.sp").read_text()
-    cells = {name: (ROOT / "circuit" / f"{name}.sp").read_text() for name in LEAVES}
+    cells = spice.leaf_texts()
     cells["switch_quad"] = switch_step(cells["switch_quad"])
     netlist = "\n".join(cells.values())
     folder = ROOT / "build" / "sim" / f"bias_step-{args.corner}"

@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 from allquiet import measure, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "mixer_tran.sp"
-LEAVES = ["coupler", "transconductor", "switch_quad", "bleeder", "load_buffer", "reference"]
 SMALL_DBM = -40.0
 LARGE_DBM = -18.0
 IF_HZ = 10e6
@@ -55,7 +54,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         header = spice.header(args.corner, args.temp, args.vdd)
-        netlist = spice.cells(ROOT / "circuit" / f"{name}.sp" for name in LEAVES)
+        netlist = spice.leaf_netlist()
         label = args.corner + (f"-{args.vdd}V" if args.vdd else "") + (f"-{args.temp}C" if args.temp is not None else "")
         folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"mixer_tran-{label}")
         vdd = args.vdd or spice.CORNERS[args.corner]["vdd"]

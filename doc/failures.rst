@@ -73,6 +73,20 @@ rsil body on vdd
    body on vdd. The bleeder's rsil bodies are now on one of their own
    terminals.
 
+Whole-mixer gain under budget with 530 ohm loads
+   The first assembled mixer gave 6.93 dB at typical (benches/mixer_tran.py),
+   above the 6 dB row but under the 8 dB that every corner was budgeted. The
+   wide bleed pulse carries about 0.57 of the transconductor current on
+   average, so the loads carried only 0.37 mA and dropped 0.2 V. The loads are
+   now 800 ohm, which gives 9.88 dB at typical with the first LO level (9.35 dB
+   after the change below) and a 0.27 V drop.
+
+Malformed netlist line ignored
+   ngspice drops a device line it cannot read with a warning and runs on, so
+   a bench could simulate a circuit without that device. allquiet/spice.py
+   now fails a run whose log says a line was ignored or a model or subcircuit
+   was not found.
+
 Compression at 1.08 V and 105 C
    With the LO common mode set on a 0.20 V level, compression at the hot,
    low-supply crossing was 1.37 dB (tt) and 1.42 dB (ff), because the

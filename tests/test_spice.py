@@ -37,3 +37,10 @@ def test_assemble_puts_models_after_title():
 def test_run_fails_on_ngspice_error(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nr1 a 0\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_leaf_netlist_holds_every_listed_cell():
+    netlist = spice.leaf_netlist()
+    for name in spice.LEAVES:
+        assert f".subckt {name} " in netlist
+    assert ".subckt core " not in netlist and ".subckt allquiet_mixer " not in netlist

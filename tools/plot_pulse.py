@@ -13,7 +13,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from allquiet import measure, spice  # noqa: E402
 
-LEAVES = ["coupler", "transconductor", "switch_quad", "bleeder", "load_buffer", "reference"]
 LO_HZ = 2.43e9
 
 
@@ -25,7 +24,7 @@ def main():
     folder = ROOT / "build" / "sim" / f"plot_pulse-{args.corner}"
     deck = (ROOT / "benches" / "mixer_levels.sp").read_text()
     header = spice.header(args.corner) + ".param rf_dbm=-40\n"
-    netlist = spice.cells(ROOT / "circuit" / f"{name}.sp" for name in LEAVES)
+    netlist = spice.leaf_netlist()
     spice.run(spice.assemble(deck, header, netlist), folder, "mixer_levels")
     names = ["gate_p", "gate_n", "switch_pp", "switch_pn", "splitter_p", "transconductor_p"]
     waves = measure.read_wrdata(folder / "mixer_levels.txt", names)
