@@ -1,6 +1,7 @@
 """Run ngspice decks with the kit's models at one of the lock's corners."""
 import os
 import pathlib
+import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -86,6 +87,28 @@ def run(deck_text, folder, name="run"):
         if marker in log:
             raise SimulationError(f"ngspice reported '{marker.strip(':')}' on {deck}:\n{log[-3000:]}")
     return log
+
+
+def defined(netlist_text):
+    """Names of the subcircuits that a netlist defines."""
+    return set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, flags=re.M | re.I))
+
+
+def complete(deck_text, netlist_text):
+    """Deck and netlist for a run where signoff supplies only some cells, such as the extracted core.
+
+    Leaves that the netlist lacks are added from circuit/, and a deck's .include of a level
+    (core.sp, mixer.sp) is dropped where the netlist already defines that level.
+    """
+    have = defined(netlist_text)
+    extra = "".join(text + "\n" for name, text in leaf_texts().items() if name not in have)
+
+    def keep(line):
+        match = re.match(r"^\.include\s+circuit/(\w+)\.sp\s*$", line)
+        return not (match and match.group(1) in have)
+
+    deck = "\n".join(line for line in deck_text.split("\n") if keep(line))
+    return deck, netlist_text + "\n" + extra
 
 
 def assemble(deck_text, header_text, netlist_text):

@@ -1,89 +1,121 @@
 #!/usr/bin/env python3
-"""IF DC shift from a 1 mV gate step: bleeder coupler, quad coupler and one switch.
+"""IF DC shift from a 1 mV step in series with one switch gate, in this mixer and the reference mixer.
 
-The switch step sits in series with the gate of xm_pp alone, inserted into a copy of
-switch_quad. The reference mixer is the same netlist with its bleeder couplers' bias
-pins on vdd, so the bleeder is off while its gates still load the LO.
+Prints switch_cut_db (20 log10 of the reference's shift over this mixer's) with the shifts
+beside it, and bleeder_ratio, the shift from the same step at one bleeder coupler's bias pin
+over this mixer's switch shift. The reference mixer is circuit/mixer.sp with its bleeder
+couplers' bias pins on vdd. The cut is printed only when the quad-gate LO amplitudes of the
+two mixers agree within 0.1 dB.
 """
 import argparse
 import concurrent.futures
-import importlib.util
+import math
+import os
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from allquiet import spice  # noqa: E402
+from allquiet import measure, spice, steps  # noqa: E402
 
+DECK = ROOT / "benches" / "bias_step.sp"
+MIXER = ROOT / "circuit" / "mixer.sp"
 STEP = 1e-3
-LIMIT = 0.1  # bleeder shift over one switch's shift in the reference mixer
+LO_HZ = 2.43e9
+STOP = 200e-9
+PERIODS = 97  # whole LO periods a window, two windows before the stop
+AMPLITUDE_DB = 0.1
+
+# drain, gate and source of the stepped switch
+SWITCH = ("out_p", "quad_gate_p", "common_p")
+BLEEDER_GATE = "bleed_gate_p"
 
 CASES = {
-    "none": {"step_bleed": 0, "step_quad": 0, "step_switch": 0},
-    "bleeder": {"step_bleed": STEP, "step_quad": 0, "step_switch": 0},
-    "quad": {"step_bleed": 0, "step_quad": STEP, "step_switch": 0},
-    "switch": {"step_bleed": 0, "step_quad": 0, "step_switch": STEP},
-    "reference_none": {"step_bleed": 0, "step_quad": 0, "step_switch": 0},
-    "reference_switch": {"step_bleed": 0, "step_quad": 0, "step_switch": STEP},
+    "none": ("mixer", {}),
+    "bleeder": ("mixer", {"step_bleed": STEP}),
+    "switch": ("mixer", {"step_switch": STEP}),
+    "reference_none": ("reference", {}),
+    "reference_switch": ("reference", {"step_switch": STEP}),
 }
 
 
-def offset_reader():
-    path = ROOT / "benches" / "mixer_offset.py"
-    spec = importlib.util.spec_from_file_location("mixer_offset", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.offset_mv
+def decks(mixer_text, netlist_text):
+    """Netlists of this mixer and the reference mixer, each with both steps in place."""
+    stepped = steps.step_switch(netlist_text, *SWITCH, "step_switch")
+    mixer_text = steps.step_coupler_bias(mixer_text, BLEEDER_GATE, "step_bleed")
+    return {"mixer": stepped + "\n" + mixer_text,
+            "reference": stepped + "\n" + steps.reference_mixer(mixer_text)}
 
 
-def switch_step(quad_text):
-    """Put a source in series with the gate of xm_pp."""
-    pattern = re.compile(r"^(xm_pp \S+) quad_gate_p ", re.M)
-    if len(pattern.findall(quad_text)) != 1:
-        raise SystemExit("bias_step: switch_quad has no single xm_pp driven from quad_gate_p")
-    text = pattern.sub(r"\1 gate_step ", quad_text)
-    return text.replace(".ends", "vstep_switch gate_step quad_gate_p {step_switch}\n.ends", 1)
+def levels(path):
+    """IF DC level and quad-gate LO amplitude over the last window of one run."""
+    waves = measure.read_wrdata(path, ["if_diff", "supply_current", "quad_gate"])
+    window = PERIODS / LO_HZ
+    time = waves["time"]
+    measure.check_run(time, waves["supply_current"], STOP, window)
+    level = measure.window_mean(time, waves["if_diff"], STOP - window, STOP)
+    amplitude = abs(measure.fourier_term(time, waves["quad_gate"], LO_HZ, STOP - window, STOP))
+    return level, amplitude
 
 
-def reference_mixer(deck_text):
-    """Bleeder couplers' bias pins on vdd."""
-    text, count = re.subn(r"^(xbleed_[pn] \S+ \S+) \S+ coupler", r"\1 vdd coupler", deck_text, flags=re.M)
-    if count != 2:
-        raise SystemExit("bias_step: the deck has no pair of bleeder couplers")
-    return text
+def cut_db(reference_shift, shift):
+    """How far this mixer's shift lies under the reference's, in dB."""
+    if reference_shift == 0 or shift == 0:
+        raise measure.MeasurementError("a step moved the IF level by exactly zero")
+    return 20 * math.log10(abs(reference_shift) / abs(shift))
+
+
+def figures(results):
+    """Figures from the (level, amplitude) of each case."""
+    shift = {case: results[case][0] - results["none"][0] for case in ("bleeder", "switch")}
+    shift["reference_switch"] = results["reference_switch"][0] - results["reference_none"][0]
+    values = {f"{case}_shift_uv": 1e6 * value for case, value in shift.items()}
+    values["bleeder_ratio"] = abs(shift["bleeder"] / shift["switch"])
+    amplitude_db = 20 * math.log10(results["none"][1] / results["reference_none"][1])
+    values["quad_gate_ratio_db"] = amplitude_db
+    if abs(amplitude_db) <= AMPLITUDE_DB:
+        values["switch_cut_db"] = cut_db(shift["reference_switch"], shift["switch"])
+    else:
+        print(f"bias_step: no switch_cut_db: quad-gate LO amplitudes differ by {amplitude_db:.3f} dB", file=sys.stderr)
+    return values
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical", choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default="typical", choices=sorted(spice.CORNERS),
+                        help="outside signoff: the corner whose kit models to load")
+    parser.add_argument("--folder", help="outside signoff: run folder")
     args = parser.parse_args()
-    offset_mv = offset_reader()
-    deck = (ROOT / "benches" / "bias_step.sp").read_text()
-    cells = spice.leaf_texts()
-    cells["switch_quad"] = switch_step(cells["switch_quad"])
-    netlist = "\n".join(cells.values())
-    folder = ROOT / "build" / "sim" / f"bias_step-{args.corner}"
+
+    if "SIGNOFF_HEADER" in os.environ:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        header = spice.header(args.corner)
+        netlist = spice.leaf_netlist()
+        folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"bias_step-{args.corner}")
 
     def simulate(case):
-        params = " ".join(f"{name}={value}" for name, value in CASES[case].items())
-        header = spice.header(args.corner) + f".param {params}\n"
-        text = reference_mixer(deck) if case.startswith("reference") else deck
-        spice.run(spice.assemble(text, header, netlist), folder / case, "bias_step")
-        return offset_mv(folder / case / "mixer_offset.txt")
+        mixer, values = CASES[case]
+        params = {"step_bleed": 0, "step_switch": 0, **values}
+        case_header = header + ".param " + " ".join(f"{name}={value}" for name, value in params.items()) + "\n"
+        deck_text, complete = spice.complete(DECK.read_text(), netlists[mixer])
+        spice.run(spice.assemble(deck_text, case_header, complete), folder / case, "bias_step")
+        return levels(folder / case / "bias_step.txt")
 
-    # single-threaded ngspice sessions side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CASES)) as pool:
-        offsets = dict(zip(CASES, pool.map(simulate, CASES)))
+    def run_all():
+        # one single-threaded ngspice session a case, side by side
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+            results = dict(zip(CASES, pool.map(simulate, CASES)))
+        return figures(results)
 
-    shifts = {case: offsets[case] - offsets["none"] for case in ("bleeder", "quad", "switch")}
-    shifts["reference_switch"] = offsets["reference_switch"] - offsets["reference_none"]
-    for case, shift in shifts.items():
-        print(f"{case}_shift_uv = {shift * 1e3:.4g}")
-    ratio = abs(shifts["bleeder"] / shifts["reference_switch"])
-    print(f"bleeder_over_reference_switch = {ratio:.4g}")
-    print("bias_step: " + ("met" if ratio < LIMIT else "MISSED") + f" (limit {LIMIT})")
-    return 0 if ratio < LIMIT else 1
+    try:
+        netlists = decks(MIXER.read_text(), netlist)
+    except steps.WiringError as error:
+        print(f"bias_step: {error}", file=sys.stderr)
+        return 1
+    return measure.report("bias_step", run_all, errors=(spice.SimulationError,))
 
 
 if __name__ == "__main__":

@@ -58,7 +58,7 @@ def main():
         label = args.corner + (f"-{args.vdd}V" if args.vdd else "") + (f"-{args.temp}C" if args.temp is not None else "")
         folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"mixer_tran-{label}")
         vdd = args.vdd or spice.CORNERS[args.corner]["vdd"]
-    deck_text = pathlib.Path(args.deck).read_text()
+    deck_text, netlist = spice.complete(pathlib.Path(args.deck).read_text(), netlist)
 
     def figures():
         small_gain, current, gate_db = measure_level(deck_text, header, netlist, folder / "small", SMALL_DBM)

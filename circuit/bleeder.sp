@@ -7,10 +7,11 @@ xtop mid bleed_gate_p vdd vdd sg13_lv_pmos w=135u l=0.13u ng=54 as=26.4p ad=25.6
 xbottom bleed bleed_gate_n mid mid sg13_lv_pmos w=135u l=0.13u ng=54 as=26.4p ad=25.65p ps=161.1u pd=155.5u   ; same as xtop
 
 * SPLITTER
-* Half the pair's current each at twice the pair's density. A small bleed node swings
-* less charge, which cuts the pulse's lag behind the LO crossing.
-xsplit_p common_p cascode_gate bleed bleed sg13_lv_pmos w=35u l=0.13u ng=14 as=7.4p ad=6.65p ps=45.92u pd=40.32u   ; 1.1 mA, 31 uA/um, gm/ID 6.1 from the L=0.13 table
-xsplit_n common_n cascode_gate bleed bleed sg13_lv_pmos w=35u l=0.13u ng=14 as=7.4p ad=6.65p ps=45.92u pd=40.32u   ; same as xsplit_p
+* Half the pair's current each at about three times the pair's density. A small bleed node
+* swings less charge, which cuts the pulse's lag behind the LO crossing, and a small drain
+* adds little to the common node.
+xsplit_p common_p cascode_gate bleed bleed sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u   ; 1.1 mA, 55 uA/um, gm/ID 4.6 from the L=0.13 table
+xsplit_n common_n cascode_gate bleed bleed sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u   ; same as xsplit_p
 
 * REPLICA
 * One finger of the pair and a splitter at the same density, gates of the pair on the
@@ -18,7 +19,7 @@ xsplit_n common_n cascode_gate bleed bleed sg13_lv_pmos w=35u l=0.13u ng=14 as=7
 * pair's drain sits at the crossing.
 xtop_rep mid_rep diode vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 40 uA, one finger at the pair's 16 uA/um
 xbottom_rep bleed_rep diode mid_rep mid_rep sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; same as xtop_rep
-xsplit_rep diode bias_in bleed_rep bleed_rep sg13_lv_pmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u   ; 40 uA at the splitters' 31 uA/um
+xsplit_rep diode bias_in bleed_rep bleed_rep sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; 40 uA at the splitters' 55 uA/um
 
 * CASCODE LEVEL
 * 40 uA in rsil sets the splitter gate 50 mV under the pair's gate

@@ -125,3 +125,57 @@ def test_startup_post_exit_codes(tmp_path):
     (tmp_path / "startup.txt").write_text("garbled\n")
     broken = subprocess.run([sys.executable, script, str(tmp_path), "1.2"], capture_output=True, text=True)
     assert broken.returncode == 1 and broken.stdout == ""
+
+
+# BIAS_STEP
+def write_bias_step(path, level, amplitude, stop=200e-9):
+    time = uneven_time(stop, 80000)
+    if_diff = level + 0.05 * np.sin(2 * np.pi * 4.86e9 * time)
+    quad_gate = 2 * amplitude * np.sin(2 * np.pi * 2.43e9 * time)
+    write_table(path, time, if_diff, np.full_like(time, 4e-3), quad_gate)
+
+
+def test_bias_step_levels_of_known_signal(tmp_path):
+    bench = load("bias_step")
+    write_bias_step(tmp_path / "run.txt", -3e-3, 0.37)
+    level, amplitude = bench.levels(tmp_path / "run.txt")
+    assert level == pytest.approx(-3e-3, abs=2e-5)
+    assert amplitude == pytest.approx(0.74, rel=0.01)
+
+
+def test_bias_step_refuses_truncated_or_garbled_run(tmp_path):
+    bench = load("bias_step")
+    write_bias_step(tmp_path / "run.txt", -3e-3, 0.37, stop=150e-9)
+    with pytest.raises(measure.MeasurementError, match="stop time"):
+        bench.levels(tmp_path / "run.txt")
+    (tmp_path / "run.txt").write_text("0 1\n")
+    with pytest.raises(measure.MeasurementError):
+        bench.levels(tmp_path / "run.txt")
+
+
+def test_bias_step_cut_in_both_orders():
+    bench = load("bias_step")
+    assert bench.cut_db(-600e-6, -300e-6) == pytest.approx(6.02, abs=0.01)
+    assert bench.cut_db(-300e-6, -600e-6) == pytest.approx(-6.02, abs=0.01)
+    assert bench.cut_db(600e-6, -300e-6) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(measure.MeasurementError):
+        bench.cut_db(-600e-6, 0.0)
+
+
+def bias_step_results(reference_amplitude=0.74):
+    return {"none": (1e-3, 0.74), "bleeder": (1e-3 + 2e-6, 0.74), "switch": (1e-3 - 200e-6, 0.74),
+            "reference_none": (2e-3, reference_amplitude), "reference_switch": (2e-3 - 800e-6, reference_amplitude)}
+
+
+def test_bias_step_figures_of_known_shifts():
+    values = load("bias_step").figures(bias_step_results())
+    assert values["switch_shift_uv"] == pytest.approx(-200, abs=1e-6)
+    assert values["reference_switch_shift_uv"] == pytest.approx(-800, abs=1e-6)
+    assert values["switch_cut_db"] == pytest.approx(12.04, abs=0.01)
+    assert values["bleeder_ratio"] == pytest.approx(0.01, rel=1e-6)
+
+
+def test_bias_step_prints_no_cut_for_unequal_lo_amplitudes():
+    values = load("bias_step").figures(bias_step_results(reference_amplitude=0.74 * 10 ** (0.2 / 20)))
+    assert "switch_cut_db" not in values
+    assert values["quad_gate_ratio_db"] == pytest.approx(-0.2, abs=1e-6)

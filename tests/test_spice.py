@@ -44,3 +44,20 @@ def test_leaf_netlist_holds_every_listed_cell():
     for name in spice.LEAVES:
         assert f".subckt {name} " in netlist
     assert ".subckt core " not in netlist and ".subckt allquiet_mixer " not in netlist
+
+
+def test_complete_adds_missing_leaves_and_drops_defined_level():
+    extracted = ".subckt core vdd vss\nx0 a b c vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    deck = "* title\n.include circuit/core.sp\n.include circuit/mixer.sp\n.end\n"
+    deck_text, netlist = spice.complete(deck, extracted)
+    assert ".include circuit/core.sp" not in deck_text
+    assert ".include circuit/mixer.sp" in deck_text
+    assert ".subckt load_buffer " in netlist and ".subckt reference " in netlist
+    assert netlist.count(".subckt core ") == 1
+
+
+def test_complete_leaves_full_netlist_alone():
+    deck = "* title\n.include circuit/core.sp\n.end\n"
+    deck_text, netlist = spice.complete(deck, spice.leaf_netlist())
+    assert deck_text == deck
+    assert netlist.strip() == spice.leaf_netlist().strip()

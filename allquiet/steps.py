@@ -1,0 +1,101 @@
+"""DC steps in series with a gate of the mixer, for LO-running transients."""
+import re
+
+SWITCH_MODELS = ("sg13_lv_nmos",)
+
+
+class WiringError(ValueError):
+    """The netlist does not hold the devices or instances that a step needs."""
+
+
+def logical_lines(text):
+    """Netlist lines with '+' continuations joined."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def coupler_pins(mixer_text, gate):
+    """Name and pins (in, gate, bias) of the coupler that drives net gate."""
+    found = []
+    for line in logical_lines(mixer_text):
+        fields = line.split()
+        if len(fields) >= 5 and fields[0].lower().startswith("x") and fields[4] == "coupler" and fields[2] == gate:
+            found.append(fields[:4])
+    if len(found) != 1:
+        raise WiringError(f"{len(found)} couplers drive {gate}, one expected")
+    return found[0]
+
+
+def rewire_coupler_bias(mixer_text, gate, bias):
+    """Move the bias pin of the coupler on gate to net bias."""
+    name, pin_in, pin_gate, _ = coupler_pins(mixer_text, gate)
+    pattern = re.compile(rf"^({re.escape(name)}\s+{re.escape(pin_in)}\s+{re.escape(pin_gate)}\s+)\S+", re.M)
+    text, count = pattern.subn(rf"\g<1>{bias}", mixer_text)
+    if count != 1:
+        raise WiringError(f"coupler {name} is not on one line")
+    return text
+
+
+def step_coupler_bias(mixer_text, gate, parameter):
+    """A DC source of value {parameter} in series with the bias pin of the coupler on gate."""
+    _, _, _, bias = coupler_pins(mixer_text, gate)
+    text = rewire_coupler_bias(mixer_text, gate, f"{gate}_bias_step")
+    source = f"v{parameter} {gate}_bias_step {bias} {{{parameter}}}\n"
+    return _before_ends(text, "allquiet_mixer", source)
+
+
+def reference_mixer(mixer_text, bleeder_gates=("bleed_gate_p", "bleed_gate_n")):
+    """The same mixer with its bleeder off: the bleeder couplers' bias pins on vdd."""
+    for gate in bleeder_gates:
+        mixer_text = rewire_coupler_bias(mixer_text, gate, "vdd")
+    return mixer_text
+
+
+def step_switch(netlist_text, drain, gate, source, parameter):
+    """A DC source of value {parameter} in series with the gate of one switch.
+
+    The switch is every MOS line, in one subcircuit, whose drain, gate and source are the
+    nets named (drain and source either way round), so an extracted core whose switch is
+    drawn as several devices is stepped whole.
+    """
+    lines = logical_lines(netlist_text)
+    owner, hits = None, {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            owner = fields[1]
+        elif fields and fields[0].lower().startswith(".ends"):
+            owner = None
+        elif len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5] in SWITCH_MODELS:
+            terminals = {fields[1], fields[3]}
+            if fields[2] == gate and terminals == {drain, source}:
+                hits.setdefault(owner, []).append(index)
+    if len(hits) != 1 or None in hits:
+        raise WiringError(f"the switch {drain}/{gate}/{source} stands in {len(hits)} subcircuits, one expected")
+    (owner, indices), = hits.items()
+    stepped = f"{gate}_step"
+    for index in indices:
+        fields = lines[index].split()
+        fields[2] = stepped
+        lines[index] = " ".join(fields)
+    text = "\n".join(lines)
+    return _before_ends(text, owner, f"v{parameter} {stepped} {gate} {{{parameter}}}\n")
+
+
+def _before_ends(text, subcircuit, addition):
+    """Insert lines just before the .ends of one subcircuit."""
+    lines = text.split("\n")
+    inside = False
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1] == subcircuit
+        elif inside and fields and fields[0].lower().startswith(".ends"):
+            lines.insert(index, addition.rstrip("\n"))
+            return "\n".join(lines)
+    raise WiringError(f"no subcircuit {subcircuit}")
