@@ -21,8 +21,10 @@ xout_lo bias_lo pmos_gate vdd vdd sg13_lv_pmos w=74.08u l=0.5u ng=8 as=16.85p ad
 xout_follower bias_follower pmos_gate vdd vdd sg13_lv_pmos w=101.86u l=0.5u ng=11 as=20.74p ad=20.74p ps=115.6u pd=115.6u   ; 55 uA, gm/ID 18 from the L=0.5 table
 
 * SUNK OUTPUT
-* Fingers are 8 % narrower than the core's, because the output drain sits above the diode's and the L = 2 NMOS has gds/ID near 0.4 /V.
-xout_bleed bias_bleed nmos_gate vss vss sg13_lv_nmos w=47.68u l=2u ng=8 as=10.85p ad=9.059p ps=63.24u pd=50.72u   ; 40 uA, gm/ID 16 from the L=2 table
+* Same fingers as the core's diode. The output drain sits near the diode's Vds at typical,
+* 0.19 V below it at slow_cold and 0.16 V above it at fast_hot, so the share moves by -9% and
+* +8% there (gds/ID near 0.4 /V at L = 2 um), and the drain keeps 50 mV over Vdsat at slow_cold.
+xout_bleed bias_bleed nmos_gate vss vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u   ; 40 uA, gm/ID 16 from the L=2 table
 
 * GATE LINE DECOUPLING
 xdecap_p pmos_gate vdd cap_cmim w=20u l=20u   ; 0.6 pF
