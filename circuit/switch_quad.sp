@@ -1,20 +1,20 @@
 .subckt switch_quad common_p common_n quad_gate_p quad_gate_n out_p out_n bias_in bias_gate vss
 * SWITCHES
-* 40 um, a third of the width that weak inversion at the crossing would want, because the
-* switches' source junctions and the off switch's overlap are most of the common node's
-* capacitance. Common node on the inner strips.
-xm_pp out_p quad_gate_p common_p vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.6p ad=9.1p ps=43.04u pd=53.64u   ; 21 uA/um and gm/ID 10.3 at full current, 10.6 uA/um and gm/ID 12.7 at half, L=0.13 table
-xm_pn out_n quad_gate_n common_p vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.6p ad=9.1p ps=43.04u pd=53.64u   ; same as xm_pp
-xm_np out_n quad_gate_p common_n vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.6p ad=9.1p ps=43.04u pd=53.64u   ; same as xm_pp
-xm_nn out_p quad_gate_n common_n vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.6p ad=9.1p ps=43.04u pd=53.64u   ; same as xm_pp
+* 30 um, a quarter of the width that weak inversion at the crossing would want, because the
+* switches' source junctions and the off switch's overlap load the common node, where they
+* pass a switch's gate error to IF. Common node on the inner strips.
+xm_pp out_p quad_gate_p common_p vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.7p ad=7.2p ps=32.28u pd=42.88u   ; 28 uA/um and gm/ID 9.4 at full current, 14 uA/um and gm/ID 11.8 at half, L=0.13 table
+xm_pn out_n quad_gate_n common_p vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.7p ad=7.2p ps=32.28u pd=42.88u   ; same as xm_pp
+xm_np out_n quad_gate_p common_n vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.7p ad=7.2p ps=32.28u pd=42.88u   ; same as xm_pp
+xm_nn out_p quad_gate_n common_n vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.7p ad=7.2p ps=32.28u pd=42.88u   ; same as xm_pp
 
 * REPLICA
-* 40 uA in 3.4 um is near the density of a switch at the crossing with half the
+* 40 uA in 2.55 um is near the density of a switch at the crossing with half the
 * transconductor current. Its source sits on an rsil level that tracks the transconductor's
 * overdrive under constant-gm bias. The level is 0.10 V, below the common node's lowest
 * point with the bleeder running, because at 1.08 V and 105 C a higher LO common mode
 * drives the conducting switch into triode at the LO peak.
-xrep bias_in bias_in copy vss sg13_lv_nmos w=3.4u l=0.13u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u   ; 40 uA, 11.8 uA/um, gm/ID 12.3 from the L=0.13 table
+xrep bias_in bias_in copy vss sg13_lv_nmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u   ; 40 uA, 15.7 uA/um, gm/ID 11.3 from the L=0.13 table
 xcopy copy vss vss rsil w=0.5u l=178u b=0             ; 2.5 kohm, 0.10 V at 40 uA
 
 * GATE BIAS FILTER
