@@ -235,3 +235,78 @@ Cases of the second reading
        vdd, equal quad-gate LO amplitude in both mixers) is in
        doc/model.rst; benches/bias_step.py already builds its reference
        mixer that way.
+
+Review of the first circuit
+---------------------------
+
+A reading of the first circuit (netlists, benches, the bleed-pulse plot and a
+clean-clone signoff run) found five cases. Runs are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - R1
+     - A 1 mV step on one switch gate moved the IF DC by 603 uV with the
+       bleeder and 660 uV without, a cut of 0.8 dB where the switch_noise row
+       needs 6 dB. The charge of the common-node capacitance and the output
+       conductance into the node carry the error, and the bleeder does not
+       touch them.
+     - serious
+     - Terms split on copies of the netlist, then three recorded attempts on
+       the core (doc/switch_noise.rst, doc/failures.rst). The kept core has
+       30 um switches, an 80 um transconductor, 20 um splitters and 0.6 pF
+       quad couplers. The row stays unmet and pending with its best figure,
+       because the charge held on the common node through each bleed pulse
+       returns through the other switch, and a 6 dB cut needs under about
+       150 fF of effective common-node capacitance.
+     - Own row switch_step_cut from ``benches/bias_step.py`` at the three
+       corners (signoff run): 3.88, 1.95 and 2.65 dB at typical, slow_cold
+       and fast_hot. The split is ``tools/switch_terms.py --revision
+       6b2cccf`` (table in doc/switch_noise.rst).
+   * - R2
+     - The offset row ran at typical only, while every binding row holds at
+       the worst corner.
+     - serious
+     - The lock's offset row names all three corners, 30 fixed-seed samples
+       at each.
+     - signoff run, row offset at typical, slow_cold and fast_hot (README).
+   * - R3
+     - The bleeder's bias node sat at 0.135 V at slow_cold (0.18 V with the
+       real reference), and the reference's sinking output gave 23% under its
+       share there.
+     - serious
+     - The sinking output has the core diode's fingers again (it was 8%
+       narrower for a drain above the diode's). The splitter replica's level
+       was tried at 600 and 280 ohm and moved the node by under 7 mV, because
+       the replica chain sets the diode node, so it was left at 1.2 kohm.
+     - ``tools/sim.py benches/mixer_op.sp`` at each corner: sink drain 0.160,
+       0.270 and 0.392 V at slow_cold, typical and fast_hot, Vds - Vdsat
+       53 mV at slow_cold, share of the transconductor's bias current 0.43,
+       0.48 and 0.51 against 0.47 drawn.
+   * - R4
+     - ``benches/bias_step.sp`` repeated the wiring of circuit/mixer.sp by
+       hand, so the two could drift apart. They had: the deck lacked the
+       mixer's wire loads, and read the reference's shift as 658.1 uV
+       against 659.9 uV.
+     - minor
+     - The bench now builds its decks from circuit/mixer.sp
+       (allquiet/steps.py): the step sources go in series with the couplers'
+       bias pins and with the gate of every device whose drain, gate and
+       source are out_p, quad_gate_p and common_p, so it also finds the
+       switch in an extracted core drawn as several devices.
+     - tests/test_steps.py (schematic and extracted-style netlists, a missing
+       switch and one in two subcircuits must fail).
+   * - R5
+     - The plan's IF common-mode rule assumed a 0.07 V sink Vdsat, and its
+       hot drop budget left out the x1.12 of ff with bcs.
+     - minor
+     - The plan's headroom table was corrected. The built follower already
+       kept its sink's margin.
+     - ``benches/mixer_levels.sp`` at slow_cold (finding 8 above) and the
+       crossings in doc/crossings.rst.

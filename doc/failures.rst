@@ -122,3 +122,61 @@ Switch gate error not cut by the bleeder
    The 120 um switches, the 140 um transconductor and the splitters put a
    large capacitance there. This is open and stands on signoff/pending under
    switch_noise.
+
+Core redesign for switch noise
+------------------------------
+
+The failures below were met while the core was resized for the switch-step
+cut (own row switch_step_cut, at least 6 dB at every corner). The cut is the
+reference mixer's IF DC shift over this mixer's for 1 mV on one switch gate,
+from ``benches/bias_step.py``. Each attempt's figures come from the schematic,
+from runs of that bench and of ``benches/mixer_tran.py`` on the changed netlist.
+The analysis is in doc/switch_noise.rst.
+
+Attempt 1, smaller common node
+   Switches 120 to 40 um, splitters 35 to 20 um and the transconductor 140 to
+   100 um, each with its replica scaled. The cut rose from 0.79 to 2.10 dB at
+   typical and from 0.74 to 1.10 dB at slow_cold, with gain 9.90 and 8.42 dB.
+   It missed because the reference mixer's own shift fell almost as much as
+   this mixer's (503 against 395 uV at typical), so most of the common-node
+   charge is common to both. Kept as the base of the next attempts.
+
+Attempt 2, lower LO amplitude at the quad
+   Attempt 1 with 0.6 pF quad couplers, 0.37 V a gate instead of 0.41 V. The
+   reference's direct term grows as the amplitude falls, the charge terms do
+   not. The cut was 2.73 dB at typical and 1.26 dB at slow_cold, with gain 9.71
+   and 8.27 dB. It missed because the charge terms of this mixer (400 uV at
+   typical) still exceed half the reference's shift. Kept.
+
+Attempt 3, cascoded transconductor
+   Attempt 2 with a 50 um cascode on each transconductor side, its gate 0.48 V
+   over the replica's gate from 85 uA in a 5.6 kohm rsil, and 880 ohm loads for
+   the gain. The cut was 3.23 dB at typical and 1.66 dB at slow_cold, with gain
+   10.22 and 8.06 dB, but -6.03 dB at fast_hot. The cascode's level follows
+   1/(mobility R) under constant-gm bias and grows by 1.35 at 105 C, which
+   puts the cascode in triode under the common node, and in the reference
+   mixer the transconductor too. The common node (0.50 to 0.63 V) cannot hold
+   two saturation voltages and keep the switch condition at 1.08 V. Dropped.
+
+Bleeder sink short of its share at slow_cold
+   The reference's sinking output for the bleeder had fingers 8% narrower than
+   its diode's, for a drain above the diode's. At slow_cold its drain sits
+   0.19 V under the diode's Vds, so it gave 0.38 of the transconductor's bias
+   current against 0.47. The fingers are now the diode's, which gives 0.43
+   there, 0.475 at typical and 0.51 at fast_hot, a bleed pulse about 10%
+   stronger and 0.3 to 1 dB more cut.
+
+LO amplitudes of the two mixers apart at fast_hot
+   With the sink at its full share, the quad-gate LO amplitude of the reference
+   mixer fell 0.11 dB under this mixer's at fast_hot, and the bench printed no
+   cut there (its limit is 0.1 dB). The bleeder's gates load the LO source
+   differently when the pair is biased off. The 30 um switches and 80 um
+   transconductor of the kept core bring it to 0.094 dB. A 0.5 pF quad coupler
+   gave more cut at typical but 0.17 dB there, and was not kept.
+
+Bias-step deck without the mixer's wire loads
+   The first ``benches/bias_step.sp`` repeated the wiring of mixer.sp by hand
+   and left out its wire loads on the RF, LO, output and IF nets. The
+   reference shift read 658.1 uV where the mixer's own wiring gives 659.9 uV.
+   The bench now builds its decks from circuit/mixer.sp and finds the switch by
+   its drain, gate and source nets.
