@@ -13,6 +13,7 @@ CORNERS = {
     "slow_cold": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     "fast_hot": {"process": "ff", "vdd": 1.32, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 }
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 # the leaf cells, in the order of signoff/allquiet.toml; core.sp and mixer.sp include none
 LEAVES = ["coupler", "transconductor", "switch_quad", "bleeder", "load_buffer", "reference"]
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -40,15 +41,29 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def header(corner, temp=None, vdd=None):
-    """The model lines of a corner, in the form that signoff writes."""
+def header(corner, temp=None, vdd=None, res=None, cap=None, hbt=None):
+    """The model lines of a corner, in the form that signoff writes.
+
+    res, cap and hbt (typ, bcs or wcs) replace the corner's passive corners, for runs at the
+    crossings of the ranges outside signoff. The HBT line is written only when hbt is given,
+    because the mixer has no HBT.
+    """
     values = CORNERS[corner]
+    passives = {"res": res, "cap": cap, "hbt": hbt}
+    for kind, choice in passives.items():
+        if choice is not None and choice not in PASSIVE_CORNERS:
+            raise ValueError(f"{kind} corner {choice!r} is not one of {', '.join(PASSIVE_CORNERS)}")
+    changed = "".join(f" {kind}={choice}" for kind, choice in passives.items() if choice is not None)
     models = kit() / "models"
     lines = [
-        f"* {corner}",
+        f"* {corner}{changed}",
         f".lib {models / 'cornerMOSlv.lib'} mos_{values['process']}",
-        f".lib {models / 'cornerRES.lib'} res_{values['res']}",
-        f".lib {models / 'cornerCAP.lib'} cap_{values['cap']}",
+        f".lib {models / 'cornerRES.lib'} res_{res or values['res']}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap or values['cap']}",
+    ]
+    if hbt is not None:
+        lines.append(f".lib {models / 'cornerHBT.lib'} hbt_{hbt}")
+    lines += [
         f".temp {values['temp'] if temp is None else temp}",
         f".param vdd={values['vdd'] if vdd is None else vdd}",
     ]

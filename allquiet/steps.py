@@ -56,12 +56,11 @@ def reference_mixer(mixer_text, bleeder_gates=("bleed_gate_p", "bleed_gate_n")):
     return mixer_text
 
 
-def step_switch(netlist_text, drain, gate, source, parameter):
-    """A DC source of value {parameter} in series with the gate of one switch.
+def find_device(netlist_text, drain, gate, source):
+    """Subcircuit and line numbers of every MOS whose drain, gate and source are the nets named.
 
-    The switch is every MOS line, in one subcircuit, whose drain, gate and source are the
-    nets named (drain and source either way round), so an extracted core whose switch is
-    drawn as several devices is stepped whole.
+    Drain and source count either way round. The device must stand in exactly one subcircuit,
+    so an extracted core whose device is drawn as several fingers is found whole.
     """
     lines = logical_lines(netlist_text)
     owner, hits = None, {}
@@ -72,12 +71,17 @@ def step_switch(netlist_text, drain, gate, source, parameter):
         elif fields and fields[0].lower().startswith(".ends"):
             owner = None
         elif len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5] in SWITCH_MODELS:
-            terminals = {fields[1], fields[3]}
-            if fields[2] == gate and terminals == {drain, source}:
+            if fields[2] == gate and {fields[1], fields[3]} == {drain, source}:
                 hits.setdefault(owner, []).append(index)
     if len(hits) != 1 or None in hits:
-        raise WiringError(f"the switch {drain}/{gate}/{source} stands in {len(hits)} subcircuits, one expected")
+        raise WiringError(f"the device {drain}/{gate}/{source} stands in {len(hits)} subcircuits, one expected")
     (owner, indices), = hits.items()
+    return owner, indices, lines
+
+
+def step_switch(netlist_text, drain, gate, source, parameter):
+    """A DC source of value {parameter} in series with the gate of one switch, every finger of it."""
+    owner, indices, lines = find_device(netlist_text, drain, gate, source)
     stepped = f"{gate}_step"
     for index in indices:
         fields = lines[index].split()
@@ -85,6 +89,35 @@ def step_switch(netlist_text, drain, gate, source, parameter):
         lines[index] = " ".join(fields)
     text = "\n".join(lines)
     return _before_ends(text, owner, f"v{parameter} {stepped} {gate} {{{parameter}}}\n")
+
+
+def device_path(netlist_text, top, drain, gate, source):
+    """Hierarchical name, below an instance of top, of one finger of the device found by its nets."""
+    owner, indices, lines = find_device(netlist_text, drain, gate, source)
+    device = lines[indices[0]].split()[0]
+    children = {}
+    current = None
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            current = fields[1]
+            children.setdefault(current, [])
+        elif fields and fields[0].lower().startswith(".ends"):
+            current = None
+        elif current and fields and fields[0].lower().startswith("x"):
+            cell = [field for field in fields[1:] if "=" not in field][-1]
+            children[current].append((fields[0], cell))
+
+    def paths(cell):
+        if cell == owner:
+            return [[]]
+        return [[instance] + rest for instance, child in children.get(cell, []) if child in children
+                for rest in paths(child)]
+
+    found = paths(top)
+    if len(found) != 1:
+        raise WiringError(f"{owner} stands {len(found)} times under {top}, once expected")
+    return ".".join(found[0] + [device]).lower()
 
 
 def _before_ends(text, subcircuit, addition):

@@ -5,7 +5,9 @@ Prints switch_cut_db (20 log10 of the reference's shift over this mixer's) with 
 beside it, and bleeder_ratio, the shift from the same step at one bleeder coupler's bias pin
 over this mixer's switch shift. The reference mixer is circuit/mixer.sp with its bleeder
 couplers' bias pins on vdd. The cut is printed only when the quad-gate LO amplitudes of the
-two mixers agree within 0.1 dB.
+two mixers agree within 0.1 dB and the transconductor of each keeps its drain Vdsat + 50 mV
+over its source through the LO period, because a transconductor in triode inflates its
+mixer's shift.
 """
 import argparse
 import concurrent.futures
@@ -13,6 +15,8 @@ import math
 import os
 import pathlib
 import sys
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -25,10 +29,12 @@ LO_HZ = 2.43e9
 STOP = 200e-9
 PERIODS = 97  # whole LO periods a window, two windows before the stop
 AMPLITUDE_DB = 0.1
+MARGIN = 0.05  # least transconductor Vds - Vdsat for a cut
 
 # drain, gate and source of the stepped switch
 SWITCH = ("out_p", "quad_gate_p", "common_p")
 BLEEDER_GATE = "bleed_gate_p"
+TRANSCONDUCTOR = ("common_p", "gate_p", "vss")
 
 CASES = {
     "none": ("mixer", {}),
@@ -47,15 +53,35 @@ def decks(mixer_text, netlist_text):
             "reference": stepped + "\n" + steps.reference_mixer(mixer_text)}
 
 
+def probe_margin(deck_text, device):
+    """The deck with the transconductor's Vds - Vdsat saved and written as a fourth column."""
+    vector = f"@n.xdut.{device}.nsg13_lv_nmos"
+    save = "save v(if_p) v(if_n) i(vsup) v(xdut.quad_gate_p) v(xdut.quad_gate_n)"
+    write = "wrdata bias_step.txt if_diff supply_current quad_gate"
+    if deck_text.count(save + "\n") != 1 or deck_text.count(write + "\n") != 1:
+        raise steps.WiringError("the bias_step deck has no single save and wrdata line to extend")
+    deck_text = deck_text.replace(save + "\n", f"{save} {vector}[vds] {vector}[vdss]\n")
+    return deck_text.replace(write + "\n", f"let gm_margin = {vector}[vds] - {vector}[vdss]\n{write} gm_margin\n")
+
+
+def transconductor_path(netlist_text):
+    """Where the stepped side's transconductor sits below the mixer, schematic or extracted."""
+    _, complete = spice.complete(".include circuit/core.sp\n", netlist_text)
+    if "core" not in spice.defined(complete):
+        complete += (ROOT / "circuit" / "core.sp").read_text()
+    return steps.device_path(complete, "allquiet_mixer", *TRANSCONDUCTOR)
+
+
 def levels(path):
-    """IF DC level and quad-gate LO amplitude over the last window of one run."""
-    waves = measure.read_wrdata(path, ["if_diff", "supply_current", "quad_gate"])
+    """IF DC level, quad-gate LO amplitude and least transconductor margin over the last window."""
+    waves = measure.read_wrdata(path, ["if_diff", "supply_current", "quad_gate", "gm_margin"])
     window = PERIODS / LO_HZ
     time = waves["time"]
     measure.check_run(time, waves["supply_current"], STOP, window)
     level = measure.window_mean(time, waves["if_diff"], STOP - window, STOP)
     amplitude = abs(measure.fourier_term(time, waves["quad_gate"], LO_HZ, STOP - window, STOP))
-    return level, amplitude
+    inside = (time >= STOP - window) & (time <= STOP)
+    return level, amplitude, float(np.min(waves["gm_margin"][inside]))
 
 
 def cut_db(reference_shift, shift):
@@ -66,17 +92,21 @@ def cut_db(reference_shift, shift):
 
 
 def figures(results):
-    """Figures from the (level, amplitude) of each case."""
+    """Figures from the (level, amplitude, margin) of each case."""
     shift = {case: results[case][0] - results["none"][0] for case in ("bleeder", "switch")}
     shift["reference_switch"] = results["reference_switch"][0] - results["reference_none"][0]
     values = {f"{case}_shift_uv": 1e6 * value for case, value in shift.items()}
     values["bleeder_ratio"] = abs(shift["bleeder"] / shift["switch"])
     amplitude_db = 20 * math.log10(results["none"][1] / results["reference_none"][1])
     values["quad_gate_ratio_db"] = amplitude_db
-    if abs(amplitude_db) <= AMPLITUDE_DB:
-        values["switch_cut_db"] = cut_db(shift["reference_switch"], shift["switch"])
-    else:
+    values["gm_margin_mv"] = 1e3 * results["none"][2]
+    values["reference_gm_margin_mv"] = 1e3 * results["reference_none"][2]
+    if abs(amplitude_db) > AMPLITUDE_DB:
         print(f"bias_step: no switch_cut_db: quad-gate LO amplitudes differ by {amplitude_db:.3f} dB", file=sys.stderr)
+    elif min(results["none"][2], results["reference_none"][2]) < MARGIN:
+        print("bias_step: no switch_cut_db: a transconductor falls under Vdsat + 50 mV", file=sys.stderr)
+    else:
+        values["switch_cut_db"] = cut_db(shift["reference_switch"], shift["switch"])
     return values
 
 
@@ -84,34 +114,44 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical", choices=sorted(spice.CORNERS),
                         help="outside signoff: the corner whose kit models to load")
+    parser.add_argument("--vdd", type=float, help="outside signoff: supply other than the corner's")
+    parser.add_argument("--temp", type=float, help="outside signoff: temperature other than the corner's")
+    for kind in ("res", "cap", "hbt"):
+        parser.add_argument(f"--{kind}", choices=spice.PASSIVE_CORNERS,
+                            help=f"outside signoff: {kind} corner other than the corner's")
     parser.add_argument("--folder", help="outside signoff: run folder")
+    parser.add_argument("--jobs", type=int, default=len(CASES),
+                        help="outside signoff: ngspice sessions at a time (signoff runs all five together)")
     args = parser.parse_args()
 
     if "SIGNOFF_HEADER" in os.environ:
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        jobs = len(CASES)
     else:
-        header = spice.header(args.corner)
+        header = spice.header(args.corner, args.temp, args.vdd, res=args.res, cap=args.cap, hbt=args.hbt)
         netlist = spice.leaf_netlist()
         folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"bias_step-{args.corner}")
+        jobs = max(1, args.jobs)
 
     def simulate(case):
         mixer, values = CASES[case]
         params = {"step_bleed": 0, "step_switch": 0, **values}
         case_header = header + ".param " + " ".join(f"{name}={value}" for name, value in params.items()) + "\n"
-        deck_text, complete = spice.complete(DECK.read_text(), netlists[mixer])
+        deck_text, complete = spice.complete(probe_margin(DECK.read_text(), device), netlists[mixer])
         spice.run(spice.assemble(deck_text, case_header, complete), folder / case, "bias_step")
         return levels(folder / case / "bias_step.txt")
 
     def run_all():
         # one single-threaded ngspice session a case, side by side
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
             results = dict(zip(CASES, pool.map(simulate, CASES)))
         return figures(results)
 
     try:
         netlists = decks(MIXER.read_text(), netlist)
+        device = transconductor_path(netlists["mixer"])
     except steps.WiringError as error:
         print(f"bias_step: {error}", file=sys.stderr)
         return 1

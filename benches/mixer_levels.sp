@@ -25,7 +25,11 @@ save v(xdut.out_p) v(if_p) v(xdut.xcore.common_p) v(xdut.lo_gate_bias) v(xdut.qu
 + @n.xdut.xcore.xquad.xm_pp.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm_pn.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xbleeder.xsplit_p.nsg13_lv_pmos[ids] @n.xdut.xcore.xtransconductor.xm_p.nsg13_lv_nmos[ids]
 tran 2p 200n 0 4p
-let switch_margin = v(xdut.out_p) - v(xdut.xcore.common_p) - @n.xdut.xcore.xquad.xm_pp.nsg13_lv_nmos[vdss]
+* The off switch's margin means nothing, so only instants where xm_pp carries over a quarter
+* of its peak count; 1 V is added elsewhere to keep them out of the minimum.
+let switch_current = @n.xdut.xcore.xquad.xm_pp.nsg13_lv_nmos[ids]
+let switch_on = switch_current gt (0.25 * vecmax(switch_current))
+let switch_margin = v(xdut.out_p) - v(xdut.xcore.common_p) - @n.xdut.xcore.xquad.xm_pp.nsg13_lv_nmos[vdss] + 1 - switch_on
 let gm_margin = v(xdut.xcore.common_p) - @n.xdut.xcore.xtransconductor.xm_p.nsg13_lv_nmos[vdss]
 let sink_margin = v(if_p) - @n.xdut.xload.xms_p.nsg13_lv_nmos[vdss]
 meas tran out_cm avg v(xdut.out_p) from=100n to=200n

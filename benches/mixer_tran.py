@@ -43,6 +43,9 @@ def main():
                         help="outside signoff: the corner whose kit models to load")
     parser.add_argument("--vdd", type=float, help="outside signoff: supply other than the corner's")
     parser.add_argument("--temp", type=float, help="outside signoff: temperature other than the corner's")
+    for kind in ("res", "cap", "hbt"):
+        parser.add_argument(f"--{kind}", choices=spice.PASSIVE_CORNERS,
+                            help=f"outside signoff: {kind} corner other than the corner's")
     parser.add_argument("--deck", default=str(DECK))
     parser.add_argument("--folder", help="outside signoff: run folder")
     args = parser.parse_args()
@@ -53,9 +56,10 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
-        header = spice.header(args.corner, args.temp, args.vdd)
+        header = spice.header(args.corner, args.temp, args.vdd, res=args.res, cap=args.cap, hbt=args.hbt)
         netlist = spice.leaf_netlist()
         label = args.corner + (f"-{args.vdd}V" if args.vdd else "") + (f"-{args.temp}C" if args.temp is not None else "")
+        label += "".join(f"-{kind}_{getattr(args, kind)}" for kind in ("res", "cap", "hbt") if getattr(args, kind))
         folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"mixer_tran-{label}")
         vdd = args.vdd or spice.CORNERS[args.corner]["vdd"]
     deck_text, netlist = spice.complete(pathlib.Path(args.deck).read_text(), netlist)

@@ -87,9 +87,10 @@ Findings of the first review
        800 ohm loads drop 0.27 V at typical. The LO common mode was lowered
        for this crossing (see failures).
      - Rows conversion_gain_hot_low_supply and compression_hot_low_supply
-       in signoff/allquiet.toml (tt and ff devices at 1.08 V and 105 C), met
-       in signoff run: compression 0.20 dB (tt) and 0.33 dB (ff, bcs
-       passives). Before the fix it was 1.37 and 1.42 dB.
+       in signoff/allquiet.toml, now with tt, ss (wcs) and ff (bcs) devices at
+       1.08 V and 105 C. With the first circuit, compression there was 1.37
+       and 1.42 dB before the fix and 0.20 and 0.33 dB after. The kept core
+       gives 0.25 (tt), 0.24 (ss) and 0.32 dB (ff), doc/crossings.rst.
    * - 6
      - RF coupler divider left out of the gain budget: 0.5 to 1 pF against
        85 to 140 fF of gate loses 0.7 to 2.3 dB.
@@ -107,17 +108,19 @@ Findings of the first review
    * - 7
      - Conducting switch in triode at the LO peak at slow_cold.
      - serious
-     - 120 um switches and an LO common mode set by a 10 um replica on a
-       0.10 V rsil level (circuit/switch_quad.sp).
-     - Planned half circuit at slow_cold (below). ``benches/mixer_levels.sp``
-       at slow_cold, -18 dBm: least switch Vds - Vdsat 0.118 V, and
-       compression -0.09 dB in signoff run.
+     - An LO common mode set by a switch replica on a 0.10 V rsil level
+       (circuit/switch_quad.sp). The switches are now 30 um (see R1).
+     - ``benches/mixer_levels.sp`` at -18 dBm, margin of the conducting
+       switch: 121 mV at slow_cold, 157 mV at typical. At 1.08 V and 105 C it
+       is -72 mV (ff) and -59 mV (ss), see case N1 and doc/crossings.rst.
+       Compression there 0.32 and 0.24 dB (rows at 1.08 V and 105 C).
    * - 8
      - Follower sink starves at the IF trough.
      - serious
      - 1400/1 um followers (Vgs 0.37 V at slow_cold) on 700/1 um sinks.
-     - ``benches/mixer_levels.sp`` at slow_cold, -18 dBm: IF common mode
-       0.45 V, least sink Vds - Vdsat 0.209 V.
+     - ``benches/mixer_levels.sp`` at -18 dBm: least sink Vds - Vdsat
+       207 mV at slow_cold and 138 mV at the worst crossing (ss, 1.08 V,
+       105 C, wcs passives), doc/crossings.rst.
    * - 9
      - The model treats band-limited resistor noise as white.
      - serious
@@ -310,3 +313,70 @@ clean-clone signoff run) found five cases. Runs are on the schematic.
        kept its sink's margin.
      - ``benches/mixer_levels.sp`` at slow_cold (finding 8 above) and the
        crossings in doc/crossings.rst.
+
+Review of the redesigned core
+-----------------------------
+
+A reviewer who had no part in the redesign read the specification, the plan,
+doc/switch_noise.rst and the circuits, and worked the headroom, the bleed
+pulse, the bias and the start-up of the new core at the worst corners, with
+runs of its own on copies. It reported three faults. It found no fault in the
+bleed pulse's coverage (at least 0.888 of the transconductor current across
+the commutation window at slow_cold), in the bleeder's sink at slow_cold
+(53 mV over Vdsat, 12% under its share by the reviewer's count against 4 x
+7.84 uA), or in start-up (0.08 to 3.34 us over the three corners, -40 and
+105 C, 1 and 100 us ramps). It did not read the layout, the tests or the
+offset bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - N1
+     - At 1.08 V and 105 C with -18 dBm of RF, the conducting switch leaves
+       saturation at the LO peak and the IF trough: Vds 0.191 V against a
+       Vdsat of 0.262 V with ff devices (37 uA/um in a 30 um switch), -57 mV
+       with tt devices.
+     - minor
+     - None yet. The load drop at 105 C leaves no LO common mode that also
+       keeps case N2, and a smaller load costs gain at slow_cold, where it is
+       8.20 dB against the 8 dB kept for the extraction. Recorded on
+       signoff/pending (headroom_switch_hot_low_supply); the compression rows
+       at 1.08 V and 105 C cover its effect.
+     - ``benches/mixer_levels.sp`` (margin of the conducting switch only) at
+       ff, 1.08 V, 105 C: -72 mV; ss with wcs: -59 mV. Compression 0.32 and
+       0.24 dB in the rows at 1.08 V and 105 C.
+   * - N2
+     - At slow_cold with -18 dBm of RF, the common node falls to 0.131 V
+       against the transconductor's 0.155 V Vdsat at the lowest point of the
+       LO period (-25 mV, under 50 mV for 8.6% of the period). Near the
+       crossing each switch runs near its replica's density, so the node
+       falls towards the 0.064 V replica level.
+     - minor
+     - As N1: raising the LO common mode worsens N1. Recorded with N1 on
+       signoff/pending. Compression at slow_cold is 0.13 dB.
+     - ``benches/mixer_levels.sp`` at slow_cold, -18 dBm: gm_margin_min
+       -25 mV; 94 mV at -40 dBm.
+   * - N3
+     - With the bleeder off, the reference mixer's common node dips towards
+       the 0.10 V LO level at each crossing, and its transconductor is in
+       triode for 13% of the period at typical, 24% at fast_hot. That raises
+       the reference's shift and with it the switch-step cut: with the
+       reference's LO common mode raised 0.1 V (ideal source, a copy) the cut
+       reads 2.78 dB at typical instead of 3.88 dB, -0.64 instead of 2.65 dB
+       at fast_hot, and 1.97 instead of 1.95 dB at slow_cold.
+     - serious
+     - ``benches/bias_step.py`` now finds the stepped side's transconductor
+       by its nets (drain common_p, gate gate_p, source vss), prints each
+       mixer's least Vds - Vdsat over the window, and prints the cut only when
+       both hold 50 mV, the same rule as the headroom table's. The reference
+       mixer is what the specification defines, so its bias is not changed.
+     - tests/test_benches.py (the cut withheld for a margin under 50 mV in
+       either mixer, the probe on an extracted device name). ``signoff sim
+       signoff/allquiet.toml bias_step --corner typical``: this mixer 164 mV,
+       reference -23 mV, no cut printed.

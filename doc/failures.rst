@@ -180,3 +180,18 @@ Bias-step deck without the mixer's wire loads
    reference shift read 658.1 uV where the mixer's own wiring gives 659.9 uV.
    The bench now builds its decks from circuit/mixer.sp and finds the switch by
    its drain, gate and source nets.
+
+Reference mixer's transconductor in triode
+   The switch-step cuts above were printed with the reference mixer's
+   transconductor in triode at each crossing, because with the bleeder off its
+   common node falls towards the LO replica's 0.10 V level. That raised the
+   reference's shift and the cut: 3.88 dB at typical read 2.78 dB with the
+   reference's LO common mode raised 0.1 V on a copy, and 2.65 dB at fast_hot
+   read -0.64 dB. The bench now withholds the cut when either mixer's
+   transconductor falls under Vdsat + 50 mV.
+
+Switch margin taken over the whole LO period
+   ``benches/mixer_levels.sp`` took the switch's Vds - Vdsat at every instant,
+   so its minimum fell in the off half of the period, where it means nothing,
+   and read -47 mV at typical. The deck now counts only instants where the
+   switch carries over a quarter of its peak current (157 mV at typical).

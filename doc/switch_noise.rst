@@ -171,6 +171,21 @@ transconductor of the kept core the difference is 0.094 dB and the cut is
 printed. The kept core's figures are from ``signoff sim signoff/allquiet.toml
 bias_step`` and ``mixer_tran`` at each corner.
 
+The reference mixer's own operating point
+-----------------------------------------
+
+With the bleeder off, each switch carries half the transconductor's current at
+the crossing, near its replica's density, so the reference mixer's common node
+dips towards the 0.10 V level of the LO common-mode replica, and its
+transconductor spends 13% of the period in triode at typical and 24% at
+fast_hot (design review, case N3). A transconductor in triode has a large
+output conductance, which raises the reference's shift: with the reference's
+LO common mode raised 0.1 V on a copy, the kept core's cut reads 2.78 dB at
+typical, 1.97 dB at slow_cold and -0.64 dB at fast_hot. The cuts in the tables
+above were printed before this was found. The bench now prints each mixer's
+least transconductor Vds - Vdsat and withholds the cut when either falls under
+50 mV, so at the lock's corners it prints the shifts and no cut.
+
 Why 6 dB is out of reach here
 -----------------------------
 

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from allquiet import measure
+from allquiet import measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -132,15 +132,18 @@ def write_bias_step(path, level, amplitude, stop=200e-9):
     time = uneven_time(stop, 80000)
     if_diff = level + 0.05 * np.sin(2 * np.pi * 4.86e9 * time)
     quad_gate = 2 * amplitude * np.sin(2 * np.pi * 2.43e9 * time)
-    write_table(path, time, if_diff, np.full_like(time, 4e-3), quad_gate)
+    # the margin dips to 0.02 V once a period, and to -0.3 V only before the last window
+    margin = 0.1 + 0.08 * np.sin(2 * np.pi * 2.43e9 * time) - np.where(time < 100e-9, 0.4, 0.0)
+    write_table(path, time, if_diff, np.full_like(time, 4e-3), quad_gate, margin)
 
 
 def test_bias_step_levels_of_known_signal(tmp_path):
     bench = load("bias_step")
     write_bias_step(tmp_path / "run.txt", -3e-3, 0.37)
-    level, amplitude = bench.levels(tmp_path / "run.txt")
+    level, amplitude, margin = bench.levels(tmp_path / "run.txt")
     assert level == pytest.approx(-3e-3, abs=2e-5)
     assert amplitude == pytest.approx(0.74, rel=0.01)
+    assert margin == pytest.approx(0.02, abs=2e-3)
 
 
 def test_bias_step_refuses_truncated_or_garbled_run(tmp_path):
@@ -162,9 +165,10 @@ def test_bias_step_cut_in_both_orders():
         bench.cut_db(-600e-6, 0.0)
 
 
-def bias_step_results(reference_amplitude=0.74):
-    return {"none": (1e-3, 0.74), "bleeder": (1e-3 + 2e-6, 0.74), "switch": (1e-3 - 200e-6, 0.74),
-            "reference_none": (2e-3, reference_amplitude), "reference_switch": (2e-3 - 800e-6, reference_amplitude)}
+def bias_step_results(reference_amplitude=0.74, margin=0.1, reference_margin=0.1):
+    return {"none": (1e-3, 0.74, margin), "bleeder": (1e-3 + 2e-6, 0.74, margin),
+            "switch": (1e-3 - 200e-6, 0.74, margin), "reference_none": (2e-3, reference_amplitude, reference_margin),
+            "reference_switch": (2e-3 - 800e-6, reference_amplitude, reference_margin)}
 
 
 def test_bias_step_figures_of_known_shifts():
@@ -179,3 +183,28 @@ def test_bias_step_prints_no_cut_for_unequal_lo_amplitudes():
     values = load("bias_step").figures(bias_step_results(reference_amplitude=0.74 * 10 ** (0.2 / 20)))
     assert "switch_cut_db" not in values
     assert values["quad_gate_ratio_db"] == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_bias_step_prints_no_cut_with_a_transconductor_in_triode():
+    bench = load("bias_step")
+    for margins in ({"reference_margin": 0.03}, {"margin": 0.03}):
+        values = bench.figures(bias_step_results(**margins))
+        assert "switch_cut_db" not in values
+    values = bench.figures(bias_step_results(margin=0.06, reference_margin=-0.02))
+    assert values["gm_margin_mv"] == pytest.approx(60, abs=1e-6)
+    assert values["reference_gm_margin_mv"] == pytest.approx(-20, abs=1e-6)
+
+
+def test_bias_step_probe_names_the_device_and_refuses_other_decks():
+    bench = load("bias_step")
+    deck = bench.probe_margin(bench.DECK.read_text(), "xcore.x7")
+    assert "@n.xdut.xcore.x7.nsg13_lv_nmos[vdss]" in deck
+    assert "wrdata bias_step.txt if_diff supply_current quad_gate gm_margin" in deck
+    with pytest.raises(Exception):
+        bench.probe_margin("* deck\n.control\ntran 1n 1u\n.endc\n", "xcore.x7")
+
+
+def test_bias_step_finds_the_schematic_transconductor():
+    bench = load("bias_step")
+    assert bench.transconductor_path(spice.leaf_netlist() + (ROOT / "circuit" / "mixer.sp").read_text()) == \
+        "xcore.xtransconductor.xm_p"

@@ -16,6 +16,35 @@ def test_header_overrides_supply_and_temperature():
     assert ".temp 105" in header and ".param vdd=1.08" in header
 
 
+def test_header_passive_overrides_replace_only_the_passives():
+    header = spice.header("fast_hot", res="wcs", cap="wcs", hbt="wcs")
+    assert "mos_ff" in header and ".temp 105" in header and ".param vdd=1.32" in header
+    assert "cornerRES.lib res_wcs" in header and "cornerCAP.lib cap_wcs" in header
+    assert "cornerHBT.lib hbt_wcs" in header
+    assert "bcs" not in header
+
+
+def test_header_passive_overrides_are_independent():
+    header = spice.header("slow_cold", res="bcs")
+    assert "mos_ss" in header and "res_bcs" in header and "cap_wcs" in header
+    header = spice.header("slow_cold", cap="bcs")
+    assert "res_wcs" in header and "cap_bcs" in header
+
+
+def test_header_without_overrides_is_unchanged():
+    header = spice.header("typical")
+    lines = header.splitlines()
+    assert lines[0] == "* typical"
+    assert len(lines) == 6 and "HBT" not in header
+    assert spice.header("fast_hot", res=None, cap=None, hbt=None) == spice.header("fast_hot")
+
+
+@pytest.mark.parametrize("kind", ["res", "cap", "hbt"])
+def test_header_refuses_unknown_passive_corner(kind):
+    with pytest.raises(ValueError, match=kind):
+        spice.header("typical", **{kind: "nokit"})
+
+
 def test_header_refuses_unknown_corner():
     with pytest.raises(KeyError):
         spice.header("nokit_corner")

@@ -148,13 +148,14 @@ def main():
     def simulate(job):
         variant, case = job
         cells, mixer = VARIANTS[variant](dict(leaves), mixer_text)
-        netlists = bias_step.decks(mixer, "".join(text + "\n" for text in cells.values()))
+        netlists = bias_step.decks(mixer, "".join(text + "\n" for text in cells.values()) + core_text)
         which, values = bias_step.CASES[case]
         params = {"step_bleed": 0, "step_switch": 0, **values}
         case_header = header + ".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n"
         folder = ROOT / "build" / "sim" / f"switch_terms-{args.corner}-{args.revision or 'tree'}" / variant / case
         # the revision's core.sp stands in for the work tree's
-        deck_text, netlist = spice.complete(deck, netlists[which] + "\n" + core_text)
+        device = bias_step.transconductor_path(netlists[which])
+        deck_text, netlist = spice.complete(bias_step.probe_margin(deck, device), netlists[which])
         spice.run(spice.assemble(deck_text, case_header, netlist), folder, "bias_step")
         return bias_step.levels(folder / "bias_step.txt")
 
