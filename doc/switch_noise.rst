@@ -196,18 +196,21 @@ terms, that is an effective common-node capacitance under about
 I / (2 pi A fLO), 150 fF at typical and 95 fF at slow_cold (the constant-gm
 bias gives the transconductor 0.53 mA there).
 
-On attempt 2 with the bleeder at its full share, 100 fF of ideal negative capacitance on each common node
-(``tools/switch_terms.py baseline common_minus_100f``, typical) moves this
-mixer's shift from -371 to -243 uV and the reference's from -548 to -527 uV, a
+On attempt 2 with the bleeder at its full share, 100 fF of ideal negative
+capacitance on each common node (``tools/switch_terms.py baseline
+common_minus_100f --revision dbbd752``, typical) moves this mixer's shift from -371 to -243 uV and the reference's from -548 to -527 uV, a
 cut of 6.74 dB. So the reference is now mostly direct term and the charge
 terms still dominate this mixer. Narrower switches (30 um) and a narrower
 transconductor (80 um) gave 3.53 and 3.71 dB at typical, both together 3.88 dB
 (the kept core), and a 0.5 pF quad coupler on top 4.27 dB, which was not kept
 because the two mixers' LO amplitudes then differ by 0.17 dB at fast_hot.
-Little is gained per step, because what is left is spread over the
-transconductor's drain and Cgd, the switches' junctions and overlaps, the
-splitter's drain and the wire, each of which costs gain or headroom when it
-shrinks. The row stays on signoff/pending with its best figure.
+On the kept core the same 100 fF leaves the node with a negative capacitance
+and the transient stops, so its common node holds under 100 fF, and the
+memory through the pulse doubles what that charge does. Little is gained per
+step, because what is left is spread over the transconductor's drain and Cgd,
+the switches' junctions and overlaps, the splitter's drain and the wire, each
+of which costs gain or headroom when it shrinks. The row stays on
+signoff/pending with its best figure.
 
 Core after the redesign
 -----------------------
