@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test signoff findings headroom clean
+.PHONY: all venv gmid sim test signoff findings headroom layout layout-plot crossings clean
 
 all: test
 
@@ -10,7 +10,7 @@ venv: $(PYTHON)
 
 $(PYTHON):
 	python3 -m venv .venv
-	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest gdstk
 
 # gm/ID tables, committed as generated files
 gmid: $(PYTHON)
@@ -28,15 +28,75 @@ signoff: $(PYTHON)
 
 LEAVES := $(addprefix circuit/,coupler.sp transconductor.sp switch_quad.sp bleeder.sp load_buffer.sp reference.sp)
 
-# runs recorded in doc/design_review.rst
+# runs recorded in doc/design_review.rst and doc/switch_noise.rst
 findings: $(PYTHON)
-	$(PYTHON) benches/bias_step.py
+	$(PYTHON) benches/bias_step.py --corner $(CORNER)
+	$(PYTHON) tools/switch_terms.py --revision 6b2cccf --workers 4
+	$(PYTHON) tools/switch_terms.py baseline common_minus_100f --revision dbbd752 --workers 4
+	for corner in typical slow_cold fast_hot; do $(PYTHON) tools/sim.py benches/mixer_op.sp --corner $$corner --cells $(LEAVES) --folder build/sim/mixer_op-$$corner || exit 1; done
 	$(PYTHON) tools/sim.py benches/rf_gate_ac.sp --corner $(CORNER) --cells $(LEAVES)
-	$(PYTHON) tools/sim.py benches/mixer_levels.sp --corner slow_cold --param rf_dbm=-18 --cells $(LEAVES)
+	for corner in typical slow_cold; do $(PYTHON) tools/sim.py benches/mixer_levels.sp --corner $$corner --param rf_dbm=-18 --cells $(LEAVES) --folder build/sim/mixer_levels-$$corner || exit 1; done
+	$(PYTHON) tools/sim.py benches/mixer_levels.sp --corner fast_hot --vdd 1.08 --temp 105 --param rf_dbm=-18 --cells $(LEAVES) --folder build/sim/mixer_levels-fast_hot-1.08V-105C
 	$(PYTHON) tools/sim.py benches/core_tran.sp --corner $(CORNER) --cells $(LEAVES)
 
 headroom: $(PYTHON)
 	$(PYTHON) tools/sim.py benches/headroom_op.sp --corner slow_cold
+
+# drawn core: build/gds/core.gds
+layout: $(PYTHON)
+	$(PYTHON) layout/core.py
+
+# doc/core_layout.png, committed as a generated file
+layout-plot: layout
+	$(PYTHON) tools/plot_layout.py build/gds/core.gds doc/core_layout.png
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the supply and temperature ranges,
+# outside signoff, on the schematic. A crossing is its corner (models), supply, temperature
+# and passive corner. Every recipe line runs one ngspice session at a time, so
+# `make -k -j3 crossings` keeps to three. doc/crossings.rst records the figures. The lock's
+# corners run beside them, from the same tree, for comparison.
+CROSSING_typical := typical 1.20 27 typ
+CROSSING_slow_cold := slow_cold 1.08 -40 wcs
+CROSSING_fast_hot := fast_hot 1.32 105 bcs
+CROSSING_x1 := slow_cold 1.32 -40 wcs
+CROSSING_x2 := fast_hot 1.08 105 bcs
+CROSSING_x3 := fast_hot 1.32 105 wcs
+CROSSING_x4 := slow_cold 1.08 -40 bcs
+CROSSING_x5 := fast_hot 1.08 -40 typ
+CROSSING_x6 := slow_cold 1.08 105 wcs
+CROSSINGS := typical slow_cold fast_hot x1 x2 x3 x4 x5 x6
+crossing = $(word $(2),$(CROSSING_$(1)))
+crossing_args = --corner $(call crossing,$(1),1) --vdd $(call crossing,$(1),2) --temp $(call crossing,$(1),3) --res $(call crossing,$(1),4) --cap $(call crossing,$(1),4) --hbt $(call crossing,$(1),4)
+crossing_runs = $(foreach x,$(CROSSINGS),crossing-$(x)-$(1))
+
+crossings: $(foreach bench,mixer_tran bias_step startup_1us startup_100us load_buffer mixer_levels,$(call crossing_runs,$(bench)))
+
+$(call crossing_runs,mixer_tran): crossing-%-mixer_tran: $(PYTHON)
+	mkdir -p build/crossings/$*
+	$(PYTHON) benches/mixer_tran.py $(call crossing_args,$*) --folder build/crossings/$*/mixer_tran > build/crossings/$*/mixer_tran.txt 2>&1
+
+$(call crossing_runs,bias_step): crossing-%-bias_step: $(PYTHON)
+	mkdir -p build/crossings/$*
+	$(PYTHON) benches/bias_step.py $(call crossing_args,$*) --jobs 1 --folder build/crossings/$*/bias_step > build/crossings/$*/bias_step.txt 2>&1
+
+$(call crossing_runs,startup_1us): crossing-%-startup_1us: $(PYTHON)
+	mkdir -p build/crossings/$*
+	$(PYTHON) tools/sim.py benches/startup.sp $(call crossing_args,$*) --param ramp_us=1 --cells $(LEAVES) --folder build/crossings/$*/startup_1us > build/crossings/$*/startup_1us.log 2>&1
+	$(PYTHON) benches/startup.py build/crossings/$*/startup_1us $(call crossing,$*,2) > build/crossings/$*/startup_1us.txt 2>&1
+
+$(call crossing_runs,startup_100us): crossing-%-startup_100us: $(PYTHON)
+	mkdir -p build/crossings/$*
+	$(PYTHON) tools/sim.py benches/startup.sp $(call crossing_args,$*) --param ramp_us=100 --cells $(LEAVES) --folder build/crossings/$*/startup_100us > build/crossings/$*/startup_100us.log 2>&1
+	$(PYTHON) benches/startup.py build/crossings/$*/startup_100us $(call crossing,$*,2) > build/crossings/$*/startup_100us.txt 2>&1
+
+$(call crossing_runs,load_buffer): crossing-%-load_buffer: $(PYTHON)
+	mkdir -p build/crossings/$*
+	$(PYTHON) tools/sim.py benches/load_buffer_ac.sp $(call crossing_args,$*) --cells circuit/load_buffer.sp --folder build/crossings/$*/load_buffer > build/crossings/$*/load_buffer.txt 2>&1
+
+$(call crossing_runs,mixer_levels): crossing-%-mixer_levels: $(PYTHON)
+	mkdir -p build/crossings/$*
+	$(PYTHON) tools/sim.py benches/mixer_levels.sp $(call crossing_args,$*) --param rf_dbm=-18 --cells $(LEAVES) --folder build/crossings/$*/mixer_levels > build/crossings/$*/mixer_levels.txt 2>&1
 
 clean:
 	rm -rf build

@@ -109,20 +109,44 @@ def defined(netlist_text):
     return set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, flags=re.M | re.I))
 
 
+def referenced(text):
+    """Names of the subcircuits that the instance lines of a netlist call."""
+    names = set()
+    for line in text.replace("\n+", " ").split("\n"):
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            positional = [field for field in fields[1:] if "=" not in field]
+            if positional:
+                names.add(positional[-1])
+    return names
+
+
 def complete(deck_text, netlist_text):
     """Deck and netlist for a run where signoff supplies only some cells, such as the extracted core.
 
-    Leaves that the netlist lacks are added from circuit/, and a deck's .include of a level
-    (core.sp, mixer.sp) is dropped where the netlist already defines that level.
+    A deck's .include of a level (core.sp, mixer.sp) is dropped where the netlist already
+    defines that level, and the leaves that the run still calls are added from circuit/, so
+    an extracted core does not bring back the schematic of its own blocks.
     """
     have = defined(netlist_text)
-    extra = "".join(text + "\n" for name, text in leaf_texts().items() if name not in have)
 
     def keep(line):
         match = re.match(r"^\.include\s+circuit/(\w+)\.sp\s*$", line)
         return not (match and match.group(1) in have)
 
     deck = "\n".join(line for line in deck_text.split("\n") if keep(line))
+    levels = "".join((ROOT / "circuit" / f"{match}.sp").read_text()
+                     for match in re.findall(r"^\.include\s+circuit/(\w+)\.sp\s*$", deck, flags=re.M))
+    leaves = leaf_texts()
+    extra, wanted = "", referenced(deck + netlist_text + levels)
+    while True:
+        missing = [name for name in leaves if name in wanted and name not in have]
+        if not missing:
+            break
+        for name in missing:
+            extra += leaves[name] + "\n"
+            have.add(name)
+            wanted |= referenced(leaves[name])
     return deck, netlist_text + "\n" + extra
 
 

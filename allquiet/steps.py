@@ -92,9 +92,15 @@ def step_switch(netlist_text, drain, gate, source, parameter):
 
 
 def device_path(netlist_text, top, drain, gate, source):
-    """Hierarchical name, below an instance of top, of one finger of the device found by its nets."""
+    """Hierarchical name, below an instance of top, of one finger of the device found by its nets.
+
+    The finger is one whose drain pin is on the drain net, so that its Vds reads the right way.
+    """
     owner, indices, lines = find_device(netlist_text, drain, gate, source)
-    device = lines[indices[0]].split()[0]
+    upright = [index for index in indices if lines[index].split()[1] == drain]
+    if not upright:
+        raise WiringError(f"no finger of {drain}/{gate}/{source} has its drain pin on {drain}")
+    device = lines[upright[0]].split()[0]
     children = {}
     current = None
     for line in lines:

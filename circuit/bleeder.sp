@@ -1,4 +1,4 @@
-.subckt bleeder vdd bleed_gate_p bleed_gate_n common_p common_n bias_in bias_gate cascode_gate
+.subckt bleeder vdd bleed_gate_p bleed_gate_n common_p common_n bias_in bias_gate cascode_gate vss
 * SERIES PAIR
 * 54 times the replica, 2.2 mA at the crossing, so the pulse still tops 0.8 of the
 * transconductor current at the edges of the commutation window and limits itself at the centre.
@@ -23,18 +23,12 @@ xsplit_rep diode bias_in bleed_rep bleed_rep sg13_lv_pmos w=0.75u l=0.13u ng=1 a
 
 * CASCODE LEVEL
 * 40 uA in rsil sets the splitter gate 50 mV under the pair's gate
-xlevel diode bias_in bias_in rsil w=0.5u l=86u b=0    ; 1.2 kohm
+xlevel diode bias_in vss rsil w=0.5u l=86u b=0    ; 1.2 kohm
 
 * GATE BIAS FILTERS
-xfilter diode bias_gate bias_gate rsil w=0.5u l=72u b=0   ; 1 kohm
+xfilter diode bias_gate vss rsil w=0.5u l=72u b=0   ; 1 kohm
 xcap bias_gate vdd cap_cmim w=30u l=30u                   ; 1.35 pF
-xfilter_cascode bias_in cascode_gate cascode_gate rsil w=0.5u l=72u b=0
+xfilter_cascode bias_in cascode_gate vss rsil w=0.5u l=72u b=0
 xcap_cascode cascode_gate vdd cap_cmim w=30u l=30u
 
-* WIRE LOADS
-cwire_mid mid vdd 5f
-cwire_bleed bleed vdd 5f
-cwire_mid_rep mid_rep vdd 2f
-cwire_bleed_rep bleed_rep vdd 2f
-cwire_diode diode vdd 3f
 .ends bleeder

@@ -21,6 +21,4 @@ xcopy copy vss vss rsil w=0.5u l=178u b=0             ; 2.5 kohm, 0.10 V at 40 u
 xfilter bias_in bias_gate vss rsil w=0.5u l=72u b=0   ; 1 kohm
 xcap bias_gate vss cap_cmim w=30u l=30u               ; 1.35 pF
 
-* WIRE LOADS
-cwire_copy copy vss 3f
 .ends switch_quad

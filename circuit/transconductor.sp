@@ -17,6 +17,4 @@ xlevel bias_in drain_rep vss rsil w=0.5u l=21u b=0    ; 300 ohm, 25 mV at 85 uA
 xfilter bias_in bias_gate vss rsil w=0.5u l=72u b=0   ; 1 kohm
 xcap bias_gate vss cap_cmim w=30u l=30u               ; 1.35 pF
 
-* WIRE LOADS
-cwire_drain_rep drain_rep vss 3f
 .ends transconductor

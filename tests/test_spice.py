@@ -90,3 +90,13 @@ def test_complete_leaves_full_netlist_alone():
     deck_text, netlist = spice.complete(deck, spice.leaf_netlist())
     assert deck_text == deck
     assert netlist.strip() == spice.leaf_netlist().strip()
+
+
+def test_complete_keeps_the_schematic_blocks_of_an_extracted_core_out():
+    extracted = ".subckt core vdd vss\nX0 a b c vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    _, netlist = spice.complete("* title\n.include circuit/core.sp\n.include circuit/mixer.sp\n.end\n", extracted)
+    for name in ("transconductor", "switch_quad", "bleeder"):
+        assert f".subckt {name} " not in netlist
+    _, schematic = spice.complete("* title\n.include circuit/core.sp\n.end\n", "")
+    for name in ("transconductor", "switch_quad", "bleeder"):
+        assert f".subckt {name} " in schematic

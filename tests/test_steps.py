@@ -59,3 +59,14 @@ def test_coupler_step_sits_between_coupler_and_its_bias_net():
     assert "xbleed_p lo_p bleed_gate_p bleed_gate_p_bias_step coupler" in text
     assert "vstep_bleed bleed_gate_p_bias_step bleed_gate_bias {step_bleed}" in text
     assert "xbleed_n lo_n bleed_gate_n bleed_gate_bias coupler" in text
+
+
+def test_device_path_takes_an_upright_finger_below_the_top():
+    top = ".subckt allquiet_mixer vdd vss\nxcore vdd vss q o core\n.ends\n"
+    assert steps.device_path(EXTRACTED + top, "allquiet_mixer", *SWITCH) == "xcore.x0"
+    assert steps.device_path(EXTRACTED + top, "allquiet_mixer", "common_p", "quad_gate_p", "out_p") == "xcore.x1"
+    flipped = EXTRACTED.replace("X0 out_p quad_gate_p common_p", "X0 common_p quad_gate_p out_p")
+    with pytest.raises(steps.WiringError):
+        steps.device_path(flipped + top, "allquiet_mixer", *SWITCH)
+    with pytest.raises(steps.WiringError):
+        steps.device_path(EXTRACTED, "allquiet_mixer", *SWITCH)
