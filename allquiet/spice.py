@@ -70,6 +70,35 @@ def header(corner, temp=None, vdd=None, res=None, cap=None, hbt=None):
     return "\n".join(lines) + "\n"
 
 
+def add_corner_arguments(parser):
+    """Options that pick the corner of a bench run outside signoff."""
+    parser.add_argument("--corner", default="typical", choices=sorted(CORNERS),
+                        help="outside signoff: the corner whose kit models to load")
+    parser.add_argument("--vdd", type=float, help="outside signoff: supply other than the corner's")
+    parser.add_argument("--temp", type=float, help="outside signoff: temperature other than the corner's")
+    for kind in ("res", "cap", "hbt"):
+        parser.add_argument(f"--{kind}", choices=PASSIVE_CORNERS,
+                            help=f"outside signoff: {kind} corner other than the corner's")
+    parser.add_argument("--folder", help="outside signoff: run folder")
+
+
+def bench_inputs(args, bench):
+    """Header, netlist, run folder and supply of a command bench.
+
+    Under signoff they come from its environment, so the bench runs what signoff lists (the
+    extracted core among them); outside it, from the corner options and the schematic leaves.
+    """
+    if "SIGNOFF_HEADER" in os.environ:
+        return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    label = args.corner + (f"-{args.vdd}V" if args.vdd else "") + (f"-{args.temp}C" if args.temp is not None else "")
+    label += "".join(f"-{kind}_{getattr(args, kind)}" for kind in ("res", "cap", "hbt") if getattr(args, kind))
+    folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"{bench}-{label}")
+    return (header(args.corner, args.temp, args.vdd, res=args.res, cap=args.cap, hbt=args.hbt), leaf_netlist(),
+            folder, args.vdd or CORNERS[args.corner]["vdd"])
+
+
 def cells(paths):
     """Leaf cells and levels, concatenated as one netlist."""
     return "".join(pathlib.Path(path).read_text() + "\n" for path in paths)

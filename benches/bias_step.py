@@ -112,28 +112,12 @@ def figures(results):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical", choices=sorted(spice.CORNERS),
-                        help="outside signoff: the corner whose kit models to load")
-    parser.add_argument("--vdd", type=float, help="outside signoff: supply other than the corner's")
-    parser.add_argument("--temp", type=float, help="outside signoff: temperature other than the corner's")
-    for kind in ("res", "cap", "hbt"):
-        parser.add_argument(f"--{kind}", choices=spice.PASSIVE_CORNERS,
-                            help=f"outside signoff: {kind} corner other than the corner's")
-    parser.add_argument("--folder", help="outside signoff: run folder")
+    spice.add_corner_arguments(parser)
     parser.add_argument("--jobs", type=int, default=len(CASES),
                         help="outside signoff: ngspice sessions at a time (signoff runs all five together)")
     args = parser.parse_args()
-
-    if "SIGNOFF_HEADER" in os.environ:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        jobs = len(CASES)
-    else:
-        header = spice.header(args.corner, args.temp, args.vdd, res=args.res, cap=args.cap, hbt=args.hbt)
-        netlist = spice.leaf_netlist()
-        folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"bias_step-{args.corner}")
-        jobs = max(1, args.jobs)
+    header, netlist, folder, _ = spice.bench_inputs(args, "bias_step")
+    jobs = len(CASES) if "SIGNOFF_HEADER" in os.environ else max(1, args.jobs)
 
     def simulate(case):
         mixer, values = CASES[case]

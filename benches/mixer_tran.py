@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Run benches/mixer_tran.sp once a drive level and print gain_db, compression_db and power_mw."""
 import argparse
-import os
 import pathlib
 import sys
 
@@ -39,29 +38,10 @@ def evaluate(path, dbm):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical", choices=sorted(spice.CORNERS),
-                        help="outside signoff: the corner whose kit models to load")
-    parser.add_argument("--vdd", type=float, help="outside signoff: supply other than the corner's")
-    parser.add_argument("--temp", type=float, help="outside signoff: temperature other than the corner's")
-    for kind in ("res", "cap", "hbt"):
-        parser.add_argument(f"--{kind}", choices=spice.PASSIVE_CORNERS,
-                            help=f"outside signoff: {kind} corner other than the corner's")
+    spice.add_corner_arguments(parser)
     parser.add_argument("--deck", default=str(DECK))
-    parser.add_argument("--folder", help="outside signoff: run folder")
     args = parser.parse_args()
-
-    if "SIGNOFF_HEADER" in os.environ:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header = spice.header(args.corner, args.temp, args.vdd, res=args.res, cap=args.cap, hbt=args.hbt)
-        netlist = spice.leaf_netlist()
-        label = args.corner + (f"-{args.vdd}V" if args.vdd else "") + (f"-{args.temp}C" if args.temp is not None else "")
-        label += "".join(f"-{kind}_{getattr(args, kind)}" for kind in ("res", "cap", "hbt") if getattr(args, kind))
-        folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"mixer_tran-{label}")
-        vdd = args.vdd or spice.CORNERS[args.corner]["vdd"]
+    header, netlist, folder, vdd = spice.bench_inputs(args, "mixer_tran")
     deck_text, netlist = spice.complete(pathlib.Path(args.deck).read_text(), netlist)
 
     def figures():

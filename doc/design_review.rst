@@ -102,9 +102,12 @@ Findings of the first review
        (fast_hot) as the 2.44 GHz term in the mixer_tran transient. This is
        more than the 0.5 dB the plan expected, because the transconductor's
        effective gate capacitance is about 0.3 to 0.5 pF: the starved common
-       node multiplies its Cgd. The gain rows still hold: 9.35, 7.54 and
-       11.19 dB at typical, slow_cold and fast_hot (signoff run). Larger RF
-       couplers are the remedy if a later change needs the margin.
+       node multiplies its Cgd. The gain rows still held with the first
+       circuit: 9.35, 7.54 and 11.19 dB at typical, slow_cold and fast_hot
+       (signoff run). The kept core's 80 um transconductor loads the coupler
+       less: -1.19, -1.02 and -1.38 dB on the schematic (signoff sim
+       mixer_tran at each corner). Larger RF couplers are the remedy if a
+       later change needs the margin.
    * - 7
      - Conducting switch in triode at the LO peak at slow_cold.
      - serious
