@@ -281,7 +281,8 @@ clean-clone signoff run) found five cases. Runs are on the schematic.
      - serious
      - The lock's offset row names all three corners, 30 fixed-seed samples
        at each.
-     - signoff run, row offset at typical, slow_cold and fast_hot (README).
+     - signoff run (.ci/run at commit bd35b9f), row offset at the three
+       corners: 3 sigma within -5.4 to 5.9 mV, worst at fast_hot.
    * - R3
      - The bleeder's bias node sat at 0.135 V at slow_cold (0.18 V with the
        real reference), and the reference's sinking output gave 23% under its

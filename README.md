@@ -8,11 +8,11 @@ LO crosses, so the switching quad carries little current while it commutates. It
 a flicker corner at IF of 5 MHz or less. Supply 1.08 to 1.32 V, -40 to 105 C.
 
 ```
-  lo_p/lo_n ──couplers──┬──> switch_quad (4 NMOS, 120 um) ──> out_p/out_n ──> load_buffer ──> if_p/if_n
+  lo_p/lo_n ──couplers──┬──> switch_quad (4 NMOS, 30 um) ──> out_p/out_n ──> load_buffer ──> if_p/if_n
                         │         ^ common_p/common_n            (rsil 800 ohm,   (NMOS followers
                         │         │                                2 pF to vdd)    into 1 kohm || 1 pF)
                         └──> bleeder: series PMOS pair ─> bleed ─> PMOS splitter pair ─┘
-  rf_p/rf_n ──couplers─────> transconductor (2 NMOS, common source, 0.85 mA a side)
+  rf_p/rf_n ──couplers─────> transconductor (2 NMOS, 80 um, common source, 0.85 mA a side)
   reference (constant-gm beta multiplier, rsil, start-up) ──> bias currents to each block's replica
 ```
 
@@ -23,33 +23,65 @@ none while it commutates.
 
 ![Bleed pulse and quad current over two LO periods](doc/bleed_pulse.png)
 
+The bleeder removes the quad's direct switching noise, but a switch's slow gate error also
+reaches IF through the charge of the common-node capacitance, which the bleeder does not remove.
+The core was resized for a small common node (doc/switch_noise.rst). The switch-step cut, the
+transistor-level measure of what the bleeder does for switch noise, is still well short of the
+6 dB that the switch-noise row asks.
+
 ## Results
 
-The first circuit is built in transistors (schematic, with junction areas and estimated wire
-loads); no block is drawn yet. Figures are from `signoff run signoff/allquiet.toml` on the
-schematic, at the corners of the lock: typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
-wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). Rows of the model are not measured
-yet, because the behavioural model is not built.
+Figures are from `signoff run signoff/allquiet.toml` and `signoff run signoff/core.toml` by
+.ci/run in a clean clone at commit bd35b9f, at the corners of the lock: typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V,
+-40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The core (transconductor,
+quad, bleeder) is simulated as extracted from its layout (capacitance only), and every other
+block from its schematic (junction areas, estimated wire loads). Rows of the model are not
+measured yet, because the behavioural model is not built.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain, typical (function_typical) | at least 6 dB | 9.35 dB | typical | schematic | met |
-| Conversion gain | at least 6 dB | 7.54 dB | slow_cold | schematic (the row asks for extracted) | met on the schematic |
-| Compression at -18 dBm | at most 1 dB | 0.10 dB | fast_hot | schematic (the row asks for extracted) | met on the schematic |
-| IF offset, 3 sigma of 30 samples | at most 30 mV | 7.47 mV | typical | schematic | met |
-| Power, LO drive excluded | at most 6 mW | 5.01 mW | typical | schematic | met |
-| Start-up settling | at most 10 us | 3.32 us | slow_cold, -40 C, 100 us ramp | schematic | met |
-| Gain at 1.08 V, 105 C (own row) | at least 6 dB | 9.26 dB | tt devices | schematic | met |
-| Compression at 1.08 V, 105 C (own row) | at most 1 dB | 0.33 dB | ff devices, bcs | schematic | met |
+| Conversion gain, typical (function_typical) | at least 6 dB | 9.19 dB | typical | extracted core | met |
+| Conversion gain | at least 6 dB | 7.90 dB | slow_cold | extracted core | met |
+| Compression at -18 dBm | at most 1 dB | 0.25 dB | fast_hot | extracted core | met |
+| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 5.9 mV | fast_hot | extracted core (the bench now simulates the schematic, as the row states) | met |
+| Power, LO drive excluded | at most 6 mW | 5.32 mW | typical | extracted core | met |
+| Start-up settling | at most 10 us | 3.32 us | slow_cold, -40 C, 100 us ramp | extracted core | met |
+| Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.90 dB | slow_cold | extracted core | met |
+| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 9.01 dB | see doc/crossings.rst | extracted core | met |
+| Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.30 dB | see doc/crossings.rst | extracted core | met |
+| Switch-step cut (own row switch_step_cut) | at least 6 dB | none printed | every corner | extracted core | not measured, pending |
+| Bleeder step over switch step (own row) | at most 0.1 | 3e-4 | fast_hot | extracted core | met |
 | DSB noise figure at 10 MHz | at most 14 dB | | | model | not measured, pending |
 | Flicker corner | at most 5 MHz | | | model | not measured, pending |
 | Flicker corner, stretch | at most 1 MHz | | | model | not measured |
 | Switch noise cut at 100 kHz | at least 6 dB | | | model | not measured, pending |
 | Model against transistors, gain | within 1 dB | | | model | not measured, pending |
 
-Every unmet row and every part not built yet stands in [signoff/pending](signoff/pending). Note
-that LO-running transients of the schematic show the bleeder cutting a switch's low-frequency gate
-error by only 0.8 dB (doc/design_review.rst), so the switch-noise row is at risk.
+The switch-step cut is the reference mixer's IF DC shift over this mixer's for 1 mV on one
+switch gate (`benches/bias_step.py`). The bench withholds the cut, because the reference mixer's
+transconductor falls under Vdsat + 50 mV at each crossing, which inflates the reference's shift.
+Before that rule the schematic read 3.88, 1.95 and 2.65 dB at typical, slow_cold and fast_hot, and
+with the reference's LO common mode raised 0.1 V on a copy it reads 2.78, 1.97 and -0.64 dB
+(doc/switch_noise.rst, doc/design_review.rst). Every unmet row and every part not built yet stands
+in [signoff/pending](signoff/pending).
+
+The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
+1.08 V, passives against transistors) were run once on the schematic and are recorded in
+doc/crossings.rst. The conducting switch leaves saturation at the LO peak at 1.08 V and 105 C,
+where compression still holds at 0.32 dB, and the gain at ss, 1.08 V, -40 C with bcs passives is
+7.92 dB, under the 8 dB kept for the extraction's margin.
+
+## Layout
+
+The core is drawn by `layout/core.py`, a gdstk script that places the kit's own PCells (made one
+at a time by `layout/device.py` under `$PYTHON_EXE`) and draws the straps by hand. The
+transconductor pair, each switch pair and the splitter pair are common-centroid, the bleeder's
+series pair sits on the axis, and every array has dummies at its ends and its own taps. The core
+is 76.2 x 191.3 um (14,571 um2), clean in KLayout DRC and matched by netgen LVS (signoff run
+signoff/core.toml). Its extraction puts 413 fF of wiring capacitance on the core, 30 fF of it on
+each common node.
+
+![Drawn core](doc/core_layout.png)
 
 ## Pins
 
@@ -63,10 +95,11 @@ error by only 0.8 dB (doc/design_review.rst), so the switch-noise row is at risk
 
 ## Use
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with a
-venv (numpy, scipy, matplotlib and pytest from PyPI), GNU make, patch, and `signoff`, the
-sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that everything that failed stands on signoff/pending.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the
+klayout module in `$PYTHON_EXE` (for the kit's PCells), Python 3.11 with a venv (numpy, scipy,
+matplotlib, pytest and gdstk from PyPI), GNU make, patch, and `signoff`, the sign-off command
+installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything that failed stands on signoff/pending.
 
 The whole-mixer transient at typical, printing gain, compression and power:
 
@@ -76,18 +109,22 @@ The tests:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/, `make gmid` regenerates the
-gm/ID tables in gmid/tables, and `make findings` repeats the runs recorded in
-doc/design_review.rst. CI (`.ci/run`) runs the tests and then signoff, and prints signoff/pending.
+`make layout` draws build/gds/core.gds, `make signoff` runs `signoff run` on every configuration
+in signoff/, `make gmid` regenerates the gm/ID tables in gmid/tables, `make findings` repeats the
+runs recorded in doc/design_review.rst and doc/switch_noise.rst, and `make -k -j3 crossings`
+repeats the runs of doc/crossings.rst. CI (`.ci/run`) runs the tests, draws the core, runs
+signoff on both configurations side by side, and prints signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit | one subcircuit a file: coupler, transconductor, switch_quad, bleeder, load_buffer, reference, with core.sp and mixer.sp (top `allquiet_mixer`) above them |
-| benches | ngspice decks: mixer_tran, mixer_offset, startup (the signoff benches), block benches and the runs of the design review |
-| allquiet | Python: running ngspice at a corner, and the measurements of the benches |
+| benches | ngspice decks: mixer_tran, mixer_offset, startup, bias_step (the signoff benches), block benches and the runs of the design review |
+| allquiet | Python: running ngspice at a corner, the measurements of the benches, and DC steps at the mixer's gates |
+| layout | the gdstk script of the drawn core and its PCell helper |
 | gmid | gm/ID table generator and the generated tables (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 to 2 um, three corners) |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design review, design failures, behavioural model rules |
-| tests | tests of the measurements and benches; tests/faults holds planted faults, tests/cases test inputs |
+| signoff | the configurations, the locked limits and the pending list |
+| doc | design review, design failures, switch noise at the common node, crossings, behavioural model rules, plots |
+| tools | the term split of the switch-step shift, plots, junction areas, one-deck runs |
+| tests | tests of the measurements, benches and layout script; tests/faults holds planted faults, tests/cases test inputs |
