@@ -43,7 +43,7 @@ measured yet, because the behavioural model is not built.
 | Conversion gain, typical (function_typical) | at least 6 dB | 9.19 dB | typical | extracted core | met |
 | Conversion gain | at least 6 dB | 7.90 dB | slow_cold | extracted core | met |
 | Compression at -18 dBm | at most 1 dB | 0.25 dB | fast_hot | extracted core | met |
-| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 5.9 mV | fast_hot | extracted core (the bench now simulates the schematic, as the row states) | met |
+| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.7 mV | fast_hot | schematic, as the row states (CI run at cb1f09e; 5.9 mV with the extracted core at bd35b9f) | met |
 | Power, LO drive excluded | at most 6 mW | 5.32 mW | typical | extracted core | met |
 | Start-up settling | at most 10 us | 3.32 us | slow_cold, -40 C, 100 us ramp | extracted core | met |
 | Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.90 dB | slow_cold | extracted core | met |
