@@ -133,6 +133,9 @@ def run(deck_text, folder, name="run"):
     return log
 
 
+LEVEL_INCLUDE = re.compile(r"^\.include\s+circuit/(\w+)\.sp\s*$", re.M)
+
+
 def defined(netlist_text):
     """Names of the subcircuits that a netlist defines."""
     return set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, flags=re.M | re.I))
@@ -160,12 +163,12 @@ def complete(deck_text, netlist_text):
     have = defined(netlist_text)
 
     def keep(line):
-        match = re.match(r"^\.include\s+circuit/(\w+)\.sp\s*$", line)
+        match = LEVEL_INCLUDE.match(line)
         return not (match and match.group(1) in have)
 
     deck = "\n".join(line for line in deck_text.split("\n") if keep(line))
     levels = "".join((ROOT / "circuit" / f"{match}.sp").read_text()
-                     for match in re.findall(r"^\.include\s+circuit/(\w+)\.sp\s*$", deck, flags=re.M))
+                     for match in LEVEL_INCLUDE.findall(deck))
     leaves = leaf_texts()
     extra, wanted = "", referenced(deck + netlist_text + levels)
     while True:

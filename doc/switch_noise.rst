@@ -112,9 +112,13 @@ Attempts
 --------
 
 Each attempt is a distinct change of the core, with the cut and the gain at
-typical and slow_cold (``build/exp`` runs of ``benches/bias_step.py`` and
-``benches/mixer_tran.py`` on the changed netlist, schematic). The cut at
-fast_hot is given too, because it decided the choice.
+typical and slow_cold, from the measurements of ``benches/bias_step.py`` and
+``benches/mixer_tran.py`` on the changed netlist (schematic, with the wire
+loads of the time). Attempts 1 and 3 ran on copies edited by a scratch script
+that the project does not keep; attempt 2 is commit 5a22425, its successor
+with the bleeder at full share dbbd752 and the kept core a02a186, each
+repeatable with ``benches/bias_step.py --corner CORNER`` at that revision. The
+cut at fast_hot is given too, because it decided the choice.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +220,8 @@ Core after the redesign
 -----------------------
 
 Operating point of the whole mixer with the LO at rest (the crossing state,
-bleeder carrying all of the transconductor's current), schematic.
+bleeder carrying all of the transconductor's current), schematic at commit
+a02a186, ``tools/sim.py benches/mixer_op.sp --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +258,7 @@ bleeder carrying all of the transconductor's current), schematic.
 The transconductor carries more at the crossing than its 0.85 mA mean, because
 the bleeder lifts the common node and with it the pair's drain.
 
-.. list-table:: Kept core, schematic, signoff sim at each corner
+.. list-table:: Kept core, schematic at commit a02a186, signoff sim at each corner
    :header-rows: 1
 
    * - Figure
