@@ -2,7 +2,8 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test signoff findings headroom layout layout-plot crossings clean
+.PHONY: all venv gmid sim test signoff findings headroom layout layout-plot crossings model-sweeps model-grid block-diagram clean
+.PHONY: sweeps sweep-core sweep-lo sweep-rf sweep-supply sweep-plots
 
 all: test
 
@@ -97,6 +98,52 @@ $(call crossing_runs,load_buffer): crossing-%-load_buffer: $(PYTHON)
 $(call crossing_runs,mixer_levels): crossing-%-mixer_levels: $(PYTHON)
 	mkdir -p build/crossings/$*
 	$(PYTHON) tools/sim.py benches/mixer_levels.sp $(call crossing_args,$*) --param rf_dbm=-18 --cells $(LEAVES) --folder build/crossings/$*/mixer_levels > build/crossings/$*/mixer_levels.txt 2>&1
+
+# SWEEPS
+# Gain on transistors over LO power, RF power, supply and temperature, outside signoff, with the
+# core as drawn and extracted now. Each sweep writes its table under doc/sweeps/ (generated
+# files, failed points kept) and exits 1 when a point failed. A sweep runs three ngspice sessions
+# at a time, so make sweeps runs them one after another, even under -j.
+SWEEP_CORE := build/extracted/core_signoff.spice
+SWEEPS := $(PYTHON) tools/sweeps.py
+
+# signoff sim lists the extracted core in the cells of its runs
+sweep-core: layout
+	signoff sim signoff/allquiet.toml startup --corner typical --out build/sweeps/extract
+	$(SWEEPS) core build/sweeps/extract $(SWEEP_CORE)
+
+sweep-lo: sweep-core
+	$(SWEEPS) lo --core $(SWEEP_CORE)
+
+sweep-rf: sweep-core
+	$(SWEEPS) rf --core $(SWEEP_CORE)
+
+sweep-supply: sweep-core
+	$(SWEEPS) supply --core $(SWEEP_CORE)
+
+# doc/plots/gain_*.png from the tables, committed as generated files
+sweep-plots: $(PYTHON)
+	$(PYTHON) tools/plot_sweeps.py
+
+sweeps: $(PYTHON)
+	status=0; \
+	for sweep in sweep-lo sweep-rf sweep-supply sweep-plots; do $(MAKE) $$sweep || status=1; done; \
+	exit $$status
+
+# MODEL RECORDS
+# Model runs on the extracted core, outside CI: gain and NF against LO power, output noise and NF
+# against IF (doc/sweeps/model_*.rst), and the phase grid doubled and shifted by half a step.
+model-sweeps: sweep-core
+	$(PYTHON) tools/model_sweeps.py --core $(SWEEP_CORE)
+	$(PYTHON) tools/plot_model.py doc/plots/noise_if.png
+
+model-grid: $(PYTHON)
+	$(PYTHON) benches/model.py --corner $(CORNER) --folder build/model_grid/base
+	$(PYTHON) benches/model.py --corner $(CORNER) --uniform-phases 32 --crossing-phases 17 --phase-shift 0.5 --folder build/model_grid/doubled
+
+# doc/plots/block_diagram.png, committed as a generated file
+block-diagram: $(PYTHON)
+	$(PYTHON) tools/plot_block_diagram.py doc/plots/block_diagram.png
 
 clean:
 	rm -rf build

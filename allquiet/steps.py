@@ -2,6 +2,7 @@
 import re
 
 SWITCH_MODELS = ("sg13_lv_nmos",)
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class WiringError(ValueError):
@@ -56,11 +57,12 @@ def reference_mixer(mixer_text, bleeder_gates=("bleed_gate_p", "bleed_gate_n")):
     return mixer_text
 
 
-def find_device(netlist_text, drain, gate, source):
+def find_device(netlist_text, drain, gate, source, models=SWITCH_MODELS):
     """Subcircuit and line numbers of every MOS whose drain, gate and source are the nets named.
 
-    Drain and source count either way round. The device must stand in exactly one subcircuit,
-    so an extracted core whose device is drawn as several fingers is found whole.
+    Drain and source count either way round, and None matches any net. The device must stand
+    in exactly one subcircuit, so an extracted core whose device is drawn as several fingers is
+    found whole, and every finger must sit on the same pair of channel nets.
     """
     lines = logical_lines(netlist_text)
     owner, hits = None, {}
@@ -70,25 +72,35 @@ def find_device(netlist_text, drain, gate, source):
             owner = fields[1]
         elif fields and fields[0].lower().startswith(".ends"):
             owner = None
-        elif len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5] in SWITCH_MODELS:
-            if fields[2] == gate and {fields[1], fields[3]} == {drain, source}:
-                hits.setdefault(owner, []).append(index)
+        elif len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5] in models:
+            channel = {fields[1], fields[3]}
+            if fields[2] == gate and all(net is None or net in channel for net in (drain, source)):
+                if drain is None or source is None or channel == {drain, source}:
+                    hits.setdefault(owner, []).append(index)
     if len(hits) != 1 or None in hits:
         raise WiringError(f"the device {drain}/{gate}/{source} stands in {len(hits)} subcircuits, one expected")
     (owner, indices), = hits.items()
+    channels = {frozenset((lines[index].split()[1], lines[index].split()[3])) for index in indices}
+    if len(channels) != 1:
+        raise WiringError(f"the device {drain}/{gate}/{source} matches fingers on {len(channels)} channel nets, one expected")
     return owner, indices, lines
 
 
-def step_switch(netlist_text, drain, gate, source, parameter):
-    """A DC source of value {parameter} in series with the gate of one switch, every finger of it."""
-    owner, indices, lines = find_device(netlist_text, drain, gate, source)
-    stepped = f"{gate}_step"
+def step_switch(netlist_text, drain, gate, source, parameter, value=None, models=SWITCH_MODELS):
+    """A DC source in series with the gate of one device, every finger of it.
+
+    The source is named v{parameter} and its value is {parameter} unless value gives another
+    (a PWL, for steps at set times).
+    """
+    owner, indices, lines = find_device(netlist_text, drain, gate, source, models)
+    stepped = f"{gate}_{parameter}"
     for index in indices:
         fields = lines[index].split()
         fields[2] = stepped
         lines[index] = " ".join(fields)
     text = "\n".join(lines)
-    return _before_ends(text, owner, f"v{parameter} {stepped} {gate} {{{parameter}}}\n")
+    value = value or f"{{{parameter}}}"
+    return _before_ends(text, owner, f"v{parameter} {stepped} {gate} {value}\n")
 
 
 def device_path(netlist_text, top, drain, gate, source):

@@ -50,8 +50,10 @@ Findings of the first review
        across the window; the pair may exceed it and limit itself. The
        replica is a finger of each pair device and a splitter, so its drain
        sits where the real one does at the crossing.
-     - The model's window-weighted residual at the three corners comes with
-       the model. An early block run (``benches/core_tran.sp``, ideal bias
+     - ``signoff sim signoff/allquiet.toml model`` on the extracted core: the
+       quad's current over the commutation windows (0.3 rad each side of
+       each crossing) is 0.029, 0.104 and 0.012 of the reference mixer's at
+       typical, slow_cold and fast_hot (residual_quad_current). An early block run (``benches/core_tran.sp``, ideal bias
        currents, with the first 0.20 V LO level; its window analysis was a
        scratch script that the project does not keep) showed a least bleed
        in the window of 0.96 of the transconductor current at typical and
@@ -63,8 +65,11 @@ Findings of the first review
      - serious
      - The fault that must move a model figure takes the bleeder couplers'
        bias pins to the quad's LO bias net, which leaves the pair off.
-     - Comes with the model (pending row bleeder_fault), since switch_noise
-       is a model row.
+     - Fault bleeder_on_quad_bias in signoff/allquiet.toml. The model on the
+       schematic at typical prints a cut of -0.22 dB with it (3.08 dB
+       without), but the row misses 6 dB already, so signoff cannot see the
+       fault turn a pass into a fail; it stands on signoff/pending with
+       that reason.
    * - 4
      - The start-up row passes a reference resting at zero, whose supply
        current is within 2% of its own final value.
@@ -129,8 +134,12 @@ Findings of the first review
      - serious
      - Transfers from .ac in each band k fLO +- fIF; the model splits at
        the quad outputs (doc/model.rst).
-     - Comes with the model: NF moves less than 0.5 dB when the RF coupler
-       resistance is scaled by 10 and by 0.1.
+     - tests/test_model_circuit.py, the model on the schematic at typical:
+       NF 6.30 dB as drawn, 6.74 dB at ten times the coupler resistance and
+       6.86 dB at a tenth. The second moves 0.55 dB, over the 0.5 dB asked,
+       and stays in as a listed miss: at 500 ohm the coupler shunts the gate
+       at RF and gain falls 0.59 dB, about the NF's rise. A model that took
+       the coupler noise as white in every band would move NF by several dB.
    * - 10
      - Failed runs turn into passes: a failed meas keeps its old value, a
        failed .op becomes a transient start.
@@ -148,15 +157,18 @@ Findings of the first review
      - serious
      - At least 8 phases within 0.3 rad of each crossing, weighted by
        spacing; figures move under 0.2 dB when the count doubles.
-     - Comes with the model (its convergence check and a grid shifted by half
-       a step).
+     - The model on the schematic at typical with 16 uniform and 9 crossing
+       phases, then 32 and 17 shifted by half a step: gain 9.53 and 9.63 dB,
+       NF 6.30 and 6.32 dB, flicker corner 0.112 and 0.110 MHz, switch-noise
+       cut 3.08 and 3.04 dB, each under 0.2 dB apart; also
+       tests/test_model.py on a smooth switching function.
    * - 12
      - NF referred to 290 K with the source resistors at the corner
        temperature.
      - minor
      - Source resistors held at 290 K in the model's decks.
-     - Comes with the model: NF with the sources at 290 K and at the corner
-       temperature, compared once.
+     - The model prints both (signoff sim, extracted core): 5.53 and 5.28 dB
+       at slow_cold (-40 C), 7.11 and 7.36 dB at fast_hot (105 C).
 
 Headroom at slow_cold
 ---------------------
@@ -221,10 +233,12 @@ Cases of the second reading
        switch moves the IF DC by 603 uV in this mixer and 658 uV in the
        reference mixer, a cut of 0.8 dB. The direct term alone would have
        been cut by the near-zero residual (finding 2). The case held.
-     - Not built yet: the rule (low-frequency transfers from LO-running
-       transients with a DC step at each gate) is in doc/model.rst, and the
-       switch_noise row is pending with this figure. The circuit will need a
-       smaller common-node capacitance.
+     - Built: the model takes the switches' and the bleeder's k = 0 term
+       from LO-running transients (doc/model.rst). On the extracted core it
+       prints a cut of 2.3, 1.0 and 0.8 dB at typical, slow_cold and fast_hot,
+       where frozen phases alone would have read 7.8 dB at slow_cold and
+       9.4 dB at fast_hot (switch_noise_cut_frozen_only_db). switch_noise
+       stays on signoff/pending.
    * - 2
      - The allowed 0.55 V drop breaks the quad's headroom at 105 C and
        1.08 V.
@@ -236,11 +250,12 @@ Cases of the second reading
    * - 3
      - A reference mixer with its bleeder gates tied to vdd loads the LO and
        inflates the switch-noise cut.
-     - Not run: the reference mixer belongs to the model.
-     - Not built yet: the rule (bleeder off by its couplers' bias pins on
-       vdd, equal quad-gate LO amplitude in both mixers) is in
-       doc/model.rst; benches/bias_step.py already builds its reference
-       mixer that way.
+     - The model's reference mixer has its bleeder couplers' bias pins on
+       vdd, so its bleeder gates load the LO as in this mixer. The quad-gate
+       LO amplitudes of the two mixers differ by -0.002, -0.027 and 0.080 dB
+       at typical, slow_cold and fast_hot (extracted core), inside the
+       0.1 dB that the cut needs.
+     - Fixed as planned; the cut is printed only within 0.1 dB.
 
 Review of the first circuit
 ---------------------------

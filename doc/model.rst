@@ -1,49 +1,147 @@
 Behavioural model
 =================
 
-The behavioural model is not built yet. Its rows (noise_figure, flicker_corner,
-flicker_corner_stretch, switch_noise, model_agreement) stand on signoff/pending
-until it is. This note holds the rules that it must follow, so that the figures
-it prints mean what the rows say.
+The behavioural model estimates the mixer's gain, compression, offset and noise from ngspice
+runs of the same netlist that signoff simulates, so it runs on the extracted core at each corner
+of the lock. ngspice has no periodic noise analysis and its devices are silent in transient, so
+every noise figure here is an estimate from .noise at frozen LO phases. The model is the command
+bench ``model`` (benches/model.py, with allquiet/model/), which prints nf_dsb_db,
+flicker_corner_mhz, switch_noise_cut_db and gain_error_db, with the figures behind them.
 
-Structure
+Runs
+----
+
+Each corner takes five ngspice sessions, three at a time, on one thread each.
+
+- An LO-running transient of this mixer (RF sources at rest, LO at 0 dBm) with a 1 mV step in
+  series with the gate of one switch, the bleeder's top device, its bottom device and one
+  splitter, each in a window of its own between two windows at rest (allquiet/model/phases.py,
+  with the gate steps of allquiet/steps.py that benches/bias_step.py uses).
+- The same transient of the reference mixer (the bleeder couplers' bias pins on vdd), with the
+  switch step alone.
+- One frozen-phase session a mixer (allquiet/model/transfers.py). The mixer is split at the
+  quad's outputs: the quad's drains are held at their mean levels from the transient, the load
+  is fed its mean currents, and the quad's differential output current is the output. At each
+  phase the LO couplers' bias pins carry the gates' offsets from the transient, and the session
+  runs .op, .ac from the RF source at 2.44 GHz, .ac from a current injected across each noise
+  group on the IF grid and at k fLO (k = 1 to 5), .noise on both, and a DC sweep of the RF
+  gates. The output side's transimpedance and noise come from the same session.
+- One transient of the whole mixer at -40 dBm, 130 ns long with a 100 ns coherent window, for
+  the agreement with the transistors.
+
+.noise runs on the Sparse solver, because KLU breaks it, and the session fails if its log shows
+anything else. A noise group is the fingers of one device (the same model, gate and channel
+nets), so a drawn device counts once.
+
+Phases
+------
+
+The phases come from this mixer's quad-gate waveforms over the first rest window, folded onto
+one LO period. The grid holds 16 uniform phases and 9 phases spaced 0.075 rad within 0.3 rad of
+each crossing of the quad gates. Each phase :math:`\theta_j` has the weight :math:`w_j`, half the
+distance between its neighbours, so :math:`\sum_j w_j = 2\pi`. The reference mixer is frozen on
+its own crossings.
+
+Equations
 ---------
 
-The model is a Python program with numpy and scipy, run by signoff as the
-command bench ``model``. It writes its own decks from ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST`` and exits non-zero when a simulation fails.
+The Fourier coefficient of a phase function :math:`x` is
 
-- The mixer is split at the quad's outputs. The input side (couplers,
-  transconductor, quad, bleeder, reference, with out_p and out_n held at AC
-  ground) is frozen at LO phases taken from the gate waveforms of a short
-  LO-only transient of the same netlist at the same corner. The phases are
-  applied as DC offsets at the couplers' bias pins, which is why the couplers
-  stay outside the core.
-- At least 8 phases lie within 0.3 rad of each crossing, weighted by their
-  spacing, and every figure moves by less than 0.2 dB when the count doubles.
-- Each noise source enters through the Fourier coefficient, over the phases,
-  of its signed transfer to the quad's differential output current in each
-  band where it enters (k fLO +- fIF, k = 0 to 5), times its .noise density.
-- The output side (load_buffer with the IF load) gives the transimpedance and
-  its own noise at IF.
-- DSB NF uses source resistors held at 290 K. The flicker corner is the IF
-  frequency at which the whole density is twice the white floor.
+.. math:: c_k[x] = \frac{1}{2\pi} \sum_j w_j \, x(\theta_j) \, e^{jk\theta_j}
 
-Rules from the plan's second review
------------------------------------
+A source at :math:`k f_{LO} \pm f_{IF}` reaches the quad's output current at :math:`f_{IF}`
+through :math:`c_k` of its frozen-phase transfer :math:`H(\theta, f)`, taken at :math:`k f_{LO}`
+for :math:`k \ge 1` because :math:`f_{IF} \ll f_{LO}`.
 
-Low-frequency transfers of the switches and the bleeder come from LO-running
-transients, not from frozen phases. A slow gate error on one switch steps the
-common node at every commutation, and the charge of the common-node
-capacitance reaches IF with one sign each time (up to 2 C fLO v). A
-frozen-phase .ac sees almost none of it, and the switch-noise cut would read
-several dB too good. The model therefore runs short LO-running transients
-with a small DC offset in series with each quad and bleeder gate, and uses the
-resulting IF DC shifts with the .noise densities in switch_noise_cut_db and
-flicker_corner_mhz, for both mixers.
+Conversion gain, with :math:`H_{RF}` the quad's differential output current per volt of the RF
+source's open-circuit voltage at 2.44 GHz and :math:`Z_T(f)` the output side's differential IF
+voltage per ampere of quad current:
 
-The reference mixer for switch_noise_cut_db is this netlist with the bleeder
-turned off by taking its couplers' bias pins to vdd, so the bleeder gates
-still load the LO as they do in the real mixer. The figure is printed only
-when the quad-gate LO amplitude of the two mixers agrees within 0.1 dB, so a
-reference with a weaker LO (which would be noisier) cannot inflate the cut.
+.. math:: G = |Z_T(f_{IF})| \; |c_1[H_{RF}]|
+
+Noise of group :math:`g`. ngspice gives :math:`n_g(\theta, f)`, the group's noise density at the
+output (A/√Hz, its fingers' parts summed in power). Its signed amplitude takes the phase of the
+injection transfer :math:`H_g`:
+
+.. math:: a_g(\theta, f) = n_g(\theta, f) \, \frac{H_g(\theta, f)}{|H_g(\theta, f)|}
+
+.. math:: S_g(f) = |c_0[a_g(\cdot, f)]|^2 + 2 \sum_{k=1}^{5} |c_k[a_g(\cdot, k f_{LO})]|^2
+
+A flicker source enters through the mean of its signed transfer, so the transconductor's cancels
+and a switch's does not. The RF source's two 50 ohm resistors are held at :math:`T_0` = 290 K and
+the LO source's at the corner's temperature. Each enters like a group, with the density
+:math:`4kTR` and the transfer of its own source.
+
+Switches and bleeder at low frequency. A slow gate error on one switch steps the common node at
+every commutation, and the charge of the common-node capacitance reaches IF with one sign each
+time. Frozen phases miss this, so for the four switches, the bleeder's top and bottom devices
+and the two splitters the model replaces the :math:`k = 0` term by the transient's transfer
+:math:`T_g` (A of quad current per V at the gate) times the device's gate-referred density:
+
+.. math:: S_g^{(0)}(f) = T_g^2 \; \frac{\sum_j w_j \, n_g^2 / |H_g|^2}{\sum_j w_j \, g_{m,g}^2}
+
+where :math:`n_g^2/|H_g|^2` is the drain-current density and :math:`g_{m,g}` the group's
+transconductance at each phase, over the phases where both are above a thousandth of their
+largest. This is exact for a stationary gate-referred source. One switch and one splitter are
+stepped, and their transfers stand for the other three and the other one, which are drawn alike.
+
+Output density (V²/Hz), with :math:`S_{out,side}` the output side's own density:
+
+.. math:: S_{out}(f) = |Z_T(f)|^2 \Big( \sum_g S_g(f) + \sum_{sources} S(f) \Big) + S_{out,side}(f)
+
+Double-sideband noise figure at 10 MHz, with :math:`R` = 100 ohm:
+
+.. math:: NF_{DSB} = \frac{S_{out}(f_{IF})}{2 \, G^2 \, 4 k T_0 R}
+
+The white floor :math:`S_{white}(f)` is the same sum with every flicker part (MOS flicker, rsil
+1/f) left out. The flicker corner is the IF frequency where :math:`S_{out} = 2 S_{white}`, found
+on a grid of 21 points from 10 kHz to 100 MHz and interpolated in log frequency. Where the density
+never reaches twice the floor on the grid, the model prints the grid's lower end and says so.
+
+Switch-noise cut at 100 kHz, this mixer's quad and bleeder against the reference mixer's quad:
+
+.. math:: \mathrm{cut} = 10 \log_{10} \frac{\sum_{g \in quad} S_g^{ref}(100\,\mathrm{kHz})}{\sum_{g \in quad, bleeder} S_g(100\,\mathrm{kHz})}
+
+The cut is printed only when both mixers' quad-gate LO amplitudes agree within 0.1 dB, so that
+a reference with a weaker LO cannot inflate it.
+
+Compression. Each phase's DC sweep gives the quad current :math:`i(\theta, v)` against the
+differential gate offset :math:`v`. A gate sine of amplitude :math:`A` gives the IF current
+
+.. math:: I(A) = 2 \, \Big| c_1\Big[ \tfrac{1}{2\pi} \textstyle\int i(\cdot, A\cos\phi) \, e^{-j\phi} \, d\phi \Big] \Big|
+
+and the compression is :math:`20\log_{10}` of :math:`I/A` at -40 dBm over :math:`I/A` at -18 dBm,
+with :math:`A` the source's peak voltage times the mean gate-to-source ratio from .ac.
+
+Offset. Each input-side MOS group's threshold moves the quad current by its transfer per gate
+volt (the transient's :math:`T_g`, or else :math:`c_0` of :math:`g_m H_g` at 10 kHz). With the
+kit's threshold mismatch :math:`\sigma_{V_T} = A_{V_T}/\sqrt{WL}` per finger, the 3 sigma offset
+is :math:`3 |Z_T(10\,\mathrm{kHz})| \sqrt{\sum_g (T_g \sigma_g)^2}`. Current-factor, resistor and
+output-side mismatch are left out, so this is a lower estimate; the offset row is held on the
+schematic's mismatch run instead.
+
+Agreement: gain_error_db is :math:`20\log_{10} G` less the gain of the 130 ns transient.
+
+What the model leaves out
+-------------------------
+
+- The quad's output admittance at IF is not in :math:`Z_T`, because the quad's drains are held.
+  The agreement with the transient (0.1 dB) bounds what this costs the gain.
+- A band's transfer is taken at :math:`k f_{LO}`, not at :math:`k f_{LO} \pm f_{IF}`.
+- Noise of the reference block reaches IF both through the quad and through the follower sinks,
+  and the two paths are added in power.
+- The IF load's 1 kohm adds its own noise at the corner's temperature, which makes NF slightly
+  pessimistic.
+- IIP2 is not modelled. A matched netlist has no even-order product at IF, and the model has no
+  mismatch sample for one.
+
+Figures
+-------
+
+.. list-table:: Model at typical (signoff sim, extracted core)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - conversion gain, model / transient
+     - see README results

@@ -15,17 +15,17 @@ X2 out_n quad_gate_p common_n vss sg13_lv_nmos w=40u l=0.13u
 
 def test_switch_step_in_schematic_moves_one_gate_only():
     text = steps.step_switch(spice.leaf_netlist(), *SWITCH, "step_switch")
-    assert "xm_pp out_p quad_gate_p_step common_p vss sg13_lv_nmos" in text
+    assert "xm_pp out_p quad_gate_p_step_switch common_p vss sg13_lv_nmos" in text
     assert "xm_np out_n quad_gate_p common_n" in text
     quad = text[text.index(".subckt switch_quad"):]
     quad = quad[:quad.index(".ends")]
-    assert "vstep_switch quad_gate_p_step quad_gate_p {step_switch}" in quad
+    assert "vstep_switch quad_gate_p_step_switch quad_gate_p {step_switch}" in quad
 
 
 def test_switch_step_takes_every_device_of_an_extracted_switch():
     text = steps.step_switch(EXTRACTED, *SWITCH, "step_switch")
-    assert "X0 out_p quad_gate_p_step common_p" in text
-    assert "X1 common_p quad_gate_p_step out_p" in text
+    assert "X0 out_p quad_gate_p_step_switch common_p" in text
+    assert "X1 common_p quad_gate_p_step_switch out_p" in text
     assert "X2 out_n quad_gate_p common_n" in text
     assert text.index("vstep_switch") < text.index(".ends")
 

@@ -1,0 +1,504 @@
+allquiet-mixer datasheet
+========================
+
+allquiet-mixer is a 2.4 GHz double-balanced active down-conversion mixer,
+delivered as hard IP for the direct-conversion receiver of an industrial
+wireless-sensor chip. It is built on IHP SG13G2 with the 1.2 V MOS, rsil
+resistors and cap_cmim capacitors, and converts RF at 2.44 GHz with an LO at
+2.43 GHz to a differential IF at 10 MHz. The signal path is a Gilbert cell made
+of a pseudo-differential common-source transconductor, an NMOS switching quad,
+rsil loads with NMOS source followers as the IF buffer, and a constant-gm beta
+multiplier with start-up as the bias reference. The RF and LO reach their gates
+through on-chip cap_cmim and rsil couplers.
+
+A switch pair passes its own flicker noise to IF only while it commutates, in
+proportion to the current that it carries through the LO crossing. We take that
+current away with dynamic current bleeding. One series pair of PMOS hangs from
+vdd, its top gate on the positive LO phase and its bottom gate on the negative
+one, each through its own 3.75 pF coupler. The pair conducts only while both
+gates sit near the LO common mode, that is around each crossing, and is sized
+for 2.2 mA there. A PMOS splitter pair with a DC gate bias shares the pulse
+equally between the two common nodes (common_p and common_n). The pulse is
+meant to stay above 0.8 of the transconductor current across the quad's
+commutation window, so the switches carry almost none of it while they change
+state. doc/bleed_pulse.png shows this on the schematic at typical
+(benches/mixer_levels.sp, drawn by tools/plot_pulse.py). Because one pair feeds
+both common nodes, an error in the timing or size of the pulse reaches both
+switch pairs alike and leaves the double-balanced quad as common mode.
+
+The bleeder removes the direct switching noise only. A slow gate error of a
+switch also steps its common node at every commutation, and the charge of the
+node's capacitance reaches IF with the same sign each time. The core was
+resized for a small common node (doc/switch_noise.rst), but the own row
+switch_step_cut, which measures on transistors what the bleeder does for switch
+noise, is still short of its 6 dB and stands on signoff/pending.
+
+The IP runs from one supply of 1.08 to 1.32 V over -40 to 105 C and has no
+enable pin. Its bias is constant-gm with an rsil resistor, so gm·RL tracks over
+process, resistor corner and temperature, while the load drop grows at hot. The
+load drop was therefore sized at 105 C and 1.08 V.
+
+Block diagram
+-------------
+
+.. image:: plots/block_diagram.png
+   :alt: Block diagram of allquiet_mixer
+
+The diagram is a generated file, made by
+``.venv/bin/python tools/plot_block_diagram.py doc/plots/block_diagram.png``.
+The script draws it by hand, not from the netlist, so a change of
+circuit/mixer.sp must be carried into it. Solid lines are signals and dashed
+lines are bias. The drawn core (circuit/core.sp) contains the transconductor,
+the quad and the bleeder. The couplers stay outside it, so that the model can
+freeze the LO through their bias pins.
+
+Sizes below are those of the netlists. The currents are the values that each
+block was sized for at typical from the gm/ID tables, as the netlists note
+them. Simulated figures are under Results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Sized for, typical
+   * - transconductor
+     - 2 NMOS, 80/0.13 um, common source, 1:10 replica
+     - 0.85 mA a side
+   * - switch_quad
+     - 4 NMOS, 30/0.13 um, with a replica on a 0.10 V rsil level that sets
+       the LO common mode
+     - 0.85 mA in a conducting switch
+   * - bleeder
+     - series PMOS pair of 135/0.13 um, PMOS splitter pair of 20/0.13 um,
+       replica of one finger
+     - 2.2 mA at the crossing
+   * - load_buffer
+     - rsil loads of 800 ohm with 2 pF cap_cmim to vdd, NMOS followers of
+       1400/1 um on 700/1 um sinks
+     - 1.1 mA a follower
+   * - reference
+     - constant-gm beta multiplier with an rsil resistor and start-up,
+       outputs bias_gm, bias_lo, bias_bleed (sinking) and bias_follower
+     - 10 uA a branch, 85, 40, 40 and 55 uA out
+   * - couplers
+     - cap_cmim in series and rsil to a bias net, 2.2 pF and 5 kohm for RF,
+       0.6 pF for the quad, 3.75 pF for the bleeder
+     -
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+   * - rf_p, rf_n
+     - input
+     - RF, 100 ohm differential source, AC coupled on chip, no termination
+   * - lo_p, lo_n
+     - input
+     - LO sine, 0 dBm available from 100 ohm differential, AC coupled on chip
+   * - if_p, if_n
+     - output
+     - IF, differential, into 1 kohm in parallel with 1 pF, no DC into the
+       load
+
+Operating conditions
+--------------------
+
+Gain is the voltage conversion gain from the source's open-circuit RF voltage
+to the differential IF voltage. A power in dBm refers to 100 ohm differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply (vdd)
+     - 1.08 to 1.32 V, one domain
+   * - Temperature
+     - -40 to 105 C
+   * - LO
+     - sine at 2.43 GHz, 0 dBm available from 100 ohm differential
+       (0.89 V peak differential, open circuit)
+   * - RF
+     - 2.44 GHz from 100 ohm differential
+   * - IF
+     - 10 MHz, load 1 kohm in parallel with 1 pF between if_p and if_n
+   * - Corner typical
+     - tt, 1.20 V, 27 C, typical passives
+   * - Corner slow_cold
+     - ss, 1.08 V, -40 C, wcs passives
+   * - Corner fast_hot
+     - ff, 1.32 V, 105 C, bcs passives
+
+Results
+-------
+
+Each row is held at the worst of its corners, all three unless the row names
+one. The transistor figures
+come from .ci/run in a clean clone, which runs ``signoff run
+signoff/allquiet.toml`` and ``signoff run signoff/core.toml``. That run was at
+commit bd35b9f (written CI bd35b9f below), and for the offset at commit
+cb1f09e (CI cb1f09e). The circuit and the layout have not changed since
+bd35b9f. "Extracted" means that the core (transconductor, quad, bleeder) is
+simulated as extracted from its layout, capacitance only, and every other
+block from its schematic with junction areas and estimated wire loads. The
+offset row is held on the schematic of every block, the core's too, as the
+specification states. Figures of the model are estimates, because ngspice has
+no periodic noise analysis. The model weights .noise results taken at frozen
+LO phases as a periodically time-varying system (doc/model.rst), and its rows
+are filled from its own CI run. Rows marked own are the project's, beyond the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 11 17 10 10 16
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+     - Status
+   * - Conversion gain, typical alone (function_typical)
+     - at least 6 dB
+     - 9.19 dB
+     - typical
+     - extracted
+     - CI bd35b9f
+     - met
+   * - Conversion gain at RF 2.44 GHz, IF 10 MHz, LO 0 dBm (conversion_gain)
+     - at least 6 dB
+     - 7.90 dB
+     - slow_cold
+     - extracted
+     - CI bd35b9f
+     - met
+   * - DSB noise figure at 10 MHz IF (noise_figure)
+     - at most 14 dB
+     - see README results
+     - worst of three
+     - model
+     - model bench in CI
+     - pending
+   * - Flicker corner (flicker_corner)
+     - at most 5 MHz
+     - see README results
+     - worst of three
+     - model
+     - model bench in CI
+     - pending
+   * - Flicker corner, stretch (flicker_corner_stretch)
+     - at most 1 MHz
+     - see README results
+     - worst of three
+     - model
+     - model bench in CI
+     - stretch, gates nothing
+   * - Switch noise at 100 kHz IF under the reference mixer's (switch_noise)
+     - at least 6 dB
+     - see README results
+     - worst of three
+     - model
+     - model bench in CI
+     - pending
+   * - Compression at -18 dBm input (compression)
+     - at most 1 dB
+     - 0.25 dB
+     - fast_hot
+     - extracted
+     - CI bd35b9f
+     - met
+   * - IF offset, 3 sigma of 30 samples, untrimmed (offset)
+     - at most 30 mV
+     - 6.7 mV
+     - fast_hot
+     - schematic
+     - CI cb1f09e
+     - met
+   * - Power, LO drive excluded (power)
+     - at most 6 mW
+     - 5.32 mW
+     - typical
+     - extracted
+     - CI bd35b9f
+     - met
+   * - Start-up settling, 1 and 100 us ramps at -40 and 105 C (startup)
+     - at most 10 us
+     - 3.32 us
+     - slow_cold, -40 C, 100 us ramp
+     - extracted
+     - CI bd35b9f
+     - met
+   * - Model gain less the transistors' (model_agreement)
+     - within 1 dB
+     - see README results
+     - worst of three
+     - model
+     - model bench in CI
+     - pending
+   * - Core gain, signoff/core.toml (core_gain, own)
+     - at least 6 dB
+     - 7.90 dB
+     - slow_cold
+     - extracted
+     - CI bd35b9f
+     - met
+   * - Conversion gain at 1.08 V and 105 C (conversion_gain_hot_low_supply,
+       own)
+     - at least 6 dB
+     - 9.01 dB
+     - 1.08 V, 105 C, worst of tt, ss and ff
+     - extracted
+     - CI bd35b9f
+     - met
+   * - Compression at 1.08 V and 105 C (compression_hot_low_supply, own)
+     - at most 1 dB
+     - 0.30 dB
+     - 1.08 V, 105 C, worst of tt, ss and ff
+     - extracted
+     - CI bd35b9f
+     - met
+   * - Switch-step cut (switch_step_cut, own)
+     - at least 6 dB
+     - none printed
+     - every corner
+     - extracted
+     - CI bd35b9f
+     - unmet, pending
+   * - Bleeder step over switch step (bleeder_step_ratio, own)
+     - at most 0.1
+     - 3e-4
+     - fast_hot
+     - extracted
+     - CI bd35b9f
+     - met
+
+With the extracted core the offset reads 5.9 mV (CI bd35b9f). The switch-step
+cut is withheld because the reference mixer's transconductor falls under
+Vdsat + 50 mV at each crossing. Its last printed figures and the analysis of
+why it misses are in doc/switch_noise.rst.
+
+The crossings of the supply and temperature ranges that the lock's corners do
+not cover were run once on the schematic at commit 02307b7
+(doc/crossings.rst). Gain and compression held at each of them, and the lowest
+gain was 7.92 dB, with ss devices and bcs passives at 1.08 V and -40 C.
+
+Curves
+------
+
+.. figure:: plots/gain_lo_power.png
+   :alt: Conversion gain against LO power
+
+   Conversion gain against available LO power at the three corners, from
+   transient runs of the whole mixer with the core as extracted (``make
+   sweep-lo``, tools/sweeps.py, whose table doc/sweeps/gain_lo_power.rst names
+   the commit), drawn by tools/plot_sweeps.py.
+
+.. figure:: plots/gain_rf_power.png
+   :alt: Conversion gain against RF input power
+
+   Conversion gain against available RF input power at typical and
+   slow_cold, from transient runs of the whole mixer with the core as
+   extracted (``make sweep-rf``, tools/sweeps.py, whose table
+   doc/sweeps/gain_rf_power.rst names the commit), drawn by
+   tools/plot_sweeps.py.
+
+.. figure:: plots/noise_if.png
+   :alt: Output noise and noise figure against IF
+
+   Output noise density and DSB noise figure against IF, a model estimate made
+   by benches/model.py under the rules of doc/model.rst.
+
+.. figure:: core_layout.png
+   :alt: Drawn core
+
+   The drawn core, 76.2 x 191.3 um (14,571 um2 in signoff run
+   signoff/core.toml at CI bd35b9f), drawn by tools/plot_layout.py from the
+   GDS that layout/core.py writes (make layout-plot).
+
+Changes from the published 0.13 um design
+-----------------------------------------
+
+The technique follows the 2.4 GHz mixer of the master's thesis
+*Single-Supply-Voltage PHEMT LNAs and Direct-Conversion Mixers with Flicker
+Noise Improvement for WLAN Applications* (Institute of Communication
+Engineering, National Chiao Tung University, 2009), Section 4.2, "2.4 GHz
+Gilbert down-converter (CS) with dynamic LO-stage bias current bleeding". That
+mixer was built in 0.13 um bulk CMOS for a 1.2 V supply (Table 7 of the
+thesis). Ours must hold every row from 1.08 to 1.32 V and from -40 to 105 C,
+with only resistors and capacitors as passives. We made the following changes.
+
+Transconductor without a tail source
+   Each side of the transconductor is a common-source NMOS (80/0.13 um) whose
+   DC current is set by a 1:10 replica, with no tail device under the pair.
+   That frees one saturation voltage under the common nodes, which sit at only
+   0.47 to 0.64 V at the crossing (schematic, benches/mixer_op.sp at commit
+   a02a186, doc/switch_noise.rst). A cascode on the transconductor, tried for
+   switch noise, went into triode at fast_hot and was dropped, because at 1.08
+   to 1.32 V the common node cannot hold two saturation voltages and the
+   switch's headroom at every corner.
+
+Long-channel followers and bias devices
+   The kit's NMOS threshold falls from 0.50 V at L = 0.13 um to 0.20 V at L =
+   10 um (PMOS -0.47 and -0.36 V, the kit's process specification). Only the
+   transconductor, the switches and the bleeder, which work at 2.44 GHz, stay
+   at L = 0.13 um. The IF followers are 1400/1 um on 700/1 um sinks, and the
+   reference uses L = 0.5 to 2 um, with 10 um for the start-up pull-up. The
+   follower's Vgs at slow_cold is 0.37 V against a budget of 0.38 V (schematic,
+   benches/mixer_levels.sp at slow_cold, doc/design_review.rst). A 100/0.5 um
+   follower needed 0.52 V there (schematic, doc/failures.rst). The published
+   design used a common-source output buffer biased by resistors, to keep the
+   buffer's flicker noise out of its measurement (thesis Section 4.2.1). Ours
+   is the source follower that the specification asks for, and its noise enters
+   the model at IF.
+
+Load drop sized at 105 C and 1.08 V
+   The constant-gm reference keeps gm·RL steady, but the load drop then scales
+   as 1/(mobility·R). Mobility falls at hot faster than the rsil resistance
+   rises (3100 ppm/K in the kit's process specification), so the drop grows by
+   roughly a third from 27 to 105 C, where the supply may be 1.08 V. The loads
+   are 800 ohm, and the quad's LO common mode comes from a switch replica
+   standing on a 0.10 V rsil level, low enough for that crossing. The own rows
+   at 1.08 V and 105 C hold gain at 9.01 dB and compression at 0.30 dB at worst
+   (extracted, CI bd35b9f). The conducting switch still leaves saturation at
+   the LO peak there, by 72 mV with ff devices (schematic,
+   benches/mixer_levels.sp, doc/crossings.rst), and that condition stands on
+   signoff/pending.
+
+Bleeder driven by the LO, shared through a splitter
+   The published bleeder (thesis Section 4.2.1 and its Figure 4.15) senses the
+   ripple of the switching stage's common-source node, a full-wave rectified
+   wave at twice the LO frequency. The ripple and the overdrive of two PMOS
+   set the drain voltage of a third, a latch-type switch that is off at the
+   ripple's peak and injects current at its trough. Its PMOS must be fast
+   enough for twice the LO frequency, and because the latch offers no virtual
+   ground at RF, a resonant inductor is placed between the two common-source
+   nodes. The thesis expects dynamic bleeding to cut the flicker corner
+   without costing gain or linearity, at the price of a large LO power, and
+   reports that the effect was not observed before the circuit failed (Section
+   4.2.4).
+
+   We drive the series PMOS pair straight from the LO through its own
+   couplers. Its timing then comes from the LO crossing itself rather than
+   from the common node, whose level and swing move with the load drop, the LO
+   common mode and the corner, all of which had to be set for the 1.08 V,
+   105 C crossing. The pulse is made from the same 0 dBm of available LO that
+   drives the quad. The splitter's DC-biased PMOS keep common_p and common_n
+   apart at RF without an inductor, which the kit does not model. One pair
+   serves both nodes, so its own noise leaves the double-balanced quad as
+   common mode. The thesis draws the same conclusion about its bleeders in
+   Chapter 5. The bleeder's own IF shift is 3e-4 of a switch's (own row
+   bleeder_step_ratio, extracted, CI bd35b9f).
+
+Core resized for switch noise
+   The first core had 120 um switches, a 140 um transconductor, 35 um splitters
+   and 3 pF quad couplers. Its switch-step cut was 0.79 dB at typical
+   (schematic, commit 6b2cccf, doc/switch_noise.rst), because the common-node
+   capacitance passes a switch's gate error to IF as charge, which the bleeder
+   does not remove. The thesis's analysis of indirect switching noise (Section
+   3.1.3) points at the same node, where wider switches add capacitance faster
+   than they lower their own noise. After three recorded attempts the core
+   keeps 30 um switches, an 80 um transconductor, 20 um splitters and 0.6 pF
+   quad couplers. Its cut rose to 3.88 dB at typical, 1.95 dB at slow_cold and
+   2.65 dB at fast_hot (schematic at commit a02a186, signoff sim bias_step).
+   Those cuts were printed with the reference mixer's transconductor in triode
+   at each crossing. With the reference's LO common mode raised 0.1 V on a copy
+   of the schematic they read 2.78, 1.97 and -0.64 dB, and the bench now
+   withholds the cut in that state. The own row switch_step_cut stays unmet on
+   signoff/pending.
+
+Comparison with the published design
+------------------------------------
+
+The published figures are typed in from Table 7 of the thesis, which gives a
+pre-layout simulation and two measurements. Its on-wafer measurement was made
+at RF 1.01 GHz. Table 7 states neither its gain definition nor its IF load,
+and does not say whether its noise figure is single- or double-sideband, so
+the gain and noise rows compare in magnitude only. Our gain is a voltage gain
+referred to the source's open-circuit voltage, into an RF input with no
+termination.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 15 15 15 39
+
+   * - Quantity
+     - Published, simulation
+     - Published, on wafer
+     - Published, on board
+     - allquiet-mixer
+   * - Technology
+     - 0.13 um bulk CMOS
+     - 0.13 um bulk CMOS
+     - 0.13 um bulk CMOS
+     - IHP SG13G2, 1.2 V MOS
+   * - Supply
+     - 1.2 V
+     - 1.2 V
+     - 1.2 V
+     - 1.08 to 1.32 V
+   * - RF, LO, IF
+     - 2.4, 2.39, 0.01 GHz
+     - 1.01, 1, 0.01 GHz
+     - 2.4, 2.39, 0.01 GHz
+     - 2.44, 2.43, 0.01 GHz
+   * - LO power
+     - not given
+     - not given
+     - not given
+     - 0 dBm available from 100 ohm differential
+   * - Conversion gain
+     - 3.8 dB
+     - 5 dB
+     - 6 dB
+     - 7.90 dB at slow_cold, 9.19 dB at typical (extracted, CI bd35b9f)
+   * - Noise figure at 10 MHz IF
+     - 15.3 dB
+     - not given
+     - 13.4 dB
+     - DSB, see README results (model)
+   * - White-noise figure
+     - 13.8 dB
+     - 12 dB
+     - 12.8 dB
+     - not printed
+   * - Flicker corner
+     - not given
+     - not given
+     - 4 MHz (Chapter 5, not in Table 7)
+     - see README results (model)
+   * - Input 1 dB compression
+     - -12 dBm
+     - -16 dBm
+     - not given
+     - above -18 dBm, with 0.25 dB of compression there at fast_hot
+       (extracted, CI bd35b9f)
+   * - IIP3
+     - 2 dBm
+     - not given
+     - not given
+     - not measured
+   * - Power
+     - 17.4 mW
+     - 14.4 mW
+     - 14.4 mW
+     - 5.32 mW at typical, LO drive excluded (extracted, CI bd35b9f)
+   * - Area
+     - 0.85 x 0.89 mm2, chip
+     - 0.85 x 0.89 mm2, chip
+     - 0.85 x 0.89 mm2, chip
+     - 76.2 x 191.3 um, the drawn core alone (layout, signoff run
+       signoff/core.toml at CI bd35b9f). Couplers, loads, followers and
+       reference are not drawn yet.
