@@ -23,7 +23,7 @@ cif if_p if_n 1p
 
 .control
 save v(if_p) v(if_n) i(vsup) v(xdut.quad_gate_p) v(xdut.quad_gate_n)
-tran 2p 200n 0 4p
+tran 2p 120n 0 4p
 let if_diff = v(if_p) - v(if_n)
 let supply_current = -i(vsup)
 let quad_gate = v(xdut.quad_gate_p) - v(xdut.quad_gate_n)

@@ -36,12 +36,13 @@ def input_groups(cells_text, mixer_text):
     return [group for group in decks.groups(found) if group.block != "xload" and group.nodes[0] != group.nodes[1]]
 
 
-def gain_transient(header, cells_text, mixer_text, folder):
+def gain_transient(header, cells_text, mixer_text, folder, lo_dbm=0.0):
     """Conversion gain (dB) of the transistors from one short transient at -40 dBm."""
     text = TRAN_DECK.read_text()
-    if text.count("tran 2p 300n 0 4p\n") != 1:
-        raise steps.WiringError("benches/mixer_tran.sp has no single 'tran 2p 300n 0 4p' line to shorten")
-    text = text.replace("tran 2p 300n 0 4p\n", f"tran 2p {TRAN_STOP:.6g} 0 4p\n")
+    for line, new in (("tran 2p 300n 0 4p\n", f"tran 2p {TRAN_STOP:.6g} 0 4p\n"), (".param lo_dbm=0\n", f".param lo_dbm={lo_dbm:g}\n")):
+        if text.count(line) != 1:
+            raise steps.WiringError(f"benches/mixer_tran.sp has no single '{line.strip()}' line to change")
+        text = text.replace(line, new)
     deck_text, cells = spice.complete(text, cells_text + "\n" + mixer_text)
     spice.run(spice.assemble(deck_text, header + f".param rf_dbm={figures.SMALL_DBM}\n", cells), folder, "mixer_tran")
     waves = measure.read_wrdata(folder / "mixer_tran.txt", ["if_diff", "supply_current", "rf_gate"])
@@ -85,6 +86,7 @@ class Run:
         self.step_transfers = phases.shifts(self.waves, self.names)
         self.levels = phases.levels(self.waves)
         self.amplitude = phases.amplitude(self.waves)
+        self.margin = phases.least_margin(self.waves)
         start = phases.windows(0)[0][0]
         phase, gate_p = phases.fold(self.waves, "quad_gate_p", start)
         _, gate_n = phases.fold(self.waves, "quad_gate_n", start)
@@ -179,7 +181,8 @@ def main():
         theirs = Run(args, header, cells_text, folder / "reference", reference=True)
         # one single-threaded ngspice session a mixer, side by side
         with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-            gain = pool.submit(gain_transient, header, cells_text, pathlib.Path(args.mixer).read_text(), folder / "gain")
+            gain = pool.submit(gain_transient, header, cells_text, pathlib.Path(args.mixer).read_text(), folder / "gain",
+                               args.lo_dbm)
             list(pool.map(lambda run: run.transient(), (ours, theirs)))
             # this mixer's session is the long one, so it is split in two
             list(pool.map(lambda job: job[0].frozen(job[1]), ((ours, 2), (theirs, 1))))
@@ -197,7 +200,6 @@ def main():
             print(f"model: flicker corner: {note}", file=sys.stderr)
         values["flicker_corner_mhz"] = corner / 1e6
         values["compression_db"] = figures.compression_db(model)
-        values["iip3_dbm"] = figures.iip3_dbm(model)
         values["offset_3sigma_mv"] = offset_mv(ours)
         agreement = figures.amplitudes_agree_db(ours.amplitude, theirs.amplitude)
         values["quad_gate_ratio_db"] = agreement
@@ -206,11 +208,17 @@ def main():
         values["residual_quad_current"] = figures.residual(grid, ours.crossings, ours.quad_sum(grid), theirs.quad_sum(grid))
         values["switch_step_ua_per_mv"] = ours.step_transfers["switch"] * 1e3
         values["reference_switch_step_ua_per_mv"] = theirs.step_transfers["switch"] * 1e3
+        values["gm_margin_mv"] = 1e3 * ours.margin
+        values["reference_gm_margin_mv"] = 1e3 * theirs.margin
+        # a reference transconductor in triode inflates the reference's switch transfer
+        values["switch_noise_cut_unqualified_db"] = figures.switch_noise_cut_db(model, theirs.model)
+        values["switch_noise_cut_frozen_only_db"] = figures.switch_noise_cut_db(model, theirs.model, frozen_only=True)
         if abs(agreement) > figures.AMPLITUDE_DB:
             print(f"model: no switch_noise_cut_db: quad-gate LO amplitudes differ by {agreement:.3f} dB", file=sys.stderr)
+        elif min(ours.margin, theirs.margin) < figures.MARGIN:
+            print("model: no switch_noise_cut_db: a transconductor falls under Vdsat + 50 mV", file=sys.stderr)
         else:
-            values["switch_noise_cut_db"] = figures.switch_noise_cut_db(model, theirs.model)
-            values["switch_noise_cut_frozen_only_db"] = figures.switch_noise_cut_db(model, theirs.model, frozen_only=True)
+            values["switch_noise_cut_db"] = values["switch_noise_cut_unqualified_db"]
         if args.table:
             nf = 10 * np.log10(total / (2 * (np.abs(model.frozen.transimpedance) * figures.conversion(
                 model.frozen, model.phases, model.weights)) ** 2 * noise.resistor_density(figures.SOURCE_OHM, noise.T0)))

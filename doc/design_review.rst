@@ -65,11 +65,11 @@ Findings of the first review
      - serious
      - The fault that must move a model figure takes the bleeder couplers'
        bias pins to the quad's LO bias net, which leaves the pair off.
-     - Fault bleeder_on_quad_bias in signoff/allquiet.toml. The model on the
-       schematic at typical prints a cut of -0.22 dB with it (3.08 dB
-       without), but the row misses 6 dB already, so signoff cannot see the
-       fault turn a pass into a fail; it stands on signoff/pending with
-       that reason.
+     - Fault bleeder_on_quad_bias in signoff/allquiet.toml. On the schematic
+       at typical the model's cut reads -0.22 dB with it and 3.08 dB without
+       (both unqualified, case M2). The row is not met without the fault, so
+       signoff cannot see the fault turn a pass into a fail; it stands on
+       signoff/pending with that reason.
    * - 4
      - The start-up row passes a reference resting at zero, whose supply
        current is within 2% of its own final value.
@@ -234,11 +234,11 @@ Cases of the second reading
        reference mixer, a cut of 0.8 dB. The direct term alone would have
        been cut by the near-zero residual (finding 2). The case held.
      - Built: the model takes the switches' and the bleeder's k = 0 term
-       from LO-running transients (doc/model.rst). On the extracted core it
-       prints a cut of 2.3, 1.0 and 0.8 dB at typical, slow_cold and fast_hot,
-       where frozen phases alone would have read 7.8 dB at slow_cold and
-       9.4 dB at fast_hot (switch_noise_cut_frozen_only_db). switch_noise
-       stays on signoff/pending.
+       from LO-running transients (doc/model.rst). On the extracted core its
+       cut reads 2.3, 1.0 and 0.8 dB at typical, slow_cold and fast_hot
+       (unqualified, see case M2 below), where frozen phases alone would
+       have read 8.5, 7.8 and 9.4 dB (switch_noise_cut_frozen_only_db).
+       switch_noise stays on signoff/pending.
    * - 2
      - The allowed 0.55 V drop breaks the quad's headroom at 105 C and
        1.08 V.
@@ -399,3 +399,61 @@ offset bench.
        either mixer, the probe on an extracted device name). ``signoff sim
        signoff/allquiet.toml bias_step --corner typical``: this mixer 164 mV,
        reference -23 mV, no cut printed.
+
+Review of the behavioural model
+-------------------------------
+
+The model's method, as doc/model.rst gives it, went to a reviewer who had no
+part in it and hunted faults that would make a model figure read better than
+the circuit. Each case below was shown with runs of the model on the
+schematic at typical (benches/model.py with its --mixer, --lo-dbm and grid
+options, and scratch copies of its decks). The reviewer found no case against
+the NF and the flicker corner: the groups' noise summed to ngspice's total
+within 0.04% at every phase, the bands k = 1, 3 and 5 matched tone injections
+in a transient within about 1.5 dB (the model reading high), and a second
+switch's step transfer was within 1.3% of the stepped one's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - M1
+     - Compression and IIP3 from the static DC sweeps are grid artefacts:
+       the quad current ramps 0.3 to 1.2 rad from each crossing, where the
+       grid is coarse. IIP3 read 20.1, 6.2 and 0.6 dBm on the default,
+       doubled and shifted grids, and compression 0.04 dB against the
+       transistors' 0.15 dB, most of which is on the input side, which a
+       static sweep cannot see.
+     - serious for IIP3
+     - The model no longer prints IIP3. Compression is printed with its
+       limits stated in doc/model.rst and gates nothing; the compression row
+       stays on the extracted transistors.
+     - The model at typical: compression 0.04 dB, no iip3_dbm line.
+   * - M2
+     - The switch-noise cut divides by the reference mixer's switch
+       transfer while the reference's transconductor is in triode at the
+       crossings (-26 mV at typical, -8.5 mV at slow_cold, -44 mV at
+       fast_hot), which inflates it. With the reference's LO common mode
+       raised 0.10 V the cut falls from 3.08 to 1.81 dB at typical.
+     - serious
+     - The model watches one transconductor device's Vds - Vdsat in both
+       LO-running transients and withholds switch_noise_cut_db under 50 mV,
+       the rule of benches/bias_step.py. It prints the unqualified cut
+       beside the margins.
+     - tests/test_model.py (the margin read over the rest window). The model
+       at typical: margins 166 and -26 mV, no cut printed, unqualified cut
+       3.08 dB.
+   * - M3
+     - The agreement transient always ran at LO 0 dBm, so at other LO
+       levels the printed gain error compared unlike runs. The frozen-phase
+       gain is 2.4 dB high at +6 dBm and 1.1 dB high at -4 dBm.
+     - serious for the LO sweep
+     - The agreement transient runs at the model's LO level, and
+       tools/model_sweeps.py keeps only the gains at an LO level where they
+       differ by more than 1 dB.
+     - doc/sweeps/model_lo_power.rst, made after the fix.

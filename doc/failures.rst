@@ -195,3 +195,31 @@ Switch margin taken over the whole LO period
    so its minimum fell in the off half of the period, where it means nothing,
    and read -47 mV at typical. The deck now counts only instants where the
    switch carries over a quarter of its peak current (157 mV at typical).
+
+Behavioural model
+-----------------
+
+Frozen-phase session slowing with every phase
+   The first frozen-phase session took 1 s for its first phase and 13 s for
+   its eighteenth, because ngspice keeps every plot of the session and each
+   analysis searches them. Each phase now ends with ``destroy all`` once its
+   files are written, and the session of this mixer is split over two ngspice
+   runs of consecutive phases. A corner takes about 7.5 minutes of CPU on the
+   extracted core (signoff sim, typical).
+
+Per-device noise missing from the raw files
+   With a ``save`` list, and without a points-per-summary argument, .noise
+   writes only the total spectra, and the model found no noise for any
+   group. The sessions now save everything and ask for a summary at every
+   point, which makes ngspice keep each device's parts, and the model fails
+   when a group's device has no noise in the file.
+
+Switch-noise cut short in the model
+   The model on the extracted core prints a cut of 2.29 dB at typical,
+   0.97 dB at slow_cold and 0.77 dB at fast_hot, against the 6 dB that
+   switch_noise asks. The stepped switch moves the quad's current by
+   0.60 mA/V with the bleeder and 0.85 mA/V without it at typical, because
+   the common-node charge (attempts 1 to 3 above) passes the gate error
+   whether or not the quad carries current, and the splitters' own flicker
+   adds about 0.9 dB. With frozen phases alone the cut would read 8.5 dB at
+   typical. The row stays on signoff/pending with these figures.

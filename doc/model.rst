@@ -103,9 +103,14 @@ Switch-noise cut at 100 kHz, this mixer's quad and bleeder against the reference
 .. math:: \mathrm{cut} = 10 \log_{10} \frac{\sum_{g \in quad} S_g^{ref}(100\,\mathrm{kHz})}{\sum_{g \in quad, bleeder} S_g(100\,\mathrm{kHz})}
 
 The cut is printed only when both mixers' quad-gate LO amplitudes agree within 0.1 dB, so that
-a reference with a weaker LO cannot inflate it.
+a reference with a weaker LO cannot inflate it, and when the transconductor of each mixer keeps
+its drain 50 mV over Vdsat through the LO period of its transient. Without the bleeder the
+reference's common nodes dip at each crossing and its transconductor enters triode, which
+inflates the reference's switch transfer, so the cut is then withheld and the row fails. The
+model prints the figure anyway as switch_noise_cut_unqualified_db, beside the two margins, and
+as switch_noise_cut_frozen_only_db without the transients' k = 0 terms, for comparison only.
 
-Compression. Each phase's DC sweep gives the quad current :math:`i(\theta, v)` against the
+Compression (printed, no row). Each phase's DC sweep gives the quad current :math:`i(\theta, v)` against the
 differential gate offset :math:`v`. A gate sine of amplitude :math:`A` gives the IF current
 
 .. math:: I(A) = 2 \, \Big| c_1\Big[ \tfrac{1}{2\pi} \textstyle\int i(\cdot, A\cos\phi) \, e^{-j\phi} \, d\phi \Big] \Big|
@@ -120,13 +125,21 @@ is :math:`3 |Z_T(10\,\mathrm{kHz})| \sqrt{\sum_g (T_g \sigma_g)^2}`. Current-fac
 output-side mismatch are left out, so this is a lower estimate; the offset row is held on the
 schematic's mismatch run instead.
 
-Agreement: gain_error_db is :math:`20\log_{10} G` less the gain of the 130 ns transient.
+Agreement: gain_error_db is :math:`20\log_{10} G` less the gain of the 130 ns transient at
+the same LO level.
 
 What the model leaves out
 -------------------------
 
 - The quad's output admittance at IF is not in :math:`Z_T`, because the quad's drains are held.
-  The agreement with the transient (0.1 dB) bounds what this costs the gain.
+  The agreement with the transient (under 0.3 dB at LO 0 dBm at every corner) bounds what this
+  costs the gain at 0 dBm. Away from 0 dBm the frozen-phase conversion departs from the
+  transistors (2.4 dB high at +6 dBm and 1.1 dB high at -4 dBm on the schematic), so the LO
+  sweep keeps the model's figures only where its gain agrees within 1 dB.
+- Compression from the static sweep is not converged on the phase grid and misses the input
+  side's dynamic compression: it reads 0.04 dB at typical against the transistors' 0.15 to
+  0.25 dB. It gates nothing, and the compression row is held on the extracted transistors. For
+  the same reason the model gives no IIP3.
 - A band's transfer is taken at :math:`k f_{LO}`, not at :math:`k f_{LO} \pm f_{IF}`.
 - Noise of the reference block reaches IF both through the quad and through the follower sinks,
   and the two paths are added in power.
@@ -134,6 +147,8 @@ What the model leaves out
   pessimistic.
 - IIP2 is not modelled. A matched netlist has no even-order product at IF, and the model has no
   mismatch sample for one.
+- Flicker noise reaches IF only through the matched netlist's own asymmetry between phases.
+  Mismatch would leak some transconductor and bleeder flicker too, which no run here shows.
 
 Figures
 -------

@@ -271,14 +271,11 @@ def test_kit_threshold_sigma_follows_the_area(monkeypatch):
     assert bench.threshold_sigma("sg13_lv_nmos", 4e-12) == pytest.approx(small / 2)
 
 
-def test_iip3_of_a_known_cubic():
-    theta, weights = switching_grid()
-    offsets = np.linspace(-0.08, 0.08, 33)
-    a1, a3 = 5e-3, -2e-2
-    sweep = np.array([(a1 * (2 * offsets) + a3 * (2 * offsets) ** 3) * square(value) for value in theta])
-    frozen = types.SimpleNamespace(sweep_offset=offsets, sweep=sweep, gate=np.full(len(theta), 0.8))
-    mixer = types.SimpleNamespace(frozen=frozen, phases=theta, weights=weights)
-    expected = 10 * math.log10((4 / 3 * a1 / abs(a3)) / 0.8 ** 2 / (8 * figures.SOURCE_OHM) / 1e-3)
-    assert figures.iip3_dbm(mixer) == pytest.approx(expected, abs=0.3)
-    frozen.sweep = sweep * 2
-    assert figures.iip3_dbm(mixer) == pytest.approx(expected, abs=0.3)
+
+def test_least_margin_reads_the_rest_window_only():
+    first, last = phases.windows(0)[0]
+    time = np.linspace(0, 2 * last, 2001)
+    margin = np.full(time.size, 0.2)
+    margin[(time > first) & (time < last)] = np.linspace(0.1, 0.03, ((time > first) & (time < last)).sum())
+    margin[time > last + 1e-9] = -0.5
+    assert phases.least_margin({"time": time, "gm_margin": margin}) == pytest.approx(0.03, abs=1e-3)

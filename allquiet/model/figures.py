@@ -12,6 +12,7 @@ SWITCH_NOISE_HZ = 100e3
 SMALL_DBM = -40.0
 LARGE_DBM = -18.0
 AMPLITUDE_DB = 0.1
+MARGIN = 0.05  # least transconductor Vds - Vdsat for a cut, V
 CORNER_RATIO = 2.0
 
 # stepped device that stands for each overridden group, by the group's gate net
@@ -163,25 +164,6 @@ def compression_db(mixer, small=SMALL_DBM, large=LARGE_DBM):
         gate = ratio * measure.open_circuit_peak(dbm)
         gains.append(if_amplitude(mixer.frozen, mixer.phases, mixer.weights, gate) / gate)
     return 20 * math.log10(gains[0] / gains[1])
-
-
-def iip3_dbm(mixer, levels=np.arange(-36.0, -13.9, 2.0)):
-    """Input third-order intercept (dBm) from the gain's change with level.
-
-    For y = a1 x + a3 x^3 the gain at amplitude A is a1 (1 + 3/4 (a3/a1) A^2), and the
-    intercept's amplitude is 1/sqrt(|3/4 a3/a1|). The coefficient is fitted over the levels,
-    each read at the gate and converted back to the source's available power.
-    """
-    ratio = gate_ratio(mixer.frozen, mixer.phases, mixer.weights)
-    gates = ratio * np.array([measure.open_circuit_peak(dbm) for dbm in levels])
-    gains = np.array([if_amplitude(mixer.frozen, mixer.phases, mixer.weights, gate) / gate for gate in gates])
-    relative = gains / gains[0] - 1
-    squares = gates ** 2 - gates[0] ** 2
-    alpha = float(np.sum(relative * squares) / np.sum(squares ** 2))
-    if alpha == 0:
-        raise measure.MeasurementError("the gain does not change with level")
-    source_peak = 1 / math.sqrt(abs(alpha)) / ratio
-    return 10 * math.log10(source_peak ** 2 / (8 * SOURCE_OHM) / 1e-3)
 
 
 def amplitudes_agree_db(amplitude, reference_amplitude):

@@ -53,7 +53,7 @@ rif if_p if_n 1k
 cif if_p if_n 1p
 
 .control
-save i(vsense_p) i(vsense_n) i(vsup) v(quad_out_p) v(quad_out_n) v(xdut.quad_gate_p) v(xdut.quad_gate_n) v(xdut.bleed_gate_p) v(xdut.bleed_gate_n)
+save i(vsense_p) i(vsense_n) i(vsup) v(quad_out_p) v(quad_out_n) v(xdut.quad_gate_p) v(xdut.quad_gate_n) v(xdut.bleed_gate_p) v(xdut.bleed_gate_n) {margin}[vds] {margin}[vdss]
 tran 2p {stop} 0 4p
 let quad_p = i(vsense_p)
 let quad_n = i(vsense_n)
@@ -64,12 +64,15 @@ let quad_gate_p = v(xdut.quad_gate_p)
 let quad_gate_n = v(xdut.quad_gate_n)
 let bleed_gate_p = v(xdut.bleed_gate_p)
 let bleed_gate_n = v(xdut.bleed_gate_n)
-wrdata lo_run.txt quad_p quad_n supply_current drain_p drain_n quad_gate_p quad_gate_n bleed_gate_p bleed_gate_n
+let gm_margin = {margin}[vds] - {margin}[vdss]
+wrdata lo_run.txt quad_p quad_n supply_current drain_p drain_n quad_gate_p quad_gate_n bleed_gate_p bleed_gate_n gm_margin
 .endc
 .end
 """
 COLUMNS = ["quad_p", "quad_n", "supply_current", "drain_p", "drain_n",
-           "quad_gate_p", "quad_gate_n", "bleed_gate_p", "bleed_gate_n"]
+           "quad_gate_p", "quad_gate_n", "bleed_gate_p", "bleed_gate_n", "gm_margin"]
+# drain, gate and source of the transconductor device whose Vds - Vdsat is watched
+TRANSCONDUCTOR = ("common_p", "gate_p", "vss")
 
 
 def windows(count):
@@ -99,14 +102,23 @@ def stepped_netlist(netlist_text, names):
     return netlist_text
 
 
-def deck(names, lo_dbm=0.0):
+def deck(names, margin_device, lo_dbm=0.0):
     stop = windows(len(names))[-1][1]
-    return DECK.format(lo_dbm=lo_dbm, lo_hz=LO_HZ, stop=f"{stop:.6e}")
+    return DECK.format(lo_dbm=lo_dbm, lo_hz=LO_HZ, stop=f"{stop:.6e}", margin=f"@n.xdut.{margin_device}.nsg13_lv_nmos")
+
+
+def margin_device(netlist_text, mixer_text):
+    """Hierarchical name, below the mixer, of one finger of the watched transconductor device."""
+    _, complete = spice.complete(".include circuit/core.sp\n", netlist_text)
+    if "core" not in spice.defined(complete):
+        complete += (spice.ROOT / "circuit" / "core.sp").read_text()
+    return steps.device_path(complete + "\n" + mixer_text, "allquiet_mixer", *TRANSCONDUCTOR)
 
 
 def run(header, netlist_text, mixer_text, folder, names, lo_dbm=0.0):
     """Run the transient; return its waveforms."""
-    deck_text, cells = spice.complete(deck(names, lo_dbm), stepped_netlist(netlist_text, names) + "\n" + mixer_text)
+    device = margin_device(netlist_text, mixer_text)
+    deck_text, cells = spice.complete(deck(names, device, lo_dbm), stepped_netlist(netlist_text, names) + "\n" + mixer_text)
     spice.run(spice.assemble(deck_text, header, cells), folder, "lo_run")
     return measure.read_wrdata(folder / "lo_run.txt", COLUMNS)
 
@@ -186,6 +198,13 @@ def gate_offsets(waves, phases, reference_start=None):
         phase, folded = fold(waves, name, start)
         offsets[name] = np.interp(phases, phase, folded - folded.mean(), period=2 * math.pi)
     return offsets
+
+
+def least_margin(waves):
+    """Least Vds - Vdsat of the watched transconductor device over the first rest window (V)."""
+    first, last = windows(0)[0]
+    inside = (waves["time"] >= first) & (waves["time"] <= last)
+    return float(np.min(waves["gm_margin"][inside]))
 
 
 def amplitude(waves):
