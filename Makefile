@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test signoff findings headroom layout layout-plot crossings model-sweeps model-grid block-diagram clean
+.PHONY: all venv gmid sim test signoff findings headroom layout layout-plot crossings model-sweeps model-grid two-tone block-diagram clean
 .PHONY: sweeps sweep-core sweep-lo sweep-rf sweep-supply sweep-plots
 
 all: test
@@ -136,6 +136,10 @@ sweeps: $(PYTHON)
 model-sweeps: sweep-core
 	$(PYTHON) tools/model_sweeps.py --core $(SWEEP_CORE)
 	$(PYTHON) tools/plot_model.py doc/plots/noise_if.png
+
+# doc/sweeps/iip3.rst: two-tone transients of the transistors, since the model gives no IIP3
+two-tone: sweep-core
+	$(PYTHON) tools/two_tone.py --core $(SWEEP_CORE)
 
 model-grid: $(PYTHON)
 	$(PYTHON) benches/model.py --corner $(CORNER) --folder build/model_grid/base

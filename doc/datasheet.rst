@@ -145,20 +145,17 @@ Results
 -------
 
 Each row is held at the worst of its corners, all three unless the row names
-one. The transistor figures
-come from .ci/run in a clean clone, which runs ``signoff run
-signoff/allquiet.toml`` and ``signoff run signoff/core.toml``. That run was at
-commit bd35b9f (written CI bd35b9f below), and for the offset at commit
-cb1f09e (CI cb1f09e). The circuit and the layout have not changed since
-bd35b9f. "Extracted" means that the core (transconductor, quad, bleeder) is
-simulated as extracted from its layout, capacitance only, and every other
-block from its schematic with junction areas and estimated wire loads. The
-offset row is held on the schematic of every block, the core's too, as the
-specification states. Figures of the model are estimates, because ngspice has
-no periodic noise analysis. The model weights .noise results taken at frozen
-LO phases as a periodically time-varying system (doc/model.rst), and its rows
-are filled from its own CI run. Rows marked own are the project's, beyond the
-specification.
+one. Every figure comes from .ci/run in a clean clone at commit CIREV
+(written CI CIREV below), which runs ``signoff run signoff/allquiet.toml`` and
+``signoff run signoff/core.toml``. "Extracted" means that the core
+(transconductor, quad, bleeder) is simulated as extracted from its layout,
+capacitance only, and every other block from its schematic with junction
+areas and estimated wire loads. The offset row is held on the schematic of
+every block, the core's too, as the specification states. Figures of the
+model are estimates, because ngspice has no periodic noise analysis. The
+model weights .noise results taken at frozen LO phases of the same netlist as
+a periodically time-varying system (doc/model.rst). Rows marked own are the
+project's, beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -176,84 +173,84 @@ specification.
      - 9.19 dB
      - typical
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - met
    * - Conversion gain at RF 2.44 GHz, IF 10 MHz, LO 0 dBm (conversion_gain)
      - at least 6 dB
      - 7.90 dB
      - slow_cold
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - met
    * - DSB noise figure at 10 MHz IF (noise_figure)
      - at most 14 dB
-     - see README results
-     - worst of three
+     - 7.11 dB
+     - fast_hot
      - model
-     - model bench in CI
-     - pending
+     - model bench in CI CIREV
+     - met
    * - Flicker corner (flicker_corner)
      - at most 5 MHz
-     - see README results
-     - worst of three
+     - 0.19 MHz
+     - slow_cold
      - model
-     - model bench in CI
-     - pending
+     - model bench in CI CIREV
+     - met
    * - Flicker corner, stretch (flicker_corner_stretch)
      - at most 1 MHz
-     - see README results
-     - worst of three
+     - 0.19 MHz
+     - slow_cold
      - model
-     - model bench in CI
-     - stretch, gates nothing
+     - model bench in CI CIREV
+     - stretch, met, gates nothing
    * - Switch noise at 100 kHz IF under the reference mixer's (switch_noise)
      - at least 6 dB
-     - see README results
-     - worst of three
+     - none printed (0.77 dB unqualified)
+     - every corner
      - model
-     - model bench in CI
-     - pending
+     - model bench in CI CIREV
+     - unmet, pending
    * - Compression at -18 dBm input (compression)
      - at most 1 dB
      - 0.25 dB
      - fast_hot
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - met
    * - IF offset, 3 sigma of 30 samples, untrimmed (offset)
      - at most 30 mV
      - 6.7 mV
      - fast_hot
      - schematic
-     - CI cb1f09e
+     - CI CIREV
      - met
    * - Power, LO drive excluded (power)
      - at most 6 mW
      - 5.32 mW
      - typical
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - met
    * - Start-up settling, 1 and 100 us ramps at -40 and 105 C (startup)
      - at most 10 us
      - 3.32 us
      - slow_cold, -40 C, 100 us ramp
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - met
    * - Model gain less the transistors' (model_agreement)
      - within 1 dB
-     - see README results
-     - worst of three
+     - 0.27 dB
+     - slow_cold
      - model
-     - model bench in CI
-     - pending
+     - model bench in CI CIREV
+     - met
    * - Core gain, signoff/core.toml (core_gain, own)
      - at least 6 dB
      - 7.90 dB
      - slow_cold
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - met
    * - Conversion gain at 1.08 V and 105 C (conversion_gain_hot_low_supply,
        own)
@@ -261,32 +258,35 @@ specification.
      - 9.01 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - met
    * - Compression at 1.08 V and 105 C (compression_hot_low_supply, own)
      - at most 1 dB
      - 0.30 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - met
    * - Switch-step cut (switch_step_cut, own)
      - at least 6 dB
      - none printed
      - every corner
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - unmet, pending
    * - Bleeder step over switch step (bleeder_step_ratio, own)
      - at most 0.1
      - 3e-4
      - fast_hot
      - extracted
-     - CI bd35b9f
+     - CI CIREV
      - met
 
-With the extracted core the offset reads 5.9 mV (CI bd35b9f). The switch-step
-cut is withheld because the reference mixer's transconductor falls under
+With the extracted core the offset read 5.9 mV in an earlier CI run (commit
+bd35b9f), when the offset bench still simulated it. The model's own offset
+estimate, from threshold mismatch of the input side alone, is 4.4 to 4.8 mV
+(CI CIREV), a lower bound. The switch-noise cut and the switch-step cut are
+both withheld because the reference mixer's transconductor falls under
 Vdsat + 50 mV at each crossing. Its last printed figures and the analysis of
 why it misses are in doc/switch_noise.rst.
 
@@ -306,6 +306,12 @@ Curves
    sweep-lo``, tools/sweeps.py, whose table doc/sweeps/gain_lo_power.rst names
    the commit), drawn by tools/plot_sweeps.py.
 
+The gain falls under 6 dB at every corner by an LO of -4 dBm, so the mixer
+has about 2 dB of margin on LO drive under the nominal 0 dBm. Over supply and
+temperature (tt devices, doc/sweeps/gain_supply_temperature.rst) the gain
+stays between 7.92 and 9.88 dB, and the supply power rises to 6.6 mW at
+1.32 V and 105 C, which the power row, held at typical, does not cover.
+
 .. figure:: plots/gain_rf_power.png
    :alt: Conversion gain against RF input power
 
@@ -318,14 +324,16 @@ Curves
 .. figure:: plots/noise_if.png
    :alt: Output noise and noise figure against IF
 
-   Output noise density and DSB noise figure against IF, a model estimate made
-   by benches/model.py under the rules of doc/model.rst.
+   Output noise density, its white floor and DSB noise figure against IF at
+   typical on the extracted core, a model estimate (``make model-sweeps``,
+   tools/model_sweeps.py with benches/model.py, table
+   doc/sweeps/model_noise_if.rst), drawn by tools/plot_model.py.
 
 .. figure:: core_layout.png
    :alt: Drawn core
 
    The drawn core, 76.2 x 191.3 um (14,571 um2 in signoff run
-   signoff/core.toml at CI bd35b9f), drawn by tools/plot_layout.py from the
+   signoff/core.toml at CI CIREV), drawn by tools/plot_layout.py from the
    GDS that layout/core.py writes (make layout-plot).
 
 Changes from the published 0.13 um design
@@ -372,7 +380,7 @@ Load drop sized at 105 C and 1.08 V
    are 800 ohm, and the quad's LO common mode comes from a switch replica
    standing on a 0.10 V rsil level, low enough for that crossing. The own rows
    at 1.08 V and 105 C hold gain at 9.01 dB and compression at 0.30 dB at worst
-   (extracted, CI bd35b9f). The conducting switch still leaves saturation at
+   (extracted, CI CIREV). The conducting switch still leaves saturation at
    the LO peak there, by 72 mV with ff devices (schematic,
    benches/mixer_levels.sp, doc/crossings.rst), and that condition stands on
    signoff/pending.
@@ -400,7 +408,7 @@ Bleeder driven by the LO, shared through a splitter
    serves both nodes, so its own noise leaves the double-balanced quad as
    common mode. The thesis draws the same conclusion about its bleeders in
    Chapter 5. The bleeder's own IF shift is 3e-4 of a switch's (own row
-   bleeder_step_ratio, extracted, CI bd35b9f).
+   bleeder_step_ratio, extracted, CI CIREV).
 
 Core resized for switch noise
    The first core had 120 um switches, a 140 um transconductor, 35 um splitters
@@ -463,12 +471,12 @@ termination.
      - 3.8 dB
      - 5 dB
      - 6 dB
-     - 7.90 dB at slow_cold, 9.19 dB at typical (extracted, CI bd35b9f)
+     - 7.90 dB at slow_cold, 9.19 dB at typical (extracted, CI CIREV)
    * - Noise figure at 10 MHz IF
      - 15.3 dB
      - not given
      - 13.4 dB
-     - DSB, see README results (model)
+     - 7.11 dB DSB at fast_hot, 6.40 dB at typical (model, CI CIREV)
    * - White-noise figure
      - 13.8 dB
      - 12 dB
@@ -478,27 +486,30 @@ termination.
      - not given
      - not given
      - 4 MHz (Chapter 5, not in Table 7)
-     - see README results (model)
+     - 0.19 MHz at slow_cold (model, CI CIREV)
    * - Input 1 dB compression
      - -12 dBm
      - -16 dBm
      - not given
-     - above -18 dBm, with 0.25 dB of compression there at fast_hot
-       (extracted, CI bd35b9f)
+     - -11.0 dBm at typical, -11.2 dBm at slow_cold (extracted, make
+       sweep-rf, doc/sweeps/gain_rf_power.rst); 0.25 dB of compression at
+       -18 dBm at fast_hot (extracted, CI CIREV)
    * - IIP3
      - 2 dBm
      - not given
      - not given
-     - not measured
+     - -3.0 dBm at typical (extracted, two-tone transients at -30 dBm a
+       tone, ``make two-tone``, doc/sweeps/iip3.rst); the model gives none
+       (doc/design_review.rst, case M1)
    * - Power
      - 17.4 mW
      - 14.4 mW
      - 14.4 mW
-     - 5.32 mW at typical, LO drive excluded (extracted, CI bd35b9f)
+     - 5.32 mW at typical, LO drive excluded (extracted, CI CIREV)
    * - Area
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 76.2 x 191.3 um, the drawn core alone (layout, signoff run
-       signoff/core.toml at CI bd35b9f). Couplers, loads, followers and
+       signoff/core.toml at CI CIREV). Couplers, loads, followers and
        reference are not drawn yet.

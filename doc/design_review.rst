@@ -433,7 +433,9 @@ switch's step transfer was within 1.3% of the stepped one's.
      - The model no longer prints IIP3. Compression is printed with its
        limits stated in doc/model.rst and gates nothing; the compression row
        stays on the extracted transistors.
-     - The model at typical: compression 0.04 dB, no iip3_dbm line.
+     - The model at typical: compression 0.04 dB, no iip3_dbm line. IIP3 is
+       taken from two-tone transients of the transistors instead (make
+       two-tone, doc/sweeps/iip3.rst): -3.0 dBm at typical.
    * - M2
      - The switch-noise cut divides by the reference mixer's switch
        transfer while the reference's transconductor is in triode at the

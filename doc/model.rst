@@ -139,7 +139,8 @@ What the model leaves out
 - Compression from the static sweep is not converged on the phase grid and misses the input
   side's dynamic compression: it reads 0.04 dB at typical against the transistors' 0.15 to
   0.25 dB. It gates nothing, and the compression row is held on the extracted transistors. For
-  the same reason the model gives no IIP3.
+  the same reason the model gives no IIP3, which is taken from two-tone transients of the
+  transistors instead (make two-tone, doc/sweeps/iip3.rst).
 - A band's transfer is taken at :math:`k f_{LO}`, not at :math:`k f_{LO} \pm f_{IF}`.
 - Noise of the reference block reaches IF both through the quad and through the follower sinks,
   and the two paths are added in power.
@@ -153,10 +154,61 @@ What the model leaves out
 Figures
 -------
 
-.. list-table:: Model at typical (signoff sim, extracted core)
+The model's figures on the extracted core, from the clean-clone CI run at commit CIREV (signoff
+run signoff/allquiet.toml). The switch-noise cut is withheld at every corner because the
+reference mixer's transconductor falls under Vdsat + 50 mV; the unqualified cut is shown.
+
+.. list-table::
    :header-rows: 1
 
    * - figure
-     - value
-   * - conversion gain, model / transient
-     - see README results
+     - typical
+     - slow_cold
+     - fast_hot
+   * - conversion gain, model (dB)
+     - 9.27
+     - 8.15
+     - 10.36
+   * - conversion gain, 130 ns transient (dB)
+     - 9.17
+     - 7.88
+     - 10.17
+   * - gain_error_db
+     - 0.10
+     - 0.27
+     - 0.19
+   * - nf_dsb_db, sources at 290 K
+     - 6.40
+     - 5.53
+     - 7.11
+   * - DSB NF, sources at the corner's temperature (dB)
+     - 6.44
+     - 5.28
+     - 7.36
+   * - flicker_corner_mhz
+     - 0.157
+     - 0.193
+     - 0.139
+   * - switch-noise cut, unqualified (dB)
+     - 2.29
+     - 0.97
+     - 0.77
+   * - switch-noise cut, frozen phases alone (dB)
+     - 8.53
+     - 7.81
+     - 9.44
+   * - switch transfer, this mixer / reference (uA/mV)
+     - 0.60 / 0.85
+     - 0.64 / 0.76
+     - 0.58 / 0.68
+   * - quad current in the commutation windows, over the reference's
+     - 0.029
+     - 0.104
+     - 0.012
+   * - offset, 3 sigma, input-side threshold mismatch alone (mV)
+     - 4.6
+     - 4.4
+     - 4.8
+
+A corner takes about 7.5 minutes of CPU (452 s at typical, signoff sim, with other runs on the
+machine) and five ngspice sessions, at most four at a time.

@@ -172,3 +172,19 @@ def test_table_refuses_garbled_text(tmp_path, change):
 def test_table_refuses_missing_file(tmp_path):
     with pytest.raises(measure.MeasurementError):
         sweeps.read_table(tmp_path / "none.rst")
+
+
+def test_two_tone_intercept_known_answer():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("two_tone", ROOT / "tools" / "two_tone.py")
+    two_tone = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(two_tone)
+    # third-order product 40 dB under the fundamental at -30 dBm: intercept 20 dB higher
+    assert two_tone.intercept_dbm(-30.0, 1e-2, 1e-4) == pytest.approx(-10.0)
+    assert two_tone.intercept_dbm(-30.0, 1e-4, 1e-2) == pytest.approx(-50.0)
+    with pytest.raises(two_tone.measure.MeasurementError):
+        two_tone.intercept_dbm(-30.0, 1e-2, 0.0)
+    deck = two_tone.two_tone_deck((ROOT / "benches" / "mixer_tran.sp").read_text())
+    assert "vrf2_p rf_tone_p 0 sin(0 {rf_peak/2} 2.445e+09)" in deck
+    with pytest.raises(two_tone.measure.MeasurementError):
+        two_tone.two_tone_deck("* empty deck\n")

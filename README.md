@@ -32,30 +32,42 @@ transistor-level measure of what the bleeder does for switch noise, is still wel
 ## Results
 
 Figures are from `signoff run signoff/allquiet.toml` and `signoff run signoff/core.toml` by
-.ci/run in a clean clone at commit bd35b9f, at the corners of the lock: typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V,
--40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The core (transconductor,
-quad, bleeder) is simulated as extracted from its layout (capacitance only), and every other
-block from its schematic (junction areas, estimated wire loads). Rows of the model are not
-measured yet, because the behavioural model is not built.
+.ci/run in a clean clone at commit CIREV, at the corners of the lock: typical (tt, 1.20 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The
+core (transconductor, quad, bleeder) is simulated as extracted from its layout (capacitance only),
+and every other block from its schematic (junction areas, estimated wire loads). Noise figures
+come from the behavioural model (`benches/model.py`, doc/model.rst), which runs on the same
+netlist at each corner. ngspice has no periodic noise analysis, so every noise figure is an
+estimate from .noise at frozen LO phases.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Conversion gain, typical (function_typical) | at least 6 dB | 9.19 dB | typical | extracted core | met |
 | Conversion gain | at least 6 dB | 7.90 dB | slow_cold | extracted core | met |
 | Compression at -18 dBm | at most 1 dB | 0.25 dB | fast_hot | extracted core | met |
-| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.7 mV | fast_hot | schematic, as the row states (CI run at cb1f09e; 5.9 mV with the extracted core at bd35b9f) | met |
+| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.7 mV | fast_hot | schematic, as the row states | met |
 | Power, LO drive excluded | at most 6 mW | 5.32 mW | typical | extracted core | met |
 | Start-up settling | at most 10 us | 3.32 us | slow_cold, -40 C, 100 us ramp | extracted core | met |
 | Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.90 dB | slow_cold | extracted core | met |
-| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 9.01 dB | see doc/crossings.rst | extracted core | met |
+| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 9.01 dB | 1.08 V, 105 C | extracted core | met |
 | Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.30 dB | see doc/crossings.rst | extracted core | met |
 | Switch-step cut (own row switch_step_cut) | at least 6 dB | none printed | every corner | extracted core | not measured, pending |
 | Bleeder step over switch step (own row) | at most 0.1 | 3e-4 | fast_hot | extracted core | met |
-| DSB noise figure at 10 MHz | at most 14 dB | | | model | not measured, pending |
-| Flicker corner | at most 5 MHz | | | model | not measured, pending |
-| Flicker corner, stretch | at most 1 MHz | | | model | not measured |
-| Switch noise cut at 100 kHz | at least 6 dB | | | model | not measured, pending |
-| Model against transistors, gain | within 1 dB | | | model | not measured, pending |
+| DSB noise figure at 10 MHz | at most 14 dB | 7.11 dB | fast_hot | model, extracted core | met |
+| Flicker corner | at most 5 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
+| Flicker corner, stretch | at most 1 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
+| Switch noise cut at 100 kHz | at least 6 dB | none printed (0.77 dB unqualified) | every corner | model, extracted core | not measured, pending |
+| Model against transistors, gain | within 1 dB | 0.27 dB | slow_cold | model and extracted core | met |
+
+The model withholds the switch-noise cut for the same reason as the switch-step cut below: the
+reference mixer's transconductor is in triode at the crossings (-26 mV under Vdsat + 50 mV at
+typical), which inflates the reference's noise. Printed unqualified, the cut is 2.29 dB at
+typical, 0.97 dB at slow_cold and 0.77 dB at fast_hot, far under 6 dB either way. The bleeder
+takes the quad's current away at the crossings (the quad keeps 3% of the reference's current
+there at typical), but a switch's slow gate error still reaches IF through the common-node
+charge, and the splitters add flicker of their own (doc/failures.rst). Frozen phases alone would
+have read 8.5 dB at typical, which is why the model takes the switches' low-frequency transfer
+from LO-running transients.
 
 The switch-step cut is the reference mixer's IF DC shift over this mixer's for 1 mV on one
 switch gate (`benches/bias_step.py`). The bench withholds the cut, because the reference mixer's
@@ -70,6 +82,14 @@ The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fas
 doc/crossings.rst. The conducting switch leaves saturation at the LO peak at 1.08 V and 105 C,
 where compression still holds at 0.32 dB, and the gain at ss, 1.08 V, -40 C with bcs passives is
 7.92 dB, under the 8 dB kept for the extraction's margin.
+
+The mixer has no logic. The LO is a sine from outside the IP, and the mixer has no enable, trim
+or register, so nothing in it is clocked or decided digitally. The project therefore has no RTL,
+no logic bench with its reset test, and no OpenROAD flow, and signoff/allquiet.toml gives every
+cell the reason "it has no logic".
+
+The datasheet, with the main curves and the comparison with the published 0.13 um design, is
+doc/datasheet.rst.
 
 ## Layout
 
@@ -112,7 +132,10 @@ The tests:
 `make layout` draws build/gds/core.gds, `make signoff` runs `signoff run` on every configuration
 in signoff/, `make gmid` regenerates the gm/ID tables in gmid/tables, `make findings` repeats the
 runs recorded in doc/design_review.rst and doc/switch_noise.rst, and `make -k -j3 crossings`
-repeats the runs of doc/crossings.rst. CI (`.ci/run`) runs the tests, draws the core, runs
+repeats the runs of doc/crossings.rst. `make sweeps` repeats the transistor sweeps of
+doc/sweeps/ (gain against LO power, RF power, supply and temperature), and `make model-sweeps`
+the model's (NF against LO power, output noise and NF against IF); `make model-grid` runs the
+model with its phase grid doubled and shifted by half a step. CI (`.ci/run`) runs the tests, draws the core, runs
 signoff on both configurations side by side, and prints signoff/pending.
 
 ## Layout of the repository
@@ -120,11 +143,11 @@ signoff on both configurations side by side, and prints signoff/pending.
 | Folder | Contents |
 |---|---|
 | circuit | one subcircuit a file: coupler, transconductor, switch_quad, bleeder, load_buffer, reference, with core.sp and mixer.sp (top `allquiet_mixer`) above them |
-| benches | ngspice decks: mixer_tran, mixer_offset, startup, bias_step (the signoff benches), block benches and the runs of the design review |
-| allquiet | Python: running ngspice at a corner, the measurements of the benches, and DC steps at the mixer's gates |
+| benches | ngspice decks and command benches: mixer_tran, mixer_offset, startup, bias_step and model (the signoff benches), block benches and the runs of the design review |
+| allquiet | Python: running ngspice at a corner, the measurements of the benches, DC steps at the mixer's gates, and the behavioural model (allquiet/model: phases, transfers, noise, figures) |
 | layout | the gdstk script of the drawn core and its PCell helper |
 | gmid | gm/ID table generator and the generated tables (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 to 2 um, three corners) |
 | signoff | the configurations, the locked limits and the pending list |
-| doc | design review, design failures, switch noise at the common node, crossings, behavioural model rules, plots |
-| tools | the term split of the switch-step shift, plots, junction areas, one-deck runs |
+| doc | datasheet, design review, design failures, switch noise at the common node, crossings, behavioural model, sweep tables, plots |
+| tools | sweeps on transistors and on the model, the term split of the switch-step shift, plots, junction areas, one-deck runs |
 | tests | tests of the measurements, benches and layout script; tests/faults holds planted faults, tests/cases test inputs |
