@@ -128,12 +128,12 @@ def test_startup_post_exit_codes(tmp_path):
 
 
 # BIAS_STEP
-def write_bias_step(path, level, amplitude, stop=200e-9):
+def write_bias_step(path, level, amplitude, stop=120e-9):
     time = uneven_time(stop, 80000)
     if_diff = level + 0.05 * np.sin(2 * np.pi * 4.86e9 * time)
     quad_gate = 2 * amplitude * np.sin(2 * np.pi * 2.43e9 * time)
     # the margin dips to 0.02 V once a period, and to -0.3 V only before the last window
-    margin = 0.1 + 0.08 * np.sin(2 * np.pi * 2.43e9 * time) - np.where(time < 100e-9, 0.4, 0.0)
+    margin = 0.1 + 0.08 * np.sin(2 * np.pi * 2.43e9 * time) - np.where(time < 70e-9, 0.4, 0.0)
     write_table(path, time, if_diff, np.full_like(time, 4e-3), quad_gate, margin)
 
 
@@ -148,7 +148,7 @@ def test_bias_step_levels_of_known_signal(tmp_path):
 
 def test_bias_step_refuses_truncated_or_garbled_run(tmp_path):
     bench = load("bias_step")
-    write_bias_step(tmp_path / "run.txt", -3e-3, 0.37, stop=150e-9)
+    write_bias_step(tmp_path / "run.txt", -3e-3, 0.37, stop=90e-9)
     with pytest.raises(measure.MeasurementError, match="stop time"):
         bench.levels(tmp_path / "run.txt")
     (tmp_path / "run.txt").write_text("0 1\n")
