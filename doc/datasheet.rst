@@ -29,9 +29,11 @@ switch pairs alike and leaves the double-balanced quad as common mode.
 The bleeder removes the direct switching noise only. A slow gate error of a
 switch also steps its common node at every commutation, and the charge of the
 node's capacitance reaches IF with the same sign each time. The core was
-resized for a small common node (doc/switch_noise.rst), but the own row
-switch_step_cut, which measures on transistors what the bleeder does for switch
-noise, is still short of its 6 dB and stands on signoff/pending.
+resized for a small common node (doc/switch_noise.rst), but the behavioural
+model still puts the switch-noise cut at 100 kHz well under the 6 dB that the
+specification asks (0.77 dB at fast_hot, printed unqualified), and the row
+stands on signoff/pending. The model's noise figure (7.11 dB DSB at worst) and
+flicker corner (0.19 MHz at worst) meet their rows with a wide margin.
 
 The IP runs from one supply of 1.08 to 1.32 V over -40 to 105 C and has no
 enable pin. Its bias is constant-gm with an rsil resistor, so gm·RL tracks over
@@ -145,8 +147,8 @@ Results
 -------
 
 Each row is held at the worst of its corners, all three unless the row names
-one. Every figure comes from .ci/run in a clean clone at commit CIREV
-(written CI CIREV below), which runs ``signoff run signoff/allquiet.toml`` and
+one. Every figure comes from .ci/run in a clean clone at commit 98990d3
+(written CI 98990d3 below), which runs ``signoff run signoff/allquiet.toml`` and
 ``signoff run signoff/core.toml``. "Extracted" means that the core
 (transconductor, quad, bleeder) is simulated as extracted from its layout,
 capacitance only, and every other block from its schematic with junction
@@ -173,84 +175,84 @@ project's, beyond the specification.
      - 9.19 dB
      - typical
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - met
    * - Conversion gain at RF 2.44 GHz, IF 10 MHz, LO 0 dBm (conversion_gain)
      - at least 6 dB
      - 7.90 dB
      - slow_cold
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - met
    * - DSB noise figure at 10 MHz IF (noise_figure)
      - at most 14 dB
      - 7.11 dB
      - fast_hot
      - model
-     - model bench in CI CIREV
+     - model bench in CI 98990d3
      - met
    * - Flicker corner (flicker_corner)
      - at most 5 MHz
      - 0.19 MHz
      - slow_cold
      - model
-     - model bench in CI CIREV
+     - model bench in CI 98990d3
      - met
    * - Flicker corner, stretch (flicker_corner_stretch)
      - at most 1 MHz
      - 0.19 MHz
      - slow_cold
      - model
-     - model bench in CI CIREV
+     - model bench in CI 98990d3
      - stretch, met, gates nothing
    * - Switch noise at 100 kHz IF under the reference mixer's (switch_noise)
      - at least 6 dB
      - none printed (0.77 dB unqualified)
      - every corner
      - model
-     - model bench in CI CIREV
+     - model bench in CI 98990d3
      - unmet, pending
    * - Compression at -18 dBm input (compression)
      - at most 1 dB
      - 0.25 dB
      - fast_hot
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - met
    * - IF offset, 3 sigma of 30 samples, untrimmed (offset)
      - at most 30 mV
      - 6.7 mV
      - fast_hot
      - schematic
-     - CI CIREV
+     - CI 98990d3
      - met
    * - Power, LO drive excluded (power)
      - at most 6 mW
      - 5.32 mW
      - typical
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - met
    * - Start-up settling, 1 and 100 us ramps at -40 and 105 C (startup)
      - at most 10 us
      - 3.32 us
      - slow_cold, -40 C, 100 us ramp
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - met
    * - Model gain less the transistors' (model_agreement)
      - within 1 dB
      - 0.27 dB
      - slow_cold
      - model
-     - model bench in CI CIREV
+     - model bench in CI 98990d3
      - met
    * - Core gain, signoff/core.toml (core_gain, own)
      - at least 6 dB
      - 7.90 dB
      - slow_cold
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - met
    * - Conversion gain at 1.08 V and 105 C (conversion_gain_hot_low_supply,
        own)
@@ -258,34 +260,34 @@ project's, beyond the specification.
      - 9.01 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - met
    * - Compression at 1.08 V and 105 C (compression_hot_low_supply, own)
      - at most 1 dB
      - 0.30 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - met
    * - Switch-step cut (switch_step_cut, own)
      - at least 6 dB
      - none printed
      - every corner
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - unmet, pending
    * - Bleeder step over switch step (bleeder_step_ratio, own)
      - at most 0.1
      - 3e-4
      - fast_hot
      - extracted
-     - CI CIREV
+     - CI 98990d3
      - met
 
 With the extracted core the offset read 5.9 mV in an earlier CI run (commit
 bd35b9f), when the offset bench still simulated it. The model's own offset
 estimate, from threshold mismatch of the input side alone, is 4.4 to 4.8 mV
-(CI CIREV), a lower bound. The switch-noise cut and the switch-step cut are
+(CI 98990d3), a lower bound. The switch-noise cut and the switch-step cut are
 both withheld because the reference mixer's transconductor falls under
 Vdsat + 50 mV at each crossing. Its last printed figures and the analysis of
 why it misses are in doc/switch_noise.rst.
@@ -333,7 +335,7 @@ stays between 7.92 and 9.88 dB, and the supply power rises to 6.6 mW at
    :alt: Drawn core
 
    The drawn core, 76.2 x 191.3 um (14,571 um2 in signoff run
-   signoff/core.toml at CI CIREV), drawn by tools/plot_layout.py from the
+   signoff/core.toml at CI 98990d3), drawn by tools/plot_layout.py from the
    GDS that layout/core.py writes (make layout-plot).
 
 Changes from the published 0.13 um design
@@ -380,7 +382,7 @@ Load drop sized at 105 C and 1.08 V
    are 800 ohm, and the quad's LO common mode comes from a switch replica
    standing on a 0.10 V rsil level, low enough for that crossing. The own rows
    at 1.08 V and 105 C hold gain at 9.01 dB and compression at 0.30 dB at worst
-   (extracted, CI CIREV). The conducting switch still leaves saturation at
+   (extracted, CI 98990d3). The conducting switch still leaves saturation at
    the LO peak there, by 72 mV with ff devices (schematic,
    benches/mixer_levels.sp, doc/crossings.rst), and that condition stands on
    signoff/pending.
@@ -408,7 +410,7 @@ Bleeder driven by the LO, shared through a splitter
    serves both nodes, so its own noise leaves the double-balanced quad as
    common mode. The thesis draws the same conclusion about its bleeders in
    Chapter 5. The bleeder's own IF shift is 3e-4 of a switch's (own row
-   bleeder_step_ratio, extracted, CI CIREV).
+   bleeder_step_ratio, extracted, CI 98990d3).
 
 Core resized for switch noise
    The first core had 120 um switches, a 140 um transconductor, 35 um splitters
@@ -471,12 +473,12 @@ termination.
      - 3.8 dB
      - 5 dB
      - 6 dB
-     - 7.90 dB at slow_cold, 9.19 dB at typical (extracted, CI CIREV)
+     - 7.90 dB at slow_cold, 9.19 dB at typical (extracted, CI 98990d3)
    * - Noise figure at 10 MHz IF
      - 15.3 dB
      - not given
      - 13.4 dB
-     - 7.11 dB DSB at fast_hot, 6.40 dB at typical (model, CI CIREV)
+     - 7.11 dB DSB at fast_hot, 6.40 dB at typical (model, CI 98990d3)
    * - White-noise figure
      - 13.8 dB
      - 12 dB
@@ -486,14 +488,14 @@ termination.
      - not given
      - not given
      - 4 MHz (Chapter 5, not in Table 7)
-     - 0.19 MHz at slow_cold (model, CI CIREV)
+     - 0.19 MHz at slow_cold (model, CI 98990d3)
    * - Input 1 dB compression
      - -12 dBm
      - -16 dBm
      - not given
      - -11.0 dBm at typical, -11.2 dBm at slow_cold (extracted, make
        sweep-rf, doc/sweeps/gain_rf_power.rst); 0.25 dB of compression at
-       -18 dBm at fast_hot (extracted, CI CIREV)
+       -18 dBm at fast_hot (extracted, CI 98990d3)
    * - IIP3
      - 2 dBm
      - not given
@@ -505,11 +507,11 @@ termination.
      - 17.4 mW
      - 14.4 mW
      - 14.4 mW
-     - 5.32 mW at typical, LO drive excluded (extracted, CI CIREV)
+     - 5.32 mW at typical, LO drive excluded (extracted, CI 98990d3)
    * - Area
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 76.2 x 191.3 um, the drawn core alone (layout, signoff run
-       signoff/core.toml at CI CIREV). Couplers, loads, followers and
+       signoff/core.toml at CI 98990d3). Couplers, loads, followers and
        reference are not drawn yet.

@@ -39,8 +39,11 @@ Findings of the first review
        also steps the gate of a single switch (xm_pp alone, in a copy of the
        netlist): 603 uV in this mixer and 658 uV in the reference mixer
        (bleeder couplers' bias pins on vdd). The bleeder's shift is under
-       1e-9 of a single switch's (limit 0.1). The model's bleeder share at
-       100 kHz comes with the model.
+       1e-9 of a single switch's (limit 0.1). In the model's LO-running
+       transient (schematic, typical) a step on the gate of the series
+       pair's top or bottom device moves the quad current by under 3e-4 of a
+       switch's transfer, and one on a splitter by 0.09 of it; the splitters
+       add about 0.9 dB to this mixer's share at 100 kHz.
    * - 2
      - Switch-noise cut budgeted from the peak bleed, while the switch noise
        is weighted over the whole commutation window; replica drain off the

@@ -154,7 +154,7 @@ What the model leaves out
 Figures
 -------
 
-The model's figures on the extracted core, from the clean-clone CI run at commit CIREV (signoff
+The model's figures on the extracted core, from the clean-clone CI run at commit 98990d3 (signoff
 run signoff/allquiet.toml). The switch-noise cut is withheld at every corner because the
 reference mixer's transconductor falls under Vdsat + 50 mV; the unqualified cut is shown.
 
@@ -205,6 +205,10 @@ reference mixer's transconductor falls under Vdsat + 50 mV; the unqualified cut 
      - 0.029
      - 0.104
      - 0.012
+   * - transconductor Vds - Vdsat, least, this mixer / reference (mV)
+     - 174 / -15
+     - 123 / 8
+     - 225 / -37
    * - offset, 3 sigma, input-side threshold mismatch alone (mV)
      - 4.6
      - 4.4

@@ -32,7 +32,7 @@ transistor-level measure of what the bleeder does for switch noise, is still wel
 ## Results
 
 Figures are from `signoff run signoff/allquiet.toml` and `signoff run signoff/core.toml` by
-.ci/run in a clean clone at commit CIREV, at the corners of the lock: typical (tt, 1.20 V, 27 C),
+.ci/run in a clean clone at commit 98990d3, at the corners of the lock: typical (tt, 1.20 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The
 core (transconductor, quad, bleeder) is simulated as extracted from its layout (capacitance only),
 and every other block from its schematic (junction areas, estimated wire loads). Noise figures
@@ -60,7 +60,7 @@ estimate from .noise at frozen LO phases.
 | Model against transistors, gain | within 1 dB | 0.27 dB | slow_cold | model and extracted core | met |
 
 The model withholds the switch-noise cut for the same reason as the switch-step cut below: the
-reference mixer's transconductor is in triode at the crossings (-26 mV under Vdsat + 50 mV at
+reference mixer's transconductor is in triode at the crossings (its Vds - Vdsat falls to -15 mV at
 typical), which inflates the reference's noise. Printed unqualified, the cut is 2.29 dB at
 typical, 0.97 dB at slow_cold and 0.77 dB at fast_hot, far under 6 dB either way. The bleeder
 takes the quad's current away at the crossings (the quad keeps 3% of the reference's current
