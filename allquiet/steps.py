@@ -2,7 +2,6 @@
 import re
 
 SWITCH_MODELS = ("sg13_lv_nmos",)
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class WiringError(ValueError):

@@ -2,7 +2,7 @@
 import collections
 import re
 
-from allquiet import spice, steps
+from allquiet import steps
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT = MOS + ("rsil", "cap_cmim")
@@ -138,14 +138,6 @@ def role(group):
     if group.block == "xcore" and group.model == "sg13_lv_pmos":
         return "bleeder"
     return "other"
-
-
-def complete(deck_text, netlist_text, mixer_text):
-    """Deck and cells for a model run: the model's mixer in place of circuit/mixer.sp."""
-    deck_text, netlist = spice.complete(deck_text, netlist_text + "\n" + mixer_text)
-    return deck_text, netlist
-
-
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

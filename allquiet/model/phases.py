@@ -210,6 +210,5 @@ def least_margin(waves):
 def amplitude(waves):
     """Quad-gate differential LO amplitude (V peak) over the first rest window."""
     first, last = windows(0)[0]
-    differential = dict(waves)
-    differential["quad_gate"] = waves["quad_gate_p"] - waves["quad_gate_n"]
-    return abs(measure.fourier_term(waves["time"], differential["quad_gate"], LO_HZ, first, last))
+    differential = waves["quad_gate_p"] - waves["quad_gate_n"]
+    return abs(measure.fourier_term(waves["time"], differential, LO_HZ, first, last))
