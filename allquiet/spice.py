@@ -182,6 +182,14 @@ def complete(deck_text, netlist_text):
     return deck, netlist_text + "\n" + extra
 
 
+def with_core(netlist_text):
+    """The cells with core.sp added where they hold the core's leaves rather than an extracted core."""
+    _, cells = complete(".include circuit/core.sp\n", netlist_text)
+    if "core" not in defined(cells):
+        cells += (ROOT / "circuit" / "core.sp").read_text()
+    return cells
+
+
 def assemble(deck_text, header_text, netlist_text):
     """Put the header and cells after the deck's title line."""
     title, _, body = deck_text.partition("\n")

@@ -1,7 +1,11 @@
 """DC steps in series with a gate of the mixer, for LO-running transients."""
 import re
 
+from allquiet import spice
+
 SWITCH_MODELS = ("sg13_lv_nmos",)
+# drain, gate and source of the transconductor device whose Vds - Vdsat the benches watch
+TRANSCONDUCTOR = ("common_p", "gate_p", "vss")
 
 
 class WiringError(ValueError):
@@ -135,6 +139,11 @@ def device_path(netlist_text, top, drain, gate, source):
     if len(found) != 1:
         raise WiringError(f"{owner} stands {len(found)} times under {top}, once expected")
     return ".".join(found[0] + [device]).lower()
+
+
+def transconductor_path(netlist_text):
+    """Where the stepped side's transconductor sits below the mixer, schematic or extracted."""
+    return device_path(spice.with_core(netlist_text), "allquiet_mixer", *TRANSCONDUCTOR)
 
 
 def _before_ends(text, subcircuit, addition):

@@ -34,7 +34,6 @@ MARGIN = 0.05  # least transconductor Vds - Vdsat for a cut
 # drain, gate and source of the stepped switch
 SWITCH = ("out_p", "quad_gate_p", "common_p")
 BLEEDER_GATE = "bleed_gate_p"
-TRANSCONDUCTOR = ("common_p", "gate_p", "vss")
 
 CASES = {
     "none": ("mixer", {}),
@@ -62,14 +61,6 @@ def probe_margin(deck_text, device):
         raise steps.WiringError("the bias_step deck has no single save and wrdata line to extend")
     deck_text = deck_text.replace(save + "\n", f"{save} {vector}[vds] {vector}[vdss]\n")
     return deck_text.replace(write + "\n", f"let gm_margin = {vector}[vds] - {vector}[vdss]\n{write} gm_margin\n")
-
-
-def transconductor_path(netlist_text):
-    """Where the stepped side's transconductor sits below the mixer, schematic or extracted."""
-    _, complete = spice.complete(".include circuit/core.sp\n", netlist_text)
-    if "core" not in spice.defined(complete):
-        complete += (ROOT / "circuit" / "core.sp").read_text()
-    return steps.device_path(complete, "allquiet_mixer", *TRANSCONDUCTOR)
 
 
 def levels(path):
@@ -135,7 +126,7 @@ def main():
 
     try:
         netlists = decks(MIXER.read_text(), netlist)
-        device = transconductor_path(netlists["mixer"])
+        device = steps.transconductor_path(netlists["mixer"])
     except steps.WiringError as error:
         print(f"bias_step: {error}", file=sys.stderr)
         return 1

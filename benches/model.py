@@ -29,10 +29,7 @@ MISMATCH_LIB = "sg13g2_moslv_mismatch.lib"
 
 def input_groups(cells_text, mixer_text):
     """Noise groups of the input side: every kit device but the load's, less shorted dummies."""
-    _, complete = spice.complete(".include circuit/core.sp\n", cells_text)
-    if "core" not in spice.defined(complete):
-        complete += (ROOT / "circuit" / "core.sp").read_text()
-    found = decks.devices(complete + "\n" + mixer_text)
+    found = decks.devices(spice.with_core(cells_text) + "\n" + mixer_text)
     return [group for group in decks.groups(found) if group.block != "xload" and group.nodes[0] != group.nodes[1]]
 
 
@@ -220,8 +217,7 @@ def main():
         else:
             values["switch_noise_cut_db"] = values["switch_noise_cut_unqualified_db"]
         if args.table:
-            nf = 10 * np.log10(total / (2 * (np.abs(model.frozen.transimpedance) * figures.conversion(
-                model.frozen, model.phases, model.weights)) ** 2 * noise.resistor_density(figures.SOURCE_OHM, noise.T0)))
+            nf = figures.nf_dsb_curve(model, ours.output_side)
             rows = np.column_stack([model.frozen.if_hz, np.sqrt(total), np.sqrt(white), nf])
             np.savetxt(args.table, rows, fmt="%.6g", header="if_hz output_v_rthz white_v_rthz nf_dsb_db")
         return values

@@ -205,7 +205,8 @@ Frozen-phase session slowing with every phase
    analysis searches them. Each phase now ends with ``destroy all`` once its
    files are written, and the session of this mixer is split over two ngspice
    runs of consecutive phases. A corner takes about 7.5 minutes of CPU on the
-   extracted core (signoff sim, typical).
+   extracted core (452 s, ``signoff sim signoff/allquiet.toml model --corner
+   typical`` at commit 764c339).
 
 Per-device noise missing from the raw files
    With a ``save`` list, and without a points-per-summary argument, .noise
@@ -214,12 +215,21 @@ Per-device noise missing from the raw files
    point, which makes ngspice keep each device's parts, and the model fails
    when a group's device has no noise in the file.
 
+Agreement transient too short for its settling check
+   The first 150 ns agreement transient asked the supply current of its
+   100 ns Fourier window to match the 100 ns before it, which starts before
+   the run, so the model stopped with a window error. The check now compares
+   the last 100 LO periods with the 100 before them.
+
 Switch-noise cut short in the model
-   The model on the extracted core prints a cut of 2.29 dB at typical,
-   0.97 dB at slow_cold and 0.77 dB at fast_hot, against the 6 dB that
-   switch_noise asks. The stepped switch moves the quad's current by
+   The model on the extracted core (clean-clone CI at commit 98990d3) puts
+   the cut, unqualified, at 2.29 dB at typical, 0.97 dB at slow_cold and
+   0.77 dB at fast_hot, against the 6 dB that switch_noise asks; the cut
+   itself is withheld because the reference's transconductor is in triode
+   (doc/design_review.rst, case M2). The stepped switch moves the quad's current by
    0.60 mA/V with the bleeder and 0.85 mA/V without it at typical, because
    the common-node charge (attempts 1 to 3 above) passes the gate error
    whether or not the quad carries current, and the splitters' own flicker
-   adds about 0.9 dB. With frozen phases alone the cut would read 8.5 dB at
-   typical. The row stays on signoff/pending with these figures.
+   adds about 0.9 dB (schematic, typical, ``benches/model.py``). With frozen
+   phases alone the cut would read 8.5 dB at typical (CI 98990d3). The row
+   stays on signoff/pending with these figures.

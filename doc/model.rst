@@ -132,13 +132,15 @@ What the model leaves out
 -------------------------
 
 - The quad's output admittance at IF is not in :math:`Z_T`, because the quad's drains are held.
-  The agreement with the transient (under 0.3 dB at LO 0 dBm at every corner) bounds what this
-  costs the gain at 0 dBm. Away from 0 dBm the frozen-phase conversion departs from the
-  transistors (2.4 dB high at +6 dBm and 1.1 dB high at -4 dBm on the schematic), so the LO
-  sweep keeps the model's figures only where its gain agrees within 1 dB.
+  The agreement with the transient (under 0.3 dB at LO 0 dBm at every corner, CI 98990d3)
+  bounds what this costs the gain at 0 dBm. Away from 0 dBm the frozen-phase conversion departs
+  from the transistors (on the extracted core at typical 3.1 dB high at +6 dBm and 1.6 dB high at
+  -4 dBm, doc/sweeps/model_lo_power.rst), so the LO sweep keeps the model's figures only where
+  its gain agrees within 1 dB.
 - Compression from the static sweep is not converged on the phase grid and misses the input
-  side's dynamic compression: it reads 0.04 dB at typical against the transistors' 0.15 to
-  0.25 dB. It gates nothing, and the compression row is held on the extracted transistors. For
+  side's dynamic compression: it reads 0.05 dB at typical against the transistors' 0.25 dB at
+  fast_hot (CI 98990d3) and 0.15 dB at typical (benches/mixer_tran.py on the schematic,
+  doc/design_review.rst, case M1). It gates nothing, and the compression row is held on the extracted transistors. For
   the same reason the model gives no IIP3, which is taken from two-tone transients of the
   transistors instead (make two-tone, doc/sweeps/iip3.rst).
 - A band's transfer is taken at :math:`k f_{LO}`, not at :math:`k f_{LO} \pm f_{IF}`.

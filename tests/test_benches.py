@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from allquiet import measure, spice
+from allquiet import measure, spice, steps
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -205,6 +205,5 @@ def test_bias_step_probe_names_the_device_and_refuses_other_decks():
 
 
 def test_bias_step_finds_the_schematic_transconductor():
-    bench = load("bias_step")
-    assert bench.transconductor_path(spice.leaf_netlist() + (ROOT / "circuit" / "mixer.sp").read_text()) == \
+    assert steps.transconductor_path(spice.leaf_netlist() + (ROOT / "circuit" / "mixer.sp").read_text()) == \
         "xcore.xtransconductor.xm_p"

@@ -15,7 +15,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from allquiet import spice  # noqa: E402
+from allquiet import spice, steps  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("bias_step", ROOT / "benches" / "bias_step.py")
 bias_step = importlib.util.module_from_spec(SPEC)
@@ -154,7 +154,7 @@ def main():
         case_header = header + ".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n"
         folder = ROOT / "build" / "sim" / f"switch_terms-{args.corner}-{args.revision or 'tree'}" / variant / case
         # the revision's core.sp stands in for the work tree's
-        device = bias_step.transconductor_path(netlists[which])
+        device = steps.transconductor_path(netlists[which])
         deck_text, netlist = spice.complete(bias_step.probe_margin(deck, device), netlists[which])
         spice.run(spice.assemble(deck_text, case_header, netlist), folder, "bias_step")
         return bias_step.levels(folder / "bias_step.txt")

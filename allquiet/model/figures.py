@@ -96,12 +96,15 @@ def output_density(mixer, output_side, white=False, rf_kelvin=noise.T0):
     return np.abs(mixer.frozen.transimpedance) ** 2 * current + (white_part if white else total)
 
 
-def nf_dsb_db(mixer, output_side, frequency=IF_HZ, rf_kelvin=noise.T0):
-    """Output density over twice the squared gain times 4 k T0 R, R the source's 100 ohm."""
-    index = _index(mixer.frozen.if_hz, frequency)
-    gain = abs(mixer.frozen.transimpedance[index]) * conversion(mixer.frozen, mixer.phases, mixer.weights)
+def nf_dsb_curve(mixer, output_side, rf_kelvin=noise.T0):
+    """DSB NF (dB) on the IF grid: output density over twice the squared gain times 4 k T0 R."""
+    gain = np.abs(mixer.frozen.transimpedance) * conversion(mixer.frozen, mixer.phases, mixer.weights)
     source = 2 * gain ** 2 * noise.resistor_density(SOURCE_OHM, noise.T0)
-    return 10 * math.log10(output_density(mixer, output_side, rf_kelvin=rf_kelvin)[index] / source)
+    return 10 * np.log10(output_density(mixer, output_side, rf_kelvin=rf_kelvin) / source)
+
+
+def nf_dsb_db(mixer, output_side, frequency=IF_HZ, rf_kelvin=noise.T0):
+    return float(nf_dsb_curve(mixer, output_side, rf_kelvin)[_index(mixer.frozen.if_hz, frequency)])
 
 
 def flicker_corner(frequencies, total, white):

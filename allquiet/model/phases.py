@@ -71,8 +71,6 @@ wrdata lo_run.txt quad_p quad_n supply_current drain_p drain_n quad_gate_p quad_
 """
 COLUMNS = ["quad_p", "quad_n", "supply_current", "drain_p", "drain_n",
            "quad_gate_p", "quad_gate_n", "bleed_gate_p", "bleed_gate_n", "gm_margin"]
-# drain, gate and source of the transconductor device whose Vds - Vdsat is watched
-TRANSCONDUCTOR = ("common_p", "gate_p", "vss")
 
 
 def windows(count):
@@ -107,17 +105,9 @@ def deck(names, margin_device, lo_dbm=0.0):
     return DECK.format(lo_dbm=lo_dbm, lo_hz=LO_HZ, stop=f"{stop:.6e}", margin=f"@n.xdut.{margin_device}.nsg13_lv_nmos")
 
 
-def margin_device(netlist_text, mixer_text):
-    """Hierarchical name, below the mixer, of one finger of the watched transconductor device."""
-    _, complete = spice.complete(".include circuit/core.sp\n", netlist_text)
-    if "core" not in spice.defined(complete):
-        complete += (spice.ROOT / "circuit" / "core.sp").read_text()
-    return steps.device_path(complete + "\n" + mixer_text, "allquiet_mixer", *TRANSCONDUCTOR)
-
-
 def run(header, netlist_text, mixer_text, folder, names, lo_dbm=0.0):
     """Run the transient; return its waveforms."""
-    device = margin_device(netlist_text, mixer_text)
+    device = steps.transconductor_path(netlist_text + "\n" + mixer_text)
     deck_text, cells = spice.complete(deck(names, device, lo_dbm), stepped_netlist(netlist_text, names) + "\n" + mixer_text)
     spice.run(spice.assemble(deck_text, header, cells), folder, "lo_run")
     return measure.read_wrdata(folder / "lo_run.txt", COLUMNS)
