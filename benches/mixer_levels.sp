@@ -6,6 +6,10 @@
 .option method=gear reltol=1e-4
 
 vsup vdd 0 {vdd}
+
+* ENABLE
+ven en_source 0 {vdd}
+ren en_source en 1k
 vrf_p rf_source_p 0 sin(0 {rf_peak/2} 2.44g)
 vrf_n rf_source_n 0 sin(0 {-rf_peak/2} 2.44g)
 rrf_p rf_source_p rf_p 50
@@ -14,7 +18,7 @@ vlo_p lo_source_p 0 sin(0 {lo_peak/2} 2.43g)
 vlo_n lo_source_n 0 sin(0 {-lo_peak/2} 2.43g)
 rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n allquiet_mixer
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en allquiet_mixer
 rif if_p if_n 1k
 cif if_p if_n 1p
 

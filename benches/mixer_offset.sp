@@ -9,6 +9,10 @@
 * SUPPLY
 vsup vdd 0 {vdd}
 
+* ENABLE
+ven en_source 0 {vdd}
+ren en_source en 1k
+
 * RF AT REST, LO RUNNING
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
@@ -18,7 +22,7 @@ rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
 * MIXER AND IF LOAD
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n allquiet_mixer
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en allquiet_mixer
 rif if_p if_n 1k
 cif if_p if_n 1p
 

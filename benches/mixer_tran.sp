@@ -11,6 +11,10 @@
 * SUPPLY
 vsup vdd 0 {vdd}
 
+* ENABLE
+ven en_source 0 {vdd}
+ren en_source en 1k
+
 * RF AND LO SOURCES
 vrf_p rf_source_p 0 sin(0 {rf_peak/2} {rf_freq})
 vrf_n rf_source_n 0 sin(0 {-rf_peak/2} {rf_freq})
@@ -22,7 +26,7 @@ rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
 * MIXER AND IF LOAD
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n allquiet_mixer
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en allquiet_mixer
 rif if_p if_n 1k
 cif if_p if_n 1p
 

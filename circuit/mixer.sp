@@ -1,4 +1,4 @@
-.subckt allquiet_mixer vdd vss rf_p rf_n lo_p lo_n if_p if_n
+.subckt allquiet_mixer vdd vss rf_p rf_n lo_p lo_n if_p if_n en
 
 * RF COUPLERS
 * 2.2 pF default, at least 2 pF against the transconductor gate
@@ -19,7 +19,7 @@ xcore vdd vss gate_p gate_n quad_gate_p quad_gate_n bleed_gate_p bleed_gate_n ou
 xload vdd out_p out_n if_p if_n bias_follower vss load_buffer
 
 * BIAS
-xreference vdd vss bias_gm bias_lo bias_bleed bias_follower reference
+xreference vdd vss en bias_gm bias_lo bias_bleed bias_follower reference
 
 * WIRE LOADS
 cwire_rf_p rf_p vss 20f

@@ -1,4 +1,4 @@
-.subckt reference vdd vss bias_gm bias_lo bias_bleed bias_follower
+.subckt reference vdd vss en bias_gm bias_lo bias_bleed bias_follower
 
 * BETA MULTIPLIER CORE
 * 10 uA a branch, 5 uA a finger in every mirror
@@ -25,6 +25,10 @@ xout_follower bias_follower pmos_gate vdd vdd sg13_lv_pmos w=101.86u l=0.5u ng=1
 * 0.19 V below it at slow_cold and 0.16 V above it at fast_hot, so the share moves by -9% and
 * +8% there (gds/ID near 0.4 /V at L = 2 um), and the drain keeps 50 mV over Vdsat at slow_cold.
 xout_bleed bias_bleed nmos_gate vss vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u   ; 40 uA, gm/ID 16 from the L=2 table
+
+* ENABLE PULL-DOWN
+* A floating en pin reads as off.
+xen_pull en vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; about 1 uA from the en driver when high
 
 * GATE LINE DECOUPLING
 xdecap_p pmos_gate vdd cap_cmim w=20u l=20u   ; 0.6 pF

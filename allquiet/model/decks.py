@@ -12,7 +12,7 @@ TOP = "xdut"
 # LO couplers whose gates are frozen at a phase: offset name and gate net
 LO_GATES = {"off_quad_p": "quad_gate_p", "off_quad_n": "quad_gate_n",
             "off_bleed_p": "bleed_gate_p", "off_bleed_n": "bleed_gate_n"}
-PORTS = "vdd vss rf_p rf_n lo_p lo_n if_p if_n quad_out_p quad_out_n out_p out_n"
+PORTS = "vdd vss rf_p rf_n lo_p lo_n if_p if_n en quad_out_p quad_out_n out_p out_n"
 
 Device = collections.namedtuple("Device", "path model nodes params")
 Group = collections.namedtuple("Group", "name model nodes gate block paths areas")

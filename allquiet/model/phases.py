@@ -37,6 +37,10 @@ DECK = """* model: LO-running transient, RF at rest, gate steps in their own win
 * SUPPLY
 vsup vdd 0 {{vdd}}
 
+* ENABLE
+ven en_source 0 {{vdd}}
+ren en_source en 1k
+
 * RF AT REST, LO RUNNING
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
@@ -46,7 +50,7 @@ rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
 * MIXER, QUAD SENSE AND IF LOAD
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n quad_out_p quad_out_n out_p out_n allquiet_mixer
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en quad_out_p quad_out_n out_p out_n allquiet_mixer
 vsense_p out_p quad_out_p 0
 vsense_n out_n quad_out_n 0
 rif if_p if_n 1k

@@ -26,6 +26,10 @@ DECK = """* model: input side frozen at LO phases
 * SUPPLY
 vsup vdd 0 {{vdd}}
 
+* ENABLE
+ven en_source 0 {{vdd}}
+ren en_source en 1k
+
 * SOURCES AT REST
 vrf_p rf_source_p 0 dc 0 ac 0
 vrf_n rf_source_n 0 dc 0 ac 0
@@ -37,7 +41,7 @@ rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
 * MIXER
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n quad_out_p quad_out_n out_p out_n allquiet_mixer
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en quad_out_p quad_out_n out_p out_n allquiet_mixer
 rif if_p if_n 1k
 cif if_p if_n 1p
 
