@@ -4,10 +4,8 @@
 Prints switch_cut_db (20 log10 of the reference's shift over this mixer's) with the shifts
 beside it, and bleeder_ratio, the shift from the same step at one bleeder coupler's bias pin
 over this mixer's switch shift. The reference mixer is circuit/mixer.sp with its bleeder
-couplers' bias pins on vdd. The cut is printed only when the quad-gate LO amplitudes of the
-two mixers agree within 0.1 dB and the transconductor of each keeps its drain Vdsat + 50 mV
-over its source through the LO period, because a transconductor in triode inflates its
-mixer's shift.
+couplers' bias pins on vdd. The cut is printed by the model's rule (figures.printed_cut). This
+bench runs outside signoff (make findings, make crossings); the model prints the rows' figures.
 """
 import argparse
 import concurrent.futures
@@ -21,6 +19,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from allquiet import measure, spice, steps  # noqa: E402
+from allquiet.model import figures as rule  # noqa: E402
 
 DECK = ROOT / "benches" / "bias_step.sp"
 MIXER = ROOT / "circuit" / "mixer.sp"
@@ -28,8 +27,6 @@ STEP = 1e-3
 LO_HZ = 2.43e9
 STOP = 120e-9
 PERIODS = 97  # whole LO periods a window, two windows before the stop
-AMPLITUDE_DB = 0.1
-MARGIN = 0.05  # least transconductor Vds - Vdsat for a cut
 
 # drain, gate and source of the stepped switch
 SWITCH = ("out_p", "quad_gate_p", "common_p")
@@ -92,12 +89,12 @@ def figures(results):
     values["quad_gate_ratio_db"] = amplitude_db
     values["gm_margin_mv"] = 1e3 * results["none"][2]
     values["reference_gm_margin_mv"] = 1e3 * results["reference_none"][2]
-    if abs(amplitude_db) > AMPLITUDE_DB:
-        print(f"bias_step: no switch_cut_db: quad-gate LO amplitudes differ by {amplitude_db:.3f} dB", file=sys.stderr)
-    elif min(results["none"][2], results["reference_none"][2]) < MARGIN:
-        print("bias_step: no switch_cut_db: a transconductor falls under Vdsat + 50 mV", file=sys.stderr)
+    cut = cut_db(shift["reference_switch"], shift["switch"])
+    printed, reason = rule.printed_cut(cut, results["none"][2], results["reference_none"][2], amplitude_db)
+    if printed is None:
+        print(f"bias_step: no switch_cut_db: {reason}", file=sys.stderr)
     else:
-        values["switch_cut_db"] = cut_db(shift["reference_switch"], shift["switch"])
+        values["switch_cut_db"] = printed
     return values
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Run benches/mixer_tran.sp once a drive level and print gain_db, compression_db and power_mw."""
 import argparse
+import concurrent.futures
 import pathlib
 import sys
 
@@ -13,8 +14,10 @@ SMALL_DBM = -40.0
 LARGE_DBM = -18.0
 IF_HZ = 10e6
 RF_HZ = 2.44e9
+LO_HZ = 2.43e9
 STOP = 300e-9
 WINDOW = 100e-9  # 243 LO, 244 RF and one IF period
+SETTLE_WINDOW = WINDOW
 
 
 def measure_level(deck_text, header, netlist, folder, dbm):
@@ -28,7 +31,7 @@ def evaluate(path, dbm):
     """Conversion gain, supply current and transconductor gate voltage over source EMF at RF."""
     waves = measure.read_wrdata(path, ["if_diff", "supply_current", "rf_gate"])
     time, current = waves["time"], waves["supply_current"]
-    measure.check_run(time, current, STOP, WINDOW)
+    measure.check_run(time, current, STOP, SETTLE_WINDOW)
     source = measure.open_circuit_peak(dbm)
     term = measure.fourier_term(time, waves["if_diff"], IF_HZ, STOP - WINDOW, STOP)
     gate = measure.fourier_term(time, waves["rf_gate"], RF_HZ, STOP - WINDOW, STOP)
@@ -40,15 +43,25 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     spice.add_corner_arguments(parser)
     parser.add_argument("--deck", default=str(DECK))
+    parser.add_argument("--gain-only", action="store_true",
+                        help="the -40 dBm session alone: gain_db and power_mw, no compression_db")
     args = parser.parse_args()
     header, netlist, folder, vdd = spice.bench_inputs(args, "mixer_tran")
     deck_text, netlist = spice.complete(pathlib.Path(args.deck).read_text(), netlist)
+    levels = {"small": SMALL_DBM} if args.gain_only else {"small": SMALL_DBM, "large": LARGE_DBM}
 
     def figures():
-        small_gain, current, gate_db = measure_level(deck_text, header, netlist, folder / "small", SMALL_DBM)
-        large_gain, _, _ = measure_level(deck_text, header, netlist, folder / "large", LARGE_DBM)
-        return {"gain_db": small_gain, "compression_db": small_gain - large_gain,
-                "power_mw": vdd * current * 1e3, "gate_over_emf_db": gate_db}
+        # one single-threaded ngspice session a level, side by side
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels)) as pool:
+            runs = {name: pool.submit(measure_level, deck_text, header, netlist, folder / name, dbm)
+                    for name, dbm in levels.items()}
+            results = {name: run.result() for name, run in runs.items()}
+        small_gain, current, gate_db = results["small"]
+        values = {"gain_db": small_gain}
+        if "large" in results:
+            values["compression_db"] = small_gain - results["large"][0]
+        values.update({"power_mw": vdd * current * 1e3, "gate_over_emf_db": gate_db})
+        return values
 
     return measure.report("mixer_tran", figures, errors=(spice.SimulationError,))
 

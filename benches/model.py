@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Behavioural model of the mixer: gain, compression, offset and noise from frozen LO phases.
 
-Prints nf_dsb_db, flicker_corner_mhz, switch_noise_cut_db and gain_error_db with the figures
-behind them. Every noise figure is an estimate from .noise at frozen phases (doc/model.rst).
+Prints nf_dsb_db, flicker_corner_mhz, switch_noise_cut_db, switch_cut_db, bleeder_ratio,
+residual_quad_current and gain_error_db with the figures behind them. Every noise figure is an estimate from .noise at frozen phases (doc/model.rst).
 """
 import argparse
 import concurrent.futures
@@ -36,10 +36,10 @@ def input_groups(cells_text, mixer_text):
 def gain_transient(header, cells_text, mixer_text, folder, lo_dbm=0.0):
     """Conversion gain (dB) of the transistors from one short transient at -40 dBm."""
     text = TRAN_DECK.read_text()
-    for line, new in (("tran 2p 300n 0 4p\n", f"tran 2p {TRAN_STOP:.6g} 0 4p\n"), (".param lo_dbm=0\n", f".param lo_dbm={lo_dbm:g}\n")):
-        if text.count(line) != 1:
-            raise steps.WiringError(f"benches/mixer_tran.sp has no single '{line.strip()}' line to change")
-        text = text.replace(line, new)
+    for pattern, new in ((r"^tran 2p \S+ 0 4p$", f"tran 2p {TRAN_STOP:.6g} 0 4p"), (r"^\.param lo_dbm=0$", f".param lo_dbm={lo_dbm:g}")):
+        text, count = re.subn(pattern, new, text, flags=re.M)
+        if count != 1:
+            raise steps.WiringError(f"benches/mixer_tran.sp has no single '{pattern}' line to change")
     deck_text, cells = spice.complete(text, cells_text + "\n" + mixer_text)
     spice.run(spice.assemble(deck_text, header + f".param rf_dbm={figures.SMALL_DBM}\n", cells), folder, "mixer_tran")
     waves = measure.read_wrdata(folder / "mixer_tran.txt", ["if_diff", "supply_current", "rf_gate"])
@@ -207,15 +207,20 @@ def main():
         values["reference_switch_step_ua_per_mv"] = theirs.step_transfers["switch"] * 1e3
         values["gm_margin_mv"] = 1e3 * ours.margin
         values["reference_gm_margin_mv"] = 1e3 * theirs.margin
-        # a reference transconductor in triode inflates the reference's switch transfer
+        values["bleeder_step_ua_per_mv"] = ours.step_transfers["bleeder_top"] * 1e3
+        values["bleeder_ratio"] = figures.step_ratio(ours.step_transfers["bleeder_top"], ours.step_transfers["switch"])
         values["switch_noise_cut_unqualified_db"] = figures.switch_noise_cut_db(model, theirs.model)
         values["switch_noise_cut_frozen_only_db"] = figures.switch_noise_cut_db(model, theirs.model, frozen_only=True)
-        if abs(agreement) > figures.AMPLITUDE_DB:
-            print(f"model: no switch_noise_cut_db: quad-gate LO amplitudes differ by {agreement:.3f} dB", file=sys.stderr)
-        elif min(ours.margin, theirs.margin) < figures.MARGIN:
-            print("model: no switch_noise_cut_db: a transconductor falls under Vdsat + 50 mV", file=sys.stderr)
-        else:
-            values["switch_noise_cut_db"] = values["switch_noise_cut_unqualified_db"]
+
+        # cuts, printed by one rule
+        cuts = {"switch_noise_cut_db": values["switch_noise_cut_unqualified_db"],
+                "switch_cut_db": figures.step_cut_db(theirs.step_transfers["switch"], ours.step_transfers["switch"])}
+        for name, cut in cuts.items():
+            printed, reason = figures.printed_cut(cut, ours.margin, theirs.margin, agreement)
+            if printed is None:
+                print(f"model: no {name}: {reason}", file=sys.stderr)
+            else:
+                values[name] = printed
         if args.table:
             nf = figures.nf_dsb_curve(model, ours.output_side)
             rows = np.column_stack([model.frozen.if_hz, np.sqrt(total), np.sqrt(white), nf])

@@ -13,6 +13,7 @@ SMALL_DBM = -40.0
 LARGE_DBM = -18.0
 AMPLITUDE_DB = 0.1
 MARGIN = 0.05  # least transconductor Vds - Vdsat for a cut, V
+CUT_DB = 6.0   # the switch_noise row's limit
 CORNER_RATIO = 2.0
 
 # stepped device that stands for each overridden group, by the group's gate net
@@ -137,6 +138,41 @@ def switch_noise_cut_db(mixer, reference, frozen_only=False):
     if ours <= 0 or theirs <= 0:
         raise measure.MeasurementError("a quad share at 100 kHz is not positive")
     return 10 * math.log10(theirs / ours)
+
+
+def printed_cut(cut_db, margin, reference_margin, amplitude_db):
+    """The cut when it may be printed, else None, and the reason when it is withheld.
+
+    The reference's transconductor in triode, or a quad-gate LO amplitude unlike this mixer's,
+    inflates the reference's transfer, so the cut is then an upper bound. A bound under CUT_DB
+    is an unmet figure and is printed. A bound at or over it would read as a pass, so it is
+    withheld unless both transconductors keep MARGIN (V) and the amplitudes agree within
+    AMPLITUDE_DB.
+    """
+    if not math.isfinite(cut_db):
+        raise measure.MeasurementError(f"a cut of {cut_db} dB")
+    if cut_db < CUT_DB:
+        return cut_db, None
+    if abs(amplitude_db) > AMPLITUDE_DB:
+        return None, f"quad-gate LO amplitudes differ by {amplitude_db:.3f} dB, so {cut_db:.2f} dB is an upper bound"
+    if min(margin, reference_margin) < MARGIN:
+        return None, (f"a transconductor falls under Vdsat + 50 mV ({1e3 * margin:.0f} mV here, "
+                      f"{1e3 * reference_margin:.0f} mV in the reference), so {cut_db:.2f} dB is an upper bound")
+    return cut_db, None
+
+
+def step_cut_db(reference_transfer, transfer):
+    """How far this mixer's switch step transfer lies under the reference's, in dB."""
+    if reference_transfer == 0 or transfer == 0:
+        raise measure.MeasurementError("a step moved the quad current by exactly zero")
+    return 20 * math.log10(abs(reference_transfer) / abs(transfer))
+
+
+def step_ratio(transfer, switch_transfer):
+    """Size of a step transfer against the switch's."""
+    if switch_transfer == 0:
+        raise measure.MeasurementError("the switch step moved the quad current by exactly zero")
+    return abs(transfer / switch_transfer)
 
 
 def if_amplitude(frozen, phases, weights, gate_amplitude, points=64):
