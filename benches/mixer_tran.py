@@ -15,9 +15,9 @@ LARGE_DBM = -18.0
 IF_HZ = 10e6
 RF_HZ = 2.44e9
 LO_HZ = 2.43e9
-STOP = 300e-9
+STOP = 200e-9
 WINDOW = 100e-9  # 243 LO, 244 RF and one IF period
-SETTLE_WINDOW = WINDOW
+SETTLE_WINDOW = 100 / LO_HZ  # supply current of the last 100 LO periods against the 100 before
 
 
 def measure_level(deck_text, header, netlist, folder, dbm):

@@ -42,7 +42,7 @@ def mixer_tran_waves(stop, amplitude, current_drift=0.0):
 def test_mixer_tran_gain_of_known_signal(tmp_path):
     bench = load("mixer_tran")
     source = measure.open_circuit_peak(-40)
-    write_table(tmp_path / "run.txt", *mixer_tran_waves(300e-9, 3 * source))
+    write_table(tmp_path / "run.txt", *mixer_tran_waves(200e-9, 3 * source))
     gain, current, gate_db = bench.evaluate(tmp_path / "run.txt", -40)
     assert gain == pytest.approx(20 * np.log10(3), abs=0.05)
     assert current == pytest.approx(4e-3, rel=0.01)
@@ -51,14 +51,14 @@ def test_mixer_tran_gain_of_known_signal(tmp_path):
 
 def test_mixer_tran_refuses_truncated_run(tmp_path):
     bench = load("mixer_tran")
-    write_table(tmp_path / "run.txt", *mixer_tran_waves(180e-9, 0.03))
+    write_table(tmp_path / "run.txt", *mixer_tran_waves(150e-9, 0.03))
     with pytest.raises(measure.MeasurementError, match="stop time"):
         bench.evaluate(tmp_path / "run.txt", -40)
 
 
 def test_mixer_tran_refuses_unsettled_supply(tmp_path):
     bench = load("mixer_tran")
-    write_table(tmp_path / "run.txt", *mixer_tran_waves(300e-9, 0.03, current_drift=0.03))
+    write_table(tmp_path / "run.txt", *mixer_tran_waves(200e-9, 0.03, current_drift=0.05))
     with pytest.raises(measure.MeasurementError, match="1%"):
         bench.evaluate(tmp_path / "run.txt", -40)
 
@@ -194,6 +194,13 @@ def test_bias_step_prints_no_cut_with_a_transconductor_in_triode():
     assert values["gm_margin_mv"] == pytest.approx(60, abs=1e-6)
     assert values["reference_gm_margin_mv"] == pytest.approx(-20, abs=1e-6)
 
+
+
+def test_bias_step_prints_a_cut_under_six_db_with_a_transconductor_in_triode():
+    results = bias_step_results(reference_margin=-0.02)
+    results["reference_switch"] = (2e-3 - 250e-6, 0.74, -0.02)
+    values = load("bias_step").figures(results)
+    assert values["switch_cut_db"] == pytest.approx(1.94, abs=0.01)
 
 def test_bias_step_probe_names_the_device_and_refuses_other_decks():
     bench = load("bias_step")

@@ -117,6 +117,54 @@ def test_switch_noise_cut_in_both_orders():
     assert figures.switch_noise_cut_db(share(4e-22), share(1e-22)) == pytest.approx(-6.02, abs=0.01)
 
 
+
+# PRINTING RULE
+def test_cut_under_six_db_is_printed_with_a_transconductor_in_triode():
+    printed, reason = figures.printed_cut(2.0, -0.015, 0.08, 0.0)
+    assert printed == pytest.approx(2.0)
+    assert reason is None
+
+
+def test_cut_over_six_db_is_withheld_with_a_transconductor_in_triode():
+    for margins in ((-0.015, 0.08), (0.08, -0.015), (0.08, 0.03)):
+        printed, reason = figures.printed_cut(7.0, *margins, 0.0)
+        assert printed is None
+        assert "Vdsat" in reason
+
+
+def test_cut_over_six_db_is_withheld_for_unequal_lo_amplitudes():
+    for amplitude_db in (0.2, -0.2):
+        printed, reason = figures.printed_cut(7.0, 0.08, 0.08, amplitude_db)
+        assert printed is None
+        assert "amplitudes" in reason
+
+
+def test_cut_over_six_db_is_printed_with_both_guards_met():
+    printed, reason = figures.printed_cut(7.0, 0.08, 0.06, 0.05)
+    assert printed == pytest.approx(7.0)
+    assert reason is None
+
+
+def test_cut_at_six_db_needs_the_guards():
+    assert figures.printed_cut(6.0, 0.02, 0.08, 0.0)[0] is None
+    assert figures.printed_cut(5.99, 0.02, 0.08, 0.0)[0] == pytest.approx(5.99)
+
+
+def test_cut_refuses_a_value_that_is_not_a_number():
+    with pytest.raises(measure.MeasurementError):
+        figures.printed_cut(float("nan"), 0.08, 0.08, 0.0)
+
+
+def test_step_cut_and_ratio_in_both_orders():
+    assert figures.step_cut_db(-0.8e-3, -0.4e-3) == pytest.approx(6.02, abs=0.01)
+    assert figures.step_cut_db(-0.4e-3, -0.8e-3) == pytest.approx(-6.02, abs=0.01)
+    assert figures.step_ratio(2e-5, -4e-4) == pytest.approx(0.05)
+    with pytest.raises(measure.MeasurementError):
+        figures.step_cut_db(-0.8e-3, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        figures.step_ratio(2e-5, 0.0)
+
+
 # RAW FILES
 RAW = """Title: * model
 Date: today
@@ -188,6 +236,38 @@ def test_model_mixer_brings_out_the_quad_and_offsets_each_coupler():
     assert "eoff_rf gate_n_bias_step gm_gate_bias gate_p_bias_step gm_gate_bias -1" in text
     reference = decks.model_mixer(MIXER, reference=True)
     assert "voff_bleed_p bleed_gate_p_bias_step vdd" in reference
+
+
+
+def instances(text):
+    return {fields[0]: fields for fields in (line.split(";")[0].split() for line in steps.logical_lines(text))
+            if fields and fields[0].lower().startswith(("x", "v", "e"))}
+
+
+def test_reference_mixer_moves_only_the_bleeder_couplers_bias_pins():
+    ours, theirs = instances(decks.model_mixer(MIXER)), instances(decks.model_mixer(MIXER, reference=True))
+    assert ours.keys() == theirs.keys()
+    changed = {name for name in ours if ours[name] != theirs[name]}
+    assert changed == {"voff_bleed_p", "voff_bleed_n"}
+    for side in ("p", "n"):
+        # the bleeder coupler keeps its capacitor on the LO line; its bias leg goes to vdd
+        assert ours[f"xbleed_{side}"][1:3] == [f"lo_{side}", f"bleed_gate_{side}"]
+        assert theirs[f"xbleed_{side}"] == ours[f"xbleed_{side}"]
+        assert ours[f"voff_bleed_{side}"][2] == "bleed_gate_bias"
+        assert theirs[f"voff_bleed_{side}"][2] == "vdd"
+
+
+def test_reference_mixer_keeps_the_bleeder_coupler_capacitors_on_the_lo_line():
+    cells = spice.leaf_netlist()
+    for reference in (False, True):
+        found = decks.devices(spice.with_core(cells) + decks.model_mixer(MIXER, reference=reference))
+        capacitors = {device.path: device.nodes for device in found if device.model == "cap_cmim"}
+        for side in ("p", "n"):
+            assert capacitors[f"xdut.xbleed_{side}.xcap"][:2] == [f"lo_{side}", f"xdut.bleed_gate_{side}"]
+            assert capacitors[f"xdut.xquad_{side}.xcap"][:2] == [f"lo_{side}", f"xdut.quad_gate_{side}"]
+        resistors = {device.path: device.nodes for device in found if device.model == "rsil"}
+        # the offset source between the bias leg and its net is what moves to vdd
+        assert resistors["xdut.xbleed_p.xres"][:2] == ["xdut.bleed_gate_p", "xdut.bleed_gate_p_bias_step"]
 
 
 EXTRACTED = """.subckt core vdd vss quad_gate_p out_p common_p
