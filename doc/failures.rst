@@ -224,12 +224,31 @@ Agreement transient too short for its settling check
 Switch-noise cut short in the model
    The model on the extracted core (clean-clone CI at commit 98990d3) puts
    the cut, unqualified, at 2.29 dB at typical, 0.97 dB at slow_cold and
-   0.77 dB at fast_hot, against the 6 dB that switch_noise asks; the cut
-   itself is withheld because the reference's transconductor is in triode
-   (doc/design_review.rst, case M2). The stepped switch moves the quad's current by
+   0.77 dB at fast_hot, against the 6 dB that switch_noise asks. The cut was
+   withheld then because the reference's transconductor is in triode
+   (doc/design_review.rst, case M2); under the printing rule of
+   doc/model.rst a cut under 6 dB is printed as the upper bound that it is,
+   and ``signoff sim`` at commit b0e809c prints the same three figures. The stepped switch moves the quad's current by
    0.60 mA/V with the bleeder and 0.85 mA/V without it at typical, because
    the common-node charge (attempts 1 to 3 above) passes the gate error
    whether or not the quad carries current, and the splitters' own flicker
    adds about 0.9 dB (schematic, typical, ``benches/model.py``). With frozen
    phases alone the cut would read 8.5 dB at typical (CI 98990d3). The row
    stays on signoff/pending with these figures.
+
+CI time
+-------
+
+Shorter mixer_tran run against its settling check
+   With the stop moved from 300 to 200 ns, the settling check on two 100 ns
+   windows compared the Fourier window with the first 100 ns of the run,
+   which holds the LO's start, and the supply current differed by more than
+   1% in 9 of the 12 sessions (the 300 ns runs at commit e01ab50, cut at
+   200 ns). The
+   check now compares the last 100 LO periods with the 100 before them, as
+   the model's agreement transient does, and the Fourier window stays 100 ns.
+
+Two-tone tool tied to the old stop
+   tools/two_tone.py sets its own stop by replacing the deck's line
+   ``tran 2p 300n 0 4p``, so it raised a measurement error once the deck
+   read 200 ns (tests/test_sweeps.py). It now replaces the 200 ns line.

@@ -6,17 +6,20 @@ runs of the same netlist that signoff simulates, so it runs on the extracted cor
 of the lock. ngspice has no periodic noise analysis and its devices are silent in transient, so
 every noise figure here is an estimate from .noise at frozen LO phases. The model is the command
 bench ``model`` (benches/model.py, with allquiet/model/), which prints nf_dsb_db,
-flicker_corner_mhz, switch_noise_cut_db and gain_error_db, with the figures behind them.
+flicker_corner_mhz, switch_noise_cut_db, gain_error_db, the switch-step figures switch_cut_db and
+bleeder_ratio, and residual_quad_current, with the figures behind them.
 
 Runs
 ----
 
-Each corner takes five ngspice sessions, three at a time, on one thread each.
+Each corner takes six ngspice sessions, three at a time, on one thread each (this mixer's
+frozen-phase session is split in two halves of the phase grid).
 
 - An LO-running transient of this mixer (RF sources at rest, LO at 0 dBm) with a 1 mV step in
   series with the gate of one switch, the bleeder's top device, its bottom device and one
   splitter, each in a window of its own between two windows at rest (allquiet/model/phases.py,
-  with the gate steps of allquiet/steps.py that benches/bias_step.py uses).
+  with the gate steps of allquiet/steps.py). These transients give the switch-step rows their
+  figures, so benches/bias_step.py no longer runs in signoff.
 - The same transient of the reference mixer (the bleeder couplers' bias pins on vdd), with the
   switch step alone.
 - One frozen-phase session a mixer (allquiet/model/transfers.py). The mixer is split at the
@@ -102,13 +105,52 @@ Switch-noise cut at 100 kHz, this mixer's quad and bleeder against the reference
 
 .. math:: \mathrm{cut} = 10 \log_{10} \frac{\sum_{g \in quad} S_g^{ref}(100\,\mathrm{kHz})}{\sum_{g \in quad, bleeder} S_g(100\,\mathrm{kHz})}
 
-The cut is printed only when both mixers' quad-gate LO amplitudes agree within 0.1 dB, so that
-a reference with a weaker LO cannot inflate it, and when the transconductor of each mixer keeps
-its drain 50 mV over Vdsat through the LO period of its transient. Without the bleeder the
-reference's common nodes dip at each crossing and its transconductor enters triode, which
-inflates the reference's switch transfer, so the cut is then withheld and the row fails. The
-model prints the figure anyway as switch_noise_cut_unqualified_db, beside the two margins, and
-as switch_noise_cut_frozen_only_db without the transients' k = 0 terms, for comparison only.
+The reference mixer is this netlist with its bleeder couplers' bias pins on vdd, so its LO
+network and its quad-gate LO amplitude are this mixer's. Without the bleeder the reference's
+common nodes dip at each crossing and its transconductor enters triode, which inflates the
+reference's switch transfer, so the cut is then an upper bound. One rule prints every cut
+(figures.printed_cut, used by the model for both cuts and by benches/bias_step.py):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - guards
+     - printed
+   * - under 6 dB
+     - any
+     - yes, an unmet figure
+   * - 6 dB or more
+     - both transconductors keep Vds - Vdsat of at least 50 mV through the LO period, and the
+       quad-gate LO amplitudes agree within 0.1 dB
+     - yes
+   * - 6 dB or more
+     - either guard fails
+     - no, and stderr gives the reason, so the row fails
+
+The guards are printed beside the cut as gm_margin_mv, reference_gm_margin_mv and
+quad_gate_ratio_db. The model also prints the cut whatever the rule says as
+switch_noise_cut_unqualified_db, and as switch_noise_cut_frozen_only_db without the transients'
+k = 0 terms, for comparison only.
+
+Switch-step figures. The LO-running transients give the quad's differential current shift per
+volt of gate step, :math:`T_{sw}` for one switch in each mixer and :math:`T_{top}` for the
+bleeder's top device in this mixer. The model prints
+
+.. math:: \mathrm{switch\_cut\_db} = 20 \log_{10} \frac{|T_{sw}^{ref}|}{|T_{sw}|}, \qquad
+          \mathrm{bleeder\_ratio} = \frac{|T_{top}|}{|T_{sw}|}
+
+with switch_cut_db under the same rule. These are the figures that benches/bias_step.py reads
+from the IF DC level of five separate transients, here taken at the quad's output current
+instead, so the load's DC transimpedance drops out of both ratios.
+
+Residual quad current. The quad's whole current (both outputs) is folded onto one LO period in
+each mixer, and residual_quad_current is its mean over the commutation windows (0.3 rad each
+side of a crossing) in this mixer over the same mean in the reference. The bleeder's job, as
+the plan budgets it, is a pulse of at least 0.8 of the transconductor's current over the
+window, so the row crossing_current holds this figure to 0.2 at every corner. With the
+bleeder couplers on the quad's LO bias net (tests/faults/bleeder_on_quad_bias.patch) the
+bleeder stays off and the figure approaches 1.
 
 Compression (printed, no row). Each phase's DC sweep gives the quad current :math:`i(\theta, v)` against the
 differential gate offset :math:`v`. A gate sine of amplitude :math:`A` gives the IF current
@@ -156,9 +198,10 @@ What the model leaves out
 Figures
 -------
 
-The model's figures on the extracted core, from the clean-clone CI run at commit 98990d3 (signoff
-run signoff/allquiet.toml). The switch-noise cut is withheld at every corner because the
-reference mixer's transconductor falls under Vdsat + 50 mV; the unqualified cut is shown.
+The model's figures on the extracted core, from ``signoff sim signoff/allquiet.toml model
+--corner X`` at commit b0e809c (run folders build/after/model_X). Both cuts are under 6 dB at
+every corner, so the rule prints them although the reference's transconductor falls under
+Vdsat + 50 mV at typical and fast_hot. They are upper bounds.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +234,7 @@ reference mixer's transconductor falls under Vdsat + 50 mV; the unqualified cut 
      - 0.157
      - 0.193
      - 0.139
-   * - switch-noise cut, unqualified (dB)
+   * - switch_noise_cut_db
      - 2.29
      - 0.97
      - 0.77
@@ -203,7 +246,15 @@ reference mixer's transconductor falls under Vdsat + 50 mV; the unqualified cut 
      - 0.60 / 0.85
      - 0.64 / 0.76
      - 0.58 / 0.68
-   * - quad current in the commutation windows, over the reference's
+   * - switch_cut_db
+     - 3.09
+     - 1.50
+     - 1.51
+   * - bleeder_ratio
+     - 0.0011
+     - 0.0005
+     - 0.0014
+   * - residual_quad_current
      - 0.029
      - 0.104
      - 0.012
@@ -211,10 +262,16 @@ reference mixer's transconductor falls under Vdsat + 50 mV; the unqualified cut 
      - 174 / -15
      - 123 / 8
      - 225 / -37
+   * - quad_gate_ratio_db
+     - -0.001
+     - -0.027
+     - 0.080
    * - offset, 3 sigma, input-side threshold mismatch alone (mV)
      - 4.6
      - 4.4
      - 4.8
 
-A corner takes about 7.5 minutes of CPU (452 s at typical, signoff sim, with other runs on the
-machine) and five ngspice sessions, at most four at a time.
+FAULT_PLACEHOLDER
+
+A corner takes six ngspice sessions, three at a time, and about 7.5 minutes of CPU (7.25 at
+typical, 3.2 minutes of wall time, with other runs on the machine; doc/ci_time.rst).
