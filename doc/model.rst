@@ -271,7 +271,11 @@ Vdsat + 50 mV at typical and fast_hot. They are upper bounds.
      - 4.4
      - 4.8
 
-FAULT_PLACEHOLDER
+With the planted fault tests/faults/bleeder_on_quad_bias.patch applied to a copy of the tree
+(``signoff sim signoff/allquiet.toml model --corner typical`` at commit 89890bb with the patch,
+extracted core), the bleeder stays off and residual_quad_current reads 0.807 at typical against
+0.029 without the fault, so the row crossing_current fails. The same run reads switch_cut_db
+0.05 dB, switch_noise_cut_db -0.61 dB and this mixer's transconductor margin -9 mV.
 
 A corner takes six ngspice sessions, three at a time, and about 7.5 minutes of CPU (7.25 at
 typical, 3.2 minutes of wall time, with other runs on the machine; doc/ci_time.rst).

@@ -7,8 +7,11 @@ with LO-running transients: a 1 mV DC step in series with the gate of one
 switch (drain out_p, gate quad_gate_p, source common_p) moves the IF DC level,
 and the same step in the reference mixer (this netlist with the bleeder
 couplers' bias pins on vdd) moves it by more. The ratio in dB is the
-switch-step cut, printed by ``benches/bias_step.py`` as ``switch_cut_db`` and
-held by the own row ``switch_step_cut`` (at least 6 dB at every corner). It is
+switch-step cut. The model prints it as ``switch_cut_db`` from its own
+LO-running transients, at the quad's output current, and the own row
+``switch_step_cut`` holds it (at least 6 dB at every corner, out of reach with
+the switch_noise row's records). ``benches/bias_step.py`` reads the same cut from
+the IF DC level, outside signoff (make findings, make crossings). It is
 the transistor-level counterpart of the switch_noise row, because a slow gate
 error is what the quad's flicker noise is.
 
