@@ -141,13 +141,44 @@ bleeder's top device in this mixer. The model prints
           \mathrm{bleeder\_ratio} = \frac{|T_{top}|}{|T_{sw}|}
 
 with switch_cut_db under the same rule. These are the figures that benches/bias_step.py reads
-from the IF DC level of five separate transients, here taken at the quad's output current
-instead, so the load's DC transimpedance drops out of both ratios.
+from the IF DC level of five separate transients. The model takes them at the quad's output
+current instead, so the two mixers' loads, which sit at slightly different operating points,
+do not enter the cut. On the extracted core the two benches agree within 0.3 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - switch_cut_db, benches/bias_step.py at commit e01ab50 (dB)
+     - 2.91
+     - 1.39
+     - 1.23
+   * - switch_cut_db, model at commit b0e809c (dB)
+     - 3.09
+     - 1.50
+     - 1.51
+   * - bleeder_ratio, benches/bias_step.py at commit e01ab50
+     - 0.00014
+     - 0.00005
+     - 0.00025
+   * - bleeder_ratio, model at commit b0e809c
+     - 0.0011
+     - 0.0005
+     - 0.0014
+
+The bias_step figures come from benches/bias_step.py run with the header and cells of
+``signoff sim signoff/allquiet.toml mixer_tran --corner X`` at the same commit, which printed
+the cut as withheld then (the cut here is 20 log10 of its printed shifts). Both benches put the
+bleeder's transfer three to four orders under the switch's. At that level they differ by up to
+a factor of ten, which does not bear on the row's limit of 0.1.
 
 Residual quad current. The quad's whole current (both outputs) is folded onto one LO period in
 each mixer, and residual_quad_current is its mean over the commutation windows (0.3 rad each
 side of a crossing) in this mixer over the same mean in the reference. The bleeder's job, as
-the plan budgets it, is a pulse of at least 0.8 of the transconductor's current over the
+the design budgets it, is a pulse of at least 0.8 of the transconductor's current over the
 window, so the row crossing_current holds this figure to 0.2 at every corner. With the
 bleeder couplers on the quad's LO bias net (tests/faults/bleeder_on_quad_bias.patch) the
 bleeder stays off and the figure approaches 1.
