@@ -63,6 +63,36 @@ def test_mixer_tran_refuses_unsettled_supply(tmp_path):
         bench.evaluate(tmp_path / "run.txt", -40)
 
 
+
+def run_mixer_tran(monkeypatch, capsys, tmp_path, *options):
+    bench = load("mixer_tran")
+    levels = []
+
+    def fake_level(deck_text, header, netlist, folder, dbm):
+        levels.append(dbm)
+        return {bench.SMALL_DBM: (9.0, 4e-3, -1.2), bench.LARGE_DBM: (8.7, 4.1e-3, -1.3)}[dbm]
+
+    monkeypatch.setattr(bench, "measure_level", fake_level)
+    monkeypatch.setattr(sys, "argv", ["mixer_tran.py", "--folder", str(tmp_path), *options])
+    assert bench.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return sorted(levels), {name: float(value) for name, value in printed.items()}
+
+
+def test_mixer_tran_compression_is_small_gain_less_large(monkeypatch, capsys, tmp_path):
+    levels, values = run_mixer_tran(monkeypatch, capsys, tmp_path)
+    assert levels == [-40.0, -18.0]
+    assert values["gain_db"] == pytest.approx(9.0)
+    assert values["compression_db"] == pytest.approx(0.3)
+    assert values["power_mw"] == pytest.approx(1.2 * 4e-3 * 1e3)
+
+
+def test_mixer_tran_gain_only_runs_the_small_level_alone(monkeypatch, capsys, tmp_path):
+    levels, values = run_mixer_tran(monkeypatch, capsys, tmp_path, "--gain-only")
+    assert levels == [-40.0]
+    assert "compression_db" not in values
+    assert values["gain_db"] == pytest.approx(9.0)
+
 # MIXER_OFFSET
 def test_mixer_offset_of_known_dc(tmp_path):
     bench = load("mixer_offset")
@@ -214,3 +244,19 @@ def test_bias_step_probe_names_the_device_and_refuses_other_decks():
 def test_bias_step_finds_the_schematic_transconductor():
     assert steps.transconductor_path(spice.leaf_netlist() + (ROOT / "circuit" / "mixer.sp").read_text()) == \
         "xcore.xtransconductor.xm_p"
+
+
+def test_mixer_tran_prints_nothing_when_one_level_misses(monkeypatch, capsys, tmp_path):
+    bench = load("mixer_tran")
+
+    def fake_level(deck_text, header, netlist, folder, dbm):
+        if dbm == bench.LARGE_DBM:
+            raise measure.NoFigure("run ended at 1.8e-07 s before its stop time 2e-07 s")
+        return 9.0, 4e-3, -1.2
+
+    monkeypatch.setattr(bench, "measure_level", fake_level)
+    monkeypatch.setattr(sys, "argv", ["mixer_tran.py", "--folder", str(tmp_path)])
+    assert bench.main() == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "stop time" in captured.err
