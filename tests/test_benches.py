@@ -42,7 +42,7 @@ def mixer_tran_waves(stop, amplitude, current_drift=0.0):
 def test_mixer_tran_gain_of_known_signal(tmp_path):
     bench = load("mixer_tran")
     source = measure.open_circuit_peak(-40)
-    write_table(tmp_path / "run.txt", *mixer_tran_waves(300e-9, 3 * source))
+    write_table(tmp_path / "run.txt", *mixer_tran_waves(200e-9, 3 * source))
     gain, current, gate_db = bench.evaluate(tmp_path / "run.txt", -40)
     assert gain == pytest.approx(20 * np.log10(3), abs=0.05)
     assert current == pytest.approx(4e-3, rel=0.01)
@@ -51,17 +51,47 @@ def test_mixer_tran_gain_of_known_signal(tmp_path):
 
 def test_mixer_tran_refuses_truncated_run(tmp_path):
     bench = load("mixer_tran")
-    write_table(tmp_path / "run.txt", *mixer_tran_waves(180e-9, 0.03))
+    write_table(tmp_path / "run.txt", *mixer_tran_waves(150e-9, 0.03))
     with pytest.raises(measure.MeasurementError, match="stop time"):
         bench.evaluate(tmp_path / "run.txt", -40)
 
 
 def test_mixer_tran_refuses_unsettled_supply(tmp_path):
     bench = load("mixer_tran")
-    write_table(tmp_path / "run.txt", *mixer_tran_waves(300e-9, 0.03, current_drift=0.03))
+    write_table(tmp_path / "run.txt", *mixer_tran_waves(200e-9, 0.03, current_drift=0.05))
     with pytest.raises(measure.MeasurementError, match="1%"):
         bench.evaluate(tmp_path / "run.txt", -40)
 
+
+
+def run_mixer_tran(monkeypatch, capsys, tmp_path, *options):
+    bench = load("mixer_tran")
+    levels = []
+
+    def fake_level(deck_text, header, netlist, folder, dbm):
+        levels.append(dbm)
+        return {bench.SMALL_DBM: (9.0, 4e-3, -1.2), bench.LARGE_DBM: (8.7, 4.1e-3, -1.3)}[dbm]
+
+    monkeypatch.setattr(bench, "measure_level", fake_level)
+    monkeypatch.setattr(sys, "argv", ["mixer_tran.py", "--folder", str(tmp_path), *options])
+    assert bench.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return sorted(levels), {name: float(value) for name, value in printed.items()}
+
+
+def test_mixer_tran_compression_is_small_gain_less_large(monkeypatch, capsys, tmp_path):
+    levels, values = run_mixer_tran(monkeypatch, capsys, tmp_path)
+    assert levels == [-40.0, -18.0]
+    assert values["gain_db"] == pytest.approx(9.0)
+    assert values["compression_db"] == pytest.approx(0.3)
+    assert values["power_mw"] == pytest.approx(1.2 * 4e-3 * 1e3)
+
+
+def test_mixer_tran_gain_only_runs_the_small_level_alone(monkeypatch, capsys, tmp_path):
+    levels, values = run_mixer_tran(monkeypatch, capsys, tmp_path, "--gain-only")
+    assert levels == [-40.0]
+    assert "compression_db" not in values
+    assert values["gain_db"] == pytest.approx(9.0)
 
 # MIXER_OFFSET
 def test_mixer_offset_of_known_dc(tmp_path):
@@ -195,6 +225,13 @@ def test_bias_step_prints_no_cut_with_a_transconductor_in_triode():
     assert values["reference_gm_margin_mv"] == pytest.approx(-20, abs=1e-6)
 
 
+
+def test_bias_step_prints_a_cut_under_six_db_with_a_transconductor_in_triode():
+    results = bias_step_results(reference_margin=-0.02)
+    results["reference_switch"] = (2e-3 - 250e-6, 0.74, -0.02)
+    values = load("bias_step").figures(results)
+    assert values["switch_cut_db"] == pytest.approx(1.94, abs=0.01)
+
 def test_bias_step_probe_names_the_device_and_refuses_other_decks():
     bench = load("bias_step")
     deck = bench.probe_margin(bench.DECK.read_text(), "xcore.x7")
@@ -207,3 +244,19 @@ def test_bias_step_probe_names_the_device_and_refuses_other_decks():
 def test_bias_step_finds_the_schematic_transconductor():
     assert steps.transconductor_path(spice.leaf_netlist() + (ROOT / "circuit" / "mixer.sp").read_text()) == \
         "xcore.xtransconductor.xm_p"
+
+
+def test_mixer_tran_prints_nothing_when_one_level_misses(monkeypatch, capsys, tmp_path):
+    bench = load("mixer_tran")
+
+    def fake_level(deck_text, header, netlist, folder, dbm):
+        if dbm == bench.LARGE_DBM:
+            raise measure.NoFigure("run ended at 1.8e-07 s before its stop time 2e-07 s")
+        return 9.0, 4e-3, -1.2
+
+    monkeypatch.setattr(bench, "measure_level", fake_level)
+    monkeypatch.setattr(sys, "argv", ["mixer_tran.py", "--folder", str(tmp_path)])
+    assert bench.main() == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "stop time" in captured.err
