@@ -14,7 +14,7 @@ iquad_n out_n 0 dc {iquad} ac 0.5 180
 icm_p out_p 0 dc 0 ac 0
 icm_n out_n 0 dc 0 ac 0
 
-xlb vdd out_p out_n if_p if_n bias_in 0 load_buffer
+xlb vdd out_p out_n if_p if_n bias_in 0 0 load_buffer
 
 * IF LOAD
 rif if_p if_n 1k

@@ -6,7 +6,8 @@
 vsup vdd 0 {vdd}
 vload load_vdd 0 {vdd}
 
-xref vdd 0 bias_gm bias_lo bias_bleed bias_follower reference
+ren vdd en 1k
+xref vdd 0 en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias reference
 
 * CURRENT SENSES
 vsense_gm bias_gm load_gm 0

@@ -9,7 +9,8 @@
 * dc value for the operating point, ramp from zero for the transient
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
-xref vdd 0 bias_gm bias_lo bias_bleed bias_follower reference
+ren vdd en 1k
+xref vdd 0 en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias reference
 
 * REPLICA LOADS
 xload_gm bias_gm bias_gm 0 0 sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u

@@ -1,7 +1,16 @@
-.subckt load_buffer vdd out_p out_n if_p if_n bias_in vss
+.subckt load_buffer vdd out_p out_n if_p if_n bias_in off vss
 * LOADS
-xrl_p vdd out_p vss rsil w=3u l=343u b=0   ; 800 ohm, 0.30 V drop at 0.37 mA
-xrl_n vdd out_n vss rsil w=3u l=343u b=0   ; 800 ohm
+xrl_p load_supply out_p vss rsil w=3u l=343u b=0   ; 800 ohm, 0.30 V drop at 0.37 mA
+xrl_n load_supply out_n vss rsil w=3u l=343u b=0   ; 800 ohm
+
+* HEADERS
+* In off the follower gates would rest at vdd through the loads, and their gate tunnelling (3 uA a
+* follower at fast_hot) and the sinks' subthreshold current would flow on. Both paths are cut by
+* short-channel PMOS, whose threshold is higher than at long L. Each header carries both sides, so
+* its noise and drop are common mode. No device goes in the sinks' sources, which have about 50 mV
+* of Vds margin at the IF trough.
+xload_header load_supply off vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u   ; 0.74 mA at about 10 mV
+xfollower_header follower_supply off vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u   ; 2.2 mA at about 40 mV
 
 * OUTPUT FILTER
 * Caps go to vdd, not across the outputs, because the LO products at 2.43 and 4.86 GHz are mostly common mode.
@@ -9,8 +18,8 @@ xcf_p vdd out_p cap_cmim w=36.5u l=36.5u   ; 2 pF, output pole 67 MHz with the f
 xcf_n vdd out_n cap_cmim w=36.5u l=36.5u   ; 2 pF
 
 * FOLLOWERS
-xmf_p vdd out_p if_p vss sg13_lv_nmos w=1400u l=1u ng=140 as=269p ad=266p ps=1474u pd=1453u   ; 1.1 mA, gm/ID 24 at slow_cold from the L=1 table, Vgs 0.37 V there
-xmf_n vdd out_n if_n vss sg13_lv_nmos w=1400u l=1u ng=140 as=269p ad=266p ps=1474u pd=1453u   ; 1.1 mA, gm/ID 24 at slow_cold from the L=1 table
+xmf_p follower_supply out_p if_p vss sg13_lv_nmos w=1400u l=1u ng=140 as=269p ad=266p ps=1474u pd=1453u   ; 1.1 mA, gm/ID 24 at slow_cold from the L=1 table, Vgs 0.37 V there
+xmf_n follower_supply out_n if_n vss sg13_lv_nmos w=1400u l=1u ng=140 as=269p ad=266p ps=1474u pd=1453u   ; 1.1 mA, gm/ID 24 at slow_cold from the L=1 table
 
 * SINKS
 * The sinks are drawn 1:17.5 against the diode, not 1:20, because they sit about 0.24 V higher in Vds at typical and their channel-length modulation makes up the rest.
@@ -25,4 +34,7 @@ cwire_out_n out_n vss 10f
 cwire_if_p if_p vss 10f
 cwire_if_n if_n vss 10f
 cwire_bias bias_in vss 5f
+cwire_load_supply load_supply vss 20f
+cwire_follower_supply follower_supply vss 20f
+cwire_off off vss 5f
 .ends load_buffer

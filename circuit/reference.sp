@@ -1,4 +1,4 @@
-.subckt reference vdd vss en bias_gm bias_lo bias_bleed bias_follower
+.subckt reference vdd vss en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias
 
 * BETA MULTIPLIER CORE
 * 10 uA a branch, 5 uA a finger in every mirror
@@ -10,8 +10,8 @@ xcore_nk pmos_gate nmos_gate degeneration vss sg13_lv_nmos w=52u l=2u ng=8 as=11
 xcore_r degeneration vss vss rsil w=0.5u l=580u b=0   ; 7.8 kohm, gm of xcore_nd 1.27/R
 
 * START-UP
-* The pull-up draws about 1 uA at all times. Once the core runs, the sense device holds startup_gate within 15 mV of vss and the kick device is off.
-xstart_pull startup_gate vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak pull-up, 0.8 to 1.3 uA
+* The pull-up draws about 1 uA while en is high. Once the core runs, the sense device holds startup_gate within 15 mV of vss and the kick device is off.
+xstart_pull startup_gate off vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak pull-up, 0.8 to 1.3 uA, cut in off
 xstart_sense startup_gate nmos_gate vss vss sg13_lv_nmos w=6.5u l=2u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u   ; one core finger, in triode against the pull-up
 xstart_kick pmos_gate startup_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; switch, L = 2 for 20 nA leakage at fast_hot
 
@@ -26,9 +26,32 @@ xout_follower bias_follower pmos_gate vdd vdd sg13_lv_pmos w=101.86u l=0.5u ng=1
 * +8% there (gds/ID near 0.4 /V at L = 2 um), and the drain keeps 50 mV over Vdsat at slow_cold.
 xout_bleed bias_bleed nmos_gate vss vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u   ; 40 uA, gm/ID 16 from the L=2 table
 
-* ENABLE PULL-DOWN
+* ENABLE
 * A floating en pin reads as off.
 xen_pull en vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; about 1 uA from the en driver when high
+xoff_p off en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; off = not en
+xoff_n off en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xon_p on off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; on = buffered en
+xon_n on off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OFF PARKS
+xpark_pmos_gate pmos_gate on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; core PMOS gates to vdd
+xpark_nmos_gate nmos_gate off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; core NMOS gates to vss
+xpark_startup startup_gate off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; kick held off against the cut pull-up
+xpark_gm bias_gm off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; replicas off
+xpark_lo bias_lo off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpark_follower bias_follower off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleeder replica off, its pair's gates at vdd
+
+* QUAD COUPLER BIAS
+* In off the quad's replica is parked at vss, so the pass gate cuts the couplers' bias from it and two
+* equal PMOS diodes hold it near vdd/2, where the LO around it keeps every switch terminal pair under
+* the supply whatever level out_p and out_n float to. The diodes shift the running LO common mode by
+* well under 1 mV through the replica's 1 kohm filter.
+xquad_pass_n lo_gate_bias on quad_bias vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; no DC in on, LO currents of the p and n couplers cancel
+xquad_pass_p lo_gate_bias off quad_bias vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhalf_top lo_gate_bias lo_gate_bias vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
+xhalf_bottom vss vss lo_gate_bias lo_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; own well on its source
 
 * GATE LINE DECOUPLING
 xdecap_p pmos_gate vdd cap_cmim w=20u l=20u   ; 0.6 pF
@@ -43,4 +66,8 @@ cwire_bias_gm bias_gm vss 5f
 cwire_bias_lo bias_lo vss 5f
 cwire_bias_bleed bias_bleed vss 5f
 cwire_bias_follower bias_follower vss 5f
+cwire_off off vss 10f
+cwire_on on vss 5f
+cwire_quad_bias quad_bias vss 3f
+cwire_lo_gate_bias lo_gate_bias vss 3f
 .ends reference
