@@ -109,7 +109,11 @@ def settle_time(time, supply, current, vdd, window, tolerance=0.02):
     above = np.nonzero(supply >= 0.95 * vdd)[0]
     if len(above) == 0:
         raise MeasurementError("the supply never reaches 95% of its final value")
-    start = time[above[0]]
+    return settle_after(time, current, time[above[0]], window, tolerance)
+
+
+def settle_after(time, current, start, window, tolerance=0.02):
+    """From start until the supply current stays within tolerance of its final value."""
     final = window_mean(time, current, time[-1] - window, time[-1])
     if final <= 0:
         raise MeasurementError("final supply current is not positive")
@@ -120,6 +124,59 @@ def settle_time(time, supply, current, vdd, window, tolerance=0.02):
     if last + 1 >= len(time):
         raise NoFigure("the supply current is still moving at the end of the run")
     return float(time[last + 1] - start)
+
+
+def rising_crossing(time, values, level):
+    """First time that values rise through level, interpolated between samples."""
+    below = values < level
+    rising = np.nonzero(below[:-1] & ~below[1:])[0]
+    if len(rising) == 0:
+        raise MeasurementError(f"the signal never rises through {level:.4g}")
+    index = rising[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def settled_mean(time, current, stop, window, floor):
+    """Mean of the last window, when it equals the window before within 1% or within floor."""
+    if not reached_stop(time, stop):
+        raise NoFigure(f"run ended at {time[-1]:.4g} s before its stop time {stop:.4g} s")
+    last = window_mean(time, current, stop - window, stop)
+    before = window_mean(time, current, stop - 2 * window, stop - window)
+    if abs(last - before) > max(SETTLED * abs(last), floor):
+        raise NoFigure(f"mean current {last:.4g} A of the last window differs from {before:.4g} A of the window before")
+    return last
+
+
+def overstress(time, voltages, devices, start, stop):
+    """Largest voltage between two terminals of one device over [start, stop], with where it is.
+
+    voltages maps node names to waveforms on time; node 0 is ground. devices holds
+    (path, nodes) pairs. Returns (volts, path, node, node).
+    """
+    inside = (time >= start) & (time <= stop * (1 + STOP_TOLERANCE))
+    if start < time[0] or not reached_stop(time, stop) or np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    worst = None
+    for path, nodes in devices:
+        terminals = sorted(set(nodes))
+        for first_index, first in enumerate(terminals):
+            for second in terminals[first_index + 1:]:
+                difference = _node_wave(voltages, first, time)[inside] - _node_wave(voltages, second, time)[inside]
+                largest = float(np.max(np.abs(difference)))
+                if worst is None or largest > worst[0]:
+                    worst = (largest, path, first, second)
+    if worst is None:
+        raise MeasurementError("no device with two distinct nodes")
+    return worst
+
+
+def _node_wave(voltages, node, time):
+    if node == "0":
+        return np.zeros_like(time)
+    if node not in voltages:
+        raise MeasurementError(f"no waveform for node {node}")
+    return voltages[node]
 
 
 def report(bench, figures, errors=()):

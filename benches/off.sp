@@ -1,0 +1,35 @@
+* off: whole mixer held off by en, LO at rest or running at 0 dBm
+.param lo_dbm=0
+.param lo_freq=2.43g
+.param lo_peak={lo_on*sqrt(800m*pwr(10, lo_dbm/10))}
+.include circuit/core.sp
+.include circuit/mixer.sp
+.option method=gear reltol=1e-4
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+* ENABLE, DRIVEN LOW
+ven en_source 0 0
+ren en_source en 1k
+
+* RF AT REST, LO SOURCES
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+vlo_p lo_source_p 0 sin(0 {lo_peak/2} {lo_freq})
+vlo_n lo_source_n 0 sin(0 {-lo_peak/2} {lo_freq})
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+* MIXER AND IF LOAD
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en allquiet_mixer
+rif if_p if_n 1k
+cif if_p if_n 1p
+
+.control
+save i(vsup) v(if_p) v(if_n)
+tran 2p 120n 0 4p
+let supply_current = -i(vsup)
+wrdata off.txt supply_current v(if_p) v(if_n)
+.endc
+.end
