@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test signoff findings headroom layout layout-plot crossings model-sweeps model-grid two-tone block-diagram clean
+.PHONY: all venv gmid sim test signoff findings headroom layout layout-plot crossings model-sweeps model-grid two-tone block-diagram clean wakeup-gain
 .PHONY: sweeps sweep-core sweep-lo sweep-rf sweep-supply sweep-plots
 
 all: test
@@ -23,6 +23,12 @@ sim: $(PYTHON)
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q
+
+# conversion gain of each IF period after en rises, outside CI, on the schematic;
+# about 45 minutes of one ngspice session at 6 us (WAKEUP_STOP_US=0.3 for a short check)
+WAKEUP_STOP_US ?= 6
+wakeup-gain: $(PYTHON)
+	$(PYTHON) benches/wakeup_gain.py --corner $(CORNER) --stop-us $(WAKEUP_STOP_US)
 
 signoff: $(PYTHON)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
