@@ -10,7 +10,7 @@ xrl_n load_supply out_n vss rsil w=3u l=343u b=0   ; 800 ohm
 * its noise and drop are common mode. No device goes in the sinks' sources, which have about 50 mV
 * of Vds margin at the IF trough.
 xload_header load_supply off vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u   ; 0.74 mA at about 10 mV
-xfollower_header follower_supply off vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u   ; 2.2 mA at about 40 mV
+xfollower_header follower_supply off vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u   ; 2.2 mA at about 60 mV
 
 * OUTPUT FILTER
 * Caps go to vdd, not across the outputs, because the LO products at 2.43 and 4.86 GHz are mostly common mode.

@@ -28,7 +28,7 @@ xout_bleed bias_bleed nmos_gate vss vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p a
 
 * ENABLE
 * A floating en pin reads as off.
-xen_pull en vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; about 1 uA from the en driver when high
+xen_pull en vdd vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.8 uA from the en driver at typical, 0.4 to 1.0 uA at the three corners from -40 to 105 C
 xoff_p off en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; off = not en
 xoff_n off en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xon_p on off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; on = buffered en
