@@ -233,3 +233,31 @@ Switch-noise cut short in the model
    adds about 0.9 dB (schematic, typical, ``benches/model.py``). With frozen
    phases alone the cut would read 8.5 dB at typical (CI 98990d3). The row
    stays on signoff/pending with these figures.
+
+Off current set by the follower gates' tunnelling
+   The first power-down circuit had a header in the follower drains only,
+   with the loads left on vdd. With en low at fast_hot and the LO at rest it
+   drew 15.8 uA, of which 12.8 uA was gate tunnelling of the two 1400/1 um
+   followers, whose gates the loads hold at vdd while the sinks hold their
+   channels near vss (schematic, .op then 50 ns of ``benches/off.py --corner
+   fast_hot --lo-on 0``). A second short-channel header now cuts the loads
+   from vdd in off, so out_p and out_n float low and the figure fell to
+   3.5 uA.
+
+Quad bias diodes drew most of the typical off current
+   The first diode pair on lo_gate_bias (1/10 um PMOS) drew 318 nA of the
+   0.90 uA at typical. It is now 0.15/20 um and draws about 28 nA.
+
+Lower quad bias lets the bleeder pump the common nodes over the supply
+   With the LO running and en low, the bleeder pair, whose gates rest at vdd
+   and swing 0.41 V around it, conducts at each LO trough and pumps charge
+   into the bleed node and through the splitters into the common nodes. A
+   quad bias of 2/5 of vdd (five diodes) blocked the switches, and the
+   common nodes then rose to 1.41 V at fast_hot, 86 mV over the supply
+   across the transconductor, while the current was still falling after
+   300 ns (schematic, ``benches/off.py`` with a 300 ns stop). At vdd/2 the
+   switches pass the pumped charge to out_p and the follower gates, the
+   common nodes stay under the supply and the current settles, at 9.7 uA on
+   the schematic at fast_hot. The quad bias stays near vdd/2. The pump is
+   the largest part of the fast_hot off current with the LO running and is
+   not removed.

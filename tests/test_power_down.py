@@ -262,3 +262,42 @@ def test_off_lists_every_power_down_device():
                                                        "xdut.quad_bias", "0"]
     assert devices["xdut.xcore.xquad.xm_pp"][:3] == ["xdut.out_p", "xdut.quad_gate_p", "xdut.xcore.common_p"]
     assert devices["xdut.xbleed_p.xcap"] == ["lo_p", "xdut.bleed_gate_p"]
+
+
+# WAKEUP_GAIN RECORD
+def write_wakeup_gain(path, stop, rise=20e-9, late=0.25e-6):
+    time = uneven_time(stop, int(stop / 2e-12), seed=4)
+    source = measure.open_circuit_peak(-40)
+    # 0.5 of the final amplitude until late after the crossing, then 3 times the source
+    amplitude = np.where(time < rise + late, 1.5, 3.0) * source
+    if_diff = amplitude * np.sin(2 * np.pi * 10e6 * time) + 0.02 * np.sin(2 * np.pi * 4.86e9 * time)
+    write_pairs(path, time, if_diff, np.full_like(time, 4e-3), en_edge(time, rise, 1e-9))
+
+
+def test_wakeup_gain_windows_of_known_step(tmp_path):
+    bench = load("wakeup_gain")
+    write_wakeup_gain(tmp_path / "run.txt", 0.63e-6)
+    crossing, windows = bench.gains(tmp_path / "run.txt", 1.2, 0.63e-6)
+    assert crossing == pytest.approx(20.5e-9, abs=1e-11)
+    assert [round(end * 1e9) for end, _ in windows] == [100, 200, 300, 400, 500, 600]
+    assert windows[0][1] == pytest.approx(20 * np.log10(1.5), abs=0.05)
+    assert windows[-1][1] == pytest.approx(20 * np.log10(3), abs=0.05)
+    assert bench.within(windows) == pytest.approx(300e-9, abs=1e-12)
+
+
+def test_wakeup_gain_within_sees_overshoot():
+    windows = [(100e-9, 6.0), (200e-9, 11.5), (300e-9, 9.4), (400e-9, 9.0)]
+    assert load("wakeup_gain").within(windows) == pytest.approx(200e-9)
+    assert load("wakeup_gain").within(windows[2:]) == 0.0
+
+
+def test_wakeup_gain_refuses_truncated_run(tmp_path):
+    bench = load("wakeup_gain")
+    write_wakeup_gain(tmp_path / "run.txt", 0.3e-6)
+    with pytest.raises(measure.NoFigure, match="stop time"):
+        bench.gains(tmp_path / "run.txt", 1.2, 0.62e-6)
+
+
+def test_wakeup_gain_refuses_missing_file(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        load("wakeup_gain").gains(tmp_path / "run.txt", 1.2, 0.3e-6)

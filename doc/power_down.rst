@@ -1,0 +1,140 @@
+Power-down mode
+===============
+
+The mixer is switched off by one pin, en, a static CMOS input from the mixer's own supply
+(high = on). A weak NMOS inside the reference pulls en to vss, so a floating pin reads as off.
+The reference does the switching and every other block follows its bias line, with three
+exceptions that need their own devices: the quad couplers' bias, the loads and the followers.
+
+Off state
+---------
+
+With en low the reference drives ``off`` high and ``on`` low from two static inverters, and
+then:
+
+- parks its core's gate lines at the off rails (pmos_gate to vdd, nmos_gate to vss), so the
+  beta multiplier carries no current,
+- cuts the start-up pull-up (its gate is on ``off``) and holds startup_gate at vss, so the kick
+  device cannot fight the parks,
+- parks bias_gm, bias_lo and bias_follower at vss and bias_bleed at vdd, which turns off the
+  replica of each block. The transconductor and the follower sinks then have Vgs = 0, and the
+  bleeder pair's gates and the splitters' gate rest at vdd,
+- opens a pass gate between the core's LO bias (quad_bias) and the quad couplers' bias
+  (lo_gate_bias). Two equal long PMOS diodes hold lo_gate_bias near vdd/2, so that the LO
+  swing of about 0.37 V around it keeps every switch terminal pair under the supply.
+
+In the load_buffer two short-channel PMOS headers, both gated by ``off``, cut the loads and the
+follower drains from vdd. Short channels are used because the kit's PMOS threshold is higher at
+L = 0.13 um than at long L. Each header carries both sides, so its drop and its noise are common
+mode in the on state.
+
+The load header is needed because the loads would otherwise hold the follower gates at vdd.
+The followers' 2 x 1400 um2 of gate oxide then tunnels about 6 uA a follower into the IF nodes
+at fast_hot, and the sinks carry it to vss. The follower header stops the followers from
+feeding the sinks' subthreshold current. No device is placed in the sinks' sources, which have
+about 50 mV of Vds margin at the IF trough.
+
+Pins in off
+-----------
+
+========== =================================================== ===========================
+pin        level with en low                                   set by
+========== =================================================== ===========================
+en         vss (floating pin pulled down)                      xen_pull, 0.15/30 um NMOS
+if_p, if_n near vss, 0.3 to 1.3 mV with the LO at rest,        follower sinks against the
+           at most 6.4 mV with the LO at 0 dBm                 headers' leakage
+rf_p, rf_n transconductor gates at vss through the RF couplers bias_gm parked at vss
+lo_p, lo_n no DC path; quad couplers' bias near vdd/2          diode pair in the reference
+========== =================================================== ===========================
+
+out_p and out_n are internal. They float between the load header's leakage and the follower
+gates' tunnelling, at 0.24 V (slow_cold) to 0.62 V (fast_hot) with the LO at rest (.op of the
+schematic with en low).
+
+With en high, xen_pull (0.15/30 um) draws 0.79 uA from the en driver at typical, 0.68 uA at
+slow_cold and 0.82 uA at fast_hot, and 1.01 uA at the typical models at -40 C (.op of the
+device alone).
+
+Waking
+------
+
+When en rises, the parks release, the start-up pull-up charges startup_gate and the kick device
+pulls pmos_gate down, as at power-up. The reference's outputs then settle the replicas, and the
+bias filters (1 kohm with 1.35 pF) follow within nanoseconds. The wakeup row measures the time
+from en crossing vdd/2 until the supply current stays within 2% of its final value. It prints
+only when the final value is within 5% of the operating point with en high, so that a
+reference resting at zero current cannot pass.
+
+The gain after en rises is recorded once, outside CI, by ``make wakeup-gain`` (whole mixer,
+RF at -40 dBm and LO at 0 dBm, about 6 us of transient on the schematic). It prints the gain of
+each IF period after the crossing and ``within_1db_us``, the time after which every period is
+within 1 dB of the last one.
+
+Results
+-------
+
+Figures from the extracted core (``make layout``) and the schematic of the other blocks, at
+commit 7fd9b6c, from ``signoff sim signoff/allquiet.toml off --corner CORNER`` and
+``signoff sim signoff/allquiet.toml wakeup --corner CORNER``.
+
+================================ ========== ========== ========== =========
+row (figure)                     typical    slow_cold  fast_hot   limit
+================================ ========== ========== ========== =========
+off_current, LO at rest          0.093 uA   0.007 uA   3.95 uA    1 uA at typical, 10 uA
+off_current, LO at 0 dBm         0.152 uA   0.027 uA   7.66 uA    1 uA at typical, 10 uA
+off_overstress, LO at 0 dBm      +15.6 mV   +13.8 mV   +10.3 mV   0 mV
+IF pins in off, LO at rest       0.32 mV    0.37 mV    1.27 mV
+IF pins in off, LO at 0 dBm      1.20 mV    0.46 mV    6.40 mV
+wakeup at -40 C                  0.344 us   0.513 us   0.237 us   5 us
+wakeup at 105 C                  0.418 us   0.575 us   0.305 us   5 us
+================================ ========== ========== ========== =========
+
+The off_overstress row is not met. At every corner the largest terminal voltage is across the
+bleeder's LO couplers (xbleed_p and xbleed_n, 3.75 pF cap_cmim). Their gate side rests at vdd
+with about 0.9 of the LO on it, while lo_p and lo_n swing around 0 V, so each coupler sees the
+supply plus about a tenth of the LO peak. The next largest, a few mV over the supply, are the
+bleeder's cascode_gate filter and the parked bias_bleed line, which carry LO ripple around vdd.
+With the LO at rest every corner prints 0 mV, set by devices across the rails.
+
+The fast_hot off current with the LO running is mostly charge that the bleeder pair pumps from
+vdd at each LO trough, because its gates rest at vdd and the LO takes them 0.41 V below it. The
+splitters pass it to the common nodes, the switches to out_p and out_n, and the followers' gate
+tunnelling to the IF nodes and the sinks. On the schematic the same case reads 10.1 uA, so the
+extracted core's margin of 2.3 uA is not held by the schematic.
+
+A floating en (50 fF, no driver) rests at 15 mV at fast_hot with the LO at 0 dBm on the
+schematic, well under the inverter's threshold.
+
+On the whole-mixer transient at typical (``signoff sim signoff/allquiet.toml mixer_tran
+--corner typical``, extracted core) the headers cost 0.03 dB of gain:
+
+====================== ================ ================ =================
+figure                 e01ab50          7fd9b6c          limit
+====================== ================ ================ =================
+gain                   9.192 dB         9.165 dB         6 dB
+compression            0.142 dB         0.144 dB         1 dB
+power                  5.321 mW         5.310 mW         6 mW
+gain, 1.08 V 105 C     9.179 dB         9.138 dB         6 dB
+compression, 1.08 V    0.237 dB         0.247 dB         1 dB
+====================== ================ ================ =================
+
+The startup row at typical is unchanged (``signoff sim signoff/allquiet.toml startup --corner
+typical``): 0.112, 0.135, 3.1 and 2.52 us at 1 us and 100 us ramps and -40 and 105 C, against
+0.118, 0.148, 3.1 and 2.52 us at e01ab50.
+
+The wake-up gain record was run only as a 300 ns check on the schematic at typical
+(``make wakeup-gain WAKEUP_STOP_US=0.3``, 57 s): 2.0 dB over the first IF period after en
+crosses vdd/2 and 9.96 dB over the second. The full 6 us run is about 19 minutes of one session
+on the schematic at that rate.
+
+Benches
+-------
+
+=========== ========================================== ================== =====================
+bench       transient                                  sessions a corner  minutes a session
+=========== ========================================== ================== =====================
+off         120 ns from the off operating point,       2 (lo_on 0 and 1)  1 (LO at rest), 2 to 2.5 (LO at 0 dBm)
+            LO at rest or at 0 dBm
+wakeup      2 us off, then 30 us from en rising,       2 (-40 and 105 C)  0.2
+            LO off
+=========== ========================================== ================== =====================
