@@ -133,8 +133,11 @@ Benches
 =========== ========================================== ================== =====================
 bench       transient                                  sessions a corner  minutes a session
 =========== ========================================== ================== =====================
-off         120 ns from the off operating point,       2 (lo_on 0 and 1)  1 (LO at rest), 2 to 2.5 (LO at 0 dBm)
+off         120 ns from the off operating point,       2 (lo_on 0 and 1)  1.0 to 1.2 at rest, 1.5 to 2.7 at 0 dBm
             LO at rest or at 0 dBm
 wakeup      2 us off, then 30 us from en rising,       2 (-40 and 105 C)  0.2
             LO off
 =========== ========================================== ================== =====================
+
+The minutes are wall-clock times of the runs above, on the extracted core, on the shared
+8-core machine with other sessions running.
