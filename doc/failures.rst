@@ -258,6 +258,29 @@ Lower quad bias lets the bleeder pump the common nodes over the supply
    300 ns (schematic, ``benches/off.py`` with a 300 ns stop). At vdd/2 the
    switches pass the pumped charge to out_p and the follower gates, the
    common nodes stay under the supply and the current settles, at 9.7 uA on
-   the schematic at fast_hot. The quad bias stays near vdd/2. The pump is
-   the largest part of the fast_hot off current with the LO running and is
-   not removed.
+   the schematic at fast_hot with a 40 um follower header. The quad bias
+   stays near vdd/2. The pump is the largest part of the fast_hot off
+   current with the LO running and is not removed.
+
+Follower header cost gain
+   A 40/0.13 um follower header dropped 144 mV at the no-LO operating point
+   and cost 0.06 dB of gain at typical and 0.09 dB at 1.08 V and 105 C
+   (``signoff sim signoff/allquiet.toml mixer_tran --corner typical``,
+   extracted core). At 100 um the cost is 0.03 and 0.04 dB, for 0.4 uA more
+   off current at fast_hot with the LO running.
+
+Quad coupler pass gate weak at slow_cold
+   The first pass gate between quad_bias and lo_gate_bias (2/0.5 um NMOS and
+   PMOS) measured 10.5 kohm at slow_cold, because the bias sits near 0.6 V
+   where both halves are close to their thresholds at 1.08 V and -40 C
+   (.op of the pass gate alone). The PMOS half is now 20 um, 2.4 kohm at
+   slow_cold and 1.0 kohm at typical.
+
+Bleeder couplers over the supply in off
+   With bias_bleed parked at vdd, the bleeder couplers' gate side rests at
+   vdd with about 0.9 of the LO on it, while lo_p and lo_n swing around 0 V.
+   Each 3.75 pF coupler then sees the supply plus about a tenth of the LO
+   peak, 10 to 16 mV over it at the three corners (``signoff sim
+   signoff/allquiet.toml off``, extracted core, commit eaa0485), so
+   off_overstress is not met. Parking the bias lower would strengthen the
+   bleeder's pump at fast_hot. This is open.

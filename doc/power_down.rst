@@ -23,6 +23,10 @@ then:
   (lo_gate_bias). Two equal long PMOS diodes hold lo_gate_bias near vdd/2, so that the LO
   swing of about 0.37 V around it keeps every switch terminal pair under the supply.
 
+In the on state the pass gate carries no DC, because the couplers' bias pins draw none. Its
+resistance is about 1.0 kohm at typical and 2.4 kohm at slow_cold, where the bias sits near
+0.6 V and the NMOS half is close to its threshold, so the PMOS half is the wider one.
+
 In the load_buffer two short-channel PMOS headers, both gated by ``off``, cut the loads and the
 follower drains from vdd. Short channels are used because the kit's PMOS threshold is higher at
 L = 0.13 um than at long L. Each header carries both sides, so its drop and its noise are common
@@ -74,7 +78,7 @@ Results
 -------
 
 Figures from the extracted core (``make layout``) and the schematic of the other blocks, at
-commit 7fd9b6c, from ``signoff sim signoff/allquiet.toml off --corner CORNER`` and
+commit eaa0485, from ``signoff sim signoff/allquiet.toml off --corner CORNER`` and
 ``signoff sim signoff/allquiet.toml wakeup --corner CORNER``.
 
 ================================ ========== ========== ========== =========
@@ -84,9 +88,9 @@ off_current, LO at rest          0.093 uA   0.007 uA   3.95 uA    1 uA at typica
 off_current, LO at 0 dBm         0.152 uA   0.027 uA   7.66 uA    1 uA at typical, 10 uA
 off_overstress, LO at 0 dBm      +15.6 mV   +13.8 mV   +10.3 mV   0 mV
 IF pins in off, LO at rest       0.32 mV    0.37 mV    1.27 mV
-IF pins in off, LO at 0 dBm      1.20 mV    0.46 mV    6.40 mV
-wakeup at -40 C                  0.344 us   0.513 us   0.237 us   5 us
-wakeup at 105 C                  0.418 us   0.575 us   0.305 us   5 us
+IF pins in off, LO at 0 dBm      1.20 mV    0.46 mV    6.41 mV
+wakeup at -40 C                  0.342 us   0.517 us   0.235 us   5 us
+wakeup at 105 C                  0.418 us   0.574 us   0.305 us   5 us
 ================================ ========== ========== ========== =========
 
 The off_overstress row is not met. At every corner the largest terminal voltage is across the
@@ -109,17 +113,17 @@ On the whole-mixer transient at typical (``signoff sim signoff/allquiet.toml mix
 --corner typical``, extracted core) the headers cost 0.03 dB of gain:
 
 ====================== ================ ================ =================
-figure                 e01ab50          7fd9b6c          limit
+figure                 e01ab50          eaa0485          limit
 ====================== ================ ================ =================
-gain                   9.192 dB         9.165 dB         6 dB
+gain                   9.192 dB         9.166 dB         6 dB
 compression            0.142 dB         0.144 dB         1 dB
 power                  5.321 mW         5.310 mW         6 mW
-gain, 1.08 V 105 C     9.179 dB         9.138 dB         6 dB
+gain, 1.08 V 105 C     9.179 dB         9.139 dB         6 dB
 compression, 1.08 V    0.237 dB         0.247 dB         1 dB
 ====================== ================ ================ =================
 
 The startup row at typical is unchanged (``signoff sim signoff/allquiet.toml startup --corner
-typical``): 0.112, 0.135, 3.1 and 2.52 us at 1 us and 100 us ramps and -40 and 105 C, against
+typical``): 0.119, 0.140, 3.12 and 2.52 us at 1 us and 100 us ramps and -40 and 105 C, against
 0.118, 0.148, 3.1 and 2.52 us at e01ab50.
 
 The wake-up gain record was run only as a 300 ns check on the schematic at typical
