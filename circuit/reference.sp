@@ -47,7 +47,7 @@ xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34
 * In off the quad's replica is parked at vss, so the pass gate cuts the couplers' bias from it and two
 * equal PMOS diodes hold it near vdd/2, where the LO around it keeps every switch terminal pair under
 * the supply whatever level out_p and out_n float to. The diodes shift the running LO common mode by
-* well under 1 mV through the replica's 1 kohm filter.
+* well under 1 mV through the pass gate and the replica's 1 kohm filter.
 xquad_pass_n lo_gate_bias on quad_bias vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; no DC in on, LO currents of the p and n couplers cancel
 xquad_pass_p lo_gate_bias off quad_bias vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; 1.0 kohm with the NMOS at typical, 2.4 kohm at slow_cold, where the NMOS is near its threshold
 xhalf_top lo_gate_bias lo_gate_bias vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
