@@ -7,7 +7,8 @@ vsup vdd 0 {vdd}
 vload load_vdd 0 {vdd}
 
 ren vdd en 1k
-xref vdd 0 en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias reference
+xref vdd 0 en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias
++ bleeder_bias bleed_gate_bias reference
 
 * CURRENT SENSES
 vsense_gm bias_gm load_gm 0

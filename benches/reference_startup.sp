@@ -10,7 +10,8 @@
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 ren vdd en 1k
-xref vdd 0 en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias reference
+xref vdd 0 en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias
++ bleeder_bias bleed_gate_bias reference
 
 * REPLICA LOADS
 xload_gm bias_gm bias_gm 0 0 sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u

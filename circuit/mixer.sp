@@ -13,13 +13,14 @@ xbleed_n lo_n bleed_gate_n bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=360
 
 * CORE
 xcore vdd vss gate_p gate_n quad_gate_p quad_gate_n bleed_gate_p bleed_gate_n out_p out_n
-+ bias_gm bias_lo bias_bleed gm_gate_bias quad_bias bleed_gate_bias core
++ bias_gm bias_lo bias_bleed gm_gate_bias quad_bias bleeder_bias core
 
 * LOAD AND IF BUFFER
 xload vdd out_p out_n if_p if_n bias_follower off vss load_buffer
 
 * BIAS
-xreference vdd vss en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias reference
+xreference vdd vss en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias
++ bleeder_bias bleed_gate_bias reference
 
 * WIRE LOADS
 cwire_rf_p rf_p vss 20f
@@ -33,4 +34,6 @@ cwire_if_n if_n vss 20f
 cwire_off off vss 15f
 cwire_quad_bias quad_bias vss 10f
 cwire_lo_gate_bias lo_gate_bias vss 10f
+cwire_bleeder_bias bleeder_bias vss 10f
+cwire_bleed_gate_bias bleed_gate_bias vss 10f
 .ends allquiet_mixer

@@ -1,4 +1,5 @@
 .subckt reference vdd vss en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias
++ bleeder_bias bleed_gate_bias
 
 * BETA MULTIPLIER CORE
 * 10 uA a branch, 5 uA a finger in every mirror
@@ -41,7 +42,7 @@ xpark_startup startup_gate off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad
 xpark_gm bias_gm off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; replicas off
 xpark_lo bias_lo off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpark_follower bias_follower off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleeder replica off, its pair's gates at vdd
+xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleeder replica off
 
 * QUAD COUPLER BIAS
 * In off the quad's replica is parked at vss, so the pass gate cuts the couplers' bias from it and two
@@ -52,6 +53,15 @@ xquad_pass_n lo_gate_bias on quad_bias vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68
 xquad_pass_p lo_gate_bias off quad_bias vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; 1.0 kohm with the NMOS at typical, 2.4 kohm at slow_cold, where the NMOS is near its threshold
 xhalf_top lo_gate_bias lo_gate_bias vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
 xhalf_bottom vss vss lo_gate_bias lo_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; own well on its source
+
+* BLEEDER COUPLER BIAS
+* In off the bleeder's replica holds its gate line at vdd. The pass gate cuts the couplers' bias
+* from it and a second diode pair holds the couplers near vdd/2, so the pair is on and keeps mid
+* and bleed at vdd instead of pumping them at each LO trough, while the splitters stay off.
+xbleed_pass_n bleed_gate_bias on bleeder_bias vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; no DC in on, LO currents of the p and n couplers cancel
+xbleed_pass_p bleed_gate_bias off bleeder_bias vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; the conducting half, the bias sits 0.7 to 0.9 V, where the NMOS is near its threshold
+xbleed_half_top bleed_gate_bias bleed_gate_bias vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
+xbleed_half_bottom vss vss bleed_gate_bias bleed_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; own well on its source
 
 * GATE LINE DECOUPLING
 xdecap_p pmos_gate vdd cap_cmim w=20u l=20u   ; 0.6 pF
@@ -70,4 +80,6 @@ cwire_off off vss 10f
 cwire_on on vss 5f
 cwire_quad_bias quad_bias vss 3f
 cwire_lo_gate_bias lo_gate_bias vss 3f
+cwire_bleeder_bias bleeder_bias vss 3f
+cwire_bleed_gate_bias bleed_gate_bias vss 3f
 .ends reference
