@@ -42,7 +42,10 @@ xpark_startup startup_gate off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad
 xpark_gm bias_gm off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; replicas off
 xpark_lo bias_lo off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpark_follower bias_follower off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleeder replica off
+* The bleeder's replica line is parked a few mV under vdd, so the LO ripple that its splitters
+* put on cascode_gate stays under the supply. Both vdd/2 diode pairs draw their current through
+* the park, which sets the drop, and the replica's leakage adds to it at fast_hot.
+xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=0.3u l=1.1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 50 kohm, 3 mV with the diodes' 60 nA at typical
 
 * QUAD COUPLER BIAS
 * In off the quad's replica is parked at vss, so the pass gate cuts the couplers' bias from it and two
@@ -51,7 +54,7 @@ xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34
 * well under 1 mV through the pass gate and the replica's 1 kohm filter.
 xquad_pass_n lo_gate_bias on quad_bias vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; no DC in on, LO currents of the p and n couplers cancel
 xquad_pass_p lo_gate_bias off quad_bias vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; 1.0 kohm with the NMOS at typical, 2.4 kohm at slow_cold, where the NMOS is near its threshold
-xhalf_top lo_gate_bias lo_gate_bias vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
+xhalf_top lo_gate_bias lo_gate_bias bias_bleed vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
 xhalf_bottom vss vss lo_gate_bias lo_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; own well on its source
 
 * BLEEDER COUPLER BIAS
@@ -60,12 +63,19 @@ xhalf_bottom vss vss lo_gate_bias lo_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 a
 * and bleed at vdd instead of pumping them at each LO trough, while the splitters stay off.
 xbleed_pass_n bleed_gate_bias on bleeder_bias vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; no DC in on, LO currents of the p and n couplers cancel
 xbleed_pass_p bleed_gate_bias off bleeder_bias vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; the conducting half, the bias sits 0.7 to 0.9 V, where the NMOS is near its threshold
-xbleed_half_top bleed_gate_bias bleed_gate_bias vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
+xbleed_half_top bleed_gate_bias bleed_gate_bias bias_bleed vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
 xbleed_half_bottom vss vss bleed_gate_bias bleed_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; own well on its source
 
 * GATE LINE DECOUPLING
 xdecap_p pmos_gate vdd cap_cmim w=20u l=20u   ; 0.6 pF
 xdecap_n nmos_gate vss cap_cmim w=20u l=20u   ; 0.6 pF
+
+* PARKED LINE DECOUPLING
+* The LO reaches these lines through gate overlap in off, and the small inverters and the weak
+* park alone let them ripple past the rails.
+xdecap_bleed bias_bleed vdd cap_cmim w=20u l=20u   ; 0.6 pF, 110 ohm at the LO against the filter's 1 kohm
+xdecap_on on vss cap_cmim w=10u l=10u   ; 0.15 pF
+xdecap_off off vdd cap_cmim w=10u l=10u   ; 0.15 pF
 
 * WIRE LOADS
 cwire_pmos_gate pmos_gate vss 8f
