@@ -43,9 +43,10 @@ xpark_gm bias_gm off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=
 xpark_lo bias_lo off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpark_follower bias_follower off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The bleeder's replica line is parked a few mV under vdd, so the LO ripple that its splitters
-* put on cascode_gate stays under the supply. Both vdd/2 diode pairs draw their current through
-* the park, which sets the drop, and the replica's leakage adds to it at fast_hot.
-xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=0.3u l=1.1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 50 kohm, 3 mV with the diodes' 60 nA at typical
+* put on cascode_gate stays under the supply. Both vdd/2 diode pairs and a long sink draw their
+* current through the park, which sets the drop, and the replica's leakage adds to it at fast_hot.
+xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=0.3u l=2.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 80 kohm, 2.7 mV at slow_cold, 9 mV at typical
+xpark_bleed_sink vss on bias_bleed vdd sg13_lv_pmos w=0.15u l=200u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 21 to 32 nA, sets the drop at slow_cold, where the diodes draw 13 nA
 
 * QUAD COUPLER BIAS
 * In off the quad's replica is parked at vss, so the pass gate cuts the couplers' bias from it and two
@@ -75,7 +76,7 @@ xdecap_n nmos_gate vss cap_cmim w=20u l=20u   ; 0.6 pF
 * park alone let them ripple past the rails.
 xdecap_bleed bias_bleed vdd cap_cmim w=20u l=20u   ; 0.6 pF, 110 ohm at the LO against the filter's 1 kohm
 xdecap_on on vss cap_cmim w=10u l=10u   ; 0.15 pF
-xdecap_off off vdd cap_cmim w=10u l=10u   ; 0.15 pF
+xdecap_off off vdd cap_cmim w=26u l=26u   ; 1 pF against the pass gates' overlap
 
 * WIRE LOADS
 cwire_pmos_gate pmos_gate vss 8f
