@@ -303,5 +303,62 @@ Bleeder couplers over the supply in off
    Each 3.75 pF coupler then sees the supply plus about a tenth of the LO
    peak, 10 to 16 mV over it at the three corners (``signoff sim
    signoff/allquiet.toml off``, extracted core, commit eaa0485), so
-   off_overstress is not met. Parking the bias lower would strengthen the
-   bleeder's pump at fast_hot. This is open.
+   off_overstress is not met. The three attempts below were made on it, and
+   the row is still not met after them.
+
+The figures of the three attempts are from ``signoff sim signoff/allquiet.toml
+off --corner CORNER --at lo_on=1`` on the extracted core, LO at 0 dBm. The
+off_overstress figure is in mV over the supply, off_current in uA.
+
+=========================== ========== ========== ==========
+attempt (commit), figure    typical    slow_cold  fast_hot
+=========================== ========== ========== ==========
+eaa0485, overstress         +15.6      +13.8      +10.3
+eaa0485, current            0.152      0.027      7.66
+1 (537d10b), overstress     +1.60      +1.97      +0.105
+1 (537d10b), current        0.126      0.014      4.12
+2 (6df416c), overstress     +0.109     +1.50      +0.047
+2 (6df416c), current        0.125      0.014      4.35
+3 (747402d), overstress     +0.068     +0.067     +0.020
+3 (747402d), current        0.152      0.035      4.87
+3 (0e74efb), overstress     +0.043     +0.040     +0.0023
+3 (0e74efb), current        0.152      0.035      4.87
+=========================== ========== ========== ==========
+
+Attempt 1, bleeder couplers on their own bias
+   The core's bleeder bias port moved to a net of its own (bleeder_bias).
+   A pass gate joins it to the couplers' bleed_gate_bias in on, and a second
+   pair of 0.15/20 um PMOS diodes holds bleed_gate_bias near vdd/2 in off.
+   The bleeder pair is then on in off and holds mid and bleed near vdd, so
+   the couplers see about vdd/2 and the pump at the LO trough is gone. The
+   worst pair at typical and slow_cold became cascode_gate against vss
+   (the cascode filter's rsil body). The bleed node still swings by about
+   0.26 V when the bottom device is weak at the LO peak, and the splitters'
+   gates carry about 1.7 mV of it onto cascode_gate, which rested 0.2 mV
+   under vdd. At fast_hot the worst was the on line, 0.1 mV under vss.
+
+Attempt 2, bleeder replica line parked under vdd
+   Both diode pairs now draw their current from bias_bleed, which is parked
+   through a weaker switch (0.3/1.1 um, about 40 kohm), so the line sits
+   3.2 mV under vdd at typical and 55 mV at fast_hot, where the replica
+   output's leakage adds 1.2 uA. The on, off and bias_bleed lines got
+   decoupling capacitors. At slow_cold the diodes draw 13 nA and the drop
+   was 0.5 mV, so cascode_gate stayed over the supply by 1.5 mV. At typical
+   and fast_hot the worst was the off line, about 0.1 mV over vdd, which the
+   PMOS halves of the two pass gates couple from the ripple on the
+   couplers' bias lines.
+
+Attempt 3, defined sink on the parked line
+   A 0.15/200 um PMOS sink (21 to 32 nA at the three corners) and a weaker
+   switch (0.3/2.2 um, about 80 kohm) set the drop to 2.6 mV at slow_cold,
+   8.5 mV at typical and 112 mV at fast_hot, where the splitters then pass
+   more of the bleed node's swing and the off current rose by 0.5 uA. The
+   off line's capacitor is now 1 pF. In the first run the sink's
+   gate was on the on line, and its 30 um2 of gate coupled the ripple of
+   bias_bleed into it. The gate is now on vss, which leaves a few nA in the
+   on state. What is still over, at 0.002 to 0.043 mV, is the LO ripple on
+   the rail-parked logic lines (off against bias_follower at typical and
+   slow_cold, on against vdd at fast_hot). A line driven to a rail with any
+   ripple on it goes past that rail, so decoupling makes the excess smaller
+   but not zero. off_overstress is not met at any corner. The best figures
+   are those of commit 0e74efb.

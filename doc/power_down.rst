@@ -3,8 +3,9 @@ Power-down mode
 
 The mixer is switched off by one pin, en, a static CMOS input from the mixer's own supply
 (high = on). A weak NMOS inside the reference pulls en to vss, so a floating pin reads as off.
-The reference does the switching and every other block follows its bias line, with three
-exceptions that need their own devices: the quad couplers' bias, the loads and the followers.
+The reference does the switching and every other block follows its bias line, with four
+exceptions that need their own devices: the quad couplers' bias, the bleeder couplers' bias,
+the loads and the followers.
 
 Off state
 ---------
@@ -16,16 +17,31 @@ then:
   beta multiplier carries no current,
 - cuts the start-up pull-up (its gate is on ``off``) and holds startup_gate at vss, so the kick
   device cannot fight the parks,
-- parks bias_gm, bias_lo and bias_follower at vss and bias_bleed at vdd, which turns off the
-  replica of each block. The transconductor and the follower sinks then have Vgs = 0, and the
-  bleeder pair's gates and the splitters' gate rest at vdd,
+- parks bias_gm, bias_lo and bias_follower at vss, which turns off the replica of each block.
+  The transconductor and the follower sinks then have Vgs = 0,
+- parks bias_bleed a few mV under vdd, which turns off the bleeder's replica and holds the
+  splitters' gate (cascode_gate) just under the supply,
 - opens a pass gate between the core's LO bias (quad_bias) and the quad couplers' bias
   (lo_gate_bias). Two equal long PMOS diodes hold lo_gate_bias near vdd/2, so that the LO
-  swing of about 0.37 V around it keeps every switch terminal pair under the supply.
+  swing of about 0.37 V around it keeps every switch terminal pair under the supply,
+- opens a second pass gate between the core's bleeder gate bias (bleeder_bias) and the
+  bleeder couplers' bias (bleed_gate_bias), which a second diode pair holds near vdd/2. The
+  bleeder pair is then on, with the LO swinging its gates 0.41 V around vdd/2, and holds mid
+  and bleed near vdd while the splitters stay off. Each bleeder coupler sees about vdd/2.
 
-In the on state the pass gate carries no DC, because the couplers' bias pins draw none. Its
-resistance is about 1.0 kohm at typical and 2.4 kohm at slow_cold, where the bias sits near
-0.6 V and the NMOS half is close to its threshold, so the PMOS half is the wider one.
+In the on state the pass gates carry no DC, because the couplers' bias pins draw none. The quad
+pass gate is about 1.0 kohm at typical and 2.4 kohm at slow_cold, where the bias sits near
+0.6 V and the NMOS half is close to its threshold, so the PMOS half is the wider one. The
+bleeder pass gate has the same sizes, and its bias sits higher, at 0.7 to 0.9 V, where the
+PMOS half conducts alone.
+
+The park of bias_bleed is a 0.3/2.2 um PMOS switch (about 80 kohm). Both diode pairs draw
+their current from bias_bleed, and a 0.15/200 um PMOS with its gate on vss sinks 21 to 32 nA
+more, so the line sits 8.5 mV under vdd at typical and 2.6 mV at slow_cold. At fast_hot the
+replica output's leakage of about 1.2 uA takes it 112 mV under vdd. The drop keeps the LO
+ripple of about 1.7 mV that the splitters put on cascode_gate under the supply. The on, off
+and bias_bleed lines carry cap_cmim decoupling (0.15 pF, 1 pF and 0.6 pF), because the LO
+reaches them through gate overlap.
 
 In the load_buffer two short-channel PMOS headers, both gated by ``off``, cut the loads and the
 follower drains from vdd. Short channels are used because the kit's PMOS threshold is higher at
@@ -48,7 +64,8 @@ en         vss (floating pin pulled down)                      xen_pull, 0.15/30
 if_p, if_n near vss, 0.3 to 1.3 mV with the LO at rest,        follower sinks against the
            at most 6.4 mV with the LO at 0 dBm                 headers' leakage
 rf_p, rf_n transconductor gates at vss through the RF couplers bias_gm parked at vss
-lo_p, lo_n no DC path; quad couplers' bias near vdd/2          diode pair in the reference
+lo_p, lo_n no DC path; quad and bleeder couplers' bias near     diode pairs in the
+           vdd/2                                               reference
 ========== =================================================== ===========================
 
 out_p and out_n are internal. They float between the load header's leakage and the follower
@@ -78,33 +95,36 @@ Results
 -------
 
 Figures from the extracted core (``make layout``) and the schematic of the other blocks, at
-commit eaa0485, from ``signoff sim signoff/allquiet.toml off --corner CORNER`` and
+commit 0e74efb, from ``signoff sim signoff/allquiet.toml off --corner CORNER`` and
 ``signoff sim signoff/allquiet.toml wakeup --corner CORNER``.
 
 ================================ ========== ========== ========== =========
 row (figure)                     typical    slow_cold  fast_hot   limit
 ================================ ========== ========== ========== =========
-off_current, LO at rest          0.093 uA   0.007 uA   3.95 uA    1 uA at typical, 10 uA
-off_current, LO at 0 dBm         0.152 uA   0.027 uA   7.66 uA    1 uA at typical, 10 uA
-off_overstress, LO at 0 dBm      +15.6 mV   +13.8 mV   +10.3 mV   0 mV
-IF pins in off, LO at rest       0.32 mV    0.37 mV    1.27 mV
-IF pins in off, LO at 0 dBm      1.20 mV    0.46 mV    6.41 mV
-wakeup at -40 C                  0.342 us   0.517 us   0.235 us   5 us
-wakeup at 105 C                  0.418 us   0.574 us   0.305 us   5 us
+off_current, LO at rest          0.147 uA   0.036 uA   4.73 uA    1 uA at typical, 10 uA
+off_current, LO at 0 dBm         0.152 uA   0.035 uA   4.87 uA    1 uA at typical, 10 uA
+off_overstress, LO at 0 dBm      +0.043 mV  +0.040 mV  +0.0023 mV 0 mV
+IF pins in off, LO at rest       0.36 mV    0.38 mV    1.74 mV
+IF pins in off, LO at 0 dBm      0.54 mV    0.49 mV    1.99 mV
+wakeup at -40 C                  0.280 us   0.443 us   0.102 us   5 us
+wakeup at 105 C                  0.355 us   0.528 us   0.217 us   5 us
 ================================ ========== ========== ========== =========
 
-The off_overstress row is not met. At every corner the largest terminal voltage is across the
-bleeder's LO couplers (xbleed_p and xbleed_n, 3.75 pF cap_cmim). Their gate side rests at vdd
-with about 0.9 of the LO on it, while lo_p and lo_n swing around 0 V, so each coupler sees the
-supply plus about a tenth of the LO peak. The next largest, a few mV over the supply, are the
-bleeder's cascode_gate filter and the parked bias_bleed line, which carry LO ripple around vdd.
-With the LO at rest every corner prints 0 mV, set by devices across the rails.
+The off_overstress row is still not met, but the excess fell from 10 to 16 mV at eaa0485 to
+under 0.05 mV. What remains is the LO ripple on the rail-parked logic lines: the off line
+against bias_follower (xpark_follower) at typical and slow_cold, and the on line against vdd
+(xon_p) at fast_hot. Any ripple on a line driven to a rail takes it past that rail, so the
+decoupling makes the excess small but not zero. The largest node over the supply with the LO
+running is now the bleed node, at up to 0.13 V over vdd, but no kit device has it and a rail
+as two terminals. With the LO at rest every corner prints 0 mV, set by devices across the rails.
 
-The fast_hot off current with the LO running is mostly charge that the bleeder pair pumps from
-vdd at each LO trough, because its gates rest at vdd and the LO takes them 0.41 V below it. The
-splitters pass it to the common nodes, the switches to out_p and out_n, and the followers' gate
-tunnelling to the IF nodes and the sinks. On the schematic the same case reads 10.1 uA, so the
-extracted core's margin of 2.3 uA is not held by the schematic.
+Against eaa0485, the off current with the LO at rest rose by 54 nA at typical, from the
+second diode pair and the sink on bias_bleed, and by 0.8 uA at fast_hot, where bias_bleed sits
+112 mV under vdd and the splitters pass more of the bleed node's swing. With the LO at 0 dBm
+the fast_hot figure fell from 7.66 to 4.87 uA, because the bleeder pair no longer pumps from
+vdd at each LO trough. On the schematic the same case reads 4.92 uA and +0.012 mV
+(``signoff sim signoff/allquiet.toml off --corner fast_hot --at lo_on=1 --schematic``),
+against 10.1 uA at eaa0485.
 
 A floating en (50 fF, no driver) rests at 15 mV at fast_hot with the LO at 0 dBm on the
 schematic, well under the inverter's threshold.

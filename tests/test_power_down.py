@@ -262,6 +262,8 @@ def test_off_lists_every_power_down_device():
                                                        "xdut.quad_bias", "0"]
     assert devices["xdut.xcore.xquad.xm_pp"][:3] == ["xdut.out_p", "xdut.quad_gate_p", "xdut.xcore.common_p"]
     assert devices["xdut.xbleed_p.xcap"] == ["lo_p", "xdut.bleed_gate_p"]
+    assert devices["xdut.xreference.xbleed_pass_p"] == ["xdut.bleed_gate_bias", "xdut.off",
+                                                        "xdut.bleeder_bias", "vdd"]
 
 
 # WAKEUP_GAIN RECORD
