@@ -130,21 +130,23 @@ A floating en (50 fF, no driver) rests at 15 mV at fast_hot with the LO at 0 dBm
 schematic, well under the inverter's threshold.
 
 On the whole-mixer transient at typical (``signoff sim signoff/allquiet.toml mixer_tran
---corner typical``, extracted core) the headers cost 0.03 dB of gain:
+--corner typical``, extracted core) the headers cost 0.03 dB of gain, and the bleeder couplers'
+pass gate changes the figures by less than 0.01 dB:
 
-====================== ================ ================ =================
-figure                 e01ab50          eaa0485          limit
-====================== ================ ================ =================
-gain                   9.192 dB         9.166 dB         6 dB
-compression            0.142 dB         0.144 dB         1 dB
-power                  5.321 mW         5.310 mW         6 mW
-gain, 1.08 V 105 C     9.179 dB         9.139 dB         6 dB
-compression, 1.08 V    0.237 dB         0.247 dB         1 dB
-====================== ================ ================ =================
+====================== ================ ================ ================ =================
+figure                 e01ab50          eaa0485          0e74efb          limit
+====================== ================ ================ ================ =================
+gain                   9.192 dB         9.166 dB         9.159 dB         6 dB
+compression            0.142 dB         0.144 dB         0.144 dB         1 dB
+power                  5.321 mW         5.310 mW         5.311 mW         6 mW
+gain, 1.08 V 105 C     9.179 dB         9.139 dB         9.133 dB         6 dB
+compression, 1.08 V    0.237 dB         0.247 dB         0.246 dB         1 dB
+====================== ================ ================ ================ =================
 
-The startup row at typical is unchanged (``signoff sim signoff/allquiet.toml startup --corner
-typical``): 0.119, 0.140, 3.12 and 2.52 us at 1 us and 100 us ramps and -40 and 105 C, against
-0.118, 0.148, 3.1 and 2.52 us at e01ab50.
+The startup row at typical (``signoff sim signoff/allquiet.toml startup --corner typical``)
+reads 0.133, 0.143, 3.1 and 2.52 us at 1 us and 100 us ramps and -40 and 105 C at 0e74efb,
+against 0.119, 0.140, 3.12 and 2.52 us at eaa0485. The 1 us ramp at -40 C is 14 ns slower,
+and its cause was not run down.
 
 The wake-up gain record was run only as a 300 ns check on the schematic at typical
 (``make wakeup-gain WAKEUP_STOP_US=0.3``, 57 s): 2.0 dB over the first IF period after en
