@@ -462,3 +462,78 @@ switch's step transfer was within 1.3% of the stepped one's.
        tools/model_sweeps.py keeps only the gains at an LO level where they
        differ by more than 1 dB.
      - doc/sweeps/model_lo_power.rst, made after the fix.
+
+Review of the built specification
+---------------------------------
+
+A reading of the built specification (signoff/, .ci/run, signoff/pending, the
+core's netlists, the switch-noise and failure notes, the datasheet and a
+clean-clone signoff run at commit 67fcf8e) found five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - R6
+     - A clean-clone .ci/run took 41 minutes against the 30 that CI aims
+       at. core_tran repeated mixer_tran's two 300 ns transients, bias_step
+       repeated the model's LO-running step transients, and mixer_tran ran
+       its two drive levels one after the other.
+     - serious
+     - core_tran runs its -40 dBm session alone, the model prints the
+       switch-step figures and bias_step left signoff, mixer_tran runs its
+       levels side by side and stops at 200 ns. No row, corner, ``at`` case
+       or sample was dropped.
+     - doc/ci_time.rst: the changed benches take 38 CPU minutes over the
+       three corners instead of 95. The 200 ns stop moves gain by at most
+       0.0056 dB and supply current by 0.009% at the three corners and at
+       1.08 V, 105 C. The wall time of the last clean-clone run is in
+       doc/ci_time.rst.
+   * - R7
+     - switch_noise printed no value, because the model withheld the cut
+       whenever the reference's transconductor fell into triode, so a row
+       out of reach stood unmeasured.
+     - serious
+     - One printing rule (allquiet/model/figures.py, printed_cut): a cut
+       under 6 dB is printed as the upper bound that it is; at or over 6 dB
+       only when both transconductors keep Vdsat + 50 mV and the quad-gate
+       LO amplitudes agree within 0.1 dB. switch_step_cut follows it and
+       carries the lock's three records as out_of_reach.
+     - tests/test_model.py (2 dB with a negative margin printed; 7 dB with a
+       negative margin or with amplitudes 0.2 dB apart withheld; 7 dB with
+       both guards met printed). ``signoff sim signoff/allquiet.toml model``
+       at commit b0e809c, extracted core: switch_noise_cut_db 2.29, 0.97 and
+       0.77 dB, switch_cut_db 3.09, 1.50 and 1.51 dB at typical, slow_cold
+       and fast_hot. Both rows stand on signoff/pending as out of reach.
+   * - R8
+     - The bleeder fault aimed at switch_noise, which fails without it, so
+       it could catch nothing.
+     - serious
+     - Own row crossing_current: the model's residual_quad_current at most
+       0.2 at every corner. The fault aims at it; its patch is unchanged.
+     - ``signoff sim ... model`` at b0e809c: 0.029, 0.104 and 0.012 at the
+       three corners; with the patch on a copy, 0.807 at typical. The fault
+       is caught in the clean-clone signoff run.
+   * - R9
+     - The switch-noise analysis left out erasing the common node's memory
+       between pulses.
+     - minor
+     - Recorded as analysis: an ideal reset of each common node inside the
+       commutation window gains about 2 dB where slow_cold needs 4. No
+       design change.
+     - doc/switch_noise.rst and the plan's outcome of the switch-noise
+       work; the lock marks switch_noise out of reach.
+   * - R10
+     - The kit note put cap_cmim's top plate on Metal3, and
+       circuit/reference.sp calls its 580 um rsil 7.8 kohm where 7.0 ohm/sq
+       gives about 8.1 kohm by hand.
+     - minor
+     - The comment was checked against the kit's model and stands.
+     - ``tools/sim.py benches/rsil_value.sp``: 7.83 kohm at typical,
+       7.08 kohm at slow_cold (wcs, -40 C) and 8.37 kohm at fast_hot (bcs,
+       105 C). The model's effective width makes it under the hand figure.
