@@ -537,3 +537,118 @@ clean-clone signoff run at commit 67fcf8e) found five cases.
      - ``tools/sim.py benches/rsil_value.sp``: 7.83 kohm at typical,
        7.08 kohm at slow_cold (wcs, -40 C) and 8.37 kohm at fast_hot (bcs,
        105 C). The model's effective width makes it under the hand figure.
+
+Review of the power-down mode
+-----------------------------
+
+The plan's power-down mode and the whole mixer drawn were read by a reviewer
+with no part in them, who worked cases by hand (findings 13 to 17). A second
+reviewer with no part in the power-down circuit then read it at commit
+222d18f and worked the off state with the LO running, wake-up at slow_cold
+and fast_hot at both temperature ends, and supply ramps with en low and with
+en floating, with runs on copies (extracted core, schematic of the other
+blocks). It reported two faults (P1, P2) and one case seen in passing (P3).
+Figures without a run named come from ``signoff sim signoff/allquiet.toml off``
+or ``wakeup`` at commit 0e74efb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - 13
+     - With en low the loads hold the 1400/1 um followers on, and the
+       700/1 um sinks set the off current at fast_hot (4 to 40 uA by hand).
+     - serious
+     - A short-channel PMOS header in the follower drains, and a second one
+       between vdd and the loads, because the loads otherwise hold the
+       follower gates at vdd and their gate tunnelling (12.8 uA of 15.8 uA
+       at fast_hot) flows on. Both gated by off.
+     - off_current_hot at fast_hot: 4.73 uA with the LO at rest and 4.87 uA
+       at 0 dBm (limit 10). The headers cost 0.03 dB of gain at typical
+       (doc/power_down.rst).
+   * - 14
+     - Quad bias parked at vss with the LO running: a switch sees vdd +
+       0.37 V from gate to drain.
+     - serious
+     - The quad couplers' bias is cut from the core's by a pass gate in off
+       and held near vdd/2 by two long PMOS diodes; the bleeder couplers'
+       bias the same way. Three recorded attempts (doc/failures.rst).
+     - off_overstress over the last 24 LO periods of the off bench: +0.043,
+       +0.040 and +0.0023 mV over the supply at typical, slow_cold and
+       fast_hot, from LO ripple on rail-parked logic lines. No switch or
+       coupler is the worst device any more. Unmet, on signoff/pending.
+   * - 15
+     - A reference mixer with the bleeder gate nets on vdd would shunt the
+       LO line and read a false cut.
+     - serious
+     - The reference keeps the LO network and moves only the bleeder
+       couplers' bias pins; the printing rule keeps the amplitude guard.
+     - tests/test_model.py (the reference keeps the bleeder coupler
+       capacitors on lo_p and lo_n and moves only their bias pins; 7 dB
+       with amplitudes 0.2 dB apart is withheld). quad_gate_ratio_db
+       -0.001, -0.027 and 0.080 dB (model at commit b0e809c).
+   * - 16
+     - A wake-up row defined by IF gain would need microseconds of LO and
+       RF transient in CI.
+     - serious
+     - The wakeup row is the start-up bench triggered by en with the supply
+       up and the LO off; the gain is recorded once outside CI.
+     - wakeup: 0.280 / 0.355 us (typical, -40 / 105 C), 0.443 / 0.528 us
+       (slow_cold), 0.102 / 0.217 us (fast_hot), limit 5 us. The one-off
+       gain record is in doc/datasheet.rst.
+   * - 17
+     - Once the reference is drawn, a patch to its schematic alone no longer
+       reaches the startup row, and reference_startup could pass a
+       reference resting at zero.
+     - serious
+     - Not built yet: the reference is still simulated from its schematic,
+       so the start-up fault reaches the startup row today. The drawn
+       reference and its two fault entries come with its layout.
+     - The startup_zero_current fault is caught by spec:startup in the
+       clean-clone signoff run. The drawn blocks stand on signoff/pending
+       until they are drawn.
+   * - P1
+     - The off bench starts from the off operating point, so entering off
+       from on with the LO running is never simulated. At 222d18f that
+       entry put the common nodes 96 mV (typical) and 110 mV (slow_cold)
+       over the supply and left 11.3 uA at fast_hot 360 ns after en fell.
+     - serious
+     - The bleeder couplers' park (row 14) changed the entry, but it is not
+       held yet: no row defines an entry time. Open, on signoff/pending
+       (off_entry).
+     - One run outside CI at commit 501c9cb from en falling, LO at 0 dBm
+       (doc/power_down.rst, entering off): +97, +227 and +11 mV over the
+       supply within 360 ns, 12.9 uA at fast_hot and still falling.
+   * - P2
+     - The pin table gave the IF pins' off level from the off operating
+       point (0.3 to 6.4 mV), while after the mixer was on or after a
+       supply ramp with en low they sit at 0.22 to 0.28 V and discharge
+       only through leakage (about 0.6 ms at slow_cold, -40 C).
+     - minor
+     - The pin table now gives the real bound: between vss and the
+       on-state IF level.
+     - The reviewer's ramp runs (1 us ramp, LO off, 40 us after it: 264 mV
+       at slow_cold, -40 C) and the entry run of P1 (268 mV at typical).
+   * - P3
+     - Seen in passing, not from the new devices: with the mixer on and the
+       LO at 0 dBm the bleeder pair's gates swing below vss at the LO
+       trough, 95 mV at typical and 224 mV at slow_cold, so the top device
+       sees its gate more than the supply from its source.
+     - serious
+     - Open, on signoff/pending (bleeder_gate_swing_on): no row holds the
+       on state's terminal voltages yet.
+     - The reviewer's on-state run at typical, and the entry run of P1,
+       whose worst case before the bias line moves is this one (+97 and
+       +227 mV).
+
+The reviewer found no fault in wake-up (every node back within 0.7 mV of its
+en-high operating point after en rose, at slow_cold -40 C and fast_hot
+105 C), in 24 supply ramps with en low or floating (the mixer never started;
+final currents within the off limits at the lock's corners; a floating en
+peaked at 83 mV during a 1 us ramp), in the off bench's coverage of devices,
+or in the startup bench with en strapped to vdd.

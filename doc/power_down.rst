@@ -61,8 +61,8 @@ Pins in off
 pin        level with en low                                   set by
 ========== =================================================== ===========================
 en         vss (floating pin pulled down)                      xen_pull, 0.15/30 um NMOS
-if_p, if_n near vss, 0.3 to 1.3 mV with the LO at rest,        follower sinks against the
-           at most 6.4 mV with the LO at 0 dBm                 headers' leakage
+if_p, if_n between vss and the on-state IF level; settled   follower sinks against the
+           off, 0.4 to 2.0 mV (see below)                      headers' leakage
 rf_p, rf_n transconductor gates at vss through the RF couplers bias_gm parked at vss
 lo_p, lo_n no DC path; quad and bleeder couplers' bias near     diode pairs in the
            vdd/2                                               reference
@@ -75,6 +75,39 @@ schematic with en low).
 With en high, xen_pull (0.15/30 um) draws 0.79 uA from the en driver at typical, 0.68 uA at
 slow_cold and 0.82 uA at fast_hot, and 1.01 uA at the typical models at -40 C (.op of the
 device alone).
+
+The IF level in the table is the settled off level of the off bench, which starts from the
+off operating point. After the mixer was on, or after a supply ramp with en low, the IF pins
+discharge only through the sinks' leakage. They were still at 268 mV (typical) and 263 mV
+(slow_cold) 360 ns after en fell, and 264 mV 40 us after a 1 us supply ramp with en low at
+slow_cold and -40 C, falling about 0.43 mV/us. A receiver must therefore take the IF pins in
+off as anywhere between vss and their on-state level.
+
+Entering off
+------------
+
+The off rows hold the settled off state. The change from on to off with the LO running is not
+held by a row yet and stands on signoff/pending (off_entry). We ran it once, outside CI, on a
+copy of the off bench in which en starts high (operating point with benches/mixer_nodesets.sp)
+and falls in 1 ns at 40 ns, with the LO at 0 dBm and a 400 ns stop (commit 501c9cb, extracted
+core, ``signoff sim signoff/allquiet.toml off --at lo_on=1`` on the copy). Over the 360 ns
+after en fell:
+
+=============================== ============== ============== ==============
+figure                          typical        slow_cold      fast_hot
+=============================== ============== ============== ==============
+largest terminal voltage, less  +96.8 mV       +226.6 mV      +11.0 mV
+the supply
+where                           bleeder top    bleeder top    transconductor
+                                gate to vdd    gate to vdd    drain to vss
+supply current, last 24 periods 0.66 uA        0.20 uA        12.9 uA
+=============================== ============== ============== ==============
+
+At typical and slow_cold the worst case is the bleeder pair's gate, which the LO takes below
+vss while its bias is still at the on-state level, so the excess is that of the on state (see
+doc/design_review.rst, case P3) and lasts until the bleeder's bias line has moved to its park.
+At fast_hot the common nodes are pumped over the supply while the transconductor is already off,
+and the supply current is still falling at the stop.
 
 Waking
 ------
