@@ -27,10 +27,21 @@ SETTLE_WINDOW = 100 / phases.LO_HZ  # supply current of the last 100 LO periods 
 MISMATCH_LIB = "sg13g2_moslv_mismatch.lib"
 
 
+# The reference's power-down devices are off, or sit at a rail with no current, while en is
+# high. Their noise reaches no output, and leaving them out saves a fifth of the injections.
+POWER_DOWN = ("xen_pull", "xoff_", "xon_", "xpark_")
+
+
 def input_groups(cells_text, mixer_text):
-    """Noise groups of the input side: every kit device but the load's, less shorted dummies."""
+    """Noise groups of the input side: every kit device but the load's, less shorted dummies
+    and the power-down devices."""
     found = decks.devices(spice.with_core(cells_text) + "\n" + mixer_text)
-    return [group for group in decks.groups(found) if group.block != "xload" and group.nodes[0] != group.nodes[1]]
+    return [group for group in decks.groups(found)
+            if group.block != "xload" and group.nodes[0] != group.nodes[1] and not power_down(group)]
+
+
+def power_down(group):
+    return group.block == "xreference" and all(path.split(".")[-1].startswith(POWER_DOWN) for path in group.paths)
 
 
 def gain_transient(header, cells_text, mixer_text, folder, lo_dbm=0.0):
@@ -181,8 +192,8 @@ def main():
             gain = pool.submit(gain_transient, header, cells_text, pathlib.Path(args.mixer).read_text(), folder / "gain",
                                args.lo_dbm)
             list(pool.map(lambda run: run.transient(), (ours, theirs)))
-            # this mixer's session is the long one, so it is split in two
-            list(pool.map(lambda job: job[0].frozen(job[1]), ((ours, 2), (theirs, 1))))
+            # the frozen sessions are split over runs of consecutive phases, this mixer's in four
+            list(pool.map(lambda job: job[0].frozen(job[1]), ((ours, 4), (theirs, 2))))
             gain_tran = gain.result()
         model = ours.model
         values = {}

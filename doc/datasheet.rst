@@ -35,8 +35,9 @@ specification asks (0.77 dB at fast_hot, printed unqualified), and the row
 stands on signoff/pending. The model's noise figure (7.11 dB DSB at worst) and
 flicker corner (0.19 MHz at worst) meet their rows with a wide margin.
 
-The IP runs from one supply of 1.08 to 1.32 V over -40 to 105 C and has no
-enable pin. Its bias is constant-gm with an rsil resistor, so gm·RL tracks over
+The IP runs from one supply of 1.08 to 1.32 V over -40 to 105 C. One static
+input, en, switches it off for a duty-cycled receiver (section Power-down
+mode). Its bias is constant-gm with an rsil resistor, so gm·RL tracks over
 process, resistor corner and temperature, while the load drop grows at hot. The
 load drop was therefore sized at 105 C and 1.08 V.
 
@@ -112,7 +113,13 @@ Pins
    * - if_p, if_n
      - output
      - IF, differential, into 1 kohm in parallel with 1 pF, no DC into the
-       load
+       load. With en low, between vss and the on-state level, settling
+       toward vss through the sinks' leakage
+   * - en
+     - input
+     - static CMOS level from vdd, high = on. A weak pull-down inside the IP
+       turns a floating pin off. It draws 0.8 uA from the driver when high
+       (typical, .op of the pull-down alone)
 
 Operating conditions
 --------------------
@@ -296,6 +303,73 @@ The crossings of the supply and temperature ranges that the lock's corners do
 not cover were run once on the schematic at commit 02307b7
 (doc/crossings.rst). Gain and compression held at each of them, and the lowest
 gain was 7.92 dB, with ss devices and bcs passives at 1.08 V and -40 C.
+
+Power-down mode
+---------------
+
+With en low the reference parks its core's gate lines at the off rails, cuts its start-up and
+parks every bias output at the rail that turns its replica off. Pass gates cut the quad and
+bleeder couplers' bias from the core's bias lines, and two long PMOS diodes hold each near
+vdd/2, so the LO can keep running for another block. Two short-channel PMOS headers cut the
+loads and the followers from vdd. doc/power_down.rst gives the design and its three recorded
+attempts at the terminal-voltage row. The rows below are the project's own, from the same
+clean-clone CI run as the results above, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Status
+   * - Supply current with en low, LO at rest (off_current, off_current_hot)
+     - 1 uA at typical, 10 uA
+     - OFF_TYP_0
+     - OFF_SC_0
+     - OFF_FH_0
+     - met
+   * - Supply current with en low, LO at 0 dBm
+     - 1 uA at typical, 10 uA
+     - OFF_TYP_1
+     - OFF_SC_1
+     - OFF_FH_1
+     - met
+   * - Largest terminal voltage less the supply, en low, LO at 0 dBm
+       (off_overstress)
+     - at most 0 mV
+     - OS_TYP
+     - OS_SC
+     - OS_FH
+     - unmet after three attempts, pending
+   * - Wake-up from en crossing vdd/2, LO off, at -40 / 105 C (wakeup)
+     - at most 5 us
+     - WK_TYP
+     - WK_SC
+     - WK_FH
+     - met
+
+The excess of off_overstress is LO ripple of a few hundredths of a mV on the reference's logic
+and park lines that rest at a rail. Entering off from on with the LO running is not held by a
+row yet: a one-off run from en falling showed up to 227 mV over the supply at slow_cold within
+360 ns, mostly the bleeder gates' on-state swing below vss, and 12.9 uA still falling at
+fast_hot (doc/power_down.rst, doc/design_review.rst cases P1 and P3). Both stand on
+signoff/pending.
+
+The gain after en rises was recorded once, outside CI, with ``make wakeup-gain`` (whole mixer,
+RF at -40 dBm and LO at 0 dBm, en rising in 1 ns after 20 ns off, 6 us, schematic of every
+block, typical, commit 501c9cb). The gain of each 100 ns IF period after en crossed vdd/2:
+
+============== ======== ======== ======== ======== ======== ========= =========
+period ending  100 ns   200 ns   300 ns   400 ns   500 ns   1000 ns   5900 ns
+============== ======== ======== ======== ======== ======== ========= =========
+gain           0.57 dB  10.41 dB 9.98 dB  9.71 dB  9.58 dB  9.50 dB   9.50 dB
+============== ======== ======== ======== ======== ======== ========= =========
+
+Every period from the second on (0.1 us after the crossing) lies within 1 dB of the final
+9.50 dB, so the gain is within 1 dB at the wakeup row's printed 0.28 and 0.36 us at typical.
 
 Curves
 ------

@@ -96,7 +96,7 @@ def test_mixer_tran_gain_only_runs_the_small_level_alone(monkeypatch, capsys, tm
 # MIXER_OFFSET
 def test_mixer_offset_of_known_dc(tmp_path):
     bench = load("mixer_offset")
-    time = uneven_time(200e-9, 80000)
+    time = uneven_time(bench.STOP, 48000)
     if_diff = -7e-3 + 0.1 * np.sin(2 * np.pi * 4.86e9 * time)
     write_table(tmp_path / "mixer_offset.txt", time, if_diff, np.full_like(time, 4e-3))
     assert bench.offset_mv(tmp_path / "mixer_offset.txt") == pytest.approx(-7.0, abs=0.05)

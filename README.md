@@ -27,7 +27,8 @@ The bleeder removes the quad's direct switching noise, but a switch's slow gate 
 reaches IF through the charge of the common-node capacitance, which the bleeder does not remove.
 The core was resized for a small common node (doc/switch_noise.rst). The switch-step cut, the
 transistor-level measure of what the bleeder does for switch noise, is still well short of the
-6 dB that the switch-noise row asks.
+6 dB that the switch-noise row asks. After three recorded attempts on the core, that row is
+marked out of reach: it is printed at every corner and stays unmet.
 
 ## Results
 
@@ -83,8 +84,9 @@ doc/crossings.rst. The conducting switch leaves saturation at the LO peak at 1.0
 where compression still holds at 0.32 dB, and the gain at ss, 1.08 V, -40 C with bcs passives is
 7.92 dB, under the 8 dB kept for the extraction's margin.
 
-The mixer has no logic. The LO is a sine from outside the IP, and the mixer has no enable, trim
-or register, so nothing in it is clocked or decided digitally. The project therefore has no RTL,
+The mixer has no logic. The LO is a sine from outside the IP, and the only digital input is en,
+a static level that two inverters in the reference buffer. The mixer has no trim, register or
+clock, so nothing in it is clocked or decided digitally. The project therefore has no RTL,
 no logic bench with its reset test, and no OpenROAD flow, and signoff/allquiet.toml gives every
 cell the reason "it has no logic".
 
@@ -111,7 +113,8 @@ each common node.
 | vss | supply | ground |
 | rf_p, rf_n | input | RF, 100 ohm differential source, AC coupled on chip, no termination |
 | lo_p, lo_n | input | LO sine, 0 dBm available from 100 ohm differential, AC coupled on chip |
-| if_p, if_n | output | IF, differential, into 1 kohm in parallel with 1 pF, no DC into the load |
+| if_p, if_n | output | IF, differential, into 1 kohm in parallel with 1 pF, no DC into the load; with en low, between vss and the on-state level, settling toward vss through the sinks' leakage |
+| en | input | static CMOS level from vdd, high = on; a weak pull-down inside the IP turns a floating pin off (0.8 uA from the driver when high, typical) |
 
 ## Use
 
@@ -129,7 +132,8 @@ The tests:
 
     make test
 
-`make layout` draws build/gds/core.gds, `make signoff` runs `signoff run` on every configuration
+`make wakeup-gain` runs the one-off whole-mixer transient from en rising (about 6 us, outside
+CI). `make layout` draws build/gds/core.gds, `make signoff` runs `signoff run` on every configuration
 in signoff/, `make gmid` regenerates the gm/ID tables in gmid/tables, `make findings` repeats the
 runs recorded in doc/design_review.rst and doc/switch_noise.rst, and `make -k -j3 crossings`
 repeats the runs of doc/crossings.rst. `make sweeps` repeats the transistor sweeps of
@@ -143,11 +147,11 @@ signoff on both configurations side by side, and prints signoff/pending.
 | Folder | Contents |
 |---|---|
 | circuit | one subcircuit a file: coupler, transconductor, switch_quad, bleeder, load_buffer, reference, with core.sp and mixer.sp (top `allquiet_mixer`) above them |
-| benches | ngspice decks and command benches: mixer_tran, mixer_offset, startup, bias_step and model (the signoff benches), block benches and the runs of the design review |
+| benches | ngspice decks and command benches: mixer_tran, mixer_offset, startup, model, off and wakeup (the signoff benches), bias_step and wakeup_gain (outside signoff), block benches and the runs of the design review |
 | allquiet | Python: running ngspice at a corner, the measurements of the benches, DC steps at the mixer's gates, and the behavioural model (allquiet/model: phases, transfers, noise, figures) |
 | layout | the gdstk script of the drawn core and its PCell helper |
 | gmid | gm/ID table generator and the generated tables (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 to 2 um, three corners) |
 | signoff | the configurations, the locked limits and the pending list |
-| doc | datasheet, design review, design failures, switch noise at the common node, crossings, behavioural model, sweep tables, plots |
+| doc | datasheet, design review, design failures, switch noise at the common node, power-down mode, CI time, crossings, behavioural model, sweep tables, plots |
 | tools | sweeps on transistors and on the model, the term split of the switch-step shift, plots, junction areas, one-deck runs |
 | tests | tests of the measurements, benches and layout script; tests/faults holds planted faults, tests/cases test inputs |
