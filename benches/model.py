@@ -192,8 +192,8 @@ def main():
             gain = pool.submit(gain_transient, header, cells_text, pathlib.Path(args.mixer).read_text(), folder / "gain",
                                args.lo_dbm)
             list(pool.map(lambda run: run.transient(), (ours, theirs)))
-            # the frozen sessions are split over runs of consecutive phases, this mixer's in four
-            list(pool.map(lambda job: job[0].frozen(job[1]), ((ours, 4), (theirs, 2))))
+            # this mixer's session is the long one, so it is split in two; a frozen session holds about 2 GB, so more parts would not fit three corners in memory
+            list(pool.map(lambda job: job[0].frozen(job[1]), ((ours, 2), (theirs, 1))))
             gain_tran = gain.result()
         model = ours.model
         values = {}

@@ -8,7 +8,7 @@ xcore_pd pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=18.52u l=0.5u ng=2 as=6.297p
 xcore_pm nmos_gate pmos_gate vdd vdd sg13_lv_pmos w=18.52u l=0.5u ng=2 as=6.297p ad=3.519p ps=38.4u pd=19.28u   ; 10 uA, gm/ID 18 from the L=0.5 table
 xcore_nd nmos_gate nmos_gate vss vss sg13_lv_nmos w=13u l=2u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u   ; 10 uA, gm/ID 16 from the L=2 table
 xcore_nk pmos_gate nmos_gate degeneration vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u   ; K = 4, gm/ID 24 from the L=2 table
-xcore_r degeneration vss vss rsil w=0.5u l=580u b=0   ; 7.8 kohm, gm of xcore_nd 1.27/R
+xcore_r degeneration vss vss rsil w=0.5u l=580u b=0   ; 7.83 kohm at 27 C in the kit model (benches/rsil_value.sp), gm of xcore_nd 1.27/R
 
 * START-UP
 * The pull-up draws about 1 uA while en is high. Once the core runs, the sense device holds startup_gate within 15 mV of vss and the kick device is off.

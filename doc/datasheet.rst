@@ -31,9 +31,10 @@ switch also steps its common node at every commutation, and the charge of the
 node's capacitance reaches IF with the same sign each time. The core was
 resized for a small common node (doc/switch_noise.rst), but the behavioural
 model still puts the switch-noise cut at 100 kHz well under the 6 dB that the
-specification asks (0.77 dB at fast_hot, printed unqualified), and the row
-stands on signoff/pending. The model's noise figure (7.11 dB DSB at worst) and
-flicker corner (0.19 MHz at worst) meet their rows with a wide margin.
+specification asks (SN_WORST dB at fast_hot), and after three recorded
+attempts the row is out of reach, printed and unmet on signoff/pending. The
+model's noise figure (NF_WORST DSB at worst) and flicker corner (FC_WORST at
+worst) meet their rows with a wide margin.
 
 The IP runs from one supply of 1.08 to 1.32 V over -40 to 105 C. One static
 input, en, switches it off for a duty-cycled receiver (section Power-down
@@ -327,28 +328,28 @@ clean-clone CI run as the results above, with the core extracted.
      - Status
    * - Supply current with en low, LO at rest (off_current, off_current_hot)
      - 1 uA at typical, 10 uA
-     - OFF_TYP_0
-     - OFF_SC_0
-     - OFF_FH_0
+     - 0.147 uA
+     - 0.036 uA
+     - 4.73 uA
      - met
    * - Supply current with en low, LO at 0 dBm
      - 1 uA at typical, 10 uA
-     - OFF_TYP_1
-     - OFF_SC_1
-     - OFF_FH_1
+     - 0.152 uA
+     - 0.035 uA
+     - 4.87 uA
      - met
    * - Largest terminal voltage less the supply, en low, LO at 0 dBm
        (off_overstress)
      - at most 0 mV
-     - OS_TYP
-     - OS_SC
-     - OS_FH
+     - +0.043 mV
+     - +0.040 mV
+     - +0.0023 mV
      - unmet after three attempts, pending
    * - Wake-up from en crossing vdd/2, LO off, at -40 / 105 C (wakeup)
      - at most 5 us
-     - WK_TYP
-     - WK_SC
-     - WK_FH
+     - 0.28 / 0.36 us
+     - 0.44 / 0.53 us
+     - 0.10 / 0.22 us
      - met
 
 The excess of off_overstress is LO ripple of a few hundredths of a mV on the reference's logic
@@ -500,8 +501,10 @@ Core resized for switch noise
    Those cuts were printed with the reference mixer's transconductor in triode
    at each crossing. With the reference's LO common mode raised 0.1 V on a copy
    of the schematic they read 2.78, 1.97 and -0.64 dB, and the bench now
-   withholds the cut in that state. The own row switch_step_cut stays unmet on
-   signoff/pending.
+   withheld the cut in that state. The cut is now printed under the same rule
+   as the switch-noise cut (an upper bound under 6 dB is printed), from the
+   model's LO-running transients, and both rows are out of reach and stay
+   unmet on signoff/pending.
 
 Comparison with the published design
 ------------------------------------

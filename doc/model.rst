@@ -13,7 +13,9 @@ Runs
 ----
 
 Each corner takes six ngspice sessions, three at a time, on one thread each (this mixer's
-frozen-phase session is split in two halves of the phase grid).
+frozen-phase session is split in two halves of the phase grid). A frozen session on the
+extracted core grows to about 2 GB, so a finer split of three corners side by side does not fit
+the machine's memory (doc/ci_time.rst).
 
 - An LO-running transient of this mixer (RF sources at rest, LO at 0 dBm) with a 1 mV step in
   series with the gate of one switch, the bleeder's top device, its bottom device and one
@@ -34,7 +36,9 @@ frozen-phase session is split in two halves of the phase grid).
 
 .noise runs on the Sparse solver, because KLU breaks it, and the session fails if its log shows
 anything else. A noise group is the fingers of one device (the same model, gate and channel
-nets), so a drawn device counts once.
+nets), so a drawn device counts once. The reference's power-down devices (en pull-down,
+inverters and parks) are left out, because with en high they are off or sit at a rail with no
+current, so their noise reaches no output.
 
 Phases
 ------

@@ -33,7 +33,7 @@ marked out of reach: it is printed at every corner and stays unmet.
 ## Results
 
 Figures are from `signoff run signoff/allquiet.toml` and `signoff run signoff/core.toml` by
-.ci/run in a clean clone at commit 98990d3, at the corners of the lock: typical (tt, 1.20 V, 27 C),
+.ci/run in a clean clone at commit CI_COMMIT, at the corners of the lock: typical (tt, 1.20 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The
 core (transconductor, quad, bleeder) is simulated as extracted from its layout (capacitance only),
 and every other block from its schematic (junction areas, estimated wire loads). Noise figures
@@ -43,40 +43,56 @@ estimate from .noise at frozen LO phases.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain, typical (function_typical) | at least 6 dB | 9.19 dB | typical | extracted core | met |
-| Conversion gain | at least 6 dB | 7.90 dB | slow_cold | extracted core | met |
+| Conversion gain, typical (function_typical) | at least 6 dB | 9.16 dB | typical | extracted core | met |
+| Conversion gain | at least 6 dB | 7.87 dB | slow_cold | extracted core | met |
 | Compression at -18 dBm | at most 1 dB | 0.25 dB | fast_hot | extracted core | met |
-| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.7 mV | fast_hot | schematic, as the row states | met |
-| Power, LO drive excluded | at most 6 mW | 5.32 mW | typical | extracted core | met |
+| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | OFFSET_WORST | fast_hot | schematic, as the row states | met |
+| Power, LO drive excluded | at most 6 mW | 5.31 mW | typical | extracted core | met |
 | Start-up settling | at most 10 us | 3.32 us | slow_cold, -40 C, 100 us ramp | extracted core | met |
-| Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.90 dB | slow_cold | extracted core | met |
-| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 9.01 dB | 1.08 V, 105 C | extracted core | met |
-| Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.30 dB | see doc/crossings.rst | extracted core | met |
-| Switch-step cut (own row switch_step_cut) | at least 6 dB | none printed | every corner | extracted core | not measured, pending |
-| Bleeder step over switch step (own row) | at most 0.1 | 3e-4 | fast_hot | extracted core | met |
-| DSB noise figure at 10 MHz | at most 14 dB | 7.11 dB | fast_hot | model, extracted core | met |
-| Flicker corner | at most 5 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
-| Flicker corner, stretch | at most 1 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
-| Switch noise cut at 100 kHz | at least 6 dB | none printed (0.77 dB unqualified) | every corner | model, extracted core | not measured, pending |
-| Model against transistors, gain | within 1 dB | 0.27 dB | slow_cold | model and extracted core | met |
+| Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.87 dB | slow_cold | extracted core | met |
+| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 8.96 dB | ss, 1.08 V, 105 C | extracted core | met |
+| Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.31 dB | ff, 1.08 V, 105 C | extracted core | met |
+| DSB noise figure at 10 MHz | at most 14 dB | NF_WORST | fast_hot | model, extracted core | met |
+| Flicker corner | at most 5 MHz | FC_WORST | slow_cold | model, extracted core | met |
+| Flicker corner, stretch | at most 1 MHz | FC_WORST | slow_cold | model, extracted core | met |
+| Switch noise cut at 100 kHz | at least 6 dB | SN_WORST | fast_hot | model, extracted core | out of reach, pending |
+| Model against transistors, gain | within 1 dB | GE_WORST | slow_cold | model and extracted core | met |
+| Switch-step cut (own row switch_step_cut) | at least 6 dB | SC_WORST | SC_WHERE | model's transients, extracted core | out of reach, pending |
+| Bleeder step over switch step (own row) | at most 0.1 | BR_WORST | fast_hot | model's transients, extracted core | met |
+| Residual quad current at the crossings (own row crossing_current) | at most 0.2 | RQ_WORST | slow_cold | model's transients, extracted core | met |
+| Off current, LO at rest and at 0 dBm (own row off_current) | at most 1 uA | 0.152 uA | typical, LO at 0 dBm | extracted core | met |
+| Off current at every corner (own row off_current_hot) | at most 10 uA | 4.87 uA | fast_hot, LO at 0 dBm | extracted core | met |
+| Terminal voltage over the supply in off, LO at 0 dBm (own row off_overstress) | at most 0 mV | +0.043 mV | typical | extracted core | unmet after three attempts, pending |
+| Wake-up from en, LO off, -40 and 105 C (own row wakeup) | at most 5 us | 0.53 us | slow_cold, 105 C | extracted core | met |
 
-The model withholds the switch-noise cut for the same reason as the switch-step cut below: the
-reference mixer's transconductor is in triode at the crossings (its Vds - Vdsat falls to -15 mV at
-typical), which inflates the reference's noise. Printed unqualified, the cut is 2.29 dB at
-typical, 0.97 dB at slow_cold and 0.77 dB at fast_hot, far under 6 dB either way. The bleeder
-takes the quad's current away at the crossings (the quad keeps 3% of the reference's current
-there at typical), but a switch's slow gate error still reaches IF through the common-node
-charge, and the splitters add flicker of their own (doc/failures.rst). Frozen phases alone would
-have read 8.5 dB at typical, which is why the model takes the switches' low-frequency transfer
-from LO-running transients.
+The switch-noise cut is printed at every corner: SN_ALL dB at typical, slow_cold and fast_hot,
+far under 6 dB. After three recorded attempts on the core the row is out of reach and stays
+printed and unmet (doc/switch_noise.rst, doc/attempts). The reference mixer's transconductor
+is in triode at the crossings (its Vds - Vdsat falls to REF_MARGIN mV), which inflates the
+reference's noise, so each cut is an upper bound; the model would withhold a cut at or over
+6 dB in that state. The bleeder takes the quad's current away at the crossings (the quad keeps
+RQ_TYP of the reference's current there at typical), but a switch's slow gate error still
+reaches IF through the common-node charge, and the splitters add flicker of their own
+(doc/failures.rst). Frozen phases alone would have read FROZEN_TYP dB at typical, which is why
+the model takes the switches' low-frequency transfer from LO-running transients.
 
-The switch-step cut is the reference mixer's IF DC shift over this mixer's for 1 mV on one
-switch gate (`benches/bias_step.py`). The bench withholds the cut, because the reference mixer's
-transconductor falls under Vdsat + 50 mV at each crossing, which inflates the reference's shift.
-Before that rule the schematic read 3.88, 1.95 and 2.65 dB at typical, slow_cold and fast_hot, and
-with the reference's LO common mode raised 0.1 V on a copy it reads 2.78, 1.97 and -0.64 dB
-(doc/switch_noise.rst, doc/design_review.rst). Every unmet row and every part not built yet stands
-in [signoff/pending](signoff/pending).
+The switch-step cut is the reference mixer's quad current shift over this mixer's for 1 mV on
+one switch gate, from the model's LO-running transients: SC_ALL dB at the three corners, under
+the same printing rule. The bleeder fault (its couplers' bias pins on the quad's LO bias net) is
+caught by the residual quad current, which it raises from 0.03 to 0.81 at typical
+(doc/model.rst). Every unmet row and every part not built yet stands in
+[signoff/pending](signoff/pending).
+
+The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.87 uA at
+fast_hot and 0.152 uA at typical, with the LO at rest or running. The largest terminal voltage in
+off is still a few hundredths of a mV over the supply, from LO ripple on lines parked at a rail,
+and entering off from on with the LO running is not held by a row yet; both stand on
+signoff/pending. After en rises the supply current settles within 0.53 us, and a one-off
+whole-mixer run at typical shows the gain within 1 dB of its final value from 0.1 us after the
+en crossing (doc/datasheet.rst).
+
+CI (`.ci/run` on 8 cores) took CI_WALL minutes on a clean clone at commit CI_COMMIT
+(doc/ci_time.rst).
 
 The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
 1.08 V, passives against transistors) were run once on the schematic and are recorded in
