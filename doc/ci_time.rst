@@ -95,9 +95,75 @@ on a copy of the tree.
      - about 18 at a time before
      - not counted
      - not counted
-     - 41 before (commit 67fcf8e), after to be filled in from the next clean-clone run
+     - 41 before (commit 67fcf8e); 42 at commit 7064bb1, with the power-down benches (below)
 
 Over the three corners the changed benches take 38 CPU minutes instead of 95, which is about
 7 minutes of the 8 cores. mixer_offset (30 samples at each corner, on the schematic, 0.48
 minutes for the nominal session at typical) and startup did not change and are not in the
 table.
+
+With the power-down mode
+------------------------
+
+The power-down mode added two benches and made the model slower, and the clean clone at commit
+7064bb1 took 42 minutes (2,537 s), over the 30 that CI aims at. One run outside CI
+(``make wakeup-gain``, one session) ran beside it for its first 24 minutes, so the machine was
+not otherwise idle. The stages took 4.5 minutes for the venv, tests and layout, 23.4 minutes
+for allquiet's spec group and 14.8 minutes for its faults, with signoff/core.toml alongside.
+The model at slow_cold ran past its 20-minute time-out there, which left crossing_current
+without a figure and the bleeder fault without a catch, so its time-out is now 40 minutes.
+
+The times below are each session's wall time in that run, from deck write to log write, with
+every configuration on the 8 cores at once, so they are longer than a session alone takes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, run at 7064bb1
+     - sessions a corner
+     - wall minutes a session
+     - session minutes, typical / slow_cold / fast_hot
+   * - off (new; LO at rest and at 0 dBm, 120 ns)
+     - 2
+     - 1.3 to 2.7
+     - 3.4 / 4.8 / 3.4
+   * - wakeup (new; -40 and 105 C, LO off)
+     - 2
+     - about 0.2 (run alone at commit eaa0485)
+     - not timed in this run
+   * - mixer_offset (30 samples, 200 ns at 7064bb1, 120 ns since)
+     - 30
+     - 0.7 to 2.0
+     - 35.2 / 27.2 / 21.5
+   * - mixer_tran (levels side by side, 200 ns)
+     - 4
+     - 3.2 to 7.4
+     - 20.3 / 21.4 / 20.1
+   * - core_tran (signoff/core.toml)
+     - 1
+     - 6.8 to 7.4
+     - 6.8 / 7.4 / 7.2
+   * - model
+     - 6
+     - 0.7 to 11.2
+     - 36.3 / timed out / 31.0
+   * - fault bleeder_on_quad_bias, model at three corners
+     - 18 in all
+     - 0.3 to 11.8
+     - 73.1 in all
+
+The model's frozen-phase sessions on the extracted core are the long pole. Run alone at
+slow_cold (``signoff sim signoff/allquiet.toml model --corner slow_cold``, the commit after
+7064bb1) the model took 12.4 minutes of wall time and 34 CPU-minutes, where a frozen phase took
+about 42 s against about 5 s on the schematic. Leaving the reference's power-down devices out of
+the noise groups moved no model figure (the model at typical printed the same NF, flicker corner
+and cuts to four digits) and did not make it fast. Splitting the frozen sessions finer (four and
+two runs a corner) ran the machine out of memory at commit 6773b69: a frozen session grows to
+about 2 GB, and the kernel ended one at fast_hot, so the split is back to two and one.
+mixer_offset now stops at 120 ns: on the 90 runs of 7064bb1 cut at 120 ns, the 3 sigma offset
+moved by at most 0.008 mV and each sample by at most 0.010 mV, and every run passed the
+settling check.
+
+CI within 30 minutes is therefore not reached. The next step is the model's frozen phase on
+the extracted core, whose cost grew with the power-down circuit and which sets both the spec
+group's tail and the fault's reruns.

@@ -31,9 +31,9 @@ switch also steps its common node at every commutation, and the charge of the
 node's capacitance reaches IF with the same sign each time. The core was
 resized for a small common node (doc/switch_noise.rst), but the behavioural
 model still puts the switch-noise cut at 100 kHz well under the 6 dB that the
-specification asks (SN_WORST dB at fast_hot), and after three recorded
+specification asks (0.40 dB at fast_hot), and after three recorded
 attempts the row is out of reach, printed and unmet on signoff/pending. The
-model's noise figure (NF_WORST DSB at worst) and flicker corner (FC_WORST at
+model's noise figure (7.11 dB DSB at worst) and flicker corner (0.19 MHz at
 worst) meet their rows with a wide margin.
 
 The IP runs from one supply of 1.08 to 1.32 V over -40 to 105 C. One static
@@ -155,8 +155,11 @@ Results
 -------
 
 Each row is held at the worst of its corners, all three unless the row names
-one. Every figure comes from .ci/run in a clean clone at commit 98990d3
-(written CI 98990d3 below), which runs ``signoff run signoff/allquiet.toml`` and
+one. Every figure comes from .ci/run in a clean clone at commit 7064bb1 or
+6773b69, whose circuits are the same (written CI 7064bb1 and CI 6773b69
+below). The offset was taken at 6773b69 with its 120 ns stop, and the model
+at slow_cold ran past its 20-minute time-out at 7064bb1, so the model's
+slow_cold figures come from 6773b69. Each run executes ``signoff run signoff/allquiet.toml`` and
 ``signoff run signoff/core.toml``. "Extracted" means that the core
 (transconductor, quad, bleeder) is simulated as extracted from its layout,
 capacitance only, and every other block from its schematic with junction
@@ -165,7 +168,8 @@ every block, the core's too, as the specification states. Figures of the
 model are estimates, because ngspice has no periodic noise analysis. The
 model weights .noise results taken at frozen LO phases of the same netlist as
 a periodically time-varying system (doc/model.rst). Rows marked own are the
-project's, beyond the specification.
+project's, beyond the specification. The power-down rows are in the section
+Power-down mode.
 
 .. list-table::
    :header-rows: 1
@@ -180,125 +184,130 @@ project's, beyond the specification.
      - Status
    * - Conversion gain, typical alone (function_typical)
      - at least 6 dB
-     - 9.19 dB
+     - 9.16 dB
      - typical
      - extracted
-     - CI 98990d3
+     - CI 7064bb1
      - met
    * - Conversion gain at RF 2.44 GHz, IF 10 MHz, LO 0 dBm (conversion_gain)
      - at least 6 dB
-     - 7.90 dB
+     - 7.87 dB
      - slow_cold
      - extracted
-     - CI 98990d3
+     - CI 7064bb1
      - met
    * - DSB noise figure at 10 MHz IF (noise_figure)
      - at most 14 dB
      - 7.11 dB
      - fast_hot
      - model
-     - model bench in CI 98990d3
+     - CI 7064bb1
      - met
    * - Flicker corner (flicker_corner)
      - at most 5 MHz
      - 0.19 MHz
      - slow_cold
      - model
-     - model bench in CI 98990d3
+     - CI 6773b69
      - met
    * - Flicker corner, stretch (flicker_corner_stretch)
      - at most 1 MHz
      - 0.19 MHz
      - slow_cold
      - model
-     - model bench in CI 98990d3
+     - CI 6773b69
      - stretch, met, gates nothing
    * - Switch noise at 100 kHz IF under the reference mixer's (switch_noise)
      - at least 6 dB
-     - none printed (0.77 dB unqualified)
-     - every corner
+     - 0.40 dB
+     - fast_hot
      - model
-     - model bench in CI 98990d3
-     - unmet, pending
+     - CI 7064bb1
+     - out of reach, pending
    * - Compression at -18 dBm input (compression)
      - at most 1 dB
      - 0.25 dB
      - fast_hot
      - extracted
-     - CI 98990d3
+     - CI 7064bb1
      - met
    * - IF offset, 3 sigma of 30 samples, untrimmed (offset)
      - at most 30 mV
-     - 6.7 mV
+     - 6.58 mV
      - fast_hot
      - schematic
-     - CI 98990d3
+     - CI 6773b69
      - met
    * - Power, LO drive excluded (power)
      - at most 6 mW
-     - 5.32 mW
+     - 5.31 mW
      - typical
      - extracted
-     - CI 98990d3
+     - CI 7064bb1
      - met
    * - Start-up settling, 1 and 100 us ramps at -40 and 105 C (startup)
      - at most 10 us
      - 3.32 us
      - slow_cold, -40 C, 100 us ramp
      - extracted
-     - CI 98990d3
+     - CI 7064bb1
      - met
    * - Model gain less the transistors' (model_agreement)
      - within 1 dB
      - 0.27 dB
      - slow_cold
      - model
-     - model bench in CI 98990d3
+     - CI 6773b69
      - met
    * - Core gain, signoff/core.toml (core_gain, own)
      - at least 6 dB
-     - 7.90 dB
+     - 7.87 dB
      - slow_cold
      - extracted
-     - CI 98990d3
+     - CI 7064bb1
      - met
-   * - Conversion gain at 1.08 V and 105 C (conversion_gain_hot_low_supply,
-       own)
+   * - Conversion gain at 1.08 V and 105 C (conversion_gain_hot_low_supply, own)
      - at least 6 dB
-     - 9.01 dB
+     - 8.96 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted
-     - CI 98990d3
+     - CI 7064bb1
      - met
    * - Compression at 1.08 V and 105 C (compression_hot_low_supply, own)
      - at most 1 dB
-     - 0.30 dB
+     - 0.31 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted
-     - CI 98990d3
+     - CI 7064bb1
      - met
    * - Switch-step cut (switch_step_cut, own)
      - at least 6 dB
-     - none printed
-     - every corner
-     - extracted
-     - CI 98990d3
-     - unmet, pending
+     - 1.09 dB
+     - fast_hot
+     - model's transients, extracted
+     - CI 7064bb1
+     - out of reach, pending
    * - Bleeder step over switch step (bleeder_step_ratio, own)
      - at most 0.1
-     - 3e-4
+     - 0.0015
      - fast_hot
-     - extracted
-     - CI 98990d3
+     - model's transients, extracted
+     - CI 7064bb1
+     - met
+   * - Residual quad current at the crossings (crossing_current, own)
+     - at most 0.2
+     - 0.106
+     - slow_cold
+     - model's transients, extracted
+     - CI 6773b69
      - met
 
-With the extracted core the offset read 5.9 mV in an earlier CI run (commit
-bd35b9f), when the offset bench still simulated it. The model's own offset
-estimate, from threshold mismatch of the input side alone, is 4.4 to 4.8 mV
-(CI 98990d3), a lower bound. The switch-noise cut and the switch-step cut are
-both withheld because the reference mixer's transconductor falls under
-Vdsat + 50 mV at each crossing. Its last printed figures and the analysis of
-why it misses are in doc/switch_noise.rst.
+The model's own offset estimate, from threshold mismatch of the input side
+alone, is 4.4 to 4.8 mV (CI 7064bb1 and 6773b69), a lower bound. The switch-noise cut reads 2.13, 0.93 and 0.40 dB
+at typical, slow_cold and fast_hot and the switch-step cut 2.97, 1.48 and 1.09 dB. Both are
+upper bounds, because the reference mixer's transconductor falls under
+Vdsat + 50 mV at each crossing, and both rows are out of reach after three
+recorded attempts on the core (doc/switch_noise.rst, doc/attempts).
 
 The crossings of the supply and temperature ranges that the lock's corners do
 not cover were run once on the schematic at commit 02307b7
@@ -313,8 +322,8 @@ parks every bias output at the rail that turns its replica off. Pass gates cut t
 bleeder couplers' bias from the core's bias lines, and two long PMOS diodes hold each near
 vdd/2, so the LO can keep running for another block. Two short-channel PMOS headers cut the
 loads and the followers from vdd. doc/power_down.rst gives the design and its three recorded
-attempts at the terminal-voltage row. The rows below are the project's own, from the same
-clean-clone CI run as the results above, with the core extracted.
+attempts at the terminal-voltage row. The rows below are the project's own, from the
+clean-clone CI run at commit 7064bb1, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -410,7 +419,7 @@ stays between 7.92 and 9.88 dB, and the supply power rises to 6.6 mW at
    :alt: Drawn core
 
    The drawn core, 76.2 x 191.3 um (14,571 um2 in signoff run
-   signoff/core.toml at CI 98990d3), drawn by tools/plot_layout.py from the
+   signoff/core.toml at CI 7064bb1), drawn by tools/plot_layout.py from the
    GDS that layout/core.py writes (make layout-plot).
 
 Changes from the published 0.13 um design
@@ -550,12 +559,12 @@ termination.
      - 3.8 dB
      - 5 dB
      - 6 dB
-     - 7.90 dB at slow_cold, 9.19 dB at typical (extracted, CI 98990d3)
+     - 7.87 dB at slow_cold, 9.16 dB at typical (extracted, CI 7064bb1)
    * - Noise figure at 10 MHz IF
      - 15.3 dB
      - not given
      - 13.4 dB
-     - 7.11 dB DSB at fast_hot, 6.40 dB at typical (model, CI 98990d3)
+     - 7.11 dB DSB at fast_hot, 6.40 dB at typical (model, CI 7064bb1)
    * - White-noise figure
      - 13.8 dB
      - 12 dB
@@ -565,14 +574,14 @@ termination.
      - not given
      - not given
      - 4 MHz (Chapter 5, not in Table 7)
-     - 0.19 MHz at slow_cold (model, CI 98990d3)
+     - 0.19 MHz at slow_cold (model, CI 6773b69)
    * - Input 1 dB compression
      - -12 dBm
      - -16 dBm
      - not given
      - -11.0 dBm at typical, -11.2 dBm at slow_cold (extracted, make
        sweep-rf, doc/sweeps/gain_rf_power.rst); 0.25 dB of compression at
-       -18 dBm at fast_hot (extracted, CI 98990d3)
+       -18 dBm at fast_hot (extracted, CI 7064bb1)
    * - IIP3
      - 2 dBm
      - not given
@@ -584,11 +593,11 @@ termination.
      - 17.4 mW
      - 14.4 mW
      - 14.4 mW
-     - 5.32 mW at typical, LO drive excluded (extracted, CI 98990d3)
+     - 5.31 mW at typical, LO drive excluded (extracted, CI 7064bb1)
    * - Area
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 76.2 x 191.3 um, the drawn core alone (layout, signoff run
-       signoff/core.toml at CI 98990d3). Couplers, loads, followers and
+       signoff/core.toml at CI 7064bb1). Couplers, loads, followers and
        reference are not drawn yet.

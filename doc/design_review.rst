@@ -492,8 +492,9 @@ clean-clone signoff run at commit 67fcf8e) found five cases.
      - doc/ci_time.rst: the changed benches take 38 CPU minutes over the
        three corners instead of 95. The 200 ns stop moves gain by at most
        0.0056 dB and supply current by 0.009% at the three corners and at
-       1.08 V, 105 C. The wall time of the last clean-clone run is in
-       doc/ci_time.rst.
+       1.08 V, 105 C. With the power-down benches added, the clean clone at
+       7064bb1 still took 42 minutes, so the aim is not reached and stands
+       on signoff/pending (ci_time, doc/ci_time.rst).
    * - R7
      - switch_noise printed no value, because the model withheld the cut
        whenever the reference's transconductor fell into triode, so a row

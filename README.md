@@ -33,7 +33,10 @@ marked out of reach: it is printed at every corner and stays unmet.
 ## Results
 
 Figures are from `signoff run signoff/allquiet.toml` and `signoff run signoff/core.toml` by
-.ci/run in a clean clone at commit CI_COMMIT, at the corners of the lock: typical (tt, 1.20 V, 27 C),
+.ci/run in clean clones at commits 7064bb1 and 6773b69, whose circuits are the same: every
+figure from 7064bb1 except the offset (6773b69, with the 120 ns stop) and the model at typical
+and slow_cold (6773b69, because the model at slow_cold ran past its 20-minute time-out at
+7064bb1 and the time-out is now 40 minutes), at the corners of the lock: typical (tt, 1.20 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The
 core (transconductor, quad, bleeder) is simulated as extracted from its layout (capacitance only),
 and every other block from its schematic (junction areas, estimated wire loads). Noise figures
@@ -46,38 +49,38 @@ estimate from .noise at frozen LO phases.
 | Conversion gain, typical (function_typical) | at least 6 dB | 9.16 dB | typical | extracted core | met |
 | Conversion gain | at least 6 dB | 7.87 dB | slow_cold | extracted core | met |
 | Compression at -18 dBm | at most 1 dB | 0.25 dB | fast_hot | extracted core | met |
-| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | OFFSET_WORST | fast_hot | schematic, as the row states | met |
+| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.58 mV | fast_hot | schematic, as the row states | met |
 | Power, LO drive excluded | at most 6 mW | 5.31 mW | typical | extracted core | met |
 | Start-up settling | at most 10 us | 3.32 us | slow_cold, -40 C, 100 us ramp | extracted core | met |
 | Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.87 dB | slow_cold | extracted core | met |
 | Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 8.96 dB | ss, 1.08 V, 105 C | extracted core | met |
 | Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.31 dB | ff, 1.08 V, 105 C | extracted core | met |
-| DSB noise figure at 10 MHz | at most 14 dB | NF_WORST | fast_hot | model, extracted core | met |
-| Flicker corner | at most 5 MHz | FC_WORST | slow_cold | model, extracted core | met |
-| Flicker corner, stretch | at most 1 MHz | FC_WORST | slow_cold | model, extracted core | met |
-| Switch noise cut at 100 kHz | at least 6 dB | SN_WORST | fast_hot | model, extracted core | out of reach, pending |
-| Model against transistors, gain | within 1 dB | GE_WORST | slow_cold | model and extracted core | met |
-| Switch-step cut (own row switch_step_cut) | at least 6 dB | SC_WORST | SC_WHERE | model's transients, extracted core | out of reach, pending |
-| Bleeder step over switch step (own row) | at most 0.1 | BR_WORST | fast_hot | model's transients, extracted core | met |
-| Residual quad current at the crossings (own row crossing_current) | at most 0.2 | RQ_WORST | slow_cold | model's transients, extracted core | met |
+| DSB noise figure at 10 MHz | at most 14 dB | 7.11 dB | fast_hot | model, extracted core | met |
+| Flicker corner | at most 5 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
+| Flicker corner, stretch | at most 1 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
+| Switch noise cut at 100 kHz | at least 6 dB | 0.40 dB | fast_hot | model, extracted core | out of reach, pending |
+| Model against transistors, gain | within 1 dB | 0.27 dB | slow_cold | model and extracted core | met |
+| Switch-step cut (own row switch_step_cut) | at least 6 dB | 1.09 dB | fast_hot | model's transients, extracted core | out of reach, pending |
+| Bleeder step over switch step (own row) | at most 0.1 | 0.0015 | fast_hot | model's transients, extracted core | met |
+| Residual quad current at the crossings (own row crossing_current) | at most 0.2 | 0.106 | slow_cold | model's transients, extracted core | met |
 | Off current, LO at rest and at 0 dBm (own row off_current) | at most 1 uA | 0.152 uA | typical, LO at 0 dBm | extracted core | met |
 | Off current at every corner (own row off_current_hot) | at most 10 uA | 4.87 uA | fast_hot, LO at 0 dBm | extracted core | met |
 | Terminal voltage over the supply in off, LO at 0 dBm (own row off_overstress) | at most 0 mV | +0.043 mV | typical | extracted core | unmet after three attempts, pending |
 | Wake-up from en, LO off, -40 and 105 C (own row wakeup) | at most 5 us | 0.53 us | slow_cold, 105 C | extracted core | met |
 
-The switch-noise cut is printed at every corner: SN_ALL dB at typical, slow_cold and fast_hot,
+The switch-noise cut is printed at every corner: 2.13, 0.93 and 0.40 dB at typical, slow_cold and fast_hot,
 far under 6 dB. After three recorded attempts on the core the row is out of reach and stays
 printed and unmet (doc/switch_noise.rst, doc/attempts). The reference mixer's transconductor
-is in triode at the crossings (its Vds - Vdsat falls to REF_MARGIN mV), which inflates the
+is in triode at the crossings (its Vds - Vdsat falls to -17 mV at typical and -39 mV at fast_hot), which inflates the
 reference's noise, so each cut is an upper bound; the model would withhold a cut at or over
 6 dB in that state. The bleeder takes the quad's current away at the crossings (the quad keeps
-RQ_TYP of the reference's current there at typical), but a switch's slow gate error still
+3% of the reference's current there at typical), but a switch's slow gate error still
 reaches IF through the common-node charge, and the splitters add flicker of their own
-(doc/failures.rst). Frozen phases alone would have read FROZEN_TYP dB at typical, which is why
+(doc/failures.rst). Frozen phases alone would have read 8.5 dB at typical, which is why
 the model takes the switches' low-frequency transfer from LO-running transients.
 
 The switch-step cut is the reference mixer's quad current shift over this mixer's for 1 mV on
-one switch gate, from the model's LO-running transients: SC_ALL dB at the three corners, under
+one switch gate, from the model's LO-running transients: 2.97, 1.48 and 1.09 dB at the three corners, under
 the same printing rule. The bleeder fault (its couplers' bias pins on the quad's LO bias net) is
 caught by the residual quad current, which it raises from 0.03 to 0.81 at typical
 (doc/model.rst). Every unmet row and every part not built yet stands in
@@ -91,7 +94,8 @@ signoff/pending. After en rises the supply current settles within 0.53 us, and a
 whole-mixer run at typical shows the gain within 1 dB of its final value from 0.1 us after the
 en crossing (doc/datasheet.rst).
 
-CI (`.ci/run` on 8 cores) took CI_WALL minutes on a clean clone at commit CI_COMMIT
+CI (`.ci/run` on 8 cores) took 42 minutes on a clean clone at commit 7064bb1, with one outside
+run on one core beside it for its first 24 minutes, against the 30 minutes that CI aims at
 (doc/ci_time.rst).
 
 The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
