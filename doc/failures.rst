@@ -252,6 +252,19 @@ Two-tone tool tied to the old stop
    tools/two_tone.py sets its own stop by replacing the deck's line
    ``tran 2p 300n 0 4p``, so it raised a measurement error once the deck
    read 200 ns (tests/test_sweeps.py). It now replaces the 200 ns line.
+Model past its time-out at slow_cold
+   In the clean clone at commit 7064bb1 the model at slow_cold had not finished after its
+   20-minute time-out, so crossing_current had no figure there and the bleeder fault could not
+   be caught. A frozen phase on the extracted core took about 42 s at slow_cold with the
+   power-down circuit in place, against about 5 s on the schematic. The time-out is now
+   40 minutes (doc/ci_time.rst).
+
+Frozen sessions out of memory
+   Splitting each corner's frozen sessions into four and two runs, to shorten the model's
+   longest chain, put eighteen frozen sessions of about 2 GB each on the machine at once. The
+   kernel ended one at fast_hot in the clean clone at commit 6773b69, and the model printed
+   nothing there. The split is back to two and one runs.
+
 Power-down mode
 ---------------
 
