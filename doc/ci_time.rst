@@ -164,6 +164,8 @@ mixer_offset now stops at 120 ns: on the 90 runs of 7064bb1 cut at 120 ns, the 3
 moved by at most 0.008 mV and each sample by at most 0.010 mV, and every run passed the
 settling check.
 
+The last clean clone, at commit 5833a5c with the machine otherwise idle, passed in 35.6 minutes
+(2,134 s; allquiet's spec group 20.6 minutes, its faults 11.5 minutes, both faults caught).
 CI within 30 minutes is therefore not reached. The next step is the model's frozen phase on
 the extracted core, whose cost grew with the power-down circuit and which sets both the spec
 group's tail and the fault's reruns.

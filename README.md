@@ -94,9 +94,8 @@ signoff/pending. After en rises the supply current settles within 0.53 us, and a
 whole-mixer run at typical shows the gain within 1 dB of its final value from 0.1 us after the
 en crossing (doc/datasheet.rst).
 
-CI (`.ci/run` on 8 cores) took 42 minutes on a clean clone at commit 7064bb1, with one outside
-run on one core beside it for its first 24 minutes, against the 30 minutes that CI aims at
-(doc/ci_time.rst).
+CI (`.ci/run` on 8 cores) took 35.6 minutes on a clean clone at commit 5833a5c, against the 30
+minutes that CI aims at (doc/ci_time.rst).
 
 The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
 1.08 V, passives against transistors) were run once on the schematic and are recorded in
