@@ -35,7 +35,7 @@ POWER_DOWN = ("xen_pull", "xoff_", "xon_", "xpark_")
 def input_groups(cells_text, mixer_text):
     """Noise groups of the input side: every kit device but the load's, less shorted dummies
     and the power-down devices."""
-    found = decks.devices(spice.with_core(cells_text) + "\n" + mixer_text)
+    found = decks.devices(spice.with_core(cells_text) + "\n" + mixer_text, top_nodes=transfers.top_nodes())
     return [group for group in decks.groups(found)
             if group.block != "xload" and group.nodes[0] != group.nodes[1] and not power_down(group)]
 

@@ -225,6 +225,72 @@ def test_short_wrdata_table_fails(tmp_path):
         transfers.read_complex(path, 3)
 
 
+OPERATING_POINT = """Title: * model: input side frozen at lo phases
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\ti(vsup)\tcurrent
+\t2\tv(n.xdut.xcore.x0.nsg13_lv_nmos#gp)\tvoltage
+\t3\tv(xdut.common_p)\tvoltage
+Values:
+ 0\t1.2
+\t-0.00465
+\t0.4
+\t0.3123456789012345
+"""
+
+
+def test_nodesets_hold_the_circuit_nodes_at_their_operating_point(tmp_path):
+    path = tmp_path / "nodeset.raw"
+    path.write_text(OPERATING_POINT)
+    names, table = noise.read_raw(path)
+    assert transfers.nodeset_lines(names, table[0]).split("\n") == [
+        ".nodeset v(vdd)=1.2", ".nodeset v(xdut.common_p)=0.312345678901"]
+    # each value stays with its own node
+    swapped = transfers.nodeset_lines(["v(b)", "v(a)"], [0.2, 0.7])
+    assert swapped.split("\n") == [".nodeset v(b)=0.2", ".nodeset v(a)=0.7"]
+
+
+def test_nodesets_refuse_an_operating_point_without_node_voltages(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        transfers.nodeset_lines(["i(vsup)", "v(n.xdut.x0.nr1#i1)"], [1e-3, 0.5])
+    with pytest.raises(measure.MeasurementError):
+        noise.read_raw(tmp_path / "absent.raw")
+    path = tmp_path / "nodeset.raw"
+    path.write_text(OPERATING_POINT.replace("0.4", "zero point four"))
+    with pytest.raises(measure.MeasurementError):
+        noise.read_raw(path)
+
+
+# A device on the mixer's vss pin must be on the deck's ground: an injection from a net named
+# vss at the top of the deck would hang from a floating node, and every operating point would
+# then need gmin stepping.
+def test_frozen_deck_puts_devices_on_vss_at_ground():
+    nodes = transfers.top_nodes()
+    assert list(nodes) == decks.PORTS.split()
+    assert nodes["vss"] == "0" and nodes["vdd"] == "vdd" and nodes["quad_out_p"] == "quad_out_p"
+    found = decks.devices(spice.with_core(spice.leaf_netlist()) + decks.model_mixer(MIXER), top_nodes=nodes)
+    assert not any("vss" in device.nodes for device in found)
+    transconductor = [device for device in found if device.nodes[:3] == ["xdut.xcore.common_p", "xdut.gate_p", "0"]]
+    assert transconductor
+    assert " vss " not in transfers.injections(decks.groups(found))
+
+
+def test_frozen_session_keeps_every_noise_part_and_saves_little_else():
+    offsets = {gate: np.zeros(2) for gate in decks.LO_GATES.values()}
+    group = decks.Group("g0", "sg13_lv_nmos", ("a", "b"), "c", "xcore", ["xdut.xcore.x1"], [1e-12])
+    lines = transfers.control(offsets, [group], [group], full=True).split("\n")
+    assert lines[0] == transfers.SAVED
+    for index, line in enumerate(lines):
+        if line.startswith(("noise ", "ac ", "dc ")):
+            last = [earlier for earlier in lines[:index] if earlier in (transfers.SAVED, "delete all")][-1]
+            assert last == ("delete all" if line.startswith("noise ") else transfers.SAVED), line
+    assert sum(line.startswith("noise ") for line in lines) == 5
+
+
 # NETLIST
 def test_model_mixer_brings_out_the_quad_and_offsets_each_coupler():
     text = decks.model_mixer(MIXER)

@@ -3,6 +3,12 @@
 One ngspice session a mixer walks the phases. At each phase the LO couplers' bias pins carry
 the gates' offsets from the LO-running transient, the quad's drains are held at their mean
 levels, and the quad's differential output current is read as v(sense) in A.
+
+Every ac and noise run solves its operating point again from the devices' initial limits,
+which takes 60 to 170 Newton iterations on the extracted core. A .nodeset at every node,
+taken from one operating point of the same deck, brings that to about 5 to 12, and the
+solution is the same within the solver's tolerance, because the nodes are released before
+the last iterations.
 """
 import math
 import pathlib
@@ -10,7 +16,7 @@ import pathlib
 import numpy as np
 
 from allquiet import measure, spice
-from allquiet.model import decks, phases as lo
+from allquiet.model import decks, noise, phases as lo
 
 RF_HZ = 2.44e9
 IF_HZ = 10e6
@@ -22,6 +28,7 @@ DECK = """* model: input side frozen at LO phases
 .include circuit/core.sp
 .option method=gear reltol=1e-4
 .param off_quad_p=0 off_quad_n=0 off_bleed_p=0 off_bleed_n=0 off_rf=0
+{nodesets}
 
 * SUPPLY
 vsup vdd 0 {{vdd}}
@@ -64,6 +71,15 @@ set filetype=ascii
 .end
 """
 SOURCES = ("vrf_p", "vrf_n", "vlo_p", "vlo_n")
+# Each ac plot keeps every node unless told otherwise, about 14 MB a run on the extracted
+# core; the noise runs need every device's parts, so their plots keep everything.
+SAVED = "save v(sense) v(xdut.gate_p) v(xdut.gate_n) v(if_p) v(if_n)"
+
+
+def top_nodes():
+    """The deck's nodes at the mixer's ports, so that a device on vss sits on ground."""
+    line = next(line for line in DECK.split("\n") if line.startswith("xdut "))
+    return dict(zip(decks.PORTS.split(), line.split()[1:-1]))
 
 
 def grid_sweep(sweep=IF_GRID):
@@ -95,12 +111,16 @@ def finger_gm(path, model):
     return f"@{decks.noise_name(path, model)}[gm]"
 
 
+def phase_lines(phase_offsets, index):
+    return [f"alter v.xdut.v{parameter} dc={phase_offsets[gate][index]:.9g}"
+            for parameter, gate in decks.LO_GATES.items()]
+
+
 def control(phase_offsets, groups, gm_groups, full, output=True):
     """The control lines of a session: every phase, then the output side once."""
-    lines = []
+    lines = [SAVED]
     for index in range(len(next(iter(phase_offsets.values())))):
-        for parameter, gate in decks.LO_GATES.items():
-            lines.append(f"alter v.xdut.v{parameter} dc={phase_offsets[gate][index]:.9g}")
+        lines += phase_lines(phase_offsets, index)
         lines.append("op")
         for group in gm_groups:
             lines.append(f"let gm_{group.name} = " + " + ".join(finger_gm(path, group.model) for path in group.paths))
@@ -114,10 +134,10 @@ def control(phase_offsets, groups, gm_groups, full, output=True):
                 lines += [f"alter {source} acmag=1"] + ac_pair("sources") + [f"alter {source} acmag=0"]
         for group in groups:
             lines += [f"alter i{group.name} acmag=1"] + ac_pair("groups") + [f"alter i{group.name} acmag=0"]
-        lines += ["alter vrf_p acmag=1",
+        lines += ["alter vrf_p acmag=1", "delete all",
                   f"noise v(sense) vrf_p {grid_sweep()} 1", "setplot previous", f"write noise_if_{index}.raw all",
                   f"noise v(sense) vrf_p {bands()} 1", "setplot previous", f"write noise_lo_{index}.raw all",
-                  "alter vrf_p acmag=0"]
+                  "alter vrf_p acmag=0", SAVED]
         if full:
             start, stop, step = SWEEP
             lines += [f"dc v.xdut.voff_rf {start:g} {stop:g} {step:g}", "wrdata sweep.txt v(sense)"]
@@ -125,22 +145,43 @@ def control(phase_offsets, groups, gm_groups, full, output=True):
         lines.append("destroy all")
     if full and output:
         lines += ["alter iload_p acmag=0.5", "alter iload_n acmag=0.5", "alter iload_n acphase=180",
-                  f"ac {grid_sweep()}", "let if_diff = v(if_p) - v(if_n)", "wrdata output.txt if_diff",
+                  f"ac {grid_sweep()}", "let if_diff = v(if_p) - v(if_n)", "wrdata output.txt if_diff", "delete all",
                   f"noise v(if_p,if_n) iload_p {grid_sweep()} 1", "setplot previous", "write output_noise.raw all"]
     return "\n".join(lines)
 
 
+def nodeset_lines(names, values):
+    """.nodeset lines for the circuit's own nodes, less the devices' internal ones (name#part)."""
+    lines = [f".nodeset {name}={value:.12g}" for name, value in zip(names, values)
+             if name.startswith("v(") and name.endswith(")") and "#" not in name]
+    if not lines:
+        raise measure.MeasurementError("the operating point holds no node voltage")
+    return "\n".join(lines)
+
+
+def deck(levels, groups, nodesets, steps):
+    return DECK.format(hold_p=f"{levels['drain_p']:.9g}", hold_n=f"{levels['drain_n']:.9g}",
+                       sink_p=f"{levels['quad_p']:.9g}", sink_n=f"{levels['quad_n']:.9g}",
+                       injections=injections(groups), nodesets=nodesets, steps=steps)
+
+
 def session(header, cells_text, mixer_text, folder, offsets, levels, groups, gm_groups, full=True, output=True):
-    """Write and run one mixer's frozen-phase session in folder."""
+    """Write and run one mixer's frozen-phase session in folder, after the operating point that seeds it."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in list(folder.glob("*.txt")) + list(folder.glob("*.raw")):
         stale.unlink()
-    deck = DECK.format(hold_p=f"{levels['drain_p']:.9g}", hold_n=f"{levels['drain_n']:.9g}",
-                       sink_p=f"{levels['quad_p']:.9g}", sink_n=f"{levels['quad_n']:.9g}",
-                       injections=injections(groups),
-                       steps=control(offsets, groups, gm_groups, full, output))
-    deck_text, cells = spice.complete(deck, cells_text + "\n" + mixer_text)
+
+    # seed at the middle phase of the session
+    middle = len(next(iter(offsets.values()))) // 2
+    steps = "\n".join(phase_lines(offsets, middle) + ["op", "write nodeset.raw all"])
+    deck_text, cells = spice.complete(deck(levels, groups, "", steps), cells_text + "\n" + mixer_text)
+    spice.run(spice.assemble(deck_text, header, cells), folder, "nodeset")
+    names, table = noise.read_raw(folder / "nodeset.raw")
+    nodesets = nodeset_lines(names, table[0])
+
+    text = deck(levels, groups, nodesets, control(offsets, groups, gm_groups, full, output))
+    deck_text, cells = spice.complete(text, cells_text + "\n" + mixer_text)
     log = spice.run(spice.assemble(deck_text, header, cells), folder, "frozen")
     # .noise is wrong under KLU, so every session must have run on Sparse
     if "KLU" in log or "Using SPARSE" not in log:
