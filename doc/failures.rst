@@ -265,6 +265,24 @@ Frozen sessions out of memory
    kernel ended one at fast_hot in the clean clone at commit 6773b69, and the model printed
    nothing there. The split is back to two and one runs.
 
+Every frozen operating point solved from the start
+   Each .ac and .noise run solves its operating point again, and in the frozen deck on the
+   extracted core the 100 direct Newton iterations failed at most phases, so each took 171
+   iterations with gmin stepping, about 0.2 s, 130 times a phase. A .nodeset at every node from
+   one earlier operating point brings each run to 5 to 12 iterations (transfers.py), and the
+   model at typical prints the same figures to four decimals in 11.4 CPU minutes instead of 27.3
+   (doc/model.rst). A session had also grown to 2 GB, because every .ac plot kept all 900
+   vectors. The .ac and .dc runs now save only what the session writes.
+
+Noise injections on a floating vss net
+   The model's list of devices named the mixer's vss pin as a net of the deck's top level,
+   where the mixer's vss is on ground. The injections across devices on vss therefore hung from
+   a floating net held only by gmin. The transfers were right, because the injected current
+   returns through gmin, but the first seeded operating point met a singular matrix on that net
+   and fell back to source stepping and a transient, 1,705 iterations. The device list now takes
+   the deck's own nodes at the mixer's ports, and a test holds that no device is left on a net
+   named vss.
+
 Power-down mode
 ---------------
 

@@ -12,10 +12,9 @@ bleeder_ratio, and residual_quad_current, with the figures behind them.
 Runs
 ----
 
-Each corner takes six ngspice sessions, three at a time, on one thread each (this mixer's
-frozen-phase session is split in two halves of the phase grid). A frozen session on the
-extracted core grows to about 2 GB, so a finer split of three corners side by side does not fit
-the machine's memory (doc/ci_time.rst).
+Each corner takes nine ngspice sessions, at most three at a time, on one thread each (this
+mixer's frozen-phase session is split in two halves of the phase grid, and each frozen session
+is seeded by a short operating-point session of its own).
 
 - An LO-running transient of this mixer (RF sources at rest, LO at 0 dBm) with a 1 mV step in
   series with the gate of one switch, the bleeder's top device, its bottom device and one
@@ -31,8 +30,20 @@ the machine's memory (doc/ci_time.rst).
   runs .op, .ac from the RF source at 2.44 GHz, .ac from a current injected across each noise
   group on the IF grid and at k fLO (k = 1 to 5), .noise on both, and a DC sweep of the RF
   gates. The output side's transimpedance and noise come from the same session.
+- Before each frozen-phase session, one operating point of the same deck at the middle phase
+  of its grid, whose node voltages become a .nodeset in the frozen deck.
 - One transient of the whole mixer at -40 dBm, 130 ns long with a 100 ns coherent window, for
   the agreement with the transistors.
+
+Every .ac and .noise run solves its operating point again. Started from the devices' initial
+limits, that took 60 to 170 Newton iterations on the extracted core (171 where the 100 direct
+iterations failed and gmin stepping took over), and nearly all of a frozen session's time went
+there. With a .nodeset at every node of the circuit (not the devices' internal nodes) from the
+seeding operating point, each takes 5 to 12. The nodes are released before the last
+iterations, so the solution is the operating point itself, and the seed only shortens the way
+to it. Each .ac and .dc plot keeps only the vectors that the session writes, because a plot of
+every node took about 14 MB a run and a session grew to 2 GB. The .noise runs keep everything,
+since their plots carry each device's parts.
 
 .noise runs on the Sparse solver, because KLU breaks it, and the session fails if its log shows
 anything else. A noise group is the fingers of one device (the same model, gate and channel
@@ -312,5 +323,13 @@ extracted core), the bleeder stays off and residual_quad_current reads 0.807 at 
 0.029 without the fault, so the row crossing_current fails. The same run reads switch_cut_db
 0.05 dB, switch_noise_cut_db -0.61 dB and this mixer's transconductor margin -9 mV.
 
-A corner takes six ngspice sessions, three at a time, and about 7.5 minutes of CPU (7.25 at
-typical, 3.2 minutes of wall time, with other runs on the machine; doc/ci_time.rst).
+The seeded frozen phases give the same figures as the unseeded ones. We ran ``signoff sim
+signoff/allquiet.toml model --corner typical`` on the extracted core at commit b7e147c (each
+.ac and .noise solved from the devices' initial limits) and at commit e84755d (seeded, short
+save list, devices on vss at ground), with other runs on the machine. Every one of the twenty
+printed figures is the same to its four printed decimals (for example NF 6.4037 dB, flicker
+corner 0.1566 MHz, switch_noise_cut_db 2.1258 dB, switch_cut_db 2.9658 dB,
+residual_quad_current 0.0302, gain_error_db 0.1047 dB). The transfers in the session's files
+moved by about 1e-6 of their largest value. The run took 11.4 CPU minutes against 27.3 and
+peaked at 254 MB in one session against 2.03 GB. The LO-running transients and the agreement
+transient are now most of a corner's time (doc/ci_time.rst).
