@@ -16,7 +16,7 @@ from allquiet import measure, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "mixer_offset.sp"
 LO_HZ = 2.43e9
-STOP = 120e-9
+STOP = 100e-9
 PERIODS = 97  # whole LO periods a window, two windows before the stop
 
 
