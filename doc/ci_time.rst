@@ -1,171 +1,292 @@
 CI time
 =======
 
-The CI run (.ci/run) runs every configuration in signoff/ side by side on the machine's 8 cores,
-and every ngspice session is single-threaded, so the run is CPU-bound. A clean clone at commit
-67fcf8e took 41 minutes with about 18 sessions on the cores for most of it. We removed the
-simulation that was done twice and the transient length that the settling did not need. No row,
-corner, ``at`` case or mismatch sample was dropped, and the benches still share no results and
-write no cache.
+.ci/run runs the tests, draws the core and then runs signoff on signoff/allquiet.toml and
+signoff/core.toml side by side. signoff starts up to 8 bench runs of each configuration at once,
+some benches start two or three ngspice sessions of their own, and every session is
+single-threaded, so the run is CPU-bound on the machine's 8 cores. The whole of .ci/run aims at
+30 minutes, and this mixer must stay within 25 so that the drawn leaves and the I/Q pair have
+room.
 
-- core_tran (signoff/core.toml) runs its -40 dBm session alone (``benches/mixer_tran.py
-  --gain-only``), because core_gain reads only the small-signal gain.
-- bias_step has left signoff/allquiet.toml. The model's LO-running transients already step one
-  switch gate in both mixers and the bleeder's top device in this mixer, so the model prints
-  switch_cut_db and bleeder_ratio, which the rows switch_step_cut and bleeder_step_ratio now
-  read. benches/bias_step.py stays for make findings and make crossings.
-- mixer_tran runs its two drive levels in two ngspice sessions side by side, so a corner takes
-  one session's time instead of two.
-- mixer_tran stops at 200 ns instead of 300 ns. The Fourier window stays 100 ns (243 LO, 244
-  RF and one IF period), and the settling check compares the supply current of the last
-  100 LO periods with the 100 before them.
+Earlier runs
+------------
 
-The shorter stop was checked on the 300 ns runs of commit e01ab50 at all three corners, at the
-nominal supply and at 1.08 V and 105 C, with the waveforms cut at 200 ns. The largest moves
-were 0.0056 dB of gain (fast_hot), 0.0009 dB of compression (slow_cold at 1.08 V, 105 C) and
-0.009% of supply current, against the 0.02 dB and 0.1% allowed. The 200 ns runs at commit
-b0e809c give the same figures as the cut waveforms to the fourth decimal. A 150 ns stop would
-move the gain by up to 0.022 dB and the supply current by up to 0.13%, so it was not taken.
+A clean clone at commit 67fcf8e took 41 minutes. Since then core_tran runs its -40 dBm session
+alone, bias_step has left signoff (the model's LO-running transients give switch_cut_db and
+bleeder_ratio), and mixer_tran runs its two drive levels side by side and stops at 200 ns instead
+of 300 ns. On the 300 ns runs of commit e01ab50 cut at 200 ns, the gain moved by at most
+0.0056 dB, the compression by 0.0009 dB and the supply current by 0.009%. Over the three corners
+those benches went from 95 to 38 CPU minutes (commit b0e809c).
 
-Times
------
+The power-down benches (off, wakeup) came with commit 7064bb1, whose clean clone took
+42 minutes. The model at slow_cold ran past its 20-minute time-out there, and the time-out is now
+40 minutes. Splitting the model's frozen sessions into four and two runs (6773b69) ran the
+machine out of memory, because a frozen session on the extracted core holds about 2 GB, so
+5833a5c went back to two and one. mixer_offset stops at 120 ns since 6773b69, which moved the
+3 sigma offset by at most 0.008 mV. A clean clone at 5833a5c took 35.6 minutes, and one at
+fd686e4, with the same circuits and benches, took 34.6 minutes (tests 3.0, allquiet's spec group
+20.5, its faults 10.7).
 
-A session's time runs from its deck's write to its log's write in the run folder, because the
-logs of these decks, whose analyses run from a control section, carry no ngspice time line.
-Every run was made with other sessions on the machine (a load of 7 to 8 on the 8 cores) and at
-most four of ours at a time. "Before" is commit e01ab50: ``signoff sim signoff/allquiet.toml
-mixer_tran --corner X`` on a copy of the tree, and benches/bias_step.py in that copy with the
-header and cells of the same signoff run (the extracted core), two cases at a time, because
-``signoff sim`` runs all five at once. core_tran had the same deck and netlist as mixer_tran's
-nominal sessions before, and its times are theirs. "After" is ``signoff sim`` at commit
-b0e809c. The model's sessions did not change, so one set of runs serves before and after. The
-fault's reruns are the model's at the corners of the row that the fault fails (switch_noise
-before, crossing_current after, each at three corners), timed here at typical with the patch
-on a copy of the tree.
+Cost of each bench at fd686e4
+-----------------------------
+
+We ran every bench that CI runs, one corner and one ``at`` case at a time, at commit b7e147c.
+Its circuits, benches and configurations are those of fd686e4, and only the locked limits'
+comments and out_of_reach records differ. Each run was
+
+::
+
+   /usr/bin/time -f "%U %S %e %M" signoff sim signoff/allquiet.toml BENCH --corner C -j 1 --at NAME=VALUE
+
+with signoff/core.toml for core_tran, after ``make layout``. Every bench simulates the extracted
+core, except mixer_offset, which simulates the schematic as its row states. The planted faults
+were run the same way in a copy of the tree with the fault's patch applied. The figures are:
+
+- CPU minutes, the user plus system time of the whole ``signoff sim``, which includes about 2 s of
+  signoff's own extraction and Python a run.
+- Minutes a session, from the write of the session's deck to the write of its log in the run
+  folder.
+- Peak memory a session, the largest resident size of each ngspice process, read from /proc every
+  3 s, in MB of 1024 kB. The ``%M`` of a run is that of its largest process, which is signoff itself (113 MB) for
+  every bench but the model.
+
+Other work shared the machine while we ran (load average 2.5 to 26 on the 8 cores), and at most
+three of our sessions ran at once. Wall minutes are therefore longer than a session alone takes,
+and the CPU minutes are the figures to compare. The model's base run from the tests, repeated at
+a load of 19, took 188.7 CPU seconds against 188.0 s at a load of 2.7, so the CPU time barely
+depends on the load. The machine was nevertheless slower for us than for the clean clone at
+fd686e4, as the model's run at slow_cold alone took 22.1 minutes here, which is more than that
+clone's whole spec group.
+
+Sessions a corner are counted from the configurations:
+
+- mixer_tran runs two points, the corner's own supply and temperature (function_typical,
+  conversion_gain, compression and power) and 1.08 V, 105 C (the two hot, low-supply rows). Each
+  point runs its two drive levels in two sessions side by side, which gives 4 sessions.
+- mixer_offset runs 30 fixed-seed samples, one session each. We ran ``--samples 2``, which runs
+  samples 1 and 2 with the seeds that CI gives them, and the corner's figure is 15 times that run.
+- The model runs 6 sessions, three at a time: the gain transient and the two LO-running
+  transients (this mixer and the reference mixer), then this mixer's frozen phases in two sessions
+  and the reference's in one.
+- startup runs at -40 and 105 C with 1 and 100 us ramps, 4 sessions.
+- off runs once for each lo_on (0 and 1), which off_current, off_current_hot and off_overstress
+  share, 2 sessions.
+- wakeup runs at -40 and 105 C, 2 sessions.
+- core_tran (signoff/core.toml) runs the -40 dBm session alone, 1 session.
+- The fault startup_zero_current reruns the startup row, 4 sessions a corner, and
+  bleeder_on_quad_bias reruns crossing_current, which is the model's 6 sessions a corner.
+  core_wrong_strap runs make layout and LVS, and no simulation.
+
+That is 48 sessions a corner in allquiet's spec group, 144 in all, with 3 for core_tran and 30
+for the faults. The "after" column is left for the changes that follow.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - sessions a corner
-     - minutes a session
-     - CPU minutes, typical / slow_cold / fast_hot
-     - wall minutes a corner
-   * - mixer_tran, before (300 ns, levels in turn)
+     - minutes a session, before
+     - CPU minutes, typical / slow_cold / fast_hot, before
+     - peak memory a session, before
+     - after
+   * - mixer_tran
      - 4
-     - 3.6 to 4.1
-     - 15.5 / 15.2 / 15.7
-     - 7.8 / 7.7 / 8.1
-   * - mixer_tran, after (200 ns, levels side by side)
+     - 3.5 to 4.2
+     - 14.8 / 15.8 / 15.0
+     - 33 MB
+     -
+   * - mixer_offset (30 samples, 15 times two)
+     - 30
+     - 0.52 to 0.65
+     - 17.3 / 19.0 / 17.3
+     - 21 MB
+     -
+   * - model
+     - 6
+     - 0.35 to 18.2
+     - 28.5 / 44.8 / 19.7
+     - 1,986 MB (this mixer's frozen phases)
+     -
+   * - startup
      - 4
-     - 2.4 to 2.7
-     - 10.8 / 9.6 / 10.5
-     - 2.8 / 2.5 / 2.8
-   * - core_tran, before (two levels in turn)
+     - 0.13 to 0.49
+     - 1.4 / 1.3 / 1.3
+     - 31 MB
+     -
+   * - off
      - 2
-     - 3.6 to 4.1
-     - 7.8 / 7.7 / 7.7
-     - 7.8 / 7.7 / 7.7
-   * - core_tran, after (-40 dBm alone, 200 ns)
+     - 1.4 to 3.2
+     - 3.9 / 5.4 / 3.8
+     - 67 MB
+     -
+   * - wakeup
+     - 2
+     - 0.13 to 0.18
+     - 0.4 / 0.3 / 0.4
+     - 31 MB
+     -
+   * - core_tran (signoff/core.toml)
      - 1
-     - 2.3 to 2.6
-     - 2.3 / 2.3 / 2.6
-     - 2.3 / 2.3 / 2.6
-   * - bias_step, before (120 ns a case)
-     - 5
-     - 1.5 to 1.8
-     - 7.9 / 8.7 / 8.6
-     - 1.7 / 1.8 / 1.8
-   * - bias_step, after
-     - 0
-     - none
-     - 0 / 0 / 0
-     - 0
-   * - model, before and after
+     - 4.0 to 4.3
+     - 4.0 / 4.3 / 4.2
+     - 33 MB
+     -
+   * - fault startup_zero_current (startup)
+     - 4
+     - 0.13 to 0.49
+     - 1.2 / 1.3 / 1.4
+     - 31 MB
+     -
+   * - fault bleeder_on_quad_bias (model)
      - 6
-     - 0.4 to 2.0
-     - 7.3 / 8.0 / 7.5
-     - 3.2 / 3.8 / 3.4
-   * - fault bleeder_on_quad_bias, model rerun, before and after
-     - 6
-     - 0.4 to 2.3
-     - 9.2 at typical
-     - 4.3 at typical
-   * - clean-clone .ci/run, wall time
-     - about 18 at a time before
-     - not counted
-     - not counted
-     - 41 before (commit 67fcf8e); 42 at commit 7064bb1, with the power-down benches (below)
+     - 1.7 to 11.8 (slow_cold)
+     - 28.5 / 31.0 / 19.7, typical and fast_hot counted as the model's
+     - 1,986 MB
+     -
+   * - make test (once)
+     - three model runs on the schematic (18 sessions) and the other tests' short runs
+     - up to 1.9
+     - 16.0 in all
+     - 637 MB
+     -
 
-Over the three corners the changed benches take 38 CPU minutes instead of 95, which is about
-7 minutes of the 8 cores. mixer_offset (30 samples at each corner, on the schematic, 0.48
-minutes for the nominal session at typical) and startup did not change and are not in the
-table.
-
-With the power-down mode
-------------------------
-
-The power-down mode added two benches and made the model slower, and the clean clone at commit
-7064bb1 took 42 minutes (2,537 s), over the 30 that CI aims at. One run outside CI
-(``make wakeup-gain``, one session) ran beside it for its first 24 minutes, so the machine was
-not otherwise idle. The stages took 4.5 minutes for the venv, tests and layout, 23.4 minutes
-for allquiet's spec group and 14.8 minutes for its faults, with signoff/core.toml alongside.
-The model at slow_cold ran past its 20-minute time-out there, which left crossing_current
-without a figure and the bleeder fault without a catch, so its time-out is now 40 minutes.
-
-The times below are each session's wall time in that run, from deck write to log write, with
-every configuration on the 8 cores at once, so they are longer than a session alone takes.
+The model's sessions, in minutes from deck to log with CPU minutes in parentheses, and the
+bleeder fault's rerun at slow_cold beside them:
 
 .. list-table::
    :header-rows: 1
 
-   * - bench, run at 7064bb1
-     - sessions a corner
-     - wall minutes a session
-     - session minutes, typical / slow_cold / fast_hot
-   * - off (new; LO at rest and at 0 dBm, 120 ns)
-     - 2
-     - 1.3 to 2.7
-     - 3.4 / 4.8 / 3.4
-   * - wakeup (new; -40 and 105 C, LO off)
-     - 2
-     - about 0.2 (run alone at commit eaa0485)
-     - not timed in this run
-   * - mixer_offset (30 samples, 200 ns at 7064bb1, 120 ns since)
-     - 30
-     - 0.7 to 2.0
-     - 35.2 / 27.2 / 21.5
-   * - mixer_tran (levels side by side, 200 ns)
-     - 4
-     - 3.2 to 7.4
-     - 20.3 / 21.4 / 20.1
+   * - session
+     - typical
+     - slow_cold
+     - fast_hot
+     - fault, slow_cold
+     - peak memory
+   * - gain transient (130 ns)
+     - 2.8 (2.7)
+     - 2.8 (2.5)
+     - 2.5 (2.4)
+     - 2.5 (2.5)
+     - 32 MB
+   * - this mixer's LO-running transient
+     - 3.4 (3.2)
+     - 3.8 (3.6)
+     - 3.1 (3.1)
+     - 3.2 (3.1)
+     - 41 MB
+   * - reference's LO-running transient
+     - 1.9 (1.8)
+     - 1.8 (not read)
+     - 1.7 (1.7)
+     - 1.7 (1.7)
+     - 33 MB
+   * - this mixer's frozen phases, two sessions
+     - 9.4 (9.3), 10.8 (10.7)
+     - 18.2 (17.7), 17.5 (17.1)
+     - 6.1 (5.9), 6.1 (5.9)
+     - 11.8 (11.4), 10.6 (10.2)
+     - 1,986 MB
+   * - reference's frozen phases
+     - 0.78 (0.68)
+     - 2.2 (1.9)
+     - 0.35 (0.32)
+     - 2.2 (1.9)
+     - 348 MB
+   * - whole run, wall (CPU)
+     - 14.3 (28.5)
+     - 22.1 (44.8)
+     - 9.3 (19.7)
+     - 15.1 (31.0)
+     -
+
+Totals
+------
+
+The table summed over the corners, with mixer_offset at 15 times its two samples and the
+bleeder fault at typical and fast_hot counted as the model's own figure there (at slow_cold its
+rerun took 0.69 of the model's CPU minutes, so these two are likely high):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of .ci/run
+     - CPU minutes, before
+     - after
+   * - allquiet's spec group
+     - 210.5
+     -
    * - core_tran (signoff/core.toml)
-     - 1
-     - 6.8 to 7.4
-     - 6.8 / 7.4 / 7.2
-   * - model
-     - 6
-     - 0.7 to 11.2
-     - 36.3 / timed out / 31.0
-   * - fault bleeder_on_quad_bias, model at three corners
-     - 18 in all
-     - 0.3 to 11.8
-     - 73.1 in all
+     - 12.5
+     -
+   * - faults (startup_zero_current 3.8, bleeder_on_quad_bias 79.2)
+     - 83.0
+     -
+   * - make test
+     - 16.0
+     -
+   * - make venv and make layout
+     - 0.6
+     -
+   * - total
+     - 322.6
+     -
 
-The model's frozen-phase sessions on the extracted core are the long pole. Run alone at
-slow_cold (``signoff sim signoff/allquiet.toml model --corner slow_cold``, the commit after
-7064bb1) the model took 12.4 minutes of wall time and 34 CPU-minutes, where a frozen phase took
-about 42 s against about 5 s on the schematic. Leaving the reference's power-down devices out of
-the noise groups moved no model figure (the model at typical printed the same NF, flicker corner
-and cuts to four digits) and did not make it fast. Splitting the frozen sessions finer (four and
-two runs a corner) ran the machine out of memory at commit 6773b69: a frozen session grows to
-about 2 GB, and the kernel ended one at fast_hot, so the split is back to two and one.
-mixer_offset now stops at 120 ns: on the 90 runs of 7064bb1 cut at 120 ns, the 3 sigma offset
-moved by at most 0.008 mV and each sample by at most 0.010 mV, and every run passed the
-settling check.
+With every core busy all the time, that is at least 40.3 minutes on 8 cores and 161 minutes on
+2 cores. signoff/core.toml's DRC and LVS, the core_wrong_strap fault (make layout and LVS) and
+signoff's copies of the tree for the faults are not included.
 
-The last clean clone, at commit 5833a5c with the machine otherwise idle, passed in 35.6 minutes
-(2,134 s; allquiet's spec group 20.6 minutes, its faults 11.5 minutes, both faults caught).
-CI within 30 minutes is therefore not reached. The next step is the model's frozen phase on
-the extracted core, whose cost grew with the power-down circuit and which sets both the spec
-group's tail and the fault's reruns.
+The stages run one after another, and each lasts at least its longest chain of sessions or its
+CPU minutes over 8 cores, whichever is longer:
+
+- make test, a 3.8-minute chain (1.2 minutes of tests, then test_model_circuit's slowest model
+  run, 2.6 minutes) against 2.0 minutes of CPU on 8 cores.
+- allquiet's spec group beside signoff/core.toml, a 22.1-minute chain (the model at slow_cold)
+  against (210.5 + 12.5) / 8 = 27.9 minutes of CPU.
+- The faults, a 15.1-minute chain (the bleeder fault's model at slow_cold) against 10.4 minutes
+  of CPU.
+
+That adds up to about 47 minutes at the speed that we measured, against the 34.6 minutes of the
+clean clone at fd686e4, so the clone's machine ran about a third faster. The shares carry over
+from one machine to the other, and the minutes do not.
+
+Critical path and savings
+-------------------------
+
+The model at slow_cold is on the critical path twice. In the spec group its LO-running
+transient (3.8 minutes) and then its first frozen session (18.2 minutes) make a 22.1-minute
+chain, against 14.3 minutes for the model at typical, 9.3 at fast_hot and at most 4.3 minutes for
+a session of any other bench. At the speed that we measured the group is CPU-bound, so a CPU
+minute saved anywhere in it shortens the group until it reaches that chain. In the faults the
+bleeder fault's model at slow_cold sets the stage at 15.1 minutes. With the tests' 3.8 minutes in
+front, 25 minutes can't be reached at this speed on any number of cores unless the frozen
+sessions get shorter or leave the fault stage.
+
+These are the places to save CPU minutes without dropping a row, corner, ``at`` case or sample,
+cheapest first:
+
+- The bleeder fault's reruns cost 79 CPU minutes, a quarter of CI. The fault is aimed at
+  crossing_current, whose figure comes from the two LO-running transients alone (the quad current
+  of both mixers folded onto one LO period), yet each rerun runs the whole model with its gain
+  transient and three frozen sessions. If the row read a bench of the two LO-running transients,
+  a rerun would cost about 5 CPU minutes a corner instead of 20 to 31. That saves about
+  65 CPU minutes in the faults, of which about 15 come back if the spec group then runs the two
+  transients twice, and the fault stage's chain falls from 15.1 to about 3.8 minutes.
+- The frozen sessions take 36.7 of the model's 44.8 CPU minutes at slow_cold, 20.7 of 28.5 at
+  typical and 12.1 of 19.7 at fast_hot, 69 CPU minutes in the spec group and nearly as many
+  again in the faults. Each .ac in a frozen phase recomputes the operating point from scratch,
+  which one trial found to be where the time goes (architecture, "Verification"). We did not
+  repeat that trial.
+- mixer_offset's 90 sessions take 54 CPU minutes. They are not on the critical path on 8 cores,
+  but on 2 cores they alone take 27 minutes. The 120 ns stop was taken with the settling check
+  and the offset of every sample compared, and a shorter one needs the same evidence.
+- core_tran repeats mixer_tran's -40 dBm session at the corner's own supply and temperature on
+  the same netlist (4.0 to 4.3 CPU minutes a corner), and the model's gain transient is the same
+  session stopped at 130 ns (2.4 to 2.7 CPU minutes a corner, and again in each bleeder fault
+  rerun). That is 20 CPU minutes in the spec groups and about 8 in the faults, which only sharing
+  results between benches would save.
+- make test takes 16.0 CPU minutes, 13.9 of them in test_model_circuit's three model runs on the
+  schematic. The runs with ten times and a tenth of the RF couplers' resistance take 5.4 CPU
+  minutes each against 3.1 for the base run, because their frozen sessions take three times as
+  long (1.7 to 1.9 minutes against 0.6). In the rest of the suite the truncated large-signal
+  test takes 54 s and every other test under 3 s (``pytest --durations=15``). The tests' chain
+  would leave the critical path if .ci/run started signoff beside them, at no CPU cost.
