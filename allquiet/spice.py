@@ -3,6 +3,7 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -114,17 +115,30 @@ def leaf_netlist():
 
 
 def run(deck_text, folder, name="run"):
-    """Run one ngspice session in folder; return its log. Raise when ngspice fails."""
+    """Run one ngspice session in folder; return its log. Raise when ngspice fails.
+
+    The session's CPU seconds, wall seconds and peak resident size (kB) go to NAME.cpu beside
+    its log, for the CI-time table.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck}:\n{log[-3000:]}")
+    log_path = folder / f"{name}.log"
+    start = time.monotonic()
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # wait4 rather than wait, because it returns this session's own resource use even
+        # while other sessions of the same bench run in other threads
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - start
+    (folder / f"{name}.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.3f} {wall:.3f} {usage.ru_maxrss}\n")
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {deck}:\n{log[-3000:]}")
     # ngspice drops a malformed line with a warning and runs on, so that is a failure too
     for marker in ("Error:", "error:", "Timestep too small", "timestep too small", "simulation(s) aborted",
                    "ignored!", "Could not find", "could not find", "unknown subckt"):
