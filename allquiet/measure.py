@@ -137,6 +137,17 @@ def rising_crossing(time, values, level):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
+def falling_crossing(time, values, level):
+    """First time that values fall through level, interpolated between samples."""
+    above = values > level
+    falling = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falling) == 0:
+        raise MeasurementError(f"the signal never falls through {level:.4g}")
+    index = falling[0]
+    fraction = (values[index] - level) / (values[index] - values[index + 1])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
 def settled_mean(time, current, stop, window, floor):
     """Mean of the last window, when it equals the window before within 1% or within floor."""
     if not reached_stop(time, stop):
@@ -179,12 +190,15 @@ def _node_wave(voltages, node, time):
     return voltages[node]
 
 
-def report(bench, figures, errors=()):
+def report(bench, figures, errors=(), decimals=None):
     """Print 'name = value' for each figure, or say why there is none; return the exit code.
 
     A run that did not earn its figures is a miss, not a crash: nothing is printed, the row
     fails, and the exit code is 0. An input that cannot be read is an error (exit 1).
+    Figures are printed with four decimals, or with those that decimals gives for their name,
+    so that a figure a few uV over its limit is not rounded onto it.
     """
+    decimals = decimals or {}
     try:
         values = figures()
     except NoFigure as error:
@@ -194,5 +208,5 @@ def report(bench, figures, errors=()):
         print(f"{bench}: cannot measure: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.{decimals.get(name, 4)}f}")
     return 0

@@ -99,6 +99,21 @@ def bench_inputs(args, bench):
             folder, args.vdd or CORNERS[args.corner]["vdd"])
 
 
+def at_value(header_text, name, given=None):
+    """An at-case parameter of a command bench, and the header with its .param line.
+
+    Under signoff the header sets it. Outside signoff it comes from $SIGNOFF_<NAME> or the
+    option given, and is added to the header.
+    """
+    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", header_text, flags=re.M | re.I)
+    if match:
+        return float(match.group(1)), header_text
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", given)
+    if value is None:
+        raise ValueError(f"{name} is neither in the header nor given")
+    return float(value), header_text + f".param {name}={float(value)}\n"
+
+
 def cells(paths):
     """Leaf cells and levels, concatenated as one netlist."""
     return "".join(pathlib.Path(path).read_text() + "\n" for path in paths)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run benches/mixer_tran.sp once a drive level and print gain_db, compression_db and power_mw."""
+"""Run benches/mixer_tran.sp once a drive level and print gain_db, compression_db, power_mw and terminal_voltage_v."""
 import argparse
 import concurrent.futures
 import pathlib
@@ -7,7 +7,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from allquiet import measure, spice  # noqa: E402
+from allquiet import measure, spice, terminals  # noqa: E402
 
 DECK = ROOT / "benches" / "mixer_tran.sp"
 SMALL_DBM = -40.0
@@ -18,13 +18,27 @@ LO_HZ = 2.43e9
 STOP = 200e-9
 WINDOW = 100e-9  # 243 LO, 244 RF and one IF period
 SETTLE_WINDOW = 100 / LO_HZ  # supply current of the last 100 LO periods against the 100 before
+NODES_FILE = "mixer_tran_nodes.txt"
 
 
-def measure_level(deck_text, header, netlist, folder, dbm):
-    """Conversion gain and supply current of one ngspice session at one RF level."""
+def measure_level(deck_text, header, netlist, folder, dbm, devices=None):
+    """Conversion gain, supply current and gate over EMF of one ngspice session at one RF level.
+
+    With devices given, the session also saves every device node and returns the largest
+    terminal voltage over the gain window, which holds a whole IF period, so the IF peak is
+    in it. Otherwise that figure is None.
+    """
+    folder = pathlib.Path(folder)
+    names = terminals.node_names(devices) if devices else []
+    if devices:
+        deck_text = terminals.probe(deck_text, names, NODES_FILE)
     text = spice.assemble(deck_text, header + f".param rf_dbm={dbm}\n", netlist)
     spice.run(text, folder, "mixer_tran")
-    return evaluate(pathlib.Path(folder) / "mixer_tran.txt", dbm)
+    gain, current, gate = evaluate(folder / "mixer_tran.txt", dbm)
+    largest = None
+    if devices:
+        largest = terminals.largest(folder / NODES_FILE, names, devices, STOP - WINDOW, STOP, "mixer_tran")
+    return gain, current, gate, largest
 
 
 def evaluate(path, dbm):
@@ -51,19 +65,24 @@ def main():
     levels = {"small": SMALL_DBM} if args.gain_only else {"small": SMALL_DBM, "large": LARGE_DBM}
 
     def figures():
-        # one single-threaded ngspice session a level, side by side
+        # one single-threaded ngspice session a level, side by side; the large level has the
+        # largest swings, so it alone saves the device nodes
+        devices = terminals.kit_devices(netlist) if "large" in levels else None
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels)) as pool:
-            runs = {name: pool.submit(measure_level, deck_text, header, netlist, folder / name, dbm)
+            runs = {name: pool.submit(measure_level, deck_text, header, netlist, folder / name, dbm,
+                                      devices if name == "large" else None)
                     for name, dbm in levels.items()}
             results = {name: run.result() for name, run in runs.items()}
-        small_gain, current, gate_db = results["small"]
+        small_gain, current, gate_db, _ = results["small"]
         values = {"gain_db": small_gain}
         if "large" in results:
             values["compression_db"] = small_gain - results["large"][0]
         values.update({"power_mw": vdd * current * 1e3, "gate_over_emf_db": gate_db})
+        if "large" in results:
+            values["terminal_voltage_v"] = results["large"][3]
         return values
 
-    return measure.report("mixer_tran", figures, errors=(spice.SimulationError,))
+    return measure.report("mixer_tran", figures, errors=(spice.SimulationError,), decimals=terminals.DECIMALS)
 
 
 if __name__ == "__main__":

@@ -66,32 +66,64 @@ def test_mixer_tran_refuses_unsettled_supply(tmp_path):
 
 def run_mixer_tran(monkeypatch, capsys, tmp_path, *options):
     bench = load("mixer_tran")
-    levels = []
+    levels = {}
 
-    def fake_level(deck_text, header, netlist, folder, dbm):
-        levels.append(dbm)
-        return {bench.SMALL_DBM: (9.0, 4e-3, -1.2), bench.LARGE_DBM: (8.7, 4.1e-3, -1.3)}[dbm]
+    def fake_level(deck_text, header, netlist, folder, dbm, devices=None):
+        levels[dbm] = devices
+        largest = 1.25 if devices else None
+        return {bench.SMALL_DBM: (9.0, 4e-3, -1.2, largest), bench.LARGE_DBM: (8.7, 4.1e-3, -1.3, largest)}[dbm]
 
     monkeypatch.setattr(bench, "measure_level", fake_level)
     monkeypatch.setattr(sys, "argv", ["mixer_tran.py", "--folder", str(tmp_path), *options])
     assert bench.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return sorted(levels), {name: float(value) for name, value in printed.items()}
+    return levels, {name: float(value) for name, value in printed.items()}
 
 
 def test_mixer_tran_compression_is_small_gain_less_large(monkeypatch, capsys, tmp_path):
     levels, values = run_mixer_tran(monkeypatch, capsys, tmp_path)
-    assert levels == [-40.0, -18.0]
+    assert sorted(levels) == [-40.0, -18.0]
     assert values["gain_db"] == pytest.approx(9.0)
     assert values["compression_db"] == pytest.approx(0.3)
     assert values["power_mw"] == pytest.approx(1.2 * 4e-3 * 1e3)
 
 
+def test_mixer_tran_saves_nodes_at_the_large_level_alone(monkeypatch, capsys, tmp_path):
+    levels, values = run_mixer_tran(monkeypatch, capsys, tmp_path)
+    assert levels[-40.0] is None
+    assert any(path.startswith("xdut.xcore.") for path, _ in levels[-18.0])
+    assert values["terminal_voltage_v"] == pytest.approx(1.25)
+
+
 def test_mixer_tran_gain_only_runs_the_small_level_alone(monkeypatch, capsys, tmp_path):
     levels, values = run_mixer_tran(monkeypatch, capsys, tmp_path, "--gain-only")
-    assert levels == [-40.0]
-    assert "compression_db" not in values
+    assert levels == {-40.0: None}
+    assert "compression_db" not in values and "terminal_voltage_v" not in values
     assert values["gain_db"] == pytest.approx(9.0)
+
+def test_mixer_tran_terminal_voltage_over_the_gain_window(monkeypatch, tmp_path):
+    bench = load("mixer_tran")
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        time, if_diff, current, rf_gate = mixer_tran_waves(200e-9, 0.03)
+        write_table(folder / "mixer_tran.txt", time, if_diff, current, rf_gate)
+        lo = np.sin(2 * np.pi * 2.43e9 * time)
+        # gate 0.12 V under vss at the LO trough in the window, 0.3 V under it at 60 ns, before it
+        gate = 0.29 + 0.41 * lo - 0.18 * (np.abs(time - 60e-9) < 0.2e-9)
+        np.savetxt(folder / bench.NODES_FILE, np.column_stack([time, gate, np.full_like(time, 1.2)]))
+
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    devices = [("xdut.xcore.xbleeder.xtop", ["0", "gate", "vdd", "vdd"])]
+    monkeypatch.setattr(bench.terminals, "node_names", lambda found: ["gate", "vdd"])
+    deck = bench.DECK.read_text()
+    gain, current, gate_db, largest = bench.measure_level(deck, "", "", tmp_path, -18.0, devices)
+    assert largest == pytest.approx(1.2 + 0.12, abs=2e-3)
+    assert "wrdata mixer_tran_nodes.txt v(gate) v(vdd)" in decks[0]
+    *_, none = bench.measure_level(deck, "", "", tmp_path, -40.0)
+    assert none is None and "mixer_tran_nodes" not in decks[1]
+
 
 # MIXER_OFFSET
 def test_mixer_offset_of_known_dc(tmp_path):
@@ -249,10 +281,10 @@ def test_bias_step_finds_the_schematic_transconductor():
 def test_mixer_tran_prints_nothing_when_one_level_misses(monkeypatch, capsys, tmp_path):
     bench = load("mixer_tran")
 
-    def fake_level(deck_text, header, netlist, folder, dbm):
+    def fake_level(deck_text, header, netlist, folder, dbm, devices=None):
         if dbm == bench.LARGE_DBM:
             raise measure.NoFigure("run ended at 1.8e-07 s before its stop time 2e-07 s")
-        return 9.0, 4e-3, -1.2
+        return 9.0, 4e-3, -1.2, None
 
     monkeypatch.setattr(bench, "measure_level", fake_level)
     monkeypatch.setattr(sys, "argv", ["mixer_tran.py", "--folder", str(tmp_path)])

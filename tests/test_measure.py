@@ -153,6 +153,12 @@ def test_report_prints_figures(capsys):
     assert capsys.readouterr().out == "gain_db = 9.5000\npower_mw = 5.0000\n"
 
 
+def test_report_keeps_microvolts_over_a_limit(capsys):
+    values = {"terminal_voltage_v": 1.3200023, "gain_db": 9.5}
+    assert measure.report("bench", lambda: values, decimals={"terminal_voltage_v": 6}) == 0
+    assert capsys.readouterr().out == "terminal_voltage_v = 1.320002\ngain_db = 9.5000\n"
+
+
 def test_report_prints_nothing_for_a_miss(capsys):
     def missed():
         raise measure.NoFigure("not settled")

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from allquiet import measure, spice
+from allquiet import measure, spice, terminals
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LO_HZ = 2.43e9
@@ -256,7 +256,7 @@ def test_off_refuses_garbled_current(tmp_path):
 
 def test_off_lists_every_power_down_device():
     netlist = spice.leaf_netlist()
-    devices = dict(load("off").kit_devices(netlist))
+    devices = dict(terminals.kit_devices(netlist))
     assert devices["xdut.xload.xfollower_header"] == ["xdut.xload.follower_supply", "xdut.off", "vdd", "vdd"]
     assert devices["xdut.xreference.xquad_pass_n"] == ["xdut.lo_gate_bias", "xdut.xreference.on",
                                                        "xdut.quad_bias", "0"]
