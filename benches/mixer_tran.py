@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,6 +20,10 @@ STOP = 200e-9
 WINDOW = 100e-9  # 243 LO, 244 RF and one IF period
 SETTLE_WINDOW = 100 / LO_HZ  # supply current of the last 100 LO periods against the 100 before
 NODES_FILE = "mixer_tran_nodes.txt"
+# Node vectors over the whole run would more than double the session's memory, so a session
+# that saves them keeps its output from just before the gain window on. Its time steps, and
+# so its figures, are those of a run that keeps it all.
+OUTPUT_START = STOP - WINDOW - 1e-9
 
 
 def measure_level(deck_text, header, netlist, folder, dbm, devices=None):
@@ -31,7 +36,7 @@ def measure_level(deck_text, header, netlist, folder, dbm, devices=None):
     folder = pathlib.Path(folder)
     names = terminals.node_names(devices) if devices else []
     if devices:
-        deck_text = terminals.probe(deck_text, names, NODES_FILE)
+        deck_text = terminals.probe(late_output(deck_text), names, NODES_FILE)
     text = spice.assemble(deck_text, header + f".param rf_dbm={dbm}\n", netlist)
     spice.run(text, folder, "mixer_tran")
     gain, current, gate = evaluate(folder / "mixer_tran.txt", dbm)
@@ -39,6 +44,13 @@ def measure_level(deck_text, header, netlist, folder, dbm, devices=None):
     if devices:
         largest = terminals.largest(folder / NODES_FILE, names, devices, STOP - WINDOW, STOP, "mixer_tran")
     return gain, current, gate, largest
+
+
+def late_output(deck_text):
+    text, count = re.subn(r"^(tran \S+ \S+) 0 (\S+)$", rf"\g<1> {OUTPUT_START:.6g} \g<2>", deck_text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError("the mixer_tran deck has no single 'tran STEP STOP 0 MAXSTEP' line")
+    return text
 
 
 def evaluate(path, dbm):
