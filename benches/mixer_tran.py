@@ -47,9 +47,9 @@ def measure_level(deck_text, header, netlist, folder, dbm, devices=None):
 
 
 def late_output(deck_text):
-    text, count = re.subn(r"^(tran \S+ \S+) 0 (\S+)$", rf"\g<1> {OUTPUT_START:.6g} \g<2>", deck_text, flags=re.M)
-    if count != 1:
-        raise spice.SimulationError("the mixer_tran deck has no single 'tran STEP STOP 0 MAXSTEP' line")
+    text, count = re.subn(r"^(\s*tran \S+ \S+) 0 (\S+)$", rf"\g<1> {OUTPUT_START:.6g} \g<2>", deck_text, flags=re.M)
+    if count == 0 or re.search(r"^\s*tran\s+\S+\s+\S+\s*$", text, flags=re.M):
+        raise spice.SimulationError("a tran line of the mixer_tran deck is not 'tran STEP STOP 0 MAXSTEP'")
     return text
 
 

@@ -129,7 +129,7 @@ def test_mixer_tran_terminal_voltage_over_the_gain_window(monkeypatch, tmp_path)
 
 def test_mixer_tran_refuses_deck_without_its_tran_line():
     bench = load("mixer_tran")
-    with pytest.raises(spice.SimulationError, match="single"):
+    with pytest.raises(spice.SimulationError, match="tran line"):
         bench.late_output(bench.DECK.read_text().replace("tran 2p 200n 0 4p", "tran 2p 200n"))
 
 
