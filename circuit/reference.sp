@@ -32,12 +32,15 @@ xout_bleed bias_bleed nmos_gate vss vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p a
 xen_pull en vdd vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.8 uA from the en driver at typical, 0.4 to 1.0 uA at the three corners from -40 to 105 C
 * The LO ripples the on and off lines through the pass gates' overlap, and a line driven to a
 * rail with any ripple goes past it. The long device between the lines draws 0.1 to 0.2 uA
-* through whichever inverter halves conduct, so each line rests 1.9 to 4.9 mV inside its rail
-* in both states, against a ripple of under 0.5 mV.
-xoff_p off en vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; off = not en, 2.7 mV under vdd at typical
-xoff_n off en vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 22 kohm, 25 ns into the off line's 1 pF
-xon_p on off vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; on = buffered en
-xon_n on off vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* through whichever inverter halves conduct, so each line rests inside its rail in both states:
+* 1.9 to 5.1 mV through the weak halves that hold the on state, and 0.16 to 0.29 mV through
+* the strong halves that hold the off state, where the ripple is far smaller. The
+* strong halves are also those that enter off, so the parks and pass gates switch within
+* nanoseconds of en falling, before the reference's outputs collapse.
+xoff_p off en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; off = not en
+xoff_n off en vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 22 kohm, about 0.1 us into the off line's 1 pF at wake-up
+xon_p on off vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; on = buffered en, 4.8 mV under vdd at typical
+xon_n on off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xline_offset on vdd off vss sg13_lv_nmos w=0.15u l=200u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.12 uA at typical, on above off in on and below it in off
 
 * OFF PARKS
