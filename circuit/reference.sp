@@ -53,8 +53,8 @@ xpark_follower bias_follower off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p 
 * The bleeder's replica line is parked a few mV under vdd, so the LO ripple that its splitters
 * put on cascode_gate stays under the supply. Both vdd/2 diode pairs and a long sink draw their
 * current through the park, which sets the drop, and the replica's leakage adds to it at fast_hot.
-xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=0.3u l=2.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 80 kohm, 2.6 mV at slow_cold and 8.5 mV at typical in off
-xpark_bleed_sink vss vss bias_bleed vdd sg13_lv_pmos w=0.15u l=200u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 21 to 32 nA in off, sets the drop at slow_cold, where the diodes draw 13 nA
+xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=1.5u l=2.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; 16 kohm, five times the first park, so the splitters turn off about as fast as the transconductor on entering off
+xpark_bleed_sink vss vss bias_bleed vdd sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.15 to 0.2 uA in off, keeps the drop at slow_cold against the stronger park
 
 * QUAD COUPLER BIAS
 * In off the quad's replica is parked at vss, so the pass gate cuts the couplers' bias from it and two
