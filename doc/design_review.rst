@@ -653,3 +653,57 @@ en-high operating point after en rose, at slow_cold -40 C and fast_hot
 final currents within the off limits at the lock's corners; a floating en
 peaked at 83 mV during a 1 us ramp), in the off bench's coverage of devices,
 or in the startup bench with en strapped to vdd.
+
+Review of the power-down mode as built
+--------------------------------------
+
+A reviewer with no part in the power-down circuit read the changes to signoff/ and
+signoff/pending since commit 67fcf8e, the reference and load_buffer with their power-down
+devices, doc/power_down.rst and a clean-clone CI run at commit fd686e4, and repeated one
+frozen phase of the model on a copy. Figures below come from ``signoff sim
+signoff/allquiet.toml BENCH --corner CORNER`` on the extracted core at the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - R13
+     - No row held the terminal voltages on entering off with the LO running
+       (+227 mV over the supply at slow_cold in a one-off run) or in the on
+       state, where the bleeder pair's gates swing below vss at the LO
+       trough. At fast_hot, where the supply is 1.32 V, no figure existed.
+     - serious
+     - Three rows at 1.32 V, the top of the supply range: terminal_voltage
+       (mixer_tran's -18 dBm session), terminal_voltage_off (off bench, LO at
+       0 dBm) and terminal_voltage_entry (new entry bench, 300 ns after en
+       crosses vdd/2). The enable inverters and a long device between the on
+       and off lines now hold each line inside its rail, and a stronger park
+       of bias_bleed turns the splitters off sooner on entering off (three
+       attempts, doc/failures.rst).
+     - Commit 74058b8, ``signoff sim signoff/allquiet.toml BENCH --corner
+       CORNER``: terminal_voltage 1.294488, 1.303854 and 1.320000 V at
+       typical, slow_cold and fast_hot; terminal_voltage_off 1.200030,
+       1.080032 and 1.320000 V; terminal_voltage_entry 1.297091, 1.307137
+       and 1.322014 V. Entering off still misses at fast_hot by 2.0 mV
+       (bias_follower under vss while the IF pins fall) after three
+       attempts, and stands on signoff/pending. As built, fast_hot read
+       1.320375, 1.320002 and 1.331077 V. tests/test_entry.py and
+       tests/test_benches.py hold the measurement (known waves, an en
+       that rises, truncated and garbled files).
+   * - R14
+     - No row held the supply current after entering off: 12.9 uA at
+       fast_hot 360 ns after en fell, still falling.
+     - serious
+     - Row off_entry: from on, en falling with the LO at rest, the supply
+       current 5 us after en crosses vdd/2 (mean of the 100 ns before) at
+       most 10 uA, at -40 and 105 C and every corner.
+     - Commit 74058b8, ``signoff sim signoff/allquiet.toml entry --corner
+       CORNER --at lo_on=0 --at temp=-40,105``: 0.544 and 1.571 uA at
+       typical, 0.344 and 0.601 uA at slow_cold, 0.846 and 4.679 uA at
+       fast_hot (-40 and 105 C), limit 10 uA. tests/test_entry.py checks
+       a known decay, an en that rises and a truncated run.

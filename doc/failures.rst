@@ -375,3 +375,91 @@ Attempt 3, defined sink on the parked line
    ripple on it goes past that rail, so decoupling makes the excess smaller
    but not zero. off_overstress is not met at any corner. The best figures
    are those of commit 0e74efb.
+
+Terminal voltage in every state
+-------------------------------
+
+The rows terminal_voltage, terminal_voltage_off and terminal_voltage_entry hold the largest
+voltage between two terminals of any kit device at 1.32 V, on with the LO at 0 dBm and RF at
+-18 dBm, off with the LO at 0 dBm, and over the 300 ns after en falls with the LO at 0 dBm. At
+typical and slow_cold the supply leaves 120 mV or more of margin. At fast_hot the supply is the
+limit itself, so anything that goes past a rail fails. The circuit as built missed all three
+rows there (benches at commits 8dde5c5 and dd77914, whose circuits are those of b7e147c,
+extracted core).
+
+Logic lines past the rails at fast_hot
+   In the on state the LO ripple on the reference's on line took it 0.375 mV over vdd (the
+   gate of xquad_pass_n against its bulk, 1.320375 V), and in off the same line went 2 uV
+   under vss (1.320002 V, xon_p). The ripple comes through the pass gates' overlap, and a line
+   driven to a rail with any ripple on it goes past that rail. Attempts 1 and 2 below give
+   each line a defined offset inside its rail.
+
+Common nodes pumped over the supply on entering off
+   About 30 ns after en falls the transconductor is off, while the weak park of bias_bleed
+   (80 kohm) lifts the splitters' gate line with a time constant of about 150 ns. In between,
+   the bleeder pair, whose gates are still at the on-state bias, drives its current through
+   the splitters into the common nodes, which have no path left and rise to the bleed node's
+   level, 1.331 V against vss at fast_hot. At typical and slow_cold the worst case of the entry
+   is the on-state one (the bleeder pair's gate below vss) until the bias lines have moved.
+
+The figures of the attempts are the largest terminal voltage in V from ``signoff sim
+signoff/allquiet.toml BENCH --corner CORNER`` on the extracted core, with ``--at lo_on=1`` for
+off and entry. Most entry runs also name the corner's own temperature with ``--at temp``, which
+changes nothing but the label. The model figures are from ``signoff sim signoff/allquiet.toml
+model --corner typical``. A dash is a case that was not run for that attempt.
+
+============================ ========== ========== ==========
+attempt (commit), row        typical    slow_cold  fast_hot
+============================ ========== ========== ==========
+as built, on                 -          -          1.320375
+as built, off                1.200043   -          1.320002
+as built, entry              1.2971     -          1.331077
+1 (92cdbd7), on              -          -          1.320000
+1 (92cdbd7), off             1.200030   1.080032   1.320000
+1 (92cdbd7), entry           -          -          1.558998
+2 (f458b13), on              -          -          1.320000
+2 (f458b13), entry           -          -          1.331094
+3 (74058b8), on              1.294488   1.303854   1.320000
+3 (74058b8), off             1.200030   1.080032   1.320000
+3 (74058b8), entry           1.297091   1.307137   1.322014
+============================ ========== ========== ==========
+
+================================ ============ ============ ============
+model at typical                 1 (92cdbd7)  2 (f458b13)  3 (74058b8)
+================================ ============ ============ ============
+crossing_current                 0.0302       0.0302       0.0302
+nf_dsb_db                        6.4037       6.4037       6.4037
+flicker_corner_mhz               0.1566       0.1566       0.1566
+================================ ============ ============ ============
+
+The three attempts print the same model figures to the last digit, so none of them costs
+crossing_current, NF or the flicker corner anything that the model resolves. No model run was
+made on the circuit as built before attempt 1.
+
+Attempt 1, on and off lines inside their rails
+   The four enable inverter devices became weak (0.6/2 um PMOS, 0.3/2 um NMOS), and a
+   0.15/200 um NMOS with its gate on vdd joins the on and off lines. It draws 0.1 to 0.2 uA
+   through whichever halves conduct, so each line rests 1.9 to 5.1 mV inside its rail in both
+   states (.op of the inverter pair alone at the three corners). The on and off rows were then
+   met at fast_hot, and off_overstress read +0.030, +0.032 and 0 mV. The entry became much
+   worse: the weak pull-up raised the off line in about 250 ns into its 1 pF and the headers'
+   gates, so the quad's pass gate opened after the reference's outputs had collapsed. The quad
+   couplers' bias fell to 0.15 V and a switch saw 1.559 V from gate to common node.
+
+Attempt 2, the halves that enter off at full strength
+   xoff_p and xon_n went back to 1/0.13 and 0.5/0.13 um. The halves that hold the on state
+   stay weak, so the lines rest 1.9 to 5.1 mV inside their rails in on, and 0.16 to 0.29 mV in
+   off, where the ripple is far smaller. The on row stayed met at fast_hot and the entry went
+   back to the as-built figure (1.331 V, common nodes).
+
+Attempt 3, a faster park of bias_bleed
+   The park became 1.5/2.2 um (16 kohm, five times the first) and the sink on the line
+   0.15/30 um (0.15 to 0.2 uA), so that the drop that keeps cascode_gate's ripple under the
+   supply stays about as large (.op of the devices alone: 4.3 mV at typical, 2.4 mV at
+   slow_cold against the 1.7 mV ripple). The splitters now turn off about as fast as the
+   transconductor, and on entering off the common nodes peak at 1.316 V at fast_hot. The row
+   still misses there by 2 mV: bias_follower undershoots vss by 2.0 mV about 100 ns after the
+   crossing, pulled by the sinks' gate-to-drain overlap while the IF pins fall, and the off
+   line overshoots vdd by 1.2 mV while it rises. Both are transients of lines that a park
+   device drives to a rail. terminal_voltage_entry stays unmet after three attempts, with the
+   figures of attempt 3.

@@ -86,11 +86,13 @@ caught by the residual quad current, which it raises from 0.03 to 0.81 at typica
 (doc/model.rst). Every unmet row and every part not built yet stands in
 [signoff/pending](signoff/pending).
 
-The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.87 uA at
-fast_hot and 0.152 uA at typical, with the LO at rest or running. The largest terminal voltage in
-off is still a few hundredths of a mV over the supply, from LO ripple on lines parked at a rail,
-and entering off from on with the LO running is not held by a row yet; both stand on
-signoff/pending. After en rises the supply current settles within 0.53 us, and a one-off
+The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.60 uA at
+fast_hot and 0.445 uA at typical, with the LO at rest or running, and 5 us after en falls at most
+4.68 uA (``signoff sim`` of the off and entry benches at commit 74058b8, extracted core). No kit
+device sees more than 1.32 V on or off, but entering off at fast_hot a parked bias line
+undershoots vss by 2.0 mV, and in off the largest terminal voltage at typical and slow_cold is
+still a few hundredths of a mV over the corner's supply, from LO ripple on a line parked at a
+rail; both stand on signoff/pending. After en rises the supply current settles within 0.53 us, and a one-off
 whole-mixer run at typical shows the gain within 1 dB of its final value from 0.1 us after the
 en crossing (doc/datasheet.rst).
 
