@@ -30,10 +30,18 @@ xout_bleed bias_bleed nmos_gate vss vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p a
 * ENABLE
 * A floating en pin reads as off.
 xen_pull en vdd vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.8 uA from the en driver at typical, 0.4 to 1.0 uA at the three corners from -40 to 105 C
+* The LO ripples the on and off lines through the pass gates' overlap, and a line driven to a
+* rail with any ripple goes past it. The long device between the lines draws 0.1 to 0.2 uA
+* through whichever inverter halves conduct, so each line rests inside its rail in both states:
+* 1.9 to 5.1 mV through the weak halves that hold the on state, and 0.16 to 0.29 mV through
+* the strong halves that hold the off state, where the ripple is far smaller. The
+* strong halves are also those that enter off, so the parks and pass gates switch within
+* nanoseconds of en falling, before the reference's outputs collapse.
 xoff_p off en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; off = not en
-xoff_n off en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xon_p on off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; on = buffered en
+xoff_n off en vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 22 kohm, about 0.1 us into the off line's 1 pF at wake-up
+xon_p on off vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; on = buffered en, 4.8 mV under vdd at typical
 xon_n on off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xline_offset on vdd off vss sg13_lv_nmos w=0.15u l=200u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.12 uA at typical, on above off in on and below it in off
 
 * OFF PARKS
 xpark_pmos_gate pmos_gate on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; core PMOS gates to vdd
@@ -45,8 +53,8 @@ xpark_follower bias_follower off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p 
 * The bleeder's replica line is parked a few mV under vdd, so the LO ripple that its splitters
 * put on cascode_gate stays under the supply. Both vdd/2 diode pairs and a long sink draw their
 * current through the park, which sets the drop, and the replica's leakage adds to it at fast_hot.
-xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=0.3u l=2.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 80 kohm, 2.6 mV at slow_cold and 8.5 mV at typical in off
-xpark_bleed_sink vss vss bias_bleed vdd sg13_lv_pmos w=0.15u l=200u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 21 to 32 nA in off, sets the drop at slow_cold, where the diodes draw 13 nA
+xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=1.5u l=2.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; 16 kohm, five times the first park, so the splitters turn off about as fast as the transconductor on entering off
+xpark_bleed_sink vss vss bias_bleed vdd sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.15 to 0.2 uA in off, keeps the drop at slow_cold against the stronger park
 
 * QUAD COUPLER BIAS
 * In off the quad's replica is parked at vss, so the pass gate cuts the couplers' bias from it and two
