@@ -223,10 +223,12 @@ def test_off_figures_of_known_waves(tmp_path):
     figures = bench.evaluate(tmp_path, devices, names, 1.2)
     assert figures["off_current_ua"] == pytest.approx(3.0, abs=0.005)
     assert figures["overstress_mv"] == pytest.approx((0.97 - 1.2) * 1e3, abs=1.0)
+    assert figures["terminal_voltage_v"] == pytest.approx(0.97, abs=1e-3)
     assert figures["if_p_off_mv"] == pytest.approx(2.0)
     devices.append(("xswitch_low", ["out", "low"]))
     figures = bench.evaluate(tmp_path, devices, names, 1.2)
     assert figures["overstress_mv"] == pytest.approx((1.15 + 0.37 - 1.2) * 1e3, abs=1.0)
+    assert figures["terminal_voltage_v"] == pytest.approx(1.15 + 0.37, abs=1e-3)
 
 
 def test_off_refuses_missing_node_file(tmp_path):
