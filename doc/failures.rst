@@ -439,7 +439,7 @@ made on the circuit as built before attempt 1.
 Attempt 1, on and off lines inside their rails
    The four enable inverter devices became weak (0.6/2 um PMOS, 0.3/2 um NMOS), and a
    0.15/200 um NMOS with its gate on vdd joins the on and off lines. It draws 0.1 to 0.2 uA
-   through whichever halves conduct, so each line rests 1.9 to 5.1 mV inside its rail in both
+   through whichever halves conduct, so each line rests 1.9 to 4.9 mV inside its rail in both
    states (.op of the inverter pair alone at the three corners). The on and off rows were then
    met at fast_hot, and off_overstress read +0.030, +0.032 and 0 mV. The entry became much
    worse: the weak pull-up raised the off line in about 250 ns into its 1 pF and the headers'
@@ -455,8 +455,9 @@ Attempt 2, the halves that enter off at full strength
 Attempt 3, a faster park of bias_bleed
    The park became 1.5/2.2 um (16 kohm, five times the first) and the sink on the line
    0.15/30 um (0.15 to 0.2 uA), so that the drop that keeps cascode_gate's ripple under the
-   supply stays about as large (.op of the devices alone: 4.3 mV at typical, 2.4 mV at
-   slow_cold against the 1.7 mV ripple). The splitters now turn off about as fast as the
+   supply stays about as large. From an .op of the two devices alone and the earlier drops we
+   expected about 4.3 mV at typical and 2.4 mV at slow_cold, and the off bench reads 5.1 and
+   2.9 mV, against a ripple of about 1.7 mV. The splitters now turn off about as fast as the
    transconductor, and on entering off the common nodes peak at 1.316 V at fast_hot. The row
    still misses there by 2 mV: bias_follower undershoots vss by 2.0 mV about 100 ns after the
    crossing, pulled by the sinks' gate-to-drain overlap while the IF pins fall, and the off
