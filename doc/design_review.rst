@@ -619,9 +619,9 @@ or ``wakeup`` at commit 0e74efb.
        entry put the common nodes 96 mV (typical) and 110 mV (slow_cold)
        over the supply and left 11.3 uA at fast_hot 360 ns after en fell.
      - serious
-     - The bleeder couplers' park (row 14) changed the entry, but it is not
-       held yet: no row defines an entry time. Open, on signoff/pending
-       (off_entry).
+     - The bleeder couplers' park (row 14) changed the entry. It is now
+       held by the rows off_entry and terminal_voltage_entry (case R13 and
+       R14 below).
      - One run outside CI at commit 501c9cb from en falling, LO at 0 dBm
        (doc/power_down.rst, entering off): +97, +227 and +11 mV over the
        supply within 360 ns, 12.9 uA at fast_hot and still falling.
@@ -641,8 +641,8 @@ or ``wakeup`` at commit 0e74efb.
        trough, 95 mV at typical and 224 mV at slow_cold, so the top device
        sees its gate more than the supply from its source.
      - serious
-     - Open, on signoff/pending (bleeder_gate_swing_on): no row holds the
-       on state's terminal voltages yet.
+     - Held by the row terminal_voltage, at most 1.32 V at every corner
+       (case R13 below).
      - The reviewer's on-state run at typical, and the entry run of P1,
        whose worst case before the bias line moves is this one (+97 and
        +227 mV).
@@ -672,6 +672,30 @@ signoff/allquiet.toml BENCH --corner CORNER`` on the extracted core at the commi
      - Severity
      - Fix, or reason for none
      - Test or run, and what it showed
+   * - R11
+     - The lock's out_of_reach for switch_noise gave the three attempts as
+       text, which signoff reads as file names, so the row ended in an error
+       instead of an out-of-reach miss.
+     - minor
+     - The lock now names the project's three attempt files
+       (doc/attempts), and the project copied it again.
+     - ``signoff lock`` passes, and ``signoff run signoff/allquiet.toml`` at commit 7cb754e reports switch_noise
+       as unmet and recorded as out of reach, with the three files.
+   * - R12
+     - CI at fd686e4 took 34.6 minutes. In each frozen phase about 130 .ac
+       runs solved their operating point from the devices' initial limits,
+       171 Newton iterations each, and a frozen session grew to 2 GB.
+     - serious
+     - The frozen deck puts devices on the mixer's vss at ground (their
+       injections hung from a floating net), a .nodeset at every node from
+       one operating point seeds each run (5 to 12 iterations), and the .ac
+       and .dc plots keep only what the session writes. The extraction is
+       simulated as drawn. mixer_offset stops at 100 ns, and the tests run
+       beside signoff.
+     - ``signoff sim signoff/allquiet.toml model --corner typical`` at
+       b7e147c and e84755d: all twenty printed figures the same to four
+       decimals, 11.4 CPU minutes instead of 27.3, 254 MB instead of
+       2.03 GB a session (doc/model.rst). CI time in doc/ci_time.rst.
    * - R13
      - No row held the terminal voltages on entering off with the LO running
        (+227 mV over the supply at slow_cold in a one-off run) or in the on
@@ -707,3 +731,12 @@ signoff/allquiet.toml BENCH --corner CORNER`` on the extracted core at the commi
        typical, 0.344 and 0.601 uA at slow_cold, 0.846 and 4.679 uA at
        fast_hot (-40 and 105 C), limit 10 uA. tests/test_entry.py checks
        a known decay, an en that rises and a truncated run.
+   * - R15
+     - The I/Q pair would have no CI time, because the single mixer alone
+       filled 35 minutes.
+     - serious
+     - The single mixer's CI is made cheaper first (R12), and each session
+       now records its CPU time, so the pair's configuration can get a
+       budget of CPU minutes before it lands.
+     - The pair is not built yet and stands on signoff/pending (iq_pair);
+       its limits file is in signoff/ and in no configuration.
