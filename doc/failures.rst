@@ -434,7 +434,9 @@ flicker_corner_mhz               0.1566       0.1566       0.1566
 
 The three attempts print the same model figures to the last digit, so none of them costs
 crossing_current, NF or the flicker corner anything that the model resolves. No model run was
-made on the circuit as built before attempt 1.
+made on the circuit as built before attempt 1. For the kept attempt 3 the model at fast_hot
+reads 0.0119, 7.1096 dB and 0.1387 MHz, against 0.012, 7.11 dB and 0.139 MHz at commit
+b0e809c (doc/model.rst).
 
 Attempt 1, on and off lines inside their rails
    The four enable inverter devices became weak (0.6/2 um PMOS, 0.3/2 um NMOS), and a
