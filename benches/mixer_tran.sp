@@ -32,7 +32,7 @@ cif if_p if_n 1p
 
 .control
 save v(if_p) v(if_n) i(vsup) v(xdut.gate_p) v(xdut.gate_n)
-tran 2p 200n 0 4p
+tran 2p 200n 0 8p
 let if_diff = v(if_p) - v(if_n)
 let supply_current = -i(vsup)
 let rf_gate = v(xdut.gate_p) - v(xdut.gate_n)

@@ -47,7 +47,7 @@ def power_down(group):
 def gain_transient(header, cells_text, mixer_text, folder, lo_dbm=0.0):
     """Conversion gain (dB) of the transistors from one short transient at -40 dBm."""
     text = TRAN_DECK.read_text()
-    for pattern, new in ((r"^tran 2p \S+ 0 4p$", f"tran 2p {TRAN_STOP:.6g} 0 4p"), (r"^\.param lo_dbm=0$", f".param lo_dbm={lo_dbm:g}")):
+    for pattern, new in ((r"^tran 2p \S+ 0 (\S+)$", rf"tran 2p {TRAN_STOP:.6g} 0 \g<1>"), (r"^\.param lo_dbm=0$", f".param lo_dbm={lo_dbm:g}")):
         text, count = re.subn(pattern, new, text, flags=re.M)
         if count != 1:
             raise steps.WiringError(f"benches/mixer_tran.sp has no single '{pattern}' line to change")

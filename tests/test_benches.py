@@ -121,16 +121,16 @@ def test_mixer_tran_terminal_voltage_over_the_gain_window(monkeypatch, tmp_path)
     gain, current, gate_db, largest = bench.measure_level(deck, "", "", tmp_path, -18.0, devices)
     assert largest == pytest.approx(1.2 + 0.12, abs=2e-3)
     assert "wrdata mixer_tran_nodes.txt v(gate) v(vdd)" in decks[0]
-    assert "\ntran 2p 200n 9.9e-08 4p\n" in decks[0]
+    assert "\ntran 2p 200n 9.9e-08 8p\n" in decks[0]
     *_, none = bench.measure_level(deck, "", "", tmp_path, -40.0)
     assert none is None and "mixer_tran_nodes" not in decks[1]
-    assert "\ntran 2p 200n 0 4p\n" in decks[1]
+    assert "\ntran 2p 200n 0 8p\n" in decks[1]
 
 
 def test_mixer_tran_refuses_deck_without_its_tran_line():
     bench = load("mixer_tran")
     with pytest.raises(spice.SimulationError, match="tran line"):
-        bench.late_output(bench.DECK.read_text().replace("tran 2p 200n 0 4p", "tran 2p 200n"))
+        bench.late_output(bench.DECK.read_text().replace("tran 2p 200n 0 8p", "tran 2p 200n"))
 
 
 # MIXER_OFFSET

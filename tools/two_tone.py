@@ -30,7 +30,8 @@ def two_tone_deck(text):
         "vrf_n rf_source_n 0 sin(0 {-rf_peak/2} {rf_freq})\n":
             "vrf_n rf_source_n rf_tone_n sin(0 {-rf_peak/2} {rf_freq})\n"
             f"vrf2_n rf_tone_n 0 sin(0 {{-rf_peak/2}} {TONES[1]:g})\n",
-        "tran 2p 200n 0 4p\n": f"tran 2p {STOP:.6g} 0 4p\n",
+        # the intermodulation products are 40 dB down, so the two-tone run keeps 4 ps steps
+        "tran 2p 200n 0 8p\n": f"tran 2p {STOP:.6g} 0 4p\n",
     }
     for old, new in replacements.items():
         if text.count(old) != 1:
