@@ -28,7 +28,7 @@ cif if_p if_n 1p
 
 .control
 save v(if_p) v(if_n) i(vsup)
-tran 2p 100n 0 4p
+tran 2p 100n 0 8p
 let if_diff = v(if_p) - v(if_n)
 let supply_current = -i(vsup)
 wrdata mixer_offset.txt if_diff supply_current
