@@ -199,6 +199,51 @@ bleeder fault's rerun at slow_cold beside them:
      - 15.1 (31.0)
      -
 
+Changes
+-------
+
+No row, corner, ``at`` case or sample was dropped, the bleeder fault still reruns the model at
+every corner, and every bench still simulates the extraction as signoff gives it. The changes,
+each with the run that shows what it moved:
+
+- The model's frozen phases. Devices on the mixer's vss pin now sit on the deck's ground (their
+  injections hung from a floating net), a .nodeset at every node from one operating point seeds
+  each .ac and .noise run (5 to 12 Newton iterations instead of up to 171), and the .ac and .dc
+  plots keep only the vectors that the session writes. ``signoff sim signoff/allquiet.toml
+  model --corner typical`` at b7e147c and at e84755d printed the same twenty figures to four
+  decimals, in 11.4 CPU minutes instead of 27.3 and with 254 MB instead of 2.03 GB in the largest
+  session (doc/model.rst). At slow_cold and fast_hot the seeded model took 11.0 and 10.6 CPU
+  minutes against 44.8 and 19.7, and printed NF 5.53 and 7.11 dB and switch-noise cuts 0.93 and
+  0.40 dB, the figures of the clean clones at 6773b69 and 7064bb1 as the docs give them.
+- mixer_offset stops at 100 ns instead of 120 ns. The 90 runs of ``signoff run
+  signoff/allquiet.toml`` at commit 7cb754e, cut at 100 ns, all passed the settling check, each
+  sample's offset moved by at most 0.0066 mV and each corner's 3 sigma by at most 0.0054 mV. At
+  90 ns the settling check failed, so that stop was not taken.
+- mixer_offset, mixer_tran, core_tran and the model's gain transient (the decks
+  benches/mixer_offset.sp and benches/mixer_tran.sp) take steps of at most 8 ps instead of 4 ps,
+  which halves their time points. On mixer_tran at the three corners and at 1.08 V and 105 C
+  (``signoff sim`` with the 8 ps line on commit 87c577e, against the 4 ps runs of the table above
+  at b7e147c, whose circuits are the same), gain moved by 0.009 to 0.012 dB (lower), compression
+  by at most 0.002 dB and power by at most 0.02%. The largest terminal voltage of the -18 dBm
+  session read 0.07 mV (typical) and 0.10 mV (slow_cold) lower, against margins of 25 and 16 mV
+  (8 ps on commit de9d849 against 4 ps at 74058b8, the same circuit). On mixer_offset samples 1 to 5 at each
+  corner (``signoff sim ... --samples 5`` at f78985c against the clean-clone run at 2f07cf8) each
+  offset moved by at most 0.037 mV, about 0.6% of the 3 sigma figure. The off and entry benches
+  keep 4 ps steps, because their rows read maxima of a few hundredths of a mV (off_overstress).
+  tools/two_tone.py keeps 4 ps for its intermodulation products.
+- The tests run beside the signoff runs in .ci/run instead of before them.
+- Every session that allquiet.spice.run starts writes NAME.cpu (CPU seconds, wall seconds and
+  peak resident kB) beside its log, and ``tools/ci_time.py`` sums these by stage, bench and
+  corner. The "after" figures below come from these records in the last clean-clone run. The
+  deck benches that signoff runs itself (startup, wakeup and the entry bench's deck part) leave
+  no record, and their figures are the "before" ones, because they did not change.
+- New in this run: the entry bench (one LO-running session of 307 ns and two LO-at-rest
+  sessions a corner, for terminal_voltage_entry and off_entry), and the -18 dBm session of
+  mixer_tran saves every device node from 99 ns on (62 MB instead of 37 MB at typical).
+
+We did not change the phase count or the frozen-phase DC sweep, because the frozen sessions are
+no longer on the critical path.
+
 Totals
 ------
 

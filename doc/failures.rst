@@ -265,6 +265,12 @@ Frozen sessions out of memory
    kernel ended one at fast_hot in the clean clone at commit 6773b69, and the model printed
    nothing there. The split is back to two and one runs.
 
+Truncated-run test tied to the 4 ps line
+   The clean clone at commit cb8c673 failed one test: tests/cases/truncated_large_run.patch
+   edits the tran line of benches/mixer_tran.sp, which now reads 8 ps, so the patch no longer
+   applied. The patch now carries the 8 ps line, and the test applies it with ``--batch`` as
+   before.
+
 Every frozen operating point solved from the start
    Each .ac and .noise run solves its operating point again, and in the frozen deck on the
    extracted core the 100 direct Newton iterations failed at most phases, so each took 171

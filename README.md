@@ -160,19 +160,22 @@ runs recorded in doc/design_review.rst and doc/switch_noise.rst, and `make -k -j
 repeats the runs of doc/crossings.rst. `make sweeps` repeats the transistor sweeps of
 doc/sweeps/ (gain against LO power, RF power, supply and temperature), and `make model-sweeps`
 the model's (NF against LO power, output noise and NF against IF); `make model-grid` runs the
-model with its phase grid doubled and shifted by half a step. CI (`.ci/run`) runs the tests, draws the core, runs
-signoff on both configurations side by side, and prints signoff/pending.
+model with its phase grid doubled and shifted by half a step. CI (`.ci/run`) draws the core, runs
+signoff on both configurations side by side with the tests beside them, and prints
+signoff/pending. Every ngspice session that the project's scripts start leaves its CPU time, wall
+time and peak memory in a `.cpu` file beside its log, and `tools/ci_time.py build/signoff/allquiet
+build/signoff/core` sums them by bench and corner.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit | one subcircuit a file: coupler, transconductor, switch_quad, bleeder, load_buffer, reference, with core.sp and mixer.sp (top `allquiet_mixer`) above them |
-| benches | ngspice decks and command benches: mixer_tran, mixer_offset, startup, model, off and wakeup (the signoff benches), bias_step and wakeup_gain (outside signoff), block benches and the runs of the design review |
+| benches | ngspice decks and command benches: mixer_tran, mixer_offset, startup, model, off, entry and wakeup (the signoff benches), bias_step and wakeup_gain (outside signoff), block benches and the runs of the design review |
 | allquiet | Python: running ngspice at a corner, the measurements of the benches, DC steps at the mixer's gates, and the behavioural model (allquiet/model: phases, transfers, noise, figures) |
 | layout | the gdstk script of the drawn core and its PCell helper |
 | gmid | gm/ID table generator and the generated tables (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 to 2 um, three corners) |
 | signoff | the configurations, the locked limits and the pending list |
 | doc | datasheet, design review, design failures, switch noise at the common node, power-down mode, CI time, crossings, behavioural model, sweep tables, plots |
-| tools | sweeps on transistors and on the model, the term split of the switch-step shift, plots, junction areas, one-deck runs |
+| tools | sweeps on transistors and on the model, the term split of the switch-step shift, plots, junction areas, one-deck runs, CPU minutes of signoff runs |
 | tests | tests of the measurements, benches and layout script; tests/faults holds planted faults, tests/cases test inputs |
