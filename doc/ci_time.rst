@@ -94,61 +94,67 @@ for the faults. The "after" column is left for the changes that follow.
      - 3.5 to 4.2
      - 14.8 / 15.8 / 15.0
      - 33 MB
-     -
+     - 6.84 / 7.21 / 6.84, sessions up to 5.4 minutes, 46 MB (the -18 dBm session saves every node)
    * - mixer_offset (30 samples, 15 times two)
      - 30
      - 0.52 to 0.65
      - 17.3 / 19.0 / 17.3
      - 21 MB
-     -
+     - 6.95 / 7.17 / 6.33 (all 30 samples), sessions up to 0.9 minutes, 28 MB
    * - model
      - 6
      - 0.35 to 18.2
      - 28.5 / 44.8 / 19.7
      - 1,986 MB (this mixer's frozen phases)
-     -
+     - 7.57 / 7.80 / 7.55 in 9 sessions, sessions up to 6.1 minutes, 249 MB
    * - startup
      - 4
      - 0.13 to 0.49
      - 1.4 / 1.3 / 1.3
      - 31 MB
-     -
+     - not recorded (a deck that signoff runs), unchanged
    * - off
      - 2
      - 1.4 to 3.2
      - 3.9 / 5.4 / 3.8
      - 67 MB
-     -
+     - 3.00 / 3.01 / 2.91, sessions up to 2.3 minutes, 67 MB
    * - wakeup
      - 2
      - 0.13 to 0.18
      - 0.4 / 0.3 / 0.4
      - 31 MB
-     -
+     - not recorded (a deck that signoff runs), unchanged
    * - core_tran (signoff/core.toml)
      - 1
      - 4.0 to 4.3
      - 4.0 / 4.3 / 4.2
      - 33 MB
-     -
+     - 1.86 / 2.05 / 1.82, 33 MB
    * - fault startup_zero_current (startup)
      - 4
      - 0.13 to 0.49
      - 1.2 / 1.3 / 1.4
      - 31 MB
-     -
+     - not recorded (a deck that signoff runs), unchanged
    * - fault bleeder_on_quad_bias (model)
      - 6
      - 1.7 to 11.8 (slow_cold)
      - 28.5 / 31.0 / 19.7, typical and fast_hot counted as the model's
      - 1,986 MB
-     -
+     - 7.95 / 7.99 / 7.89 (all three run), 249 MB
    * - make test (once)
-     - three model runs on the schematic (18 sessions) and the other tests' short runs
+     - three model runs on the schematic (27 sessions) and the other tests' short runs
      - up to 1.9
      - 16.0 in all
      - 637 MB
-     -
+     - 9.3 in all (run alone at 6c9d576), beside signoff in .ci/run
+   * - entry (new)
+     - 3
+     - none before
+     - none before
+     - none before
+     - 4.35 / 5.27 / 4.35, the LO-running session up to 5.2 minutes, 123 MB
 
 The model's sessions, in minutes from deck to log with CPU minutes in parentheses, and the
 bleeder fault's rerun at slow_cold beside them:
@@ -197,7 +203,7 @@ bleeder fault's rerun at slow_cold beside them:
      - 22.1 (44.8)
      - 9.3 (19.7)
      - 15.1 (31.0)
-     -
+     - 1,986 MB
 
 Changes
 -------
@@ -259,25 +265,28 @@ rerun took 0.69 of the model's CPU minutes, so these two are likely high):
      - after
    * - allquiet's spec group
      - 210.5
-     -
+     - 92.3, with the new entry bench (14.0)
    * - core_tran (signoff/core.toml)
      - 12.5
-     -
+     - 5.7
    * - faults (startup_zero_current 3.8, bleeder_on_quad_bias 79.2)
      - 83.0
-     -
+     - 27.6 (startup_zero_current 3.8, bleeder_on_quad_bias 23.8)
    * - make test
      - 16.0
-     -
+     - 9.4
    * - make venv and make layout
      - 0.6
-     -
+     - 0.6
    * - total
      - 322.6
-     -
+     - 135.6
 
 With every core busy all the time, that is at least 40.3 minutes on 8 cores and 161 minutes on
-2 cores. signoff/core.toml's DRC and LVS, the core_wrong_strap fault (make layout and LVS) and
+2 cores before, and 17.0 and 68 minutes after. The after column sums the session records of the
+last clean-clone run below, with startup, wakeup and the startup fault at their "before" figures
+and make test from a run of pytest alone on 8 cores before the 8 ps decks. ``/usr/bin/time`` on
+the whole of that .ci/run gave 132.1 CPU minutes. signoff/core.toml's DRC and LVS, the core_wrong_strap fault (make layout and LVS) and
 signoff's copies of the tree for the faults are not included.
 
 The stages run one after another, and each lasts at least its longest chain of sessions or its
@@ -294,8 +303,8 @@ That adds up to about 47 minutes at the speed that we measured, against the 34.6
 clean clone at fd686e4, so the clone's machine ran about a third faster. The shares carry over
 from one machine to the other, and the minutes do not.
 
-Critical path and savings
--------------------------
+Critical path and savings, before
+---------------------------------
 
 The model at slow_cold is on the critical path twice. In the spec group its LO-running
 transient (3.8 minutes) and then its first frozen session (18.2 minutes) make a 22.1-minute
@@ -335,3 +344,40 @@ cheapest first:
   long (1.7 to 1.9 minutes against 0.6). In the rest of the suite the truncated large-signal
   test takes 54 s and every other test under 3 s (``pytest --durations=15``). The tests' chain
   would leave the critical path if .ci/run started signoff beside them, at no CPU cost.
+
+Of these savings we took the frozen sessions' operating points, the tests beside signoff, and
+mixer_offset's shorter run, and we halved the time points of the mixer_tran and mixer_offset
+decks (section Changes). The bleeder fault still reruns the whole model, because its planted
+fault must move a figure of the model, and core_tran and the model's gain transient still repeat
+mixer_tran's -40 dBm session, because benches share no results.
+
+Last clean-clone run
+--------------------
+
+A clean clone of commit fccf22c, with HOME from ``mktemp -d``, CI=true and the machine otherwise
+idle, ran ``bash .ci/run`` in 21.1 minutes (1,267 s) and exited 0: 214 tests passed and one
+listed miss, SIGNOFF OPEN allquiet (every failure on signoff/pending), SIGNOFF PASS core. It used
+132.1 CPU minutes. The clone had no shared/ beside it, so signoff reported the lock as not
+applicable; ``signoff lock`` in the work tree passes. The later commits change documents only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall minutes
+   * - make venv and make layout
+     - 0.5
+   * - make test, beside the signoff runs
+     - 5.1
+   * - allquiet's spec group, beside signoff/core.toml (DRC, LVS, extraction and core_tran, 5.7
+       minutes)
+     - 16.1
+   * - allquiet's faults
+     - 4.5
+   * - whole .ci/run
+     - 21.1
+
+The spec group's tail was the entry bench's LO-running sessions, which signoff started 11 minutes
+into the group (the bench is listed last in signoff/allquiet.toml), and the faults' was the bleeder
+fault's three model reruns, 3.3 minutes each.
+

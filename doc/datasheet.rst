@@ -155,12 +155,9 @@ Results
 -------
 
 Each row is held at the worst of its corners, all three unless the row names
-one. Every figure comes from .ci/run in a clean clone at commit 7064bb1 or
-6773b69, whose circuits are the same (written CI 7064bb1 and CI 6773b69
-below). The offset was taken at 6773b69 with its 120 ns stop, and the model
-at slow_cold ran past its 20-minute time-out at 7064bb1, so the model's
-slow_cold figures come from 6773b69. Each run executes ``signoff run signoff/allquiet.toml`` and
-``signoff run signoff/core.toml``. "Extracted" means that the core
+one. Every figure comes from .ci/run in a clean clone at commit fccf22c
+(written CI fccf22c below), which executes ``signoff run signoff/allquiet.toml``
+and ``signoff run signoff/core.toml``. "Extracted" means that the core
 (transconductor, quad, bleeder) is simulated as extracted from its layout,
 capacitance only, and every other block from its schematic with junction
 areas and estimated wire loads. The offset row is held on the schematic of
@@ -184,126 +181,126 @@ Power-down mode.
      - Status
    * - Conversion gain, typical alone (function_typical)
      - at least 6 dB
-     - 9.16 dB
+     - 9.15 dB
      - typical
      - extracted
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - Conversion gain at RF 2.44 GHz, IF 10 MHz, LO 0 dBm (conversion_gain)
      - at least 6 dB
-     - 7.87 dB
+     - 7.86 dB
      - slow_cold
      - extracted
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - DSB noise figure at 10 MHz IF (noise_figure)
      - at most 14 dB
      - 7.11 dB
      - fast_hot
      - model
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - Flicker corner (flicker_corner)
      - at most 5 MHz
      - 0.19 MHz
      - slow_cold
      - model
-     - CI 6773b69
+     - CI fccf22c
      - met
    * - Flicker corner, stretch (flicker_corner_stretch)
      - at most 1 MHz
      - 0.19 MHz
      - slow_cold
      - model
-     - CI 6773b69
+     - CI fccf22c
      - stretch, met, gates nothing
    * - Switch noise at 100 kHz IF under the reference mixer's (switch_noise)
      - at least 6 dB
      - 0.40 dB
      - fast_hot
      - model
-     - CI 7064bb1
+     - CI fccf22c
      - out of reach, pending
    * - Compression at -18 dBm input (compression)
      - at most 1 dB
      - 0.25 dB
      - fast_hot
      - extracted
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - IF offset, 3 sigma of 30 samples, untrimmed (offset)
      - at most 30 mV
-     - 6.58 mV
+     - 6.56 mV
      - fast_hot
      - schematic
-     - CI 6773b69
+     - CI fccf22c
      - met
    * - Power, LO drive excluded (power)
      - at most 6 mW
      - 5.31 mW
      - typical
      - extracted
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - Start-up settling, 1 and 100 us ramps at -40 and 105 C (startup)
      - at most 10 us
      - 3.32 us
      - slow_cold, -40 C, 100 us ramp
      - extracted
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - Model gain less the transistors' (model_agreement)
      - within 1 dB
-     - 0.27 dB
+     - 0.28 dB
      - slow_cold
      - model
-     - CI 6773b69
+     - CI fccf22c
      - met
    * - Core gain, signoff/core.toml (core_gain, own)
      - at least 6 dB
-     - 7.87 dB
+     - 7.86 dB
      - slow_cold
      - extracted
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - Conversion gain at 1.08 V and 105 C (conversion_gain_hot_low_supply, own)
      - at least 6 dB
-     - 8.96 dB
+     - 8.95 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - Compression at 1.08 V and 105 C (compression_hot_low_supply, own)
      - at most 1 dB
      - 0.31 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - Switch-step cut (switch_step_cut, own)
      - at least 6 dB
      - 1.09 dB
      - fast_hot
      - model's transients, extracted
-     - CI 7064bb1
+     - CI fccf22c
      - out of reach, pending
    * - Bleeder step over switch step (bleeder_step_ratio, own)
      - at most 0.1
      - 0.0015
      - fast_hot
      - model's transients, extracted
-     - CI 7064bb1
+     - CI fccf22c
      - met
    * - Residual quad current at the crossings (crossing_current, own)
      - at most 0.2
      - 0.106
      - slow_cold
      - model's transients, extracted
-     - CI 6773b69
+     - CI fccf22c
      - met
 
 The model's own offset estimate, from threshold mismatch of the input side
-alone, is 4.4 to 4.8 mV (CI 7064bb1 and 6773b69), a lower bound. The switch-noise cut reads 2.13, 0.93 and 0.40 dB
+alone, is 4.4 to 4.8 mV (CI fccf22c), a lower bound. The switch-noise cut reads 2.13, 0.93 and 0.40 dB
 at typical, slow_cold and fast_hot and the switch-step cut 2.97, 1.48 and 1.09 dB. Both are
 upper bounds, because the reference mixer's transconductor falls under
 Vdsat + 50 mV at each crossing, and both rows are out of reach after three
@@ -321,9 +318,9 @@ With en low the reference parks its core's gate lines at the off rails, cuts its
 parks every bias output at the rail that turns its replica off. Pass gates cut the quad and
 bleeder couplers' bias from the core's bias lines, and two long PMOS diodes hold each near
 vdd/2, so the LO can keep running for another block. Two short-channel PMOS headers cut the
-loads and the followers from vdd. doc/power_down.rst gives the design and its three recorded
-attempts at the terminal-voltage row. The rows below are the project's own, from the
-clean-clone CI run at commit 7064bb1, with the core extracted.
+loads and the followers from vdd. doc/power_down.rst gives the design and its recorded
+attempts at the terminal-voltage rows. The rows below are the project's own, from the
+clean-clone CI run at commit fccf22c, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -337,36 +334,60 @@ clean-clone CI run at commit 7064bb1, with the core extracted.
      - Status
    * - Supply current with en low, LO at rest (off_current, off_current_hot)
      - 1 uA at typical, 10 uA
-     - 0.147 uA
-     - 0.036 uA
-     - 4.73 uA
+     - 0.440 uA
+     - 0.273 uA
+     - 4.60 uA
      - met
    * - Supply current with en low, LO at 0 dBm
      - 1 uA at typical, 10 uA
-     - 0.152 uA
-     - 0.035 uA
-     - 4.87 uA
+     - 0.445 uA
+     - 0.273 uA
+     - 4.60 uA
      - met
+   * - Supply current 5 us after en crosses vdd/2, LO at rest, at -40 / 105 C
+       (off_entry)
+     - at most 10 uA
+     - 0.54 / 1.57 uA
+     - 0.34 / 0.60 uA
+     - 0.85 / 4.68 uA
+     - met
+   * - Largest terminal voltage, on, RF at -18 dBm (terminal_voltage)
+     - at most 1.32 V
+     - 1.294 V
+     - 1.304 V
+     - 1.320 V
+     - met
+   * - Largest terminal voltage, en low, LO at 0 dBm (terminal_voltage_off)
+     - at most 1.32 V
+     - 1.200 V
+     - 1.080 V
+     - 1.320 V
+     - met
+   * - Largest terminal voltage over 300 ns entering off, LO at 0 dBm
+       (terminal_voltage_entry)
+     - at most 1.32 V
+     - 1.297 V
+     - 1.307 V
+     - 1.322 V
+     - unmet at fast_hot after three attempts, pending
    * - Largest terminal voltage less the supply, en low, LO at 0 dBm
        (off_overstress)
      - at most 0 mV
-     - +0.043 mV
-     - +0.040 mV
-     - +0.0023 mV
+     - +0.030 mV
+     - +0.032 mV
+     - 0 mV
      - unmet after three attempts, pending
    * - Wake-up from en crossing vdd/2, LO off, at -40 / 105 C (wakeup)
      - at most 5 us
-     - 0.28 / 0.36 us
-     - 0.44 / 0.53 us
-     - 0.10 / 0.22 us
+     - 0.36 / 0.51 us
+     - 0.53 / 0.71 us
+     - 0.23 / 0.39 us
      - met
 
-The excess of off_overstress is LO ripple of a few hundredths of a mV on the reference's logic
-and park lines that rest at a rail. Entering off from on with the LO running is not held by a
-row yet: a one-off run from en falling showed up to 227 mV over the supply at slow_cold within
-360 ns, mostly the bleeder gates' on-state swing below vss, and 12.9 uA still falling at
-fast_hot (doc/power_down.rst, doc/design_review.rst cases P1 and P3). Both stand on
-signoff/pending.
+The excess of off_overstress is LO ripple of a few hundredths of a mV on the reference's parked
+bias_gm line. Entering off at fast_hot, bias_follower undershoots vss by 2.0 mV about 100 ns after
+en crosses vdd/2 and the off line overshoots vdd by 1.2 mV while it rises, so that row misses by
+2.0 mV (doc/power_down.rst, doc/failures.rst). Both stand on signoff/pending.
 
 The gain after en rises was recorded once, outside CI, with ``make wakeup-gain`` (whole mixer,
 RF at -40 dBm and LO at 0 dBm, en rising in 1 ns after 20 ns off, 6 us, schematic of every
@@ -419,7 +440,7 @@ stays between 7.92 and 9.88 dB, and the supply power rises to 6.6 mW at
    :alt: Drawn core
 
    The drawn core, 76.2 x 191.3 um (14,571 um2 in signoff run
-   signoff/core.toml at CI 7064bb1), drawn by tools/plot_layout.py from the
+   signoff/core.toml at CI fccf22c), drawn by tools/plot_layout.py from the
    GDS that layout/core.py writes (make layout-plot).
 
 Changes from the published 0.13 um design
@@ -559,12 +580,12 @@ termination.
      - 3.8 dB
      - 5 dB
      - 6 dB
-     - 7.87 dB at slow_cold, 9.16 dB at typical (extracted, CI 7064bb1)
+     - 7.86 dB at slow_cold, 9.15 dB at typical (extracted, CI fccf22c)
    * - Noise figure at 10 MHz IF
      - 15.3 dB
      - not given
      - 13.4 dB
-     - 7.11 dB DSB at fast_hot, 6.40 dB at typical (model, CI 7064bb1)
+     - 7.11 dB DSB at fast_hot, 6.40 dB at typical (model, CI fccf22c)
    * - White-noise figure
      - 13.8 dB
      - 12 dB
@@ -574,14 +595,14 @@ termination.
      - not given
      - not given
      - 4 MHz (Chapter 5, not in Table 7)
-     - 0.19 MHz at slow_cold (model, CI 6773b69)
+     - 0.19 MHz at slow_cold (model, CI fccf22c)
    * - Input 1 dB compression
      - -12 dBm
      - -16 dBm
      - not given
      - -11.0 dBm at typical, -11.2 dBm at slow_cold (extracted, make
        sweep-rf, doc/sweeps/gain_rf_power.rst); 0.25 dB of compression at
-       -18 dBm at fast_hot (extracted, CI 7064bb1)
+       -18 dBm at fast_hot (extracted, CI fccf22c)
    * - IIP3
      - 2 dBm
      - not given
@@ -593,11 +614,11 @@ termination.
      - 17.4 mW
      - 14.4 mW
      - 14.4 mW
-     - 5.31 mW at typical, LO drive excluded (extracted, CI 7064bb1)
+     - 5.31 mW at typical, LO drive excluded (extracted, CI fccf22c)
    * - Area
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 76.2 x 191.3 um, the drawn core alone (layout, signoff run
-       signoff/core.toml at CI 7064bb1). Couplers, loads, followers and
+       signoff/core.toml at CI fccf22c). Couplers, loads, followers and
        reference are not drawn yet.

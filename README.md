@@ -33,40 +33,41 @@ marked out of reach: it is printed at every corner and stays unmet.
 ## Results
 
 Figures are from `signoff run signoff/allquiet.toml` and `signoff run signoff/core.toml` by
-.ci/run in clean clones at commits 7064bb1 and 6773b69, whose circuits are the same: every
-figure from 7064bb1 except the offset (6773b69, with the 120 ns stop) and the model at typical
-and slow_cold (6773b69, because the model at slow_cold ran past its 20-minute time-out at
-7064bb1 and the time-out is now 40 minutes), at the corners of the lock: typical (tt, 1.20 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The
-core (transconductor, quad, bleeder) is simulated as extracted from its layout (capacitance only),
-and every other block from its schematic (junction areas, estimated wire loads). Noise figures
-come from the behavioural model (`benches/model.py`, doc/model.rst), which runs on the same
-netlist at each corner. ngspice has no periodic noise analysis, so every noise figure is an
-estimate from .noise at frozen LO phases.
+.ci/run in a clean clone at commit fccf22c, at the corners of the lock: typical (tt, 1.20 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs
+passives). The core (transconductor, quad, bleeder) is simulated as extracted from its layout
+(capacitance only), and every other block from its schematic (junction areas, estimated wire
+loads). Noise figures come from the behavioural model (`benches/model.py`, doc/model.rst), which
+runs on the same netlist at each corner. ngspice has no periodic noise analysis, so every noise
+figure is an estimate from .noise at frozen LO phases.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain, typical (function_typical) | at least 6 dB | 9.16 dB | typical | extracted core | met |
-| Conversion gain | at least 6 dB | 7.87 dB | slow_cold | extracted core | met |
+| Conversion gain, typical (function_typical) | at least 6 dB | 9.15 dB | typical | extracted core | met |
+| Conversion gain | at least 6 dB | 7.86 dB | slow_cold | extracted core | met |
 | Compression at -18 dBm | at most 1 dB | 0.25 dB | fast_hot | extracted core | met |
-| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.58 mV | fast_hot | schematic, as the row states | met |
+| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.56 mV | fast_hot | schematic, as the row states | met |
 | Power, LO drive excluded | at most 6 mW | 5.31 mW | typical | extracted core | met |
 | Start-up settling | at most 10 us | 3.32 us | slow_cold, -40 C, 100 us ramp | extracted core | met |
-| Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.87 dB | slow_cold | extracted core | met |
-| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 8.96 dB | ss, 1.08 V, 105 C | extracted core | met |
+| Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.86 dB | slow_cold | extracted core | met |
+| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 8.95 dB | ss, 1.08 V, 105 C | extracted core | met |
 | Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.31 dB | ff, 1.08 V, 105 C | extracted core | met |
 | DSB noise figure at 10 MHz | at most 14 dB | 7.11 dB | fast_hot | model, extracted core | met |
 | Flicker corner | at most 5 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
 | Flicker corner, stretch | at most 1 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
 | Switch noise cut at 100 kHz | at least 6 dB | 0.40 dB | fast_hot | model, extracted core | out of reach, pending |
-| Model against transistors, gain | within 1 dB | 0.27 dB | slow_cold | model and extracted core | met |
+| Model against transistors, gain | within 1 dB | 0.28 dB | slow_cold | model and extracted core | met |
 | Switch-step cut (own row switch_step_cut) | at least 6 dB | 1.09 dB | fast_hot | model's transients, extracted core | out of reach, pending |
 | Bleeder step over switch step (own row) | at most 0.1 | 0.0015 | fast_hot | model's transients, extracted core | met |
 | Residual quad current at the crossings (own row crossing_current) | at most 0.2 | 0.106 | slow_cold | model's transients, extracted core | met |
-| Off current, LO at rest and at 0 dBm (own row off_current) | at most 1 uA | 0.152 uA | typical, LO at 0 dBm | extracted core | met |
-| Off current at every corner (own row off_current_hot) | at most 10 uA | 4.87 uA | fast_hot, LO at 0 dBm | extracted core | met |
-| Terminal voltage over the supply in off, LO at 0 dBm (own row off_overstress) | at most 0 mV | +0.043 mV | typical | extracted core | unmet after three attempts, pending |
-| Wake-up from en, LO off, -40 and 105 C (own row wakeup) | at most 5 us | 0.53 us | slow_cold, 105 C | extracted core | met |
+| Off current, LO at rest and at 0 dBm (own row off_current) | at most 1 uA | 0.445 uA | typical, LO at 0 dBm | extracted core | met |
+| Off current at every corner (own row off_current_hot) | at most 10 uA | 4.60 uA | fast_hot, LO at rest | extracted core | met |
+| Supply current 5 us after en falls, LO at rest, -40 and 105 C (own row off_entry) | at most 10 uA | 4.68 uA | fast_hot, 105 C | extracted core | met |
+| Largest terminal voltage, on, -18 dBm (own row terminal_voltage) | at most 1.32 V | 1.320 V | fast_hot | extracted core | met |
+| Largest terminal voltage, off, LO at 0 dBm (own row terminal_voltage_off) | at most 1.32 V | 1.320 V | fast_hot | extracted core | met |
+| Largest terminal voltage, 300 ns entering off, LO at 0 dBm (own row terminal_voltage_entry) | at most 1.32 V | 1.322 V | fast_hot | extracted core | unmet after three attempts, pending |
+| Terminal voltage over the supply in off, LO at 0 dBm (own row off_overstress) | at most 0 mV | +0.032 mV | slow_cold | extracted core | unmet after three attempts, pending |
+| Wake-up from en, LO off, -40 and 105 C (own row wakeup) | at most 5 us | 0.71 us | slow_cold, 105 C | extracted core | met |
 
 The switch-noise cut is printed at every corner: 2.13, 0.93 and 0.40 dB at typical, slow_cold and fast_hot,
 far under 6 dB. After three recorded attempts on the core the row is out of reach and stays
@@ -88,16 +89,17 @@ caught by the residual quad current, which it raises from 0.03 to 0.81 at typica
 
 The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.60 uA at
 fast_hot and 0.445 uA at typical, with the LO at rest or running, and 5 us after en falls at most
-4.68 uA (``signoff sim`` of the off and entry benches at commit 74058b8, extracted core). No kit
+4.68 uA (clean-clone CI at commit fccf22c, extracted core). No kit
 device sees more than 1.32 V on or off, but entering off at fast_hot a parked bias line
 undershoots vss by 2.0 mV, and in off the largest terminal voltage at typical and slow_cold is
 still a few hundredths of a mV over the corner's supply, from LO ripple on a line parked at a
-rail; both stand on signoff/pending. After en rises the supply current settles within 0.53 us, and a one-off
+rail; both stand on signoff/pending. After en rises the supply current settles within 0.71 us, and a one-off
 whole-mixer run at typical shows the gain within 1 dB of its final value from 0.1 us after the
 en crossing (doc/datasheet.rst).
 
-CI (`.ci/run` on 8 cores) took 35.6 minutes on a clean clone at commit 5833a5c, against the 30
-minutes that CI aims at (doc/ci_time.rst).
+CI (`.ci/run` on 8 cores) took 21.1 minutes and 132 CPU minutes on a clean clone at commit
+fccf22c with the machine otherwise idle, within the 25 minutes that the single mixer may use
+(doc/ci_time.rst). On 2 cores the same work needs at least about 68 minutes.
 
 The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
 1.08 V, passives against transistors) were run once on the schematic and are recorded in
