@@ -139,13 +139,10 @@ def rising_crossing(time, values, level):
 
 def falling_crossing(time, values, level):
     """First time that values fall through level, interpolated between samples."""
-    above = values > level
-    falling = np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(falling) == 0:
-        raise MeasurementError(f"the signal never falls through {level:.4g}")
-    index = falling[0]
-    fraction = (values[index] - level) / (values[index] - values[index + 1])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
+    try:
+        return rising_crossing(time, -np.asarray(values), -level)
+    except MeasurementError:
+        raise MeasurementError(f"the signal never falls through {level:.4g}") from None
 
 
 def settled_mean(time, current, stop, window, floor):

@@ -115,6 +115,19 @@ def at_value(header_text, name, given=None):
     return float(value), header_text + f".param {name}={float(value)}\n"
 
 
+def add_lo_on_argument(parser):
+    parser.add_argument("--lo-on", type=float, choices=(0.0, 1.0),
+                        help="outside signoff: 1 for the LO at 0 dBm, 0 for the LO at rest")
+
+
+def lo_on(parser, args, header_text):
+    """lo_on of a power-down bench and its header, or a parser error when it is not given."""
+    try:
+        return at_value(header_text, "lo_on", args.lo_on)
+    except ValueError as error:
+        parser.error(str(error))
+
+
 def cells(paths):
     """Leaf cells and levels, concatenated as one netlist."""
     return "".join(pathlib.Path(path).read_text() + "\n" for path in paths)

@@ -53,14 +53,10 @@ def entry_current(folder, vdd, stop):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     spice.add_corner_arguments(parser)
-    parser.add_argument("--lo-on", type=float, choices=(0.0, 1.0),
-                        help="outside signoff: 1 for the LO at 0 dBm, 0 for the LO at rest")
+    spice.add_lo_on_argument(parser)
     args = parser.parse_args()
     header, netlist, folder, vdd = spice.bench_inputs(args, "entry")
-    try:
-        lo_on, header = spice.at_value(header, "lo_on", args.lo_on)
-    except ValueError as error:
-        parser.error(str(error))
+    lo_on, header = spice.lo_on(parser, args, header)
     if lo_on not in STOPS:
         parser.error(f"lo_on is {lo_on:g}, not 0 or 1")
     stop = STOPS[lo_on]

@@ -33,14 +33,10 @@ def evaluate(folder, devices, names, vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     spice.add_corner_arguments(parser)
-    parser.add_argument("--lo-on", type=float, choices=(0.0, 1.0),
-                        help="outside signoff: 1 for the LO at 0 dBm, 0 for the LO at rest")
+    spice.add_lo_on_argument(parser)
     args = parser.parse_args()
     header, netlist, folder, vdd = spice.bench_inputs(args, "off")
-    try:
-        _, header = spice.at_value(header, "lo_on", args.lo_on)
-    except ValueError as error:
-        parser.error(str(error))
+    _, header = spice.lo_on(parser, args, header)
     deck_text, netlist = spice.complete(DECK.read_text(), netlist)
 
     def figures():

@@ -411,6 +411,17 @@ limit itself, so anything that goes past a rail fails. The circuit as built miss
 rows there (benches at commits 8dde5c5 and dd77914, whose circuits are those of b7e147c,
 extracted core).
 
+Terminal voltage rounded onto its limit
+   The benches printed every figure with four decimals, so the off state's 1.320002 V at
+   fast_hot printed as 1.3200 and read as met against 1.32 V. terminal_voltage_v is now printed
+   to 1 uV (allquiet/terminals.py, DECIMALS).
+
+Node saving refused the truncated-run deck
+   mixer_tran's -18 dBm session moves its output start by editing the deck's tran line, and the
+   first form of that edit matched only an unindented line. The truncated-run test's patch
+   indents the line inside an if block, so the edit found nothing and the test failed. The edit
+   now takes an indented line too, and a deck whose tran line it cannot read is refused.
+
 Logic lines past the rails at fast_hot
    In the on state the LO ripple on the reference's on line took it 0.375 mV over vdd (the
    gate of xquad_pass_n against its bulk, 1.320375 V), and in off the same line went 2 uV
