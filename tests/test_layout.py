@@ -4,13 +4,23 @@ import pathlib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("core_layout", ROOT / "layout" / "core.py")
-core = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(core)
+
+
+def load(name):
+    """A layout script as a module; it puts layout/ on the path for its helpers."""
+    spec = importlib.util.spec_from_file_location(f"layout_{name}", ROOT / "layout" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+core = load("core")
+import draw  # noqa: E402  (layout/ is on the path once a script is loaded)
+import netlist  # noqa: E402
 
 
 def test_device_line_gives_sizes_in_microns():
-    item = core.device("xm_p common_p gate_p vss vss sg13_lv_nmos w=140u l=0.13u ng=20 as=28.7p ad=26.6p")
+    item = netlist.device("xm_p common_p gate_p vss vss sg13_lv_nmos w=140u l=0.13u ng=20 as=28.7p ad=26.6p")
     assert item["kind"] == "nmos"
     assert item["nodes"] == ["common_p", "gate_p", "vss", "vss"]
     assert item["w"] == pytest.approx(140.0)
@@ -19,8 +29,8 @@ def test_device_line_gives_sizes_in_microns():
 
 
 def test_passives_need_no_finger_count():
-    resistor = core.device("xlevel bias_in drain_rep vss rsil w=0.5u l=21u b=0")
-    capacitor = core.device("xcap bias_gate vss cap_cmim w=30u l=30u")
+    resistor = netlist.device("xlevel bias_in drain_rep vss rsil w=0.5u l=21u b=0")
+    capacitor = netlist.device("xcap bias_gate vss cap_cmim w=30u l=30u")
     assert (resistor["kind"], resistor["l"]) == ("rsil", pytest.approx(21.0))
     assert (capacitor["kind"], capacitor["w"]) == ("cmim", pytest.approx(30.0))
 
@@ -35,35 +45,35 @@ def test_passives_need_no_finger_count():
 ])
 def test_unreadable_device_line_fails(line):
     with pytest.raises(core.LayoutError):
-        core.device(line)
+        netlist.device(line)
 
 
 def test_units_split_fingers_or_fail():
-    item = core.device("xm_pp out_p quad_gate_p common_p vss sg13_lv_nmos w=120u l=0.13u ng=24")
+    item = netlist.device("xm_pp out_p quad_gate_p common_p vss sg13_lv_nmos w=120u l=0.13u ng=24")
     item["key"] = "switch_quad.xm_pp"
-    assert core.split_units(item, 2) == (12, pytest.approx(5.0))
-    assert core.split_units(item, 4) == (6, pytest.approx(5.0))
+    assert draw.split_units(item, 2) == (12, pytest.approx(5.0))
+    assert draw.split_units(item, 4) == (6, pytest.approx(5.0))
     with pytest.raises(core.LayoutError):
-        core.split_units(item, 5)
+        draw.split_units(item, 5)
 
 
 def test_narrow_finger_must_sit_on_the_grid():
-    wide = core.device("xm out g s vss sg13_lv_nmos w=100u l=0.13u ng=14")
-    narrow = core.device("xm out g s vss sg13_lv_nmos w=0.5u l=0.13u ng=3")
+    wide = netlist.device("xm out g s vss sg13_lv_nmos w=100u l=0.13u ng=14")
+    narrow = netlist.device("xm out g s vss sg13_lv_nmos w=0.5u l=0.13u ng=3")
     wide["key"], narrow["key"] = "a.xm", "b.xm"
-    assert core.split_units(wide, 2) == (7, pytest.approx(100 / 14))
+    assert draw.split_units(wide, 2) == (7, pytest.approx(100 / 14))
     with pytest.raises(core.LayoutError):
-        core.split_units(narrow, 1)
+        draw.split_units(narrow, 1)
 
 
 def test_common_centroid_order():
-    assert core.centroid_order(["a", "b"], 2) == ["a", "b", "b", "a"]
-    assert core.centroid_order(["a", "b"], 4) == ["a", "b", "b", "a", "a", "b", "b", "a"]
-    assert core.centroid_order(["a"], 1) == ["a"]
+    assert draw.centroid_order(["a", "b"], 2) == ["a", "b", "b", "a"]
+    assert draw.centroid_order(["a", "b"], 4) == ["a", "b", "b", "a", "a", "b", "b", "a"]
+    assert draw.centroid_order(["a"], 1) == ["a"]
     with pytest.raises(core.LayoutError):
-        core.centroid_order(["a", "b"], 3)
+        draw.centroid_order(["a", "b"], 3)
     with pytest.raises(core.LayoutError):
-        core.centroid_order(["a", "b"], 1)
+        draw.centroid_order(["a", "b"], 1)
 
 
 def test_core_nets_through_the_hierarchy(tmp_path):

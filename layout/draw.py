@@ -1,0 +1,412 @@
+"""Drawing helpers that the layout scripts share: kit PCells made one at a time, MOS units with
+their bars, taps and wells, folded rsil, cap_cmim with their plate tabs, via stacks, rows of
+common-centroid groups and port labels."""
+import math
+import os
+import pathlib
+import subprocess
+
+import gdstk
+
+from netlist import LayoutError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# LAYERS
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
+VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1, NWELL, PSD = (125, 0), (126, 0), (31, 0), (14, 0)
+METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
+
+
+# RULES AND PITCHES (um)
+VIA = 0.19
+STRAP = 0.30            # width of stubs, tracks and risers
+UNIT_GAP = 0.60
+GROUP_GAP = {"nmos": 4.0, "pmos": 4.0, "rsil": 2.0, "cmim": 3.0}
+M2_SPACE = 0.26
+GRID = 0.005
+SEGMENT_MAX = 45.0      # longest rsil segment before the PCell folds it
+WING = 0.60             # Metal1 reach beside an rsil end pad
+
+
+# UNITS
+def split_units(item, units):
+    """Finger count and finger width of one unit; fails where the fingers do not split."""
+    if item["ng"] % units:
+        raise LayoutError(f"{item['key']}: ng={item['ng']} does not split into {units} units")
+    finger = item["w"] / item["ng"]
+
+    # The PCell draws no contacts on a finger under 0.3 um that is off the 10 nm grid.
+    if finger < 0.3 and abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
+        raise LayoutError(f"{item['key']}: finger width {finger:.4f} um is under 0.3 um and off the 10 nm grid")
+    return item["ng"] // units, finger
+
+
+def centroid_order(names, units):
+    """A B .. B A, repeated; a single unit stands alone."""
+    if units == 1:
+        if len(names) != 1:
+            raise LayoutError(f"{', '.join(names)}: a group of several devices needs an even unit count")
+        return list(names)
+    if units % 2:
+        raise LayoutError(f"{', '.join(names)}: {units} units do not make a common-centroid array")
+    return (list(names) + list(reversed(names))) * (units // 2)
+
+
+def microns(number):
+    text = f"{number:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+class Devices:
+    """Device cells made by the kit's PCells, one $PYTHON_EXE run each, cached under build/layout/devices."""
+
+    def __init__(self, library, folder):
+        self.library, self.folder, self.cells = library, folder, {}
+        folder.mkdir(parents=True, exist_ok=True)
+
+    def get(self, pcell, **params):
+        label = "_".join(f"{key}{params[key]}" for key in sorted(params)).replace(".", "p")
+        name = f"{pcell}_{label}"
+        if name in self.cells:
+            return self.cells[name]
+        path = self.folder / f"{name}.gds"
+        if not path.exists():
+            python = os.environ.get("PYTHON_EXE")
+            if not python:
+                raise LayoutError("PYTHON_EXE (a Python with the klayout module) is not set")
+            env = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
+            command = [python, str(ROOT / "layout" / "device.py"), pcell, str(path)]
+            command += [f"{key}={params[key]}" for key in sorted(params)]
+            result = subprocess.run(command, capture_output=True, text=True, env=env)
+            if result.returncode or not path.exists():
+                raise LayoutError(f"PCell {pcell} {params} failed:\n{result.stdout}{result.stderr}")
+        cells = gdstk.read_gds(str(path)).cells
+        if len(cells) != 1:
+            raise LayoutError(f"{path} holds {len(cells)} cells")
+        cell = cells[0]
+        self.library.add(cell)
+        self.cells[name] = cell
+        return cell
+
+
+def boxes(cell, layer):
+    """Bounding boxes of a cell's shapes on one layer, duplicates removed."""
+    found = set()
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.add((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(found)
+
+
+def extent(cell, layer):
+    found = boxes(cell, layer)
+    if not found:
+        raise LayoutError(f"{cell.name} has nothing on layer {layer}")
+    return (min(b[0] for b in found), min(b[1] for b in found), max(b[2] for b in found), max(b[3] for b in found))
+
+
+def snap(number):
+    return round(round(number / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+class Terminal:
+    """Where a stub leaves a row: its net, direction, start and the span its x may take."""
+
+    def __init__(self, net, direction, y, low, high, start_layer):
+        self.net, self.direction, self.y = net, direction, y
+        self.low, self.high, self.start_layer = low, high, start_layer
+
+
+# MOS UNITS
+def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
+    """Place one MOS unit with its left active edge at x and draw its bars; return its terminals,
+    the span of its gate bar and its strips.
+
+    Gates are joined by a poly bar above the active area, the source strips by a Metal1 bar below
+    it and the drain strips by a Metal2 bar across the middle. inner names the terminal on the
+    strips between gates. A dummy has every strip and its gate on dummy_net. A unit alone in its
+    piece gets wings on its gate and drain bars, so that its two upward straps fit side by side.
+    """
+    ax0, ay0, ax1, ay1 = extent(cell, ACTIV)
+    dx = x - ax0
+    row.add(gdstk.Reference(cell, (snap(dx), 0)))
+    height = ay1 - ay0
+    strips = [b for b in boxes(cell, METAL1) if abs((b[3] - b[1]) - height) < 1e-3]
+    gates = [b for b in boxes(cell, GATPOLY) if b[1] < ay0 and b[3] > ay1]
+    if len(strips) != len(gates) + 1:
+        raise LayoutError(f"{cell.name}: {len(strips)} strips for {len(gates)} gates")
+    strips = [(b[0] + dx, b[2] + dx) for b in strips]
+    gates = [(b[0] + dx, b[2] + dx) for b in gates]
+    top = ay1
+
+    # gate bar
+    poly0, poly1 = gates[0][0] - 0.10, gates[-1][1] + 0.10
+    rect(row, GATPOLY, poly0, top + 0.10, poly1, top + 0.50)
+    for g0, g1 in gates:
+        square(row, CONT, (g0 + g1) / 2, top + 0.30, 0.16)
+    terminals = []
+
+    if dummy_net is not None:
+        rect(row, METAL1, min(poly0, strips[0][0]), top + 0.20, max(poly1, strips[-1][1]), top + 0.46)
+        for s0, s1 in strips:
+            rect(row, METAL1, s0, top, s1, top + 0.20)
+        return terminals, (poly0, poly1), strips
+    rect(row, METAL1, poly0 - wing, top + 0.20, poly1 + wing, top + 0.46)
+
+    inner_strips = strips[1::2]
+    outer_strips = strips[0::2]
+    source = inner_strips if inner == "s" else outer_strips
+    drain = outer_strips if inner == "s" else inner_strips
+
+    # source bar below the active area
+    for s0, s1 in source:
+        rect(row, METAL1, s0, -0.30, s1, 0)
+    bar0, bar1 = source[0][0], source[-1][1]
+    if bar1 - bar0 < 0.6:
+        bar0, bar1 = (bar0 + bar1) / 2 - 0.3, (bar0 + bar1) / 2 + 0.3
+    rect(row, METAL1, bar0, -0.56, bar1, -0.30)
+    terminals.append(Terminal(nets["s"], -1, -0.43, bar0 + 0.15, bar1 - 0.15, 1))
+
+    # drain bar across the middle
+    middle = height / 2
+    for s0, s1 in drain:
+        centre = (s0 + s1) / 2
+        rect(row, METAL1, centre - 0.105, middle - 0.145, centre + 0.105, middle + 0.145)
+        square(row, VIA1, centre, middle, VIA)
+    bar0 = min((drain[0][0] + drain[0][1]) / 2 - 0.15, poly0 - wing)
+    bar1 = max((drain[-1][0] + drain[-1][1]) / 2 + 0.15, poly1 + wing)
+    rect(row, METAL2, bar0, middle - 0.15, bar1, middle + 0.15)
+    terminals.append(Terminal(nets["d"], +1, middle, bar0 + 0.15, bar1 - 0.15, 2))
+    terminals.append(Terminal(nets["g"], +1, top + 0.33, poly0 - wing + 0.20, poly1 + wing - 0.20, 1))
+    return terminals, (poly0, poly1), strips
+
+
+def draw_piece(row, devices, pattern, x, kind, tap_net, dummy):
+    """One contiguous run of MOS units with its dummies, its tap strip and, for PMOS, its well."""
+    terminals, units = [], []
+    for entry in pattern:
+        if entry == "dummy":
+            cell = devices.get(kind, w=microns(snap(dummy[1])), l=microns(dummy[0]["l"]), ng="1")
+            found, span, strips = draw_mos(row, cell, x, None, None, dummy_net=tap_net)
+            units.append(("dummy", span, strips, dummy[1]))
+        else:
+            item, fingers, finger = entry
+            cell = devices.get(kind, w=microns(fingers * finger), l=microns(item["l"]), ng=str(fingers))
+            nets = dict(zip("dgsb", item["nets"]))
+            if nets["b"] != tap_net:
+                raise LayoutError(f"{item['key']}: body {nets['b']} differs from its group's tap {tap_net}")
+            wing = 1.0 if len(pattern) == 1 else 0.0
+            found, span, strips = draw_mos(row, cell, x, nets, item["inner"], wing=wing)
+            terminals += found
+            units.append(("device", span, strips, finger, nets))
+        x = span[1] + UNIT_GAP + 0.10
+    x0 = min(unit[1][0] for unit in units)
+    x1 = max(unit[1][1] for unit in units)
+    tallest = max(unit[3] for unit in units)
+
+    # tap strip below the sources where they share the tap's net, else above the gates
+    below = all(unit[0] == "dummy" or unit[4]["s"] == tap_net for unit in units)
+    width = snap(max(x1 - x0, 1.2))  # the nBuLay of an ntap1 is 1 um wide at least
+    tap_cell = devices.get("ptap1" if kind == "nmos" else "ntap1", w=microns(width),
+                           l="0.78u" if kind == "nmos" else "1u")
+    tx0, ty0, tx1, ty1 = extent(tap_cell, ACTIV)
+    x0, x1 = (x0 + x1 - width) / 2, (x0 + x1 + width) / 2
+    metal = extent(tap_cell, METAL1)
+    if below:
+        tap_y = -1.10 - (ty1 - ty0) - ty0
+    else:
+        tap_y = tallest + 0.90 - ty0
+    row.add(gdstk.Reference(tap_cell, (snap(x0 - tx0), snap(tap_y))))
+    metal_y0, metal_y1 = metal[1] + tap_y, metal[3] + tap_y
+    if below:
+        for unit in units:
+            if unit[0] == "device":
+                rect(row, METAL1, unit[1][0], metal_y1 - 0.10, unit[1][1], -0.30)
+            else:
+                rect(row, METAL1, unit[2][0][0], metal_y1 - 0.10, unit[2][-1][1], 0.10)
+    else:
+        for unit in units:
+            if unit[0] == "dummy":
+                rect(row, METAL1, unit[1][0], unit[3] + 0.30, unit[1][1], metal_y0 + 0.10)
+        terminals.append(Terminal(tap_net, +1, (metal_y0 + metal_y1) / 2, x0 + 0.3, x1 - 0.3, 1))
+    if kind == "pmos":
+        # one pSD over the whole piece, because the gaps between units' own pSD are notches
+        rect(row, PSD, units[0][2][0][0] - 0.25, -0.30, units[-1][2][-1][1] + 0.25, tallest + 0.30)
+        low = min(tap_y + ty0, -0.30) - 0.60
+        high = max(tallest + 0.60, tap_y + ty1 + 0.60 if not below else 0)
+        rect(row, NWELL, x0 - 0.60, low, x1 + 0.60, high)
+    return terminals, x1
+
+
+# PASSIVES
+def segments(length):
+    """Series segments of an rsil and the length of each, on the 10 nm grid."""
+    count = max(1, math.ceil(length / SEGMENT_MAX - 1e-9))
+    for trial in range(count, count + 4):
+        piece = length / trial
+        if abs(piece / 0.01 - round(piece / 0.01)) < 1e-6:
+            return trial, round(piece, 3)
+    raise LayoutError(f"rsil l={length} um does not split into segments on the 10 nm grid")
+
+
+def draw_resistor(row, devices, item, x):
+    """An rsil folded by its PCell into series segments; terminal 1 is the first segment's foot."""
+    count, piece = segments(item["l"])
+    params = {"w": microns(item["w"]), "l": microns(piece)}
+    if count > 1:
+        params.update(NumberOfSegments=str(count), SegmentConnection="Serial")
+    cell = devices.get("rsil", **params)
+    bodies = sorted(boxes(cell, (24, 0)))
+    if len(bodies) != count:
+        raise LayoutError(f"{item['key']}: the PCell drew {len(bodies)} segments for {count}")
+    dx = x - bodies[0][0]
+    row.add(gdstk.Reference(cell, (snap(dx), 0)))
+    pads = [b for b in boxes(cell, METAL1) if b[2] - b[0] < 2 * item["w"]]
+    first = [b for b in pads if b[0] >= bodies[0][0] - 0.1 and b[2] <= bodies[0][2] + 0.1 and b[3] < 0]
+    last_top = count % 2 == 1
+    last = [b for b in pads if b[0] >= bodies[-1][0] - 0.1 and b[2] <= bodies[-1][2] + 0.1
+            and (b[1] > bodies[-1][3] if last_top else b[3] < 0)]
+    if len(first) != 1 or len(last) != 1:
+        raise LayoutError(f"{item['key']}: cannot find the end pads of the rsil")
+
+    # Metal1 wings on the end pads let the straps step aside from their neighbours
+    terminals = []
+    for net, pad in ((item["nets"][0], first[0]), (item["nets"][1], last[0])):
+        centre = (pad[0] + pad[2]) / 2 + dx
+        rect(row, METAL1, centre - WING, pad[1], centre + WING, pad[3])
+        direction = +1 if pad[1] > 0 else -1
+        terminals.append(Terminal(net, direction, (pad[1] + pad[3]) / 2, centre - WING + 0.15, centre + WING - 0.15, 1))
+    (cx0, _), (cx1, _) = cell.bounding_box()
+    return terminals, cx1 + dx
+
+
+def stack(row, x, y):
+    """Vias and pads from Metal2 up to Metal5 at one point."""
+    square(row, VIA2, x, y, VIA)
+    square(row, METAL3, x, y, 0.40)
+    square(row, VIA3, x, y, VIA)
+    square(row, METAL4, x, y, 0.40)
+    square(row, VIA4, x, y, VIA)
+
+
+def draw_capacitor(row, devices, item, x):
+    cell = devices.get("cmim", w=microns(item["w"]), l=microns(item["l"]))
+    mx0, my0, mx1, my1 = extent(cell, (36, 0))
+    (cx0, _), (cx1, _) = cell.bounding_box()
+    dx = x - cx0
+    row.add(gdstk.Reference(cell, (snap(dx), 0)))
+    left, right, bottom = mx0 + dx, mx1 + dx, my0
+
+    # top plate: a TopMetal1 tab down to a Metal5 island under the Metal5 plate's edge
+    # The tab reaches 5 um into the plate, because Magic joins a shallower tab to the plate's
+    # TopMetal1 but not to the top plate under it.
+    centre = snap((left + right) / 2)
+    rect(row, TOPMETAL1, centre - 0.90, bottom - 3.10, centre + 0.90, bottom + min(5.0, (my1 - my0) / 2))
+    square(row, TOPVIA1, centre, bottom - 2.47, 0.42)
+    square(row, METAL5, centre, bottom - 2.47, 0.70)
+
+    # bottom plate, from the Metal5 margin below the MIM
+    minus_y = bottom - 0.30
+    terminals = [Terminal(item["nets"][0], -1, bottom - 2.47, centre, centre, 5),
+                 Terminal(item["nets"][1], -1, minus_y, left + 0.5, centre - 2.0, 5)]
+    return terminals, cx1 + dx
+
+
+# ROWS
+def rows_of(placement, devices_by_key):
+    """Rows of a placement table in drawing order: each a list of groups, each group a list of
+    devices. The table maps a device key to (row, group, units, strips between the gates)."""
+    rows = {}
+    for key, (row, group, units, inner) in placement.items():
+        if key not in devices_by_key:
+            raise LayoutError(f"the placement lists {key}, which the netlist no longer has")
+        item = devices_by_key[key]
+        item["units"], item["inner"] = units, inner
+        rows.setdefault(row, {}).setdefault(group, []).append(item)
+    unplaced = sorted(set(devices_by_key) - set(placement))
+    if unplaced:
+        raise LayoutError(f"no placement for {', '.join(unplaced)}")
+    return rows
+
+
+def draw_row(library, devices, name, groups):
+    """One row cell named name: its groups laid out from the axis outwards; returns the cell
+    centred on the axis, its terminals and its height."""
+    row = library.new_cell(name)
+    pieces = []
+    for group, members in groups.items():
+        kinds = {item["kind"] for item in members}
+        if len(kinds) != 1:
+            raise LayoutError(f"group {group} mixes {', '.join(sorted(kinds))}")
+        kind = kinds.pop()
+        if kind in ("nmos", "pmos"):
+            units = {item["units"] for item in members}
+            if len(units) != 1:
+                raise LayoutError(f"group {group}: its devices have different unit counts")
+            units = units.pop()
+            split = {item["key"]: split_units(item, units) for item in members}
+            fingers = {finger for _, finger in split.values()}
+            by_name = {item["key"]: item for item in members}
+            order = [(by_name[key], *split[key]) for key in centroid_order(list(by_name), units)]
+            bodies = {item["nets"][3] for item in members}
+            if len(bodies) != 1:
+                raise LayoutError(f"group {group}: devices on different bodies share a well")
+            entries = order
+            if len(order) > 1:
+                entries = ["dummy"] + order + ["dummy"]
+            piece = {"kind": kind, "entries": entries, "tap": bodies.pop(),
+                     "dummy": (members[0], max(fingers))}
+        else:
+            entries = members
+            piece = {"kind": kind, "entries": entries}
+        if not pieces or len(entries) % 2:
+            pieces.append(piece)
+        else:
+            half = len(entries) // 2
+            pieces.insert(0, dict(piece, entries=entries[:half]))
+            pieces.append(dict(piece, entries=entries[half:]))
+
+    terminals, x, previous = [], 0.0, None
+    for piece in pieces:
+        kind = piece["kind"]
+        if previous is not None:
+            x += max(GROUP_GAP[kind], GROUP_GAP[previous])
+        if kind in ("nmos", "pmos"):
+            found, x = draw_piece(row, devices, piece["entries"], x, kind, piece["tap"], piece["dummy"])
+            terminals += found
+        else:
+            for index, item in enumerate(piece["entries"]):
+                if index:
+                    x += GROUP_GAP[kind]
+                draw = draw_resistor if kind == "rsil" else draw_capacitor
+                found, x = draw(row, devices, item, x)
+                terminals += found
+        previous = kind
+
+    # centre on the axis
+    (x0, y0), (x1, y1) = row.bounding_box()
+    shift = snap(-(x0 + x1) / 2)
+    centred = library.new_cell(f"{name}_row")
+    centred.add(gdstk.Reference(row, (shift, 0)))
+    for terminal in terminals:
+        terminal.low += shift
+        terminal.high += shift
+    return centred, terminals, (y0, y1)
+
+
+def label(cell, pin_layer, text_layer, net, x0, y0, x1, y1):
+    """A port: its pin shape over the strap and its text at the centre."""
+    rect(cell, pin_layer, x0, y0, x1, y1)
+    cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text_layer[0], texttype=text_layer[1]))
