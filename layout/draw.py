@@ -410,3 +410,176 @@ def label(cell, pin_layer, text_layer, net, x0, y0, x1, y1):
     """A port: its pin shape over the strap and its text at the centre."""
     rect(cell, pin_layer, x0, y0, x1, y1)
     cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text_layer[0], texttype=text_layer[1]))
+
+
+# STRAPS
+TRACK_PITCH = 0.80
+CHANNEL_MARGIN = 0.60
+RISER_PITCH = 1.0
+STUB_PITCH = 4.0        # a wide net gets one stub for every this much of a terminal's span
+VIA_PITCH = 0.41        # Via1 to Via4: 0.19 um square, 0.22 um apart
+
+
+def choose_x(stubs):
+    """Pick each stub's x inside its span; stubs keep their spacing unless two of one net share an x."""
+    placed = []
+    for stub in sorted(stubs, key=lambda item: item["terminal"].high - item["terminal"].low):
+        terminal = stub["terminal"]
+        low, high = snap(terminal.low), snap(terminal.high)
+        if high < low:
+            high = low = snap((terminal.low + terminal.high) / 2)
+        centre = snap((low + high) / 2)
+        steps = int(round((high - low) / GRID)) + 1
+        candidates = sorted((snap(low + index * GRID) for index in range(steps)), key=lambda c: abs(c - centre))
+        for x in candidates:
+            clear = all(abs(other["x"] - x) >= STRAP + M2_SPACE
+                        or (other["net"] == stub["net"] and other["x"] == x)
+                        or other["y1"] + M2_SPACE <= stub["y0"] or stub["y1"] + M2_SPACE <= other["y0"]
+                        for other in placed)
+            if clear:
+                stub["x"] = x
+                placed.append(stub)
+                break
+        else:
+            raise LayoutError(f"no room for the strap of {stub['net']} between {low} and {high}")
+    return placed
+
+
+def split_terminal(terminal, pitch):
+    """A terminal cut into pieces of about pitch along its span, one stub each."""
+    count = max(1, int((terminal.high - terminal.low) // pitch) + 1)
+    step = (terminal.high - terminal.low) / count
+    return [Terminal(terminal.net, terminal.direction, terminal.y, terminal.low + index * step,
+                     terminal.low + (index + 1) * step, terminal.start_layer) for index in range(count)]
+
+
+def via_array(cell, layer, x0, y0, x1, y1):
+    """As many vias as fit in a box, 0.1 um inside its edges."""
+    columns = max(1, int((x1 - x0 - 0.2 - VIA) // VIA_PITCH) + 1)
+    rows = max(1, int((y1 - y0 - 0.2 - VIA) // VIA_PITCH) + 1)
+    xs = (x0 + x1) / 2 - (columns - 1) * VIA_PITCH / 2
+    ys = (y0 + y1) / 2 - (rows - 1) * VIA_PITCH / 2
+    for column in range(columns):
+        for row in range(rows):
+            square(cell, layer, xs + column * VIA_PITCH, ys + row * VIA_PITCH, VIA)
+
+
+def draw_channels(top, rows, ports, quiet=(), widths=None):
+    """Place the rows from the bottom up with a channel of Metal3 tracks below every row and above
+    the last, draw a Metal2 stub from each terminal to its net's track, join the tracks of a net on
+    several channels by a Metal4 riser left of everything, and label the ports on their first track.
+
+    Each row is a dict with its cell, terminals, y0 and y1; its offset is set here. Tracks of the
+    nets in quiet keep twice the pitch to their neighbours. widths gives a track and riser width
+    for nets that carry current; their terminals get a stub every STUB_PITCH.
+    """
+    widths = widths or {}
+
+    def width(net):
+        return widths.get(net, STRAP)
+
+    # channels: one below every row and one above the last; tracks ordered so that stubs
+    # from below and from above meet only on shared nets
+    channels = [{"below": None, "above": rows[0]}]
+    for index, row in enumerate(rows):
+        channels.append({"below": row, "above": rows[index + 1] if index + 1 < len(rows) else None})
+    for channel in channels:
+        lower = [t.net for t in (channel["below"]["terminals"] if channel["below"] else []) if t.direction > 0]
+        upper = [t.net for t in (channel["above"]["terminals"] if channel["above"] else []) if t.direction < 0]
+        shared = [net for net in dict.fromkeys(lower) if net in upper]
+        order = [net for net in dict.fromkeys(lower) if net not in shared] + shared
+        order += [net for net in dict.fromkeys(upper) if net not in shared]
+        channel["nets"] = order
+        offsets, offset = {}, 0.0
+        for position, net in enumerate(order):
+            if position:
+                offset += TRACK_PITCH * (2 if net in quiet or order[position - 1] in quiet else 1)
+                offset += (width(order[position - 1]) - STRAP) / 2 + (width(net) - STRAP) / 2
+            offsets[net] = offset
+        channel["offsets"] = offsets
+        first = (width(order[0]) - STRAP) / 2 if order else 0.0
+        last = (width(order[-1]) - STRAP) / 2 if order else 0.0
+        channel["first"] = first
+        channel["height"] = 2 * CHANNEL_MARGIN + offset + TRACK_PITCH + first + last
+
+    y = 0.0
+    for index, channel in enumerate(channels):
+        channel["y0"] = y
+        channel["tracks"] = {net: snap(y + CHANNEL_MARGIN + TRACK_PITCH / 2 + channel["first"] + offset)
+                             for net, offset in channel["offsets"].items()}
+        y += channel["height"]
+        if index < len(rows):
+            row = rows[index]
+            row["offset"] = snap(y - row["y0"])
+            top.add(gdstk.Reference(row["cell"], (0, row["offset"])))
+            y += row["y1"] - row["y0"]
+
+    # stubs
+    tracks = {}
+    for index, channel in enumerate(channels):
+        stubs = []
+        for side, direction in (("below", +1), ("above", -1)):
+            row = channel[side]
+            if row is None:
+                continue
+            for whole in row["terminals"]:
+                if whole.direction != direction:
+                    continue
+                pieces = split_terminal(whole, STUB_PITCH) if whole.net in widths else [whole]
+                for terminal in pieces:
+                    start = terminal.y + row["offset"]
+                    track = channel["tracks"][terminal.net]
+                    if direction > 0:
+                        y0, y1 = start - 0.15, track + STRAP / 2
+                    else:
+                        y0, y1 = track - STRAP / 2, start + 0.15
+                    stubs.append({"terminal": terminal, "net": terminal.net, "y0": y0, "y1": y1, "start": start})
+        for stub in choose_x(stubs):
+            x, terminal = stub["x"], stub["terminal"]
+            rect(top, METAL2, x - STRAP / 2, stub["y0"], x + STRAP / 2, stub["y1"])
+            if terminal.start_layer == 1:
+                square(top, VIA1, x, stub["start"], VIA)
+            elif terminal.start_layer == 5:
+                stack(top, x, stub["start"])
+            track = channel["tracks"][stub["net"]]
+            square(top, VIA2, x, track, VIA)
+            tracks.setdefault(stub["net"], {}).setdefault(index, []).append(x)
+
+    # risers for nets on several channels, left of everything
+    (left, _), _ = top.bounding_box()
+    risers = [net for net in tracks if len(tracks[net]) > 1]
+    riser_x, x = {}, left - 1.5
+    for position, net in enumerate(risers):
+        if position:
+            x -= RISER_PITCH + (width(risers[position - 1]) - STRAP) / 2 + (width(net) - STRAP) / 2
+        else:
+            x -= (width(net) - STRAP) / 2
+        riser_x[net] = snap(x)
+    for net, by_channel in tracks.items():
+        half = width(net) / 2
+        reach = max(0.25, half)
+        for index, xs in by_channel.items():
+            track = channels[index]["tracks"][net]
+            x0, x1 = min(xs), max(xs)
+            if net in riser_x:
+                x0 = riser_x[net]
+                if net in widths:
+                    via_array(top, VIA3, x0 - half, track - half, x0 + half, track + half)
+                else:
+                    square(top, VIA3, x0, track, VIA)
+            if x1 - x0 < 0.6:
+                x1 = x0 + 0.6
+            rect(top, METAL3, x0 - reach, track - half, x1 + 0.25, track + half)
+        if net in riser_x:
+            ys = [channels[index]["tracks"][net] for index in by_channel]
+            rect(top, METAL4, riser_x[net] - half, min(ys) - reach, riser_x[net] + half, max(ys) + reach)
+
+    # port labels on their first track
+    for port in ports:
+        if port not in tracks:
+            raise LayoutError(f"port {port} has no strap in the layout")
+        index = min(tracks[port])
+        track = channels[index]["tracks"][port]
+        x = snap(min(tracks[port][index]))
+        label(top, METAL3_PIN, METAL3_TEXT, port, x - 0.15, track - STRAP / 2, x + 0.15, track + STRAP / 2)
+    return channels, tracks
