@@ -27,14 +27,4 @@ xmd bias_in bias_in vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.
 xms_p if_p bias_in vss vss sg13_lv_nmos w=700u l=1u ng=70 as=136p ad=133p ps=747.2u pd=726.6u   ; 1.1 mA, gm/ID 16 from the L=1 table, Vdsat 0.14 V
 xms_n if_n bias_in vss vss sg13_lv_nmos w=700u l=1u ng=70 as=136p ad=133p ps=747.2u pd=726.6u   ; 1.1 mA, gm/ID 16 from the L=1 table
 xcb bias_in vss cap_cmim w=36.5u l=36.5u   ; 2 pF against LO and reference noise on the sink gates
-
-* WIRE LOADS
-cwire_out_p out_p vss 10f
-cwire_out_n out_n vss 10f
-cwire_if_p if_p vss 10f
-cwire_if_n if_n vss 10f
-cwire_bias bias_in vss 5f
-cwire_load_supply load_supply vss 20f
-cwire_follower_supply follower_supply vss 20f
-cwire_off off vss 5f
 .ends load_buffer

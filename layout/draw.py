@@ -417,7 +417,7 @@ TRACK_PITCH = 0.80
 CHANNEL_MARGIN = 0.60
 RISER_PITCH = 1.0
 STUB_PITCH = 4.0        # a wide net gets one stub for every this much of a terminal's span
-VIA_PITCH = 0.41        # Via1 to Via4: 0.19 um square, 0.22 um apart
+VIA_PITCH = 0.50        # Via1 to Via4: 0.19 um square, 0.29 um apart in arrays over 3 x 3 (V3.b1)
 
 
 def choose_x(stubs):

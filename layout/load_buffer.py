@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Draw the cell load_buffer of circuit/load_buffer.sp from the kit's PCells and write build/gds/load_buffer.gds."""
+import argparse
+import pathlib
+import sys
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from draw import ROOT, Devices, draw_channels, draw_row, rows_of, segments  # noqa: E402
+from netlist import LayoutError, leaf_devices  # noqa: E402
+
+# PLACEMENT
+# instance: (row, group, units, strips between the gates)
+# Rows go from the bottom up in the order of their first entry. The first group of a row sits
+# on the axis and a later group with an even count is split in half around it.
+# The sink diode shares the sinks' group, so it sits at the centre of their array.
+PLACEMENT = {
+    "xms_p": ("sinks", "sinks", 2, "d"),
+    "xms_n": ("sinks", "sinks", 2, "d"),
+    "xmd": ("sinks", "sinks", 2, "d"),
+    "xcb": ("sinks", "sink_cap", 1, None),
+    "xmf_p": ("followers", "followers", 4, "s"),
+    "xmf_n": ("followers", "followers", 4, "s"),
+    "xfollower_header": ("followers", "follower_header", 2, "d"),
+    "xrl_p": ("loads", "loads", 1, None),
+    "xrl_n": ("loads", "loads", 1, None),
+    "xcf_n": ("loads", "filters", 1, None),
+    "xcf_p": ("loads", "filters", 1, None),
+    "xload_header": ("loads", "load_header", 2, "d"),
+}
+
+# The two loads of the group loads are cut into single-segment rsil and interdigitated.
+INTERDIGITATED = ("loads", "loads")
+
+# Output tracks keep twice the track pitch to their neighbours, because out_p and out_n are the
+# high-impedance follower gates.
+QUIET = {"out_p", "out_n"}
+
+# STRAP WIDTHS (um)
+# Sized at 0.5 mA per um of Metal3 and Metal4 for the fast_hot currents, which are about 1.5
+# times those at typical. The kit's own current-density table was not at hand, so 0.5 mA/um is a
+# conservative figure for thin aluminium at 105 C.
+WIDTHS = {
+    "vdd": 8.2,              # followers 3.3 mA and loads 0.8 mA
+    "vss": 6.8,              # sinks 3.3 mA and the diode
+    "follower_supply": 6.6,  # both followers, 3.3 mA
+    "if_p": 3.3,             # one follower, 1.65 mA
+    "if_n": 3.3,
+    "load_supply": 1.6,      # both loads, 0.8 mA
+}
+
+
+def buffer_netlist(path):
+    """Ports of load_buffer and its kit devices, each keyed by its instance name."""
+    ports, devices = leaf_devices(path.read_text(), "load_buffer")
+    for item in devices:
+        item["key"] = item["name"]
+        item["nets"] = list(item["nodes"])
+    return ports, devices
+
+
+def interdigitate(count):
+    """Positions of the segments of two resistors of count segments each, A B B A repeated:
+    (resistor, segment) pairs from left to right."""
+    order = []
+    for index in range(count):
+        pair = [(0, index), (1, index)]
+        order += pair if index % 2 == 0 else pair[::-1]
+    return order
+
+
+def fold(first, second):
+    """The two loads as single-segment items, interdigitated, each chained in series.
+
+    Segment k of a load joins chain node k to node k + 1. Even segments have node k at the
+    bottom and odd ones at the top, so the jumpers alternate between the two channels and both
+    ends of each load are at the bottom. The second load runs from right to left, so out_p and
+    out_n leave at the two ends of the array.
+    """
+    if (first["w"], first["l"]) != (second["w"], second["l"]):
+        raise LayoutError(f"{first['key']} and {second['key']} differ in size and cannot be interdigitated")
+    count, piece = segments(first["l"])
+    chains = []
+    for item in (first, second):
+        nodes = [item["nets"][0]] + [f"{item['key']}_{index}" for index in range(1, count)] + [item["nets"][1]]
+        chain = []
+        for index in range(count):
+            ends = [nodes[index], nodes[index + 1]]
+            if index % 2:
+                ends.reverse()
+            chain.append(dict(item, key=f"{item['key']}.{index}", l=piece, nets=ends + [item["nets"][2]]))
+        chains.append(chain)
+    chains[1].reverse()
+    return [chains[resistor][index] for resistor, index in interdigitate(count)]
+
+
+def draw_buffer(circuit, output):
+    ports, items = buffer_netlist(circuit)
+    devices_by_key = {item["key"]: item for item in items}
+    library = gdstk.Library("allquiet_load_buffer", unit=1e-6, precision=1e-9)
+    devices = Devices(library, output.parent.parent / "layout" / "devices")
+    top = library.new_cell("load_buffer")
+
+    placed = rows_of(PLACEMENT, devices_by_key)
+    row_name, group = INTERDIGITATED
+    members = placed[row_name][group]
+    if len(members) != 2 or {item["kind"] for item in members} != {"rsil"}:
+        raise LayoutError(f"group {group} must hold exactly two rsil loads")
+    placed[row_name][group] = fold(*members)
+
+    rows = []
+    for name, groups in placed.items():
+        cell, terminals, (y0, y1) = draw_row(library, devices, f"load_buffer_{name}", groups)
+        rows.append({"name": name, "cell": cell, "terminals": terminals, "y0": y0, "y1": y1})
+    draw_channels(top, rows, ports, QUIET, WIDTHS)
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--circuit", default=str(ROOT / "circuit" / "load_buffer.sp"))
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "load_buffer.gds"))
+    args = parser.parse_args()
+    try:
+        top = draw_buffer(pathlib.Path(args.circuit), pathlib.Path(args.gds))
+    except LayoutError as error:
+        print(f"layout/load_buffer.py: {error}", file=sys.stderr)
+        return 1
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"load_buffer: {x1 - x0:.1f} x {y1 - y0:.1f} um, {args.gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
