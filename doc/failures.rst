@@ -501,3 +501,40 @@ Attempt 3, a faster park of bias_bleed
    line overshoots vdd by 1.2 mV while it rises. Both are transients of lines that a park
    device drives to a rail. terminal_voltage_entry stays unmet after three attempts, with the
    figures of attempt 3.
+
+Drawing the load and buffer
+---------------------------
+
+The layout is layout/load_buffer.py, judged by signoff/load_buffer.toml. The gain figures
+below are from ``signoff sim signoff/load_buffer.toml load_buffer_ac`` at commit f55b2f9.
+
+Via3 arrays too dense for V3.b1
+   The first layout had Via3 arrays at a pitch of 0.41 um where the wide Metal3 tracks
+   meet their Metal4 risers, and KLayout's deck reported 1316 V3.b1 errors: an array of
+   more than 3 by 3 vias needs 0.29 um between vias, not 0.22 um. The arrays are now at
+   a pitch of 0.50 um, and DRC finds nothing. LVS matched at the first run.
+
+Gain taken as an element of a scalar
+   The deck's single-point ``ac lin 1`` gives scalars, and ``gain[0]`` stopped ngspice
+   (indexing a scalar). The deck now takes the scalar itself.
+
+Operating point checks lost after the ac run
+   The checks were computed after ``op`` and read after ``ac``, which makes a new current
+   plot, so ngspice could not find them. They are now read from the op1 plot.
+
+Quad mirror 20% high
+   The first stand-in for the quad, 13 fingers against a 4-finger diode at L = 1 um, gave
+   0.332 mA a side at typical against 0.277 mA in the whole mixer, because its outputs sit
+   about 0.5 V higher in Vds than the diode. With 11 fingers it gives 0.284 mA (schematic)
+   and 0.283 mA (extracted), and the output common mode is 0.966 V (schematic) and
+   0.959 V (extracted) against the mixer's 0.972 V.
+
+Load current in the mixer
+   An earlier bench drove the loads with 0.68 mA a side. The whole mixer on the schematic
+   (LO at 0 dBm, RF at -40 dBm, mean over 100 to 200 ns, a scratch copy of
+   benches/mixer_levels.sp that was not kept) carries 0.277 mA at typical, 0.301 mA at
+   slow_cold and 0.271 mA at fast_hot into each load, with 1.194, 0.821 and 1.653 mA in
+   each follower. The bench's mirror from bias_gm moves with the reference, so it gives
+   0.218 mA at slow_cold and 0.367 mA at fast_hot. That is -28% and +35% against the
+   mixer, whose load current is held nearly flat by the bleeder's share. The follower
+   current, which the gain depends on, stays within 4% of the mixer's at each corner.
