@@ -381,3 +381,34 @@ The spec group's tail was the entry bench's LO-running sessions, which signoff s
 into the group (the bench is listed last in signoff/allquiet.toml), and the faults' was the bleeder
 fault's three model reruns, 3.3 minutes each.
 
+
+The drawn load and buffer
+-------------------------
+
+signoff/load_buffer.toml adds DRC, LVS, extraction and one small-signal deck a corner: its
+whole run took 19.8 CPU seconds at commit 45b1249, and each load_buffer_ac session about 1.1 s.
+
+Its extraction has 507 devices (the 1400 um followers, the 700 um sinks and the headers split into
+single fingers) where the schematic has 12. We ran the two benches that carry the longest
+transients once at fast_hot with the extracted load and buffer in signoff/allquiet.toml (the
+layout key added by hand, commit 45b1249 otherwise), with ``/usr/bin/time`` on ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench at fast_hot
+     - CPU minutes, schematic load and buffer (clean-clone run at 6fba9c9)
+     - CPU minutes, extracted load and buffer
+   * - mixer_tran, four sessions
+     - 6.84
+     - 19.2
+   * - off, lo_on = 1 only
+     - about 1.5 (2.91 for both cases)
+     - 5.3
+
+Every transient costs about three times as much, so the spec group's 92 CPU minutes would grow to
+roughly 250 and the whole .ci/run to about 40 minutes on 8 cores. signoff/allquiet.toml therefore
+still simulates the load and buffer's schematic (now without its wire loads, which LVS refuses),
+and the extraction enters it once the benches are shortened by the means listed above
+(signoff/pending, load_buffer_in_models). The figures printed by those two runs were unchanged
+to the rows' decimals (terminal_voltage 1.32 V, off_overstress 0 mV, gain 10.40 dB at fast_hot).

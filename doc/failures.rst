@@ -538,3 +538,10 @@ Load current in the mixer
    0.218 mA at slow_cold and 0.367 mA at fast_hot. That is -28% and +35% against the
    mixer, whose load current is held nearly flat by the bleeder's share. The follower
    current, which the gain depends on, stays within 4% of the mixer's at each corner.
+
+Extracted load and buffer too costly for the models configuration
+   With the load and buffer's layout key in signoff/allquiet.toml, every transient of the
+   whole mixer simulated its 507 extracted devices (single fingers of the followers, sinks
+   and headers) instead of 12, and mixer_tran at fast_hot took 19.2 CPU minutes against
+   6.84 (doc/ci_time.rst). The key was taken out again until the transients are shortened,
+   and the models configuration simulates the schematic, which has lost its wire loads.

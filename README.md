@@ -128,6 +128,16 @@ each common node.
 
 ![Drawn core](doc/core_layout.png)
 
+The load and IF buffer is drawn by `layout/load_buffer.py` over the same helpers (`layout/draw.py`,
+`layout/netlist.py`). Each rsil load is cut into ten 34.3 um segments laid A B B A with the other
+load's, so both share one centroid, and each filter capacitor sits beside its own output end. The
+followers form one common-centroid array, and the sinks another with the sink diode at its centre,
+both with dummies. The block is 439.3 x 170.4 um (74,866 um2); signoff run signoff/load_buffer.toml
+at commit 45b1249 passed DRC and LVS, and its row buffer_gain (the followers' gain from out to IF at
+10 MHz, at least -3 dB) read -1.870, -1.849 and -1.900 dB on the extraction at typical, slow_cold
+and fast_hot. Its bench biases the buffer from the reference's schematic and stands in for the quad
+with a kit mirror from bias_gm. The reference and the whole mixer are not drawn yet (signoff/pending).
+
 ## Pins
 
 | Pin | Direction | Description |
