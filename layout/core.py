@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Draw the cell core of circuit/core.sp from the kit's PCells and write build/gds/core.gds."""
-import argparse
 import pathlib
 import sys
 
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from draw import ROOT, Devices, draw_channels, draw_row, rows_of  # noqa: E402
+from draw import ROOT, run_script, Devices, draw_channels, draw_row, rows_of  # noqa: E402
 from netlist import LayoutError, leaf_devices, subcircuits  # noqa: E402
 BLOCKS = ["transconductor", "switch_quad", "bleeder"]
 
@@ -94,19 +93,7 @@ def draw_core(folder, output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--circuit", default=str(ROOT / "circuit"))
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "core.gds"))
-    args = parser.parse_args()
-    folder = pathlib.Path(args.circuit)
-    try:
-        top = draw_core(folder, pathlib.Path(args.gds))
-    except LayoutError as error:
-        print(f"layout/core.py: {error}", file=sys.stderr)
-        return 1
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {args.gds}")
-    return 0
+    return run_script("core", draw_core, ROOT / "circuit", __doc__)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 """Drawing helpers that the layout scripts share: kit PCells made one at a time, MOS units with
 their bars, taps and wells, folded rsil, cap_cmim with their plate tabs, via stacks, rows of
 common-centroid groups and port labels."""
+import argparse
 import math
 import os
 import pathlib
 import subprocess
+import sys
 
 import gdstk
 
@@ -583,3 +585,20 @@ def draw_channels(top, rows, ports, quiet=(), widths=None):
         x = snap(min(tracks[port][index]))
         label(top, METAL3_PIN, METAL3_TEXT, port, x - 0.15, track - STRAP / 2, x + 0.15, track + STRAP / 2)
     return channels, tracks
+
+
+# SCRIPTS
+def run_script(cell, draw_cell, circuit, description):
+    """Command line of a layout script: draw_cell(circuit, gds) writes build/gds/CELL.gds."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--circuit", default=str(circuit))
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / f"{cell}.gds"))
+    args = parser.parse_args()
+    try:
+        top = draw_cell(pathlib.Path(args.circuit), pathlib.Path(args.gds))
+    except LayoutError as error:
+        print(f"layout/{cell}.py: {error}", file=sys.stderr)
+        return 1
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{cell}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {args.gds}")
+    return 0

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Draw the cell load_buffer of circuit/load_buffer.sp from the kit's PCells and write build/gds/load_buffer.gds."""
-import argparse
 import pathlib
 import sys
 
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from draw import ROOT, Devices, draw_channels, draw_row, rows_of, segments  # noqa: E402
+from draw import ROOT, run_script, Devices, draw_channels, draw_row, rows_of, segments  # noqa: E402
 from netlist import LayoutError, leaf_devices  # noqa: E402
 
 # PLACEMENT
@@ -121,18 +120,7 @@ def draw_buffer(circuit, output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--circuit", default=str(ROOT / "circuit" / "load_buffer.sp"))
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "load_buffer.gds"))
-    args = parser.parse_args()
-    try:
-        top = draw_buffer(pathlib.Path(args.circuit), pathlib.Path(args.gds))
-    except LayoutError as error:
-        print(f"layout/load_buffer.py: {error}", file=sys.stderr)
-        return 1
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"load_buffer: {x1 - x0:.1f} x {y1 - y0:.1f} um, {args.gds}")
-    return 0
+    return run_script("load_buffer", draw_buffer, ROOT / "circuit" / "load_buffer.sp", __doc__)
 
 
 if __name__ == "__main__":

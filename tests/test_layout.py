@@ -1,18 +1,6 @@
-import importlib.util
-import pathlib
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-
-def load(name):
-    """A layout script as a module; it puts layout/ on the path for its helpers."""
-    spec = importlib.util.spec_from_file_location(f"layout_{name}", ROOT / "layout" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+from layout_scripts import load
 
 core = load("core")
 import draw  # noqa: E402  (layout/ is on the path once a script is loaded)
