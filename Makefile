@@ -49,9 +49,10 @@ findings: $(PYTHON)
 headroom: $(PYTHON)
 	$(PYTHON) tools/sim.py benches/headroom_op.sp --corner slow_cold
 
-# drawn core: build/gds/core.gds
+# drawn core and reference: build/gds/core.gds, build/gds/reference.gds
 layout: $(PYTHON)
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/reference.py
 
 # doc/core_layout.png, committed as a generated file
 layout-plot: layout

@@ -85,20 +85,4 @@ xdecap_n nmos_gate vss cap_cmim w=20u l=20u   ; 0.6 pF
 xdecap_bleed bias_bleed vdd cap_cmim w=20u l=20u   ; 0.6 pF, 110 ohm at the LO against the filter's 1 kohm
 xdecap_on on vss cap_cmim w=10u l=10u   ; 0.15 pF
 xdecap_off off vdd cap_cmim w=26u l=26u   ; 1 pF against the pass gates' overlap
-
-* WIRE LOADS
-cwire_pmos_gate pmos_gate vss 8f
-cwire_nmos_gate nmos_gate vss 8f
-cwire_degeneration degeneration vss 3f
-cwire_startup_gate startup_gate vss 2f
-cwire_bias_gm bias_gm vss 5f
-cwire_bias_lo bias_lo vss 5f
-cwire_bias_bleed bias_bleed vss 5f
-cwire_bias_follower bias_follower vss 5f
-cwire_off off vss 10f
-cwire_on on vss 5f
-cwire_quad_bias quad_bias vss 3f
-cwire_lo_gate_bias lo_gate_bias vss 3f
-cwire_bleeder_bias bleeder_bias vss 3f
-cwire_bleed_gate_bias bleed_gate_bias vss 3f
 .ends reference

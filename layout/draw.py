@@ -144,6 +144,11 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
     row.add(gdstk.Reference(cell, (snap(dx), 0)))
     height = ay1 - ay0
     strips = [b for b in boxes(cell, METAL1) if abs((b[3] - b[1]) - height) < 1e-3]
+    strip_bottom = 0
+    if not strips:
+        # A finger under 0.3 um gets dogbone contact pads, whose Metal1 stops short of the pad's edges.
+        strips = [b for b in boxes(cell, METAL1) if height - 0.05 < b[3] - b[1] <= height]
+        strip_bottom = min((b[1] for b in strips), default=0)
     gates = [b for b in boxes(cell, GATPOLY) if b[1] < ay0 and b[3] > ay1]
     if len(strips) != len(gates) + 1:
         raise LayoutError(f"{cell.name}: {len(strips)} strips for {len(gates)} gates")
@@ -152,8 +157,11 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
     top = ay1
 
     # gate bar
+    # Over an active area under 0.36 um the gate bar is lifted, to keep its strap clear of the drain's Metal2.
+    if height < 0.36:
+        top += 0.05
     poly0, poly1 = gates[0][0] - 0.10, gates[-1][1] + 0.10
-    rect(row, GATPOLY, poly0, top + 0.10, poly1, top + 0.50)
+    rect(row, GATPOLY, poly0, ay1 + 0.10, poly1, top + 0.50)
     for g0, g1 in gates:
         square(row, CONT, (g0 + g1) / 2, top + 0.30, 0.16)
     terminals = []
@@ -172,7 +180,7 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
 
     # source bar below the active area
     for s0, s1 in source:
-        rect(row, METAL1, s0, -0.30, s1, 0)
+        rect(row, METAL1, s0, -0.30, s1, strip_bottom)
     bar0, bar1 = source[0][0], source[-1][1]
     if bar1 - bar0 < 0.6:
         bar0, bar1 = (bar0 + bar1) / 2 - 0.3, (bar0 + bar1) / 2 + 0.3
@@ -185,6 +193,15 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
         centre = (s0 + s1) / 2
         rect(row, METAL1, centre - 0.105, middle - 0.145, centre + 0.105, middle + 0.145)
         square(row, VIA1, centre, middle, VIA)
+
+        # The pad of a short strip is widened away from the gate to the Metal1 minimum area.
+        if height < 0.45:
+            if (s0, s1) == strips[-1]:
+                rect(row, METAL1, centre - 0.105, middle - 0.145, centre + 0.215, middle + 0.145)
+            elif (s0, s1) == strips[0]:
+                rect(row, METAL1, centre - 0.215, middle - 0.145, centre + 0.105, middle + 0.145)
+            else:
+                raise LayoutError(f"{cell.name}: an inner drain strip under 0.45 um is under the Metal1 minimum area")
     bar0 = min((drain[0][0] + drain[0][1]) / 2 - 0.15, poly0 - wing)
     bar1 = max((drain[-1][0] + drain[-1][1]) / 2 + 0.15, poly1 + wing)
     rect(row, METAL2, bar0, middle - 0.15, bar1, middle + 0.15)
@@ -210,7 +227,7 @@ def draw_piece(row, devices, pattern, x, kind, tap_net, dummy):
             wing = 1.0 if len(pattern) == 1 else 0.0
             found, span, strips = draw_mos(row, cell, x, nets, item["inner"], wing=wing)
             terminals += found
-            units.append(("device", span, strips, finger, nets))
+            units.append(("device", span, strips, drawn_height(cell, finger), nets))
         x = span[1] + UNIT_GAP + 0.10
     x0 = min(unit[1][0] for unit in units)
     x1 = max(unit[1][1] for unit in units)
@@ -410,3 +427,38 @@ def label(cell, pin_layer, text_layer, net, x0, y0, x1, y1):
     """A port: its pin shape over the strap and its text at the centre."""
     rect(cell, pin_layer, x0, y0, x1, y1)
     cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text_layer[0], texttype=text_layer[1]))
+
+
+# NARROW FINGERS AND ROWS OF GIVEN PIECES
+def drawn_height(cell, finger):
+    """Height of a unit's active area: the finger width, or the dogbone pads of a narrow finger."""
+    ax0, ay0, ax1, ay1 = extent(cell, ACTIV)
+    return ay1 - ay0 if ay1 - ay0 > finger + 0.01 else finger
+
+
+def draw_pieces(library, devices, name, pieces):
+    """One row cell of pieces laid left to right as given; returns the cell centred on the axis,
+    its terminals and its height. A MOS piece is a dict with kind, entries (for draw_piece), tap
+    and dummy; a passive piece has kind and item."""
+    row = library.new_cell(name)
+    terminals, x, previous = [], 0.0, None
+    for piece in pieces:
+        kind = piece["kind"]
+        if previous is not None:
+            x += max(GROUP_GAP[kind], GROUP_GAP[previous])
+        if kind in ("nmos", "pmos"):
+            found, x = draw_piece(row, devices, piece["entries"], x, kind, piece["tap"], piece["dummy"])
+        else:
+            draw = draw_resistor if kind == "rsil" else draw_capacitor
+            found, x = draw(row, devices, piece["item"], x)
+        terminals += found
+        previous = kind
+
+    (x0, y0), (x1, y1) = row.bounding_box()
+    shift = snap(-(x0 + x1) / 2)
+    centred = library.new_cell(f"{name}_row")
+    centred.add(gdstk.Reference(row, (shift, 0)))
+    for terminal in terminals:
+        terminal.low += shift
+        terminal.high += shift
+    return centred, terminals, (y0, y1)
