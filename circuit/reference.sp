@@ -29,7 +29,7 @@ xout_bleed bias_bleed nmos_gate vss vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p a
 
 * ENABLE
 * A floating en pin reads as off.
-xen_pull en vdd vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.8 uA from the en driver at typical, 0.4 to 1.0 uA at the three corners from -40 to 105 C
+xen_pull en vdd vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u   ; 0.8 uA from the en driver at typical, 0.4 to 1.0 uA at the three corners from -40 to 105 C
 * The LO ripples the on and off lines through the pass gates' overlap, and a line driven to a
 * rail with any ripple goes past it. The long device between the lines draws 0.1 to 0.2 uA
 * through whichever inverter halves conduct, so each line rests inside its rail in both states:
@@ -41,7 +41,7 @@ xoff_p off en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xoff_n off en vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 22 kohm, about 0.1 us into the off line's 1 pF at wake-up
 xon_p on off vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; on = buffered en, 4.8 mV under vdd at typical
 xon_n on off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xline_offset on vdd off vss sg13_lv_nmos w=0.15u l=200u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.12 uA at typical, on above off in on and below it in off
+xline_offset on vdd off vss sg13_lv_nmos w=0.15u l=200u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u   ; 0.12 uA at typical, on above off in on and below it in off
 
 * OFF PARKS
 xpark_pmos_gate pmos_gate on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; core PMOS gates to vdd
@@ -54,7 +54,7 @@ xpark_follower bias_follower off vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p 
 * put on cascode_gate stays under the supply. Both vdd/2 diode pairs and a long sink draw their
 * current through the park, which sets the drop, and the replica's leakage adds to it at fast_hot.
 xpark_bleed bias_bleed on vdd vdd sg13_lv_pmos w=1.5u l=2.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; 16 kohm, five times the first park, so the splitters turn off about as fast as the transconductor on entering off
-xpark_bleed_sink vss vss bias_bleed vdd sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.15 to 0.2 uA in off, keeps the drop at slow_cold against the stronger park
+xpark_bleed_sink vss vss bias_bleed vdd sg13_lv_pmos w=0.15u l=30u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u   ; 0.15 to 0.2 uA in off, keeps the drop at slow_cold against the stronger park
 
 * QUAD COUPLER BIAS
 * In off the quad's replica is parked at vss, so the pass gate cuts the couplers' bias from it and two
@@ -63,8 +63,8 @@ xpark_bleed_sink vss vss bias_bleed vdd sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051
 * well under 1 mV through the pass gate and the replica's 1 kohm filter.
 xquad_pass_n lo_gate_bias on quad_bias vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; no DC in on, LO currents of the p and n couplers cancel
 xquad_pass_p lo_gate_bias off quad_bias vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; 1.0 kohm with the NMOS at typical, 2.4 kohm at slow_cold, where the NMOS is near its threshold
-xhalf_top lo_gate_bias lo_gate_bias bias_bleed vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
-xhalf_bottom vss vss lo_gate_bias lo_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; own well on its source
+xhalf_top lo_gate_bias lo_gate_bias bias_bleed vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u   ; 30 nA at typical
+xhalf_bottom vss vss lo_gate_bias lo_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u   ; own well on its source
 
 * BLEEDER COUPLER BIAS
 * In off the bleeder's replica holds its gate line at vdd. The pass gate cuts the couplers' bias
@@ -72,8 +72,8 @@ xhalf_bottom vss vss lo_gate_bias lo_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 a
 * and bleed at vdd instead of pumping them at each LO trough, while the splitters stay off.
 xbleed_pass_n bleed_gate_bias on bleeder_bias vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; no DC in on, LO currents of the p and n couplers cancel
 xbleed_pass_p bleed_gate_bias off bleeder_bias vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; the conducting half, the bias sits 0.7 to 0.9 V, where the NMOS is near its threshold
-xbleed_half_top bleed_gate_bias bleed_gate_bias bias_bleed vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 30 nA at typical
-xbleed_half_bottom vss vss bleed_gate_bias bleed_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; own well on its source
+xbleed_half_top bleed_gate_bias bleed_gate_bias bias_bleed vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u   ; 30 nA at typical
+xbleed_half_bottom vss vss bleed_gate_bias bleed_gate_bias sg13_lv_pmos w=0.15u l=20u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u   ; own well on its source
 
 * GATE LINE DECOUPLING
 xdecap_p pmos_gate vdd cap_cmim w=20u l=20u   ; 0.6 pF

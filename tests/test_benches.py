@@ -197,6 +197,91 @@ def test_startup_post_exit_codes(tmp_path):
     assert broken.returncode == 1 and broken.stdout == ""
 
 
+# REFERENCE_STARTUP
+REFERENCE_OUTPUTS = {"supply": 240e-6, "gm": 84e-6, "lo": 39e-6, "follower": 55e-6, "bleed": 40e-6}
+
+
+def write_reference_startup(folder, final=None, tau=0.5e-6, ramp=1e-6, stop=11e-6, run_stop=None, drift=0.0):
+    """Operating point and run of the reference bench; each current rises from zero after the supply's 95%."""
+    final = dict(REFERENCE_OUTPUTS, **(final or {}))
+    np.savetxt(folder / "reference_startup_op.txt", [sum(([0, value] for value in [*REFERENCE_OUTPUTS.values(), stop]), [])])
+    time = np.linspace(0, run_stop or stop, 20001)
+    supply = np.clip(time / ramp, 0, 1) * 1.2
+    rise = 1 - np.exp(-np.clip(time - 0.95 * ramp, 0, None) / tau)
+    columns = [final[name] * rise * (1 + drift * time / stop) for name in REFERENCE_OUTPUTS]
+    write_table(folder / "reference_startup.txt", time, supply, *columns)
+
+
+def test_reference_startup_settle_of_known_exponential(tmp_path):
+    bench = load("reference_startup")
+    write_reference_startup(tmp_path)
+    record, settle, reason = bench.evaluate(tmp_path, 1.2)
+    assert reason is None
+    assert settle == pytest.approx(0.5 * np.log(50), rel=0.01)
+    assert record["supply_op_ua"] == pytest.approx(240.0)
+    assert record["bleed_final_ua"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_reference_startup_settle_follows_the_time_constant(tmp_path):
+    bench = load("reference_startup")
+    write_reference_startup(tmp_path, tau=1e-6)
+    assert bench.evaluate(tmp_path, 1.2)[1] == pytest.approx(np.log(50), rel=0.01)
+
+
+def test_reference_startup_refuses_reference_resting_at_zero(tmp_path):
+    bench = load("reference_startup")
+    write_reference_startup(tmp_path, final={name: 1e-6 for name in REFERENCE_OUTPUTS})
+    record, settle, reason = bench.evaluate(tmp_path, 1.2)
+    assert settle is None and "supply" in reason
+    assert record["supply_final_ua"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("output", ["gm", "lo", "follower", "bleed"])
+def test_reference_startup_refuses_an_output_off_its_operating_point(tmp_path, output):
+    bench = load("reference_startup")
+    write_reference_startup(tmp_path, final={output: 0.9 * REFERENCE_OUTPUTS[output]})
+    settle, reason = bench.evaluate(tmp_path, 1.2)[1:]
+    assert settle is None and f"final {output} current" in reason
+
+
+def test_reference_startup_refuses_an_output_of_the_wrong_sign(tmp_path):
+    bench = load("reference_startup")
+    write_reference_startup(tmp_path, final={"bleed": -40e-6})
+    assert bench.evaluate(tmp_path, 1.2)[1] is None
+
+
+def test_reference_startup_refuses_truncated_run(tmp_path):
+    bench = load("reference_startup")
+    write_reference_startup(tmp_path, run_stop=8e-6)
+    settle, reason = bench.evaluate(tmp_path, 1.2)[1:]
+    assert settle is None and "stop time" in reason
+
+
+def test_reference_startup_refuses_unsettled_supply(tmp_path):
+    bench = load("reference_startup")
+    write_reference_startup(tmp_path, drift=0.2)
+    settle, reason = bench.evaluate(tmp_path, 1.2)[1:]
+    assert settle is None and "1%" in reason
+
+
+def test_reference_startup_post_prints_record_and_figure_or_fails(tmp_path):
+    script = ROOT / "benches" / "reference_startup.py"
+    write_reference_startup(tmp_path)
+    met = subprocess.run([sys.executable, script, str(tmp_path), "1.2"], capture_output=True, text=True)
+    printed = dict(line.split(" = ") for line in met.stdout.splitlines())
+    assert met.returncode == 0 and float(printed["settle_us"]) == pytest.approx(1.956, abs=0.01)
+    write_reference_startup(tmp_path, final={"gm": 0.0})
+    missed = subprocess.run([sys.executable, script, str(tmp_path), "1.2"], capture_output=True, text=True)
+    assert missed.returncode == 0 and "settle_us" not in missed.stdout and "gm_final_ua = 0.0000" in missed.stdout
+    (tmp_path / "reference_startup_op.txt").write_text("0 nan\n")
+    broken = subprocess.run([sys.executable, script, str(tmp_path), "1.2"], capture_output=True, text=True)
+    assert broken.returncode == 1 and broken.stdout == ""
+    write_reference_startup(tmp_path)
+    (tmp_path / "reference_startup.txt").unlink()
+    missing = subprocess.run([sys.executable, script, str(tmp_path), "1.2"], capture_output=True, text=True)
+    assert missing.returncode == 1 and missing.stdout == ""
+
+
 # BIAS_STEP
 def write_bias_step(path, level, amplitude, stop=120e-9):
     time = uneven_time(stop, 80000)
