@@ -1,5 +1,4 @@
 * reference_startup: the reference alone from a supply ramp of ramp_us, each output into a copy of its replica
-.param ramp_us=1
 .csparam ramp_us={ramp_us}
 .csparam vdd={vdd}
 .option method=gear reltol=1e-4
