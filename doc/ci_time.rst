@@ -155,6 +155,18 @@ for the faults. The "after" column is left for the changes that follow.
      - none before
      - none before
      - 4.35 / 5.27 / 4.35, the LO-running session up to 5.2 minutes, 123 MB
+   * - reference_startup (signoff/reference.toml, new)
+     - 4
+     - none before
+     - none before
+     - none before
+     - 0.21 / 0.21 / 0.21, sessions 0.5 to 0.7 s (1 us ramp) and 1.6 to 1.7 s (100 us ramp), 22 MB
+   * - fault startup_zero_current (reference_startup, new)
+     - 4
+     - none before
+     - none before
+     - none before
+     - 0.25 / 0.23 / 0.21, with make layout and LVS in the copy
 
 The model's sessions, in minutes from deck to log with CPU minutes in parentheses, and the
 bleeder fault's rerun at slow_cold beside them:
@@ -246,6 +258,15 @@ each with the run that shows what it moved:
 - New in this run: the entry bench (one LO-running session of 307 ns and two LO-at-rest
   sessions a corner, for terminal_voltage_entry and off_entry), and the -18 dBm session of
   mixer_tran saves every device node from 99 ns on (62 MB instead of 37 MB at typical).
+- New with the drawn reference: signoff/reference.toml, whose row runs reference_startup on the
+  extracted reference at -40 and 105 C with 1 and 100 us ramps, and whose start-up fault reruns
+  that row. Its rows in the table are the user plus system time of ``/usr/bin/time signoff sim
+  signoff/reference.toml reference_startup --corner C --at temp=T --at ramp_us=R`` at commit
+  b603bee, summed over the four cases (the fault's in a copy of the tree with its patch applied
+  and ``make layout`` run). The session times are ngspice alone, rerun on the decks that signoff
+  wrote. The whole ``signoff run signoff/reference.toml -j 2`` (DRC, LVS, the row at three
+  corners and the fault) took 47.5 CPU seconds and 26 s of wall time at commit ac8696f with the
+  bench of 78f2025. These are not in the totals below.
 
 We did not change the phase count or the frozen-phase DC sweep, because the frozen sessions are
 no longer on the critical path.

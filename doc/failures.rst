@@ -501,3 +501,52 @@ Attempt 3, a faster park of bias_bleed
    line overshoots vdd by 1.2 mV while it rises. Both are transients of lines that a park
    device drives to a rail. terminal_voltage_entry stays unmet after three attempts, with the
    figures of attempt 3.
+
+Drawing the reference
+---------------------
+
+Failures met while drawing the reference (layout/reference.py) and bringing up its row,
+reference_startup. DRC and LVS verdicts are from ``signoff run signoff/reference.toml --only
+drc,lvs`` on the tree before commit ac8696f, the figures from ``signoff sim
+signoff/reference.toml reference_startup`` at commit ac8696f and later.
+
+Narrow fingers not found in their PCells
+   The kit's PCell draws a 0.15 um finger with dogbone contact pads: the active area is 0.3 um
+   tall at the ends and its Metal1 strips stop 0.02 um short of the pads' edges. The helpers
+   looked for strips exactly as tall as the active area and found none, so none of the seven
+   0.15 um devices (xen_pull, xline_offset, xpark_bleed_sink and the four half-supply diodes)
+   could be drawn. draw_mos now takes the shorter strips when no full-height strip exists,
+   which leaves every other device and the core's GDS unchanged. The extraction gives these
+   devices w = 0.15 um and the junctions of their pads (as and ad 0.1005 um2, ps and pd
+   1.34 um), which circuit/reference.sp now states in place of the 0.051 um2 and 0.98 um of a
+   plain 0.15 um finger.
+
+No room for two straps of a one-finger unit
+   The 0.5 um one-finger units of xcore_pd and xcore_pm have gate and drain straps within
+   0.44 um of each other when each sits at the centre of its span, under the 0.56 um pitch, and
+   the script stopped with "no room for the strap of nmos_gate". A stub that finds no room now
+   moves one stub in its way to another free x of that stub's own span (layout/channels.py).
+
+Narrow sources open, Metal1 notch
+   LVS found the sources of the seven 0.15 um devices open (24 nets in the layout against 17),
+   and DRC a 0.02 um Metal1 notch (M1.b) under each, because the source bar stopped at the
+   active edge while the strip starts 0.02 um above it. The source bar now reaches the strip.
+
+Drain pads under the Metal1 minimum area
+   The Metal1 pad of a drain strip under a via is 0.21 x 0.29 um, 0.061 um2 where the strip
+   adds nothing (0.15 um fingers) or little (0.3 um), against 0.09 um2 (M1.d, 16 places). A drain
+   pad on an active area under 0.45 um is now 0.32 um wide, widened away from its gate.
+
+Gate strap over the drain bar of a short unit
+   On a 0.3 um active area the gate strap starts 0.18 um above the drain's Metal2 bar, against
+   0.21 um (M2.b, 4 places). The gate bar of a unit under 0.36 um is lifted by 0.05 um.
+
+Extracted currents 4% under the schematic's (open)
+   The drawn xcore_r is 16 rsil segments of 36.25 um in series, the PCell's folding at most
+   45 um a segment on the 10 nm grid. Each of the 15 extra joints adds the model's end
+   resistance, so the drawn resistor is 8.096 kohm against 7.826 kohm for one 580 um body
+   (.op of both at typical, 27 C), and the supply current of reference_startup's operating point
+   falls from 246.8 to 236.9 uA at typical and -40 C, bias_gm from 86.2 to 82.6 uA. No DRC or
+   LVS rule forces a change, so xcore_r keeps its size and the row is judged on the drawn
+   currents. A body of about 560 um (16 segments of 35 um) would restore the schematic's resistance
+   at 27 C, if the mixer's rows on the drawn reference need the schematic's currents.
