@@ -265,8 +265,8 @@ each with the run that shows what it moved:
   b603bee, summed over the four cases (the fault's in a copy of the tree with its patch applied
   and ``make layout`` run). The session times are ngspice alone, rerun on the decks that signoff
   wrote. The whole ``signoff run signoff/reference.toml -j 2`` (DRC, LVS, the row at three
-  corners and the fault) took 47.5 CPU seconds and 26 s of wall time at commit ac8696f with the
-  bench of 78f2025. These are not in the totals below.
+  corners and the fault) took 62.1 CPU seconds and 34 s of wall time at commit d8612ab. These
+  are not in the totals below.
 
 We did not change the phase count or the frozen-phase DC sweep, because the frozen sessions are
 no longer on the critical path.
