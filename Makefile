@@ -49,10 +49,11 @@ findings: $(PYTHON)
 headroom: $(PYTHON)
 	$(PYTHON) tools/sim.py benches/headroom_op.sp --corner slow_cold
 
-# drawn blocks: build/gds/core.gds, build/gds/load_buffer.gds
+# drawn blocks: build/gds/core.gds, build/gds/load_buffer.gds, build/gds/reference.gds
 layout: $(PYTHON)
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/load_buffer.py
+	$(PYTHON) layout/reference.py
 
 # doc/core_layout.png, committed as a generated file
 layout-plot: layout

@@ -146,6 +146,11 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
     row.add(gdstk.Reference(cell, (snap(dx), 0)))
     height = ay1 - ay0
     strips = [b for b in boxes(cell, METAL1) if abs((b[3] - b[1]) - height) < 1e-3]
+    strip_bottom = 0
+    if not strips:
+        # A finger under 0.3 um gets dogbone contact pads, whose Metal1 stops short of the pad's edges.
+        strips = [b for b in boxes(cell, METAL1) if height - 0.05 < b[3] - b[1] <= height]
+        strip_bottom = min((b[1] for b in strips), default=0)
     gates = [b for b in boxes(cell, GATPOLY) if b[1] < ay0 and b[3] > ay1]
     if len(strips) != len(gates) + 1:
         raise LayoutError(f"{cell.name}: {len(strips)} strips for {len(gates)} gates")
@@ -154,8 +159,11 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
     top = ay1
 
     # gate bar
+    # Over an active area under 0.36 um the gate bar is lifted, to keep its strap clear of the drain's Metal2.
+    if height < 0.36:
+        top += 0.05
     poly0, poly1 = gates[0][0] - 0.10, gates[-1][1] + 0.10
-    rect(row, GATPOLY, poly0, top + 0.10, poly1, top + 0.50)
+    rect(row, GATPOLY, poly0, ay1 + 0.10, poly1, top + 0.50)
     for g0, g1 in gates:
         square(row, CONT, (g0 + g1) / 2, top + 0.30, 0.16)
     terminals = []
@@ -174,7 +182,7 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
 
     # source bar below the active area
     for s0, s1 in source:
-        rect(row, METAL1, s0, -0.30, s1, 0)
+        rect(row, METAL1, s0, -0.30, s1, strip_bottom)
     bar0, bar1 = source[0][0], source[-1][1]
     if bar1 - bar0 < 0.6:
         bar0, bar1 = (bar0 + bar1) / 2 - 0.3, (bar0 + bar1) / 2 + 0.3
@@ -187,6 +195,15 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
         centre = (s0 + s1) / 2
         rect(row, METAL1, centre - 0.105, middle - 0.145, centre + 0.105, middle + 0.145)
         square(row, VIA1, centre, middle, VIA)
+
+        # The pad of a short strip is widened away from the gate to the Metal1 minimum area.
+        if height < 0.45:
+            if (s0, s1) == strips[-1]:
+                rect(row, METAL1, centre - 0.105, middle - 0.145, centre + 0.215, middle + 0.145)
+            elif (s0, s1) == strips[0]:
+                rect(row, METAL1, centre - 0.215, middle - 0.145, centre + 0.105, middle + 0.145)
+            else:
+                raise LayoutError(f"{cell.name}: an inner drain strip under 0.45 um is under the Metal1 minimum area")
     bar0 = min((drain[0][0] + drain[0][1]) / 2 - 0.15, poly0 - wing)
     bar1 = max((drain[-1][0] + drain[-1][1]) / 2 + 0.15, poly1 + wing)
     rect(row, METAL2, bar0, middle - 0.15, bar1, middle + 0.15)
@@ -212,7 +229,7 @@ def draw_piece(row, devices, pattern, x, kind, tap_net, dummy):
             wing = 1.0 if len(pattern) == 1 else 0.0
             found, span, strips = draw_mos(row, cell, x, nets, item["inner"], wing=wing)
             terminals += found
-            units.append(("device", span, strips, finger, nets))
+            units.append(("device", span, strips, drawn_height(cell, finger), nets))
         x = span[1] + UNIT_GAP + 0.10
     x0 = min(unit[1][0] for unit in units)
     x1 = max(unit[1][1] for unit in units)
@@ -422,28 +439,53 @@ STUB_PITCH = 4.0        # a wide net gets one stub for every this much of a term
 VIA_PITCH = 0.50        # Via1 to Via4: 0.19 um square, 0.29 um apart in arrays over 3 x 3 (V3.b1)
 
 
+def candidates(stub):
+    """x positions inside a stub's span on the grid, nearest its centre first."""
+    terminal = stub["terminal"]
+    low, high = snap(terminal.low), snap(terminal.high)
+    if high < low:
+        high = low = snap((terminal.low + terminal.high) / 2)
+    centre = snap((low + high) / 2)
+    steps = int(round((high - low) / GRID)) + 1
+    return sorted((snap(low + index * GRID) for index in range(steps)), key=lambda c: abs(c - centre))
+
+
+def clear(stub, x, placed):
+    """Whether a stub at x keeps its spacing to every placed stub (two of one net may share an x)."""
+    return all(abs(other["x"] - x) >= STRAP + M2_SPACE
+               or (other["net"] == stub["net"] and other["x"] == x)
+               or other["y1"] + M2_SPACE <= stub["y0"] or stub["y1"] + M2_SPACE <= other["y0"]
+               for other in placed if other is not stub)
+
+
 def choose_x(stubs):
-    """Pick each stub's x inside its span; stubs keep their spacing unless two of one net share an x."""
+    """Pick each stub's x inside its span; stubs keep their spacing unless two of one net share an x.
+
+    Narrow spans go first, each at the free x nearest its centre. Where a stub finds no room,
+    one stub in its way moves to another free x of its own span.
+    """
     placed = []
     for stub in sorted(stubs, key=lambda item: item["terminal"].high - item["terminal"].low):
-        terminal = stub["terminal"]
-        low, high = snap(terminal.low), snap(terminal.high)
-        if high < low:
-            high = low = snap((terminal.low + terminal.high) / 2)
-        centre = snap((low + high) / 2)
-        steps = int(round((high - low) / GRID)) + 1
-        candidates = sorted((snap(low + index * GRID) for index in range(steps)), key=lambda c: abs(c - centre))
-        for x in candidates:
-            clear = all(abs(other["x"] - x) >= STRAP + M2_SPACE
-                        or (other["net"] == stub["net"] and other["x"] == x)
-                        or other["y1"] + M2_SPACE <= stub["y0"] or stub["y1"] + M2_SPACE <= other["y0"]
-                        for other in placed)
-            if clear:
+        options = candidates(stub)
+        found = next((x for x in options if clear(stub, x, placed)), None)
+        if found is None:
+            for x in options:
+                blocking = [other for other in placed if not clear(stub, x, [other])]
+                if len(blocking) != 1:
+                    continue
+                other, old = blocking[0], blocking[0]["x"]
                 stub["x"] = x
-                placed.append(stub)
-                break
-        else:
+                move = next((new for new in candidates(other)
+                             if clear(other, new, placed + [stub])), None)
+                if move is not None:
+                    other["x"], found = move, x
+                    break
+                other["x"] = old
+        if found is None:
+            low, high = snap(stub["terminal"].low), snap(stub["terminal"].high)
             raise LayoutError(f"no room for the strap of {stub['net']} between {low} and {high}")
+        stub["x"] = found
+        placed.append(stub)
     return placed
 
 
@@ -602,3 +644,38 @@ def run_script(cell, draw_cell, circuit, description):
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{cell}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {args.gds}")
     return 0
+
+
+# NARROW FINGERS AND ROWS OF GIVEN PIECES
+def drawn_height(cell, finger):
+    """Height of a unit's active area: the finger width, or the dogbone pads of a narrow finger."""
+    ax0, ay0, ax1, ay1 = extent(cell, ACTIV)
+    return ay1 - ay0 if ay1 - ay0 > finger + 0.01 else finger
+
+
+def draw_pieces(library, devices, name, pieces):
+    """One row cell of pieces laid left to right as given; returns the cell centred on the axis,
+    its terminals and its height. A MOS piece is a dict with kind, entries (for draw_piece), tap
+    and dummy; a passive piece has kind and item."""
+    row = library.new_cell(name)
+    terminals, x, previous = [], 0.0, None
+    for piece in pieces:
+        kind = piece["kind"]
+        if previous is not None:
+            x += max(GROUP_GAP[kind], GROUP_GAP[previous])
+        if kind in ("nmos", "pmos"):
+            found, x = draw_piece(row, devices, piece["entries"], x, kind, piece["tap"], piece["dummy"])
+        else:
+            draw = draw_resistor if kind == "rsil" else draw_capacitor
+            found, x = draw(row, devices, piece["item"], x)
+        terminals += found
+        previous = kind
+
+    (x0, y0), (x1, y1) = row.bounding_box()
+    shift = snap(-(x0 + x1) / 2)
+    centred = library.new_cell(f"{name}_row")
+    centred.add(gdstk.Reference(row, (shift, 0)))
+    for terminal in terminals:
+        terminal.low += shift
+        terminal.high += shift
+    return centred, terminals, (y0, y1)
