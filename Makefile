@@ -49,13 +49,16 @@ findings: $(PYTHON)
 headroom: $(PYTHON)
 	$(PYTHON) tools/sim.py benches/headroom_op.sp --corner slow_cold
 
-# drawn core: build/gds/core.gds
+# drawn blocks in build/gds, then the whole mixer and its LEF abstract (build/lef)
 layout: $(PYTHON)
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/mixer.py
+	$(PYTHON) layout/lef.py
 
-# doc/core_layout.png, committed as a generated file
+# doc/core_layout.png and doc/mixer_layout.png, committed as generated files
 layout-plot: layout
 	$(PYTHON) tools/plot_layout.py build/gds/core.gds doc/core_layout.png
+	$(PYTHON) tools/plot_layout.py build/gds/allquiet_mixer.gds doc/mixer_layout.png --title "Whole mixer" --width 640
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the supply and temperature ranges,

@@ -22,18 +22,4 @@ xload vdd out_p out_n if_p if_n bias_follower off vss load_buffer
 xreference vdd vss en bias_gm bias_lo bias_bleed bias_follower off quad_bias lo_gate_bias
 + bleeder_bias bleed_gate_bias reference
 
-* WIRE LOADS
-cwire_rf_p rf_p vss 20f
-cwire_rf_n rf_n vss 20f
-cwire_lo_p lo_p vss 30f
-cwire_lo_n lo_n vss 30f
-cwire_out_p out_p vss 15f
-cwire_out_n out_n vss 15f
-cwire_if_p if_p vss 20f
-cwire_if_n if_n vss 20f
-cwire_off off vss 15f
-cwire_quad_bias quad_bias vss 10f
-cwire_lo_gate_bias lo_gate_bias vss 10f
-cwire_bleeder_bias bleeder_bias vss 10f
-cwire_bleed_gate_bias bleed_gate_bias vss 10f
 .ends allquiet_mixer

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot a GDS cell with the kit's layer colours and a caption; writes doc/core_layout.png."""
+"""Plot a GDS cell with the kit's layer colours and a caption (doc/core_layout.png, doc/mixer_layout.png)."""
 import argparse
 import os
 import pathlib
@@ -29,7 +29,7 @@ def render(gds, png, width):
     view.save_image(str(png), width, height)
 
 
-def caption(gds, png, output):
+def caption(gds, png, output, title):
     """Title, scale and the command that made the plot (runs under the project's venv)."""
     import matplotlib
     matplotlib.use("Agg")
@@ -44,7 +44,7 @@ def caption(gds, png, output):
     figure, axes = plt.subplots(figsize=(height * image.shape[1] / image.shape[0] + 0.4, height + 0.6), dpi=100)
     axes.imshow(image, extent=(0, image.shape[1], 0, image.shape[0]), interpolation="antialiased")
     axes.set_axis_off()
-    axes.set_title(f"Drawn core ({top.name}), {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=10)
+    axes.set_title(f"{title} ({top.name}), {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=10)
     figure.text(0.5, 0.015, f"{gds.relative_to(ROOT) if gds.is_relative_to(ROOT) else gds}, made by '{COMMAND}'",
                 ha="center", fontsize=7)
     figure.subplots_adjust(left=0.02, right=0.98, top=0.95, bottom=0.04)
@@ -57,6 +57,7 @@ def main():
     parser.add_argument("output", type=pathlib.Path)
     parser.add_argument("--render", action="store_true", help="only the KLayout view, under $PYTHON_EXE")
     parser.add_argument("--width", type=int, default=520, help="pixels of the KLayout view")
+    parser.add_argument("--title", default="Drawn core")
     args = parser.parse_args()
     if args.render:
         render(args.gds, args.output, args.width)
@@ -73,7 +74,7 @@ def main():
         if result.returncode or not raw.exists():
             print(f"plot_layout.py: KLayout view failed:\n{result.stdout}{result.stderr}", file=sys.stderr)
             return 1
-        caption(args.gds.resolve(), raw, args.output)
+        caption(args.gds.resolve(), raw, args.output, args.title)
     print(f"{args.output}: {args.output.stat().st_size // 1024} kB")
     return 0
 

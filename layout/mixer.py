@@ -1,0 +1,437 @@
+#!/usr/bin/env python3
+"""Draw the whole mixer allquiet_mixer of circuit/mixer.sp and write build/gds/allquiet_mixer.gds."""
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from blocks import Block  # noqa: E402
+from draw import (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4,  # noqa: E402
+                  ROOT, Devices, draw_capacitor, draw_resistor, label, rect, snap, square)
+from netlist import LayoutError, device, logical_lines, subcircuits  # noqa: E402
+
+TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
+TOPMETAL2_PIN, TOPMETAL2_TEXT = (134, 2), (134, 25)
+BLOCKS = ["core", "load_buffer", "reference"]
+
+# PLACEMENT
+# The core sits on the axis (x = 0 of its own frame) at the bottom, the load and buffer above
+# it and the reference above that, each centred on the axis. The couplers stand in two
+# columns beside the core, p on the left and n mirrored on the right: the RF coupler level
+# with the core's gate ports, a vss shield, then the quad and bleeder couplers.
+BLOCK_GAP = 6.0
+COUPLERS = {
+    # instance: (column, bottom of the coupler's wires, um above the core's frame origin)
+    "xrf_p": ("left", None), "xrf_n": ("right", None),
+    "xquad_p": ("left", 90.0), "xquad_n": ("right", 90.0),
+    "xbleed_p": ("left", 148.0), "xbleed_n": ("right", 148.0),
+}
+SHIELD = (84.0, 88.0)   # vss band across each column between the RF and the LO couplers
+
+# LANES
+# Vertical Metal4 lanes beside the core, from the core outwards; the right column mirrors the
+# left one. A net of the core leaves its Metal3 track straight to its lane.
+LANES = {
+    "left": ["gate_p", "bleed_gate_p", "quad_gate_p", "gm_gate_bias", "lo_gate_bias", "bleed_gate_bias",
+             "out_p", "bias_gm", "bias_lo", "bias_follower", "off", "vss"],
+    "right": ["gate_n", "bleed_gate_n", "quad_gate_n", "gm_gate_bias", "lo_gate_bias", "bleed_gate_bias",
+              "out_n", "bias_bleed", "quad_bias", "bleeder_bias"],
+}
+# side by which each block port leaves its block, by the mixer's net; "both" for a net that
+# both columns need
+EXITS = {
+    "core": {"gate_p": "left", "bleed_gate_p": "left", "quad_gate_p": "left", "out_p": "left",
+             "bias_gm": "left", "bias_lo": "left", "gm_gate_bias": "both",
+             "gate_n": "right", "bleed_gate_n": "right", "quad_gate_n": "right", "out_n": "right",
+             "bias_bleed": "right", "quad_bias": "right", "bleeder_bias": "right",
+             "vdd": "right", "vss": "both"},
+    "load_buffer": {"out_p": "left", "out_n": "right", "if_p": "left", "if_n": "left",
+                    "bias_follower": "left", "off": "left", "vdd": "right", "vss": "right"},
+    "reference": {"bias_gm": "left", "bias_lo": "left", "bias_bleed": "right", "quad_bias": "right",
+                  "bleeder_bias": "right", "lo_gate_bias": "both", "bleed_gate_bias": "both",
+                  "bias_follower": "left", "off": "left", "en": "right", "vdd": "right", "vss": "right"},
+}
+LANE_CLEAR = 2.5        # from the widest block beside the lanes to the first lane
+LANE_PITCH = 1.2
+WIRE = 0.40             # Metal3 and Metal4 signal straps
+COLUMN_GAP = 1.5        # from the last lane to the couplers' wire ends
+CAP_TO_RESISTOR = 3.0
+GATE_WIRE, BIAS_WIRE = -5.0, -6.5   # coupler's wires below its cap, in its own frame
+
+# SUPPLIES
+# Straps carry the whole supply current, 4.5 mA at typical and up to 6.8 mA at fast_hot. The
+# kit's LEF allows 2 mA/um on Metal3 to Metal5 (DCCURRENTDENSITY), so a 5 um trunk carries
+# 10 mA, and each 2 um branch 4 mA where a block draws at most 2.9 mA (load and buffer at
+# fast_hot). Via3 and Via4 carry 0.4 mA a cut, so each junction has an array of at least 12.
+TRUNK = 5.0
+BRANCH = 2.0
+CUT_PITCH = 0.48        # 0.19 um cuts at the 0.29 um spacing of a via array
+SIDE_MARGIN = 3.0
+
+# PINS
+PIN = 6.0               # TopMetal2 pad, square
+LINE = 2.0              # TopMetal1 RF and LO lines
+
+
+# NETLIST
+def parameters(text):
+    return {key.lower(): value for key, value in re.findall(r"(\w+)=(\S+)", text)}
+
+
+def mixer_netlist(folder):
+    """Instances of allquiet_mixer: name -> (cell, {port: net}, parameters), and its ports."""
+    text = (folder / "mixer.sp").read_text()
+    cells = subcircuits(text)
+    if "allquiet_mixer" not in cells:
+        raise LayoutError("circuit/mixer.sp has no .subckt allquiet_mixer")
+    ports, body = cells["allquiet_mixer"]
+    definitions = {}
+    for name in ["coupler", "core", "load_buffer", "reference"]:
+        found = subcircuits((folder / f"{name}.sp").read_text())
+        if name not in found:
+            raise LayoutError(f"circuit/{name}.sp has no .subckt {name}")
+        definitions[name] = found[name]
+    instances = {}
+    for line in body:
+        first = line.split()[0].lower()
+        if first.startswith("cwire_"):
+            raise LayoutError(f"mixer.sp still has the wire load {line.split()[0]}, which the drawn top replaces")
+        if not first.startswith("x"):
+            raise LayoutError(f"mixer.sp: {line.split()[0]} is no instance of a block")
+        instance, *nodes, cell = [token for token in line.split() if "=" not in token]
+        if cell not in definitions:
+            raise LayoutError(f"{instance}: the top draws no {cell}")
+        cell_ports = definitions[cell][0]
+        if len(nodes) != len(cell_ports):
+            raise LayoutError(f"{instance}: {len(nodes)} nodes for the {len(cell_ports)} ports of {cell}")
+        instances[instance] = (cell, dict(zip(cell_ports, nodes)), parameters(line))
+    return ports, instances
+
+
+def coupler_devices(folder, nets, given):
+    """The cap_cmim and rsil of one coupler instance, with its sizes and the mixer's nets."""
+    text = (folder / "coupler.sp").read_text()
+    header = next(line for line in logical_lines(text) if line.lower().startswith(".subckt coupler"))
+    values = parameters(header) | given
+    devices = {}
+    for line in subcircuits(text)["coupler"][1]:
+        line = re.sub(r"\{(\w+)\}", lambda match: values[match.group(1).lower()], line)
+        item = device(line)
+        item["nets"] = [nets.get(node, node) for node in item["nodes"]]
+        devices[item["kind"]] = item
+    if set(devices) != {"cmim", "rsil"}:
+        raise LayoutError("coupler.sp must hold one cap_cmim and one rsil")
+    return devices["cmim"], devices["rsil"]
+
+
+# STRAPS
+def hwire(cell, x0, x1, y, width=WIRE, layer=METAL3):
+    rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(cell, x, y0, y1, width=WIRE, layer=METAL4):
+    rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size=VIA, pitch=CUT_PITCH, margin=0.1):
+    """An array of cuts filling a box, at least one."""
+    columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch) + 1)
+    rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch) + 1)
+    left = (x0 + x1) / 2 - (columns - 1) * pitch / 2
+    bottom = (y0 + y1) / 2 - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            square(cell, layer, left + column * pitch, bottom + row * pitch, size)
+
+
+def up_to_top(cell, x, y, start):
+    """Pads and vias from metal start (3, 4 or 5) up to TopMetal1 at one point."""
+    if start <= 3:
+        square(cell, VIA3, x, y, VIA)
+        square(cell, METAL4, x, y, 0.6)
+    if start <= 4:
+        square(cell, VIA4, x, y, VIA)
+    square(cell, METAL5, x, y, 1.0)
+    square(cell, TOPVIA1, x, y, 0.42)
+    square(cell, TOPMETAL1, x, y, 2.0)
+
+
+def pin(cell, net, side, position, edge, metal_y=None):
+    """A TopMetal2 pad on an edge of the cell, joined by TopVia2 to TopMetal1 below, labelled."""
+    x0, y0, x1, y1 = edge
+    if side == "bottom":
+        box = (position - PIN / 2, y0, position + PIN / 2, y0 + PIN)
+    elif side == "top":
+        box = (position - PIN / 2, y1 - PIN, position + PIN / 2, y1)
+    elif side == "left":
+        box = (x0, position - PIN / 2, x0 + PIN, position + PIN / 2)
+    else:
+        box = (x1 - PIN, position - PIN / 2, x1, position + PIN / 2)
+    rect(cell, TOPMETAL2, *box)
+    rect(cell, TOPMETAL1, *box)
+    centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    for dx in (-1.0, 1.0):
+        square(cell, TOPVIA2, centre[0] + dx, centre[1], 0.9)
+    label(cell, TOPMETAL2_PIN, TOPMETAL2_TEXT, net, *box)
+    return centre
+
+
+# COUPLERS
+def draw_coupler(library, devices, name, capacitor, resistor):
+    """One coupler in its own cell, the cap outwards and the rsil towards the core; returns the
+    cell and its points: in (the top plate's tab), gate and bias (Metal3 wire ends)."""
+    cell = library.new_cell(f"coupler_{name}")
+    terminals, x = draw_capacitor(cell, devices, capacitor, 0.0)
+    plus, minus = terminals
+    (mx0, my0), (mx1, my1) = next(reference for reference in cell.references).cell.bounding_box()
+    shift = cell.references[0].origin[0]
+    right = mx1 + shift - 0.6      # the MIM's right edge; the Metal5 plate reaches 0.6 beyond it
+    ends, end = draw_resistor(cell, devices, resistor, x + CAP_TO_RESISTOR)
+    if ends[0].net != resistor["nets"][0] or ends[1].net != resistor["nets"][1]:
+        raise LayoutError(f"{name}: the rsil ends are not where the coupler expects them")
+    end = snap(end + 0.6)
+
+    # gate: the bottom plate's margin, down to the gate wire
+    gate_x = snap(right - 1.0)
+    square(cell, VIA4, gate_x, minus.y, VIA)
+    square(cell, METAL4, gate_x, minus.y, 0.5)
+    vwire(cell, gate_x, GATE_WIRE - 0.25, minus.y + 0.25, width=0.5)
+    square(cell, VIA3, gate_x, GATE_WIRE, VIA)
+    hwire(cell, gate_x - 0.25, end, GATE_WIRE)
+
+    # rsil ends: Metal2 down to their wires
+    for terminal, wire in zip(ends, (GATE_WIRE, BIAS_WIRE)):
+        x_end = snap((terminal.low + terminal.high) / 2)
+        square(cell, VIA1, x_end, terminal.y, VIA)
+        rect(cell, METAL2, x_end - 0.15, wire - 0.2, x_end + 0.15, terminal.y + 0.15)
+        square(cell, VIA2, x_end, wire, VIA)
+    x_bias = snap((ends[1].low + ends[1].high) / 2)
+    hwire(cell, x_bias - 0.25, end, BIAS_WIRE)
+    return cell, {"in": (plus.low, -3.10), "gate": (end, GATE_WIRE), "bias": (end, BIAS_WIRE)}
+
+
+# DRAWING
+def draw_mixer(folder, leaves, output):
+    ports, instances = mixer_netlist(folder)
+    library = gdstk.Library("allquiet_mixer", unit=1e-6, precision=1e-9)
+    devices = Devices(library, ROOT / "build" / "layout" / "devices")
+    top = library.new_cell("allquiet_mixer")
+
+    # blocks, each net of the mixer on its ports
+    blocks, origins, nets_of = {}, {}, {}
+    for instance, (cell, nets, _) in instances.items():
+        if cell in BLOCKS:
+            blocks[cell] = Block(library, leaves / f"{cell}.gds", cell)
+            nets_of[cell] = nets
+    missing = [name for name in BLOCKS if name not in blocks]
+    if missing:
+        raise LayoutError(f"mixer.sp places no {', '.join(missing)}")
+    core = blocks["core"]
+    origins["core"] = (0.0, 0.0)
+    y = core.box[3] + BLOCK_GAP
+    for name in ("load_buffer", "reference"):
+        box = blocks[name].box
+        origins[name] = (snap(-(box[0] + box[2]) / 2), snap(y - box[1]))
+        y += box[3] - box[1] + BLOCK_GAP
+    for name, block in blocks.items():
+        top.add(gdstk.Reference(block.cell, origins[name]))
+
+    def placed(name):
+        box, (dx, dy) = blocks[name].box, origins[name]
+        return box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy
+
+    # lanes
+    widest = max(max(-placed(name)[0], placed(name)[2]) for name in BLOCKS)
+    lane_x = {}
+    for side, sign in (("left", -1), ("right", +1)):
+        for index, net in enumerate(LANES[side]):
+            lane_x[(side, net)] = snap(sign * (widest + LANE_CLEAR + index * LANE_PITCH))
+    column_edge = widest + LANE_CLEAR + max(map(len, LANES.values())) * LANE_PITCH + COLUMN_GAP
+    lane_points = {}
+
+    def to_lane(side, net, x, y):
+        """A Metal3 wire from (x, y) to the net's lane, with its via."""
+        lane = lane_x[(side, net)]
+        hwire(top, min(x, lane) - WIRE / 2, max(x, lane) + WIRE / 2, y)
+        square(top, VIA3, lane, y, VIA)
+        lane_points.setdefault((side, net), []).append(y)
+
+    # block exits
+    supply_points = {"vdd": [], "vss": []}
+    for name, block in blocks.items():
+        dx, dy = origins[name]
+        port_of = {net: port for port, net in nets_of[name].items()}
+        for net, sides in EXITS[name].items():
+            if net not in port_of:
+                raise LayoutError(f"{name} has no port on the net {net}")
+            for side in (("left", "right") if sides == "both" else (sides,)):
+                layer, x0, y0, x1, y1 = block.exit(port_of[net], side)
+                if layer != METAL3[0]:
+                    raise LayoutError(f"{name}: port {port_of[net]} is labelled on layer {layer}, not Metal3")
+                rect(top, METAL3, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+                end = (x0 if side == "left" else x1) + dx
+                y = (y0 + y1) / 2 + dy
+                if net in supply_points and side == "right":
+                    supply_points[net].append((end, y))
+                elif (side, net) in lane_x:
+                    to_lane(side, net, end, y)
+                elif net in ("if_p", "if_n", "en"):
+                    supply_points.setdefault(net, []).append((end, y))
+                else:
+                    raise LayoutError(f"no lane for {net} on the {side}")
+
+    # couplers
+    gate_y = core.port(next(port for port, net in nets_of["core"].items() if net == "gate_p"))[1]
+    lo_tabs = {"left": [], "right": []}
+    rf_tabs = {}
+    coupler_top = 0.0
+    for instance, (column, bottom) in COUPLERS.items():
+        cell_name, nets, given = instances[instance]
+        if cell_name != "coupler":
+            raise LayoutError(f"{instance} is no coupler")
+        capacitor, resistor = coupler_devices(folder, nets, given)
+        capacitor["key"], resistor["key"] = f"{instance}.xcap", f"{instance}.xres"
+        cell, points = draw_coupler(library, devices, instance, capacitor, resistor)
+        origin_y = snap(gate_y - GATE_WIRE) if bottom is None else snap(bottom - BIAS_WIRE + 0.5)
+        width = points["gate"][0]
+        if column == "left":
+            origin_x = snap(-column_edge - width)
+            top.add(gdstk.Reference(cell, (origin_x, origin_y)))
+            place = lambda point: (origin_x + point[0], origin_y + point[1])  # noqa: E731
+        else:
+            origin_x = snap(column_edge + width)
+            top.add(gdstk.Reference(cell, (origin_x, origin_y), x_reflection=True, rotation=math.pi))
+            place = lambda point: (origin_x - point[0], origin_y + point[1])  # noqa: E731
+        (_, _), (_, cell_top) = cell.bounding_box()
+        coupler_top = max(coupler_top, origin_y + cell_top)
+        for role in ("gate", "bias"):
+            x, y = place(points[role])
+            to_lane(column, nets[role], x, y)
+        tab = place(points["in"])
+        if nets["in"].startswith("rf"):
+            rf_tabs[column] = (nets["in"], tab)
+        else:
+            lo_tabs[column].append((nets["in"], tab, place((0.0, 0.0))[0]))
+
+    # outline, before the pins
+    (x0, y0), (x1, y1) = top.bounding_box()
+    edge = (snap(x0 - SIDE_MARGIN - TRUNK * 2 - PIN), snap(y0 - PIN - SIDE_MARGIN),
+            snap(x1 + SIDE_MARGIN + 2 * TRUNK + 3 + PIN), snap(y1 + PIN + SIDE_MARGIN))
+
+    # RF pins straight under their couplers' tabs
+    for column, (net, (x, y)) in rf_tabs.items():
+        centre = pin(top, net, "bottom", x, edge)
+        vwire(top, x, centre[1], y + 0.5, width=LINE, layer=TOPMETAL1)
+
+    # LO pins above the outer side of the LO couplers; the line runs down outside them and
+    # reaches each tab from below
+    for column, taps in lo_tabs.items():
+        net = taps[0][0]
+        outer = min(tab[2] for tab in taps) if column == "left" else max(tab[2] for tab in taps)
+        line_x = snap(outer - 4.0) if column == "left" else snap(outer + 4.0)
+        centre = pin(top, net, "top", line_x, edge)
+        lowest = min(tab[1][1] for tab in taps)
+        vwire(top, line_x, lowest - 1.5 - LINE / 2, centre[1], width=LINE, layer=TOPMETAL1)
+        for _, (x, y), _ in taps:
+            rect(top, TOPMETAL1, min(x, line_x) - LINE / 2, y - 1.5 - LINE / 2, max(x, line_x) + LINE / 2, y - 1.5 + LINE / 2)
+            vwire(top, x, y - 1.5, y + 0.5, width=1.8, layer=TOPMETAL1)
+
+    # vss shield band across each column, on Metal5 and TopMetal1
+    shield_ends = []
+    for sign in (-1, +1):
+        inner, outer = sign * (column_edge - COLUMN_GAP), sign * (abs(edge[0 if sign < 0 else 2]) - PIN - 1.0)
+        rect(top, METAL5, inner, SHIELD[0], outer, SHIELD[1])
+        rect(top, TOPMETAL1, inner, SHIELD[0], outer, SHIELD[1])
+        cuts(top, TOPVIA1, min(inner, outer), SHIELD[0], max(inner, outer), SHIELD[1], size=0.42, pitch=1.0, margin=0.5)
+        shield_ends.append(outer)
+
+    # the left band reaches the vss lane, which the core's vss feeds
+    lane = lane_x[("left", "vss")]
+    rect(top, METAL5, lane + 0.5, SHIELD[0], -(column_edge - COLUMN_GAP), SHIELD[1])
+    cuts(top, VIA4, lane - WIRE / 2, SHIELD[0] + 0.5, lane + WIRE / 2, SHIELD[1] - 0.5)
+    lane_points[("left", "vss")] += list(SHIELD)
+
+    # lanes drawn over all their points
+    for (side, net), ys in lane_points.items():
+        if len(ys) > 1:
+            vwire(top, lane_x[(side, net)], min(ys) - WIRE / 2, max(ys) + WIRE / 2)
+    lonely = [f"{net} ({side})" for (side, net), ys in lane_points.items() if len(ys) < 2]
+    if lonely:
+        raise LayoutError(f"lanes with one end only: {', '.join(lonely)}")
+
+    # supply trunks on the right, pins on the right edge
+    trunk_x = {"vss": snap(edge[2] - PIN - 2 - TRUNK / 2), "vdd": snap(edge[2] - PIN - 3 - 1.5 * TRUNK)}
+    levels = {net: [y for _, y in supply_points[net]] for net in ("vdd", "vss")}
+    levels["vss"] += [sum(SHIELD) / 2]
+    for net, x in trunk_x.items():
+        low, high = min(levels[net]) - BRANCH, max(levels[net]) + BRANCH
+        vwire(top, x, low, high, width=TRUNK, layer=METAL4)
+        for end, y in supply_points[net]:
+            start = min(end, x - TRUNK / 2)
+            hwire(top, start, max(end, x + TRUNK / 2), y, width=BRANCH)
+            cuts(top, VIA3, x - TRUNK / 2, y - BRANCH / 2, x + TRUNK / 2, y + BRANCH / 2)
+    # shield to the vss trunk
+    y = sum(SHIELD) / 2
+    rect(top, METAL5, shield_ends[1], SHIELD[0], trunk_x["vss"] + TRUNK / 2, SHIELD[1])
+    cuts(top, VIA4, trunk_x["vss"] - TRUNK / 2, SHIELD[0], trunk_x["vss"] + TRUNK / 2, SHIELD[1])
+
+    for net in ("vdd", "vss"):
+        y = snap(max(levels[net]) + 2 * PIN + (0 if net == "vss" else 2 * PIN))
+        centre = pin(top, net, "right", y, edge)
+        x = trunk_x[net]
+        vwire(top, x, max(levels[net]), y + BRANCH, width=TRUNK, layer=METAL4)
+        hwire(top, x - TRUNK / 2, centre[0] + PIN / 2, y, width=BRANCH * 2, layer=METAL4)
+        cuts(top, VIA4, centre[0] - PIN / 2 + 0.3, y - BRANCH, centre[0] + PIN / 2 - 0.3, y + BRANCH)
+        rect(top, METAL5, centre[0] - PIN / 2, y - PIN / 2, centre[0] + PIN / 2, y + PIN / 2)
+        cuts(top, TOPVIA1, centre[0] - PIN / 2, y - PIN / 2, centre[0] + PIN / 2, y + PIN / 2, size=0.42, pitch=1.0, margin=0.5)
+
+    # en and IF pins: the net's lane end, or its exit, up to TopMetal1 beside the pin
+    for net, side in (("en", "right"), ("if_p", "left"), ("if_n", "left")):
+        x, y = supply_points[net][0]
+        centre = pin(top, net, side, y, edge)
+        hwire(top, min(x, centre[0]) - 0.5, max(x, centre[0]) + 0.5, y)
+        up_to_top(top, centre[0], y, 3)
+
+    # lower left corner to the origin, as the LEF has it
+    (x0, y0), _ = top.bounding_box()
+    shift = (-snap(x0), -snap(y0))
+    for polygon in top.polygons:
+        polygon.translate(*shift)
+    for reference in top.references:
+        reference.origin = (reference.origin[0] + shift[0], reference.origin[1] + shift[1])
+    for text in top.labels:
+        text.origin = (text.origin[0] + shift[0], text.origin[1] + shift[1])
+    boxes = {}
+    for name in BLOCKS:
+        bx0, by0, bx1, by1 = placed(name)
+        boxes[name] = (bx0 + shift[0], by0 + shift[1], bx1 + shift[0], by1 + shift[1])
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    return top, boxes
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--circuit", default=str(ROOT / "circuit"))
+    parser.add_argument("--leaves", default=str(ROOT / "build" / "gds"), help="folder of core.gds, load_buffer.gds, reference.gds")
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "allquiet_mixer.gds"))
+    args = parser.parse_args()
+    try:
+        top, boxes = draw_mixer(pathlib.Path(args.circuit), pathlib.Path(args.leaves), pathlib.Path(args.gds))
+    except LayoutError as error:
+        print(f"layout/mixer.py: {error}", file=sys.stderr)
+        return 1
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"allquiet_mixer: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {args.gds}")
+    for name, (bx0, by0, bx1, by1) in boxes.items():
+        print(f"  {name}: {bx1 - bx0:.1f} x {by1 - by0:.1f} um, {(bx1 - bx0) * (by1 - by0):.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
