@@ -199,14 +199,16 @@ def complete(deck_text, netlist_text):
     """Deck and netlist for a run where signoff supplies only some cells, such as the extracted core.
 
     A deck's .include of a level (core.sp, mixer.sp) is dropped where the netlist already
-    defines that level, and the leaves that the run still calls are added from circuit/, so
+    defines a subcircuit of that level (core, or allquiet_mixer when the whole mixer is
+    extracted), and the leaves that the run still calls are added from circuit/, so
     an extracted core does not bring back the schematic of its own blocks.
     """
     have = defined(netlist_text)
 
     def keep(line):
+        # a level is known by the subcircuits in its file (mixer.sp holds allquiet_mixer)
         match = LEVEL_INCLUDE.match(line)
-        return not (match and match.group(1) in have)
+        return not (match and defined((ROOT / "circuit" / f"{match.group(1)}.sp").read_text()) & have)
 
     deck = "\n".join(line for line in deck_text.split("\n") if keep(line))
     levels = "".join((ROOT / "circuit" / f"{match}.sp").read_text()

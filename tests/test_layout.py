@@ -95,3 +95,82 @@ def test_core_nets_through_the_hierarchy(tmp_path):
     assert [item["key"] for item in devices] == ["transconductor.xm", "transconductor.xlevel"]
     assert devices[0]["nets"] == ["common", "rf", "vss", "vss"]
     assert devices[1]["nets"] == ["common", "xtransconductor.inner", "vss"]
+
+
+# WHOLE MIXER: LEF AND BLOCK PORTS
+lef = load("lef")
+blocks = load("mixer") and __import__("blocks")
+import gdstk  # noqa: E402
+
+
+def small_block(path, labels=("a", "b"), origin=(0.0, 0.0)):
+    """A block with two TopMetal2 pins on its edges, Metal1 inside and a Metal3 track."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("block")
+    ox, oy = origin
+    cell.add(gdstk.rectangle((ox, oy), (ox + 20, oy + 10), layer=8))
+    cell.add(gdstk.rectangle((ox + 2, oy + 4), (ox + 15, oy + 4.3), layer=30))
+    cell.add(gdstk.rectangle((ox + 16.5, oy + 4), (ox + 17.5, oy + 4.3), layer=30))
+    for index, name in enumerate(labels):
+        x = ox + 4 * index
+        for datatype in (0, 2):
+            cell.add(gdstk.rectangle((x, oy + 7), (x + 3, oy + 10), layer=134, datatype=datatype))
+        cell.add(gdstk.Label(name, (x + 1.5, oy + 8.5), layer=134, texttype=25))
+    cell.add(gdstk.Label("track", (ox + 3, oy + 4.15), layer=30, texttype=25))
+    library.write_gds(str(path))
+    return path
+
+
+def shapes_by_layer(text):
+    """{layer: [bounding boxes]} of the POLYGON lines in a piece of LEF."""
+    found, layer = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["POLYGON"]:
+            numbers = [float(word) for word in words[1:-1]]
+            xs, ys = numbers[::2], numbers[1::2]
+            found.setdefault(layer, []).append((min(xs), min(ys), max(xs), max(ys)))
+    return found
+
+
+def test_lef_gives_size_pins_and_obstructions(tmp_path):
+    gds = small_block(tmp_path / "block.gds")
+    width, height, count = lef.write_lef(gds, "block", ["a", "b"], tmp_path / "block.lef")
+    text = (tmp_path / "block.lef").read_text()
+    assert (width, height, count) == (20, 10, 2)
+    assert "CLASS BLOCK ;" in text and "SIZE 20 BY 10 ;" in text
+    assert shapes_by_layer(text[text.index("PIN b"):text.index("END b")]) == {"TopMetal2": [(4, 7, 7, 10)]}
+    obstruction = shapes_by_layer(text[text.index("  OBS"):])
+    assert obstruction["Metal1"] == [(0, 0, 20, 10)]
+    assert sorted(obstruction["Metal3"]) == [(2, 4, 15, 4.3), (16.5, 4, 17.5, 4.3)]
+    assert "TopMetal2" not in obstruction   # the pins are the only TopMetal2
+
+
+def test_lef_fails_on_a_port_without_pin_label(tmp_path):
+    gds = small_block(tmp_path / "block.gds", labels=("a",))
+    with pytest.raises(core.LayoutError, match="no pin label for b"):
+        lef.write_lef(gds, "block", ["a", "b"], tmp_path / "block.lef")
+
+
+def test_lef_fails_on_a_block_off_the_origin(tmp_path):
+    gds = small_block(tmp_path / "block.gds", origin=(5.0, 0.0))
+    with pytest.raises(core.LayoutError, match="not at the origin"):
+        lef.write_lef(gds, "block", ["a", "b"], tmp_path / "block.lef")
+
+
+def test_block_port_reader_fails_on_a_missing_port(tmp_path):
+    block = blocks.Block(gdstk.Library(), small_block(tmp_path / "block.gds"), "block")
+    assert block.port("track") == (3, 4.15, 30)
+    with pytest.raises(core.LayoutError, match="port out_p of block is not labelled"):
+        block.port("out_p")
+
+
+def test_block_exit_keeps_clear_of_other_metal(tmp_path):
+    block = blocks.Block(gdstk.Library(), small_block(tmp_path / "block.gds"), "block")
+    layer, x0, y0, x1, y1 = block.exit("track", "left")
+    assert layer == 30 and x0 == pytest.approx(-1.0) and x1 == pytest.approx(3.0)
+    assert (y0, y1) == (pytest.approx(4.0), pytest.approx(4.3))
+    with pytest.raises(core.LayoutError, match="no clear exit for track to the right"):
+        block.exit("track", "right")   # another net's Metal3 stands at x = 16.5

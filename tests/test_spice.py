@@ -85,6 +85,15 @@ def test_complete_adds_missing_leaves_and_drops_defined_level():
     assert netlist.count(".subckt core ") == 1
 
 
+def test_complete_drops_the_top_of_an_extracted_mixer():
+    extracted = ".subckt allquiet_mixer vdd vss rf_p rf_n lo_p lo_n if_p if_n en\nX0 a b c vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    deck_text, netlist = spice.complete("* title\n.include circuit/core.sp\n.include circuit/mixer.sp\n.end\n", extracted)
+    assert ".include circuit/mixer.sp" not in deck_text
+    assert netlist.count(".subckt allquiet_mixer ") == 1
+    for name in ("coupler", "load_buffer", "reference"):
+        assert f".subckt {name} " not in netlist
+
+
 def test_complete_leaves_full_netlist_alone():
     deck = "* title\n.include circuit/core.sp\n.end\n"
     deck_text, netlist = spice.complete(deck, spice.leaf_netlist())
