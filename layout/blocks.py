@@ -24,15 +24,14 @@ class Block:
             raise LayoutError(f"{path} has no cell {name}")
         self.name, self.path, self.cell = name, path, by_name[name]
 
-        # Cells of the same name in two blocks are kept apart by the block's prefix.
+        # Every cell below the block's top takes the block's name as a prefix, so that the kit
+        # cells of two blocks, or of a block and the level above, never share a name.
         taken = {cell.name for cell in library.cells}
         for cell in self.cell.dependencies(True):
-            if cell.name in taken:
-                cell.name = f"{name}_{cell.name}"
-                if cell.name in taken:
-                    raise LayoutError(f"{path}: cell {cell.name} is in the library already")
-        if name in taken:
-            raise LayoutError(f"a cell {name} is in the library already")
+            cell.name = f"{name}_{cell.name}"
+        clashes = sorted(taken & {cell.name for cell in [self.cell, *self.cell.dependencies(True)]})
+        if clashes:
+            raise LayoutError(f"{path}: cells {', '.join(clashes)} are in the library already")
         library.add(self.cell, *self.cell.dependencies(True))
 
         self.labels = {}

@@ -55,6 +55,10 @@ EXITS = {
                   "bleeder_bias": "right", "lo_gate_bias": "both", "bleed_gate_bias": "both",
                   "bias_follower": "left", "off": "left", "en": "right", "vdd": "right", "vss": "right"},
 }
+# nets that reach the blocks above the core from below, and nets between those blocks alone
+UPPER = {"lo_gate_bias", "bleed_gate_bias", "out_p", "out_n", "bias_gm", "bias_lo", "bias_bleed",
+         "quad_bias", "bleeder_bias"}
+UPPER_ONLY = {"bias_follower", "off"}
 LANE_CLEAR = 2.5        # from the widest block beside the lanes to the first lane
 LANE_PITCH = 1.2
 WIRE = 0.40             # Metal3 and Metal4 signal straps
@@ -232,62 +236,22 @@ def draw_mixer(folder, leaves, output):
         raise LayoutError(f"mixer.sp places no {', '.join(missing)}")
     core = blocks["core"]
     origins["core"] = (0.0, 0.0)
-    y = core.box[3] + BLOCK_GAP
-    for name in ("load_buffer", "reference"):
-        box = blocks[name].box
-        origins[name] = (snap(-(box[0] + box[2]) / 2), snap(y - box[1]))
-        y += box[3] - box[1] + BLOCK_GAP
-    for name, block in blocks.items():
-        top.add(gdstk.Reference(block.cell, origins[name]))
 
     def placed(name):
         box, (dx, dy) = blocks[name].box, origins[name]
         return box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy
 
-    # lanes
-    widest = max(max(-placed(name)[0], placed(name)[2]) for name in BLOCKS)
-    lane_x = {}
-    for side, sign in (("left", -1), ("right", +1)):
-        for index, net in enumerate(LANES[side]):
-            lane_x[(side, net)] = snap(sign * (widest + LANE_CLEAR + index * LANE_PITCH))
-    column_edge = widest + LANE_CLEAR + max(map(len, LANES.values())) * LANE_PITCH + COLUMN_GAP
+    # lower lanes beside the core
+    half = max(-core.box[0], core.box[2])
+    lower_x = {(side, net): snap(sign * (half + LANE_CLEAR + index * LANE_PITCH))
+               for side, sign in (("left", -1), ("right", +1)) for index, net in enumerate(LANES[side])}
+    column_edge = half + LANE_CLEAR + max(map(len, LANES.values())) * LANE_PITCH + COLUMN_GAP
     lane_points = {}
-
-    def to_lane(side, net, x, y):
-        """A Metal3 wire from (x, y) to the net's lane, with its via."""
-        lane = lane_x[(side, net)]
-        hwire(top, min(x, lane) - WIRE / 2, max(x, lane) + WIRE / 2, y)
-        square(top, VIA3, lane, y, VIA)
-        lane_points.setdefault((side, net), []).append(y)
-
-    # block exits
-    supply_points = {"vdd": [], "vss": []}
-    for name, block in blocks.items():
-        dx, dy = origins[name]
-        port_of = {net: port for port, net in nets_of[name].items()}
-        for net, sides in EXITS[name].items():
-            if net not in port_of:
-                raise LayoutError(f"{name} has no port on the net {net}")
-            for side in (("left", "right") if sides == "both" else (sides,)):
-                layer, x0, y0, x1, y1 = block.exit(port_of[net], side)
-                if layer != METAL3[0]:
-                    raise LayoutError(f"{name}: port {port_of[net]} is labelled on layer {layer}, not Metal3")
-                rect(top, METAL3, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-                end = (x0 if side == "left" else x1) + dx
-                y = (y0 + y1) / 2 + dy
-                if net in supply_points and side == "right":
-                    supply_points[net].append((end, y))
-                elif (side, net) in lane_x:
-                    to_lane(side, net, end, y)
-                elif net in ("if_p", "if_n", "en"):
-                    supply_points.setdefault(net, []).append((end, y))
-                else:
-                    raise LayoutError(f"no lane for {net} on the {side}")
 
     # couplers
     gate_y = core.port(next(port for port, net in nets_of["core"].items() if net == "gate_p"))[1]
     lo_tabs = {"left": [], "right": []}
-    rf_tabs = {}
+    rf_tabs, coupler_wires = {}, []
     coupler_top = 0.0
     for instance, (column, bottom) in COUPLERS.items():
         cell_name, nets, given = instances[instance]
@@ -309,13 +273,73 @@ def draw_mixer(folder, leaves, output):
         (_, _), (_, cell_top) = cell.bounding_box()
         coupler_top = max(coupler_top, origin_y + cell_top)
         for role in ("gate", "bias"):
-            x, y = place(points[role])
-            to_lane(column, nets[role], x, y)
+            coupler_wires.append((column, nets[role], *place(points[role])))
         tab = place(points["in"])
         if nets["in"].startswith("rf"):
             rf_tabs[column] = (nets["in"], tab)
         else:
             lo_tabs[column].append((nets["in"], tab, place((0.0, 0.0))[0]))
+
+    # The load and buffer and the reference are placed above the core and the columns, each
+    # centred on the axis. A lane that reaches them steps out past the wider of the two in a
+    # band of Metal3 jogs between.
+    band = max(core.box[3], coupler_top) + BLOCK_GAP
+    jogs = {side: [net for net in LANES[side] if net in UPPER] for side in LANES}
+    uppers = {side: [net for net in LANES[side] if net in UPPER | UPPER_ONLY] for side in LANES}
+    y = band + max(map(len, jogs.values())) * LANE_PITCH + BLOCK_GAP
+    for name in ("load_buffer", "reference"):
+        box = blocks[name].box
+        origins[name] = (snap(-(box[0] + box[2]) / 2), snap(y - box[1]))
+        y += box[3] - box[1] + BLOCK_GAP
+    for name, block in blocks.items():
+        top.add(gdstk.Reference(block.cell, origins[name]))
+    wide = max(max(-placed(name)[0], placed(name)[2]) for name in ("load_buffer", "reference"))
+    upper_x = {(side, net): snap(sign * (max(wide, column_edge) + LANE_CLEAR + index * LANE_PITCH))
+               for side, sign in (("left", -1), ("right", +1)) for index, net in enumerate(uppers[side])}
+    for side in jogs:
+        for index, net in enumerate(jogs[side]):
+            y = snap(band + (index + 0.5) * LANE_PITCH)
+            low, high = lower_x[(side, net)], upper_x[(side, net)]
+            hwire(top, min(low, high) - WIRE / 2, max(low, high) + WIRE / 2, y)
+            square(top, VIA3, low, y, VIA)
+            square(top, VIA3, high, y, VIA)
+            lane_points.setdefault(("lower", side, net), []).append(y)
+            lane_points.setdefault(("upper", side, net), []).append(y)
+
+    def to_lane(side, net, x, y):
+        """A Metal3 wire from (x, y) to the net's lane, with its via."""
+        level = "upper" if y > band else "lower"
+        lane = (upper_x if level == "upper" else lower_x)[(side, net)]
+        hwire(top, min(x, lane) - WIRE / 2, max(x, lane) + WIRE / 2, y)
+        square(top, VIA3, lane, y, VIA)
+        lane_points.setdefault((level, side, net), []).append(y)
+
+    for column, net, x, y in coupler_wires:
+        to_lane(column, net, x, y)
+
+    # block exits
+    supply_points = {"vdd": [], "vss": []}
+    for name, block in blocks.items():
+        dx, dy = origins[name]
+        port_of = {net: port for port, net in nets_of[name].items()}
+        for net, sides in EXITS[name].items():
+            if net not in port_of:
+                raise LayoutError(f"{name} has no port on the net {net}")
+            for side in (("left", "right") if sides == "both" else (sides,)):
+                layer, x0, y0, x1, y1 = block.exit(port_of[net], side)
+                if layer != METAL3[0]:
+                    raise LayoutError(f"{name}: port {port_of[net]} is labelled on layer {layer}, not Metal3")
+                rect(top, METAL3, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+                end = (x0 if side == "left" else x1) + dx
+                y = (y0 + y1) / 2 + dy
+                if net in supply_points and side == "right":
+                    supply_points[net].append((end, y))
+                elif (side, net) in lower_x:
+                    to_lane(side, net, end, y)
+                elif net in ("if_p", "if_n", "en"):
+                    supply_points.setdefault(net, []).append((end, y))
+                else:
+                    raise LayoutError(f"no lane for {net} on the {side}")
 
     # outline, before the pins
     (x0, y0), (x1, y1) = top.bounding_box()
@@ -350,16 +374,17 @@ def draw_mixer(folder, leaves, output):
         shield_ends.append(outer)
 
     # the left band reaches the vss lane, which the core's vss feeds
-    lane = lane_x[("left", "vss")]
+    lane = lower_x[("left", "vss")]
     rect(top, METAL5, lane + 0.5, SHIELD[0], -(column_edge - COLUMN_GAP), SHIELD[1])
     cuts(top, VIA4, lane - WIRE / 2, SHIELD[0] + 0.5, lane + WIRE / 2, SHIELD[1] - 0.5)
-    lane_points[("left", "vss")] += list(SHIELD)
+    lane_points[("lower", "left", "vss")] += list(SHIELD)
 
     # lanes drawn over all their points
-    for (side, net), ys in lane_points.items():
+    for (level, side, net), ys in lane_points.items():
         if len(ys) > 1:
-            vwire(top, lane_x[(side, net)], min(ys) - WIRE / 2, max(ys) + WIRE / 2)
-    lonely = [f"{net} ({side})" for (side, net), ys in lane_points.items() if len(ys) < 2]
+            x = (upper_x if level == "upper" else lower_x)[(side, net)]
+            vwire(top, x, min(ys) - WIRE / 2, max(ys) + WIRE / 2)
+    lonely = [f"{net} ({level}, {side})" for (level, side, net), ys in lane_points.items() if len(ys) < 2]
     if lonely:
         raise LayoutError(f"lanes with one end only: {', '.join(lonely)}")
 
