@@ -501,3 +501,32 @@ Attempt 3, a faster park of bias_bleed
    line overshoots vdd by 1.2 mV while it rises. Both are transients of lines that a park
    device drives to a rail. terminal_voltage_entry stays unmet after three attempts, with the
    figures of attempt 3.
+
+Drawing the whole mixer
+-----------------------
+
+Failures met while layout/mixer.py was drawn, each from ``signoff run signoff/top.toml
+--only drc,lef`` unless said otherwise. The early runs placed stand-ins for the load and
+buffer and the reference (Metal3 tracks with their port labels), because those blocks were
+still being drawn.
+
+Via ends at strap ends (M5.c1, V3.c1, V4.c1)
+   The first run found 111 via enclosure errors in the top's own straps. The Metal5 piece
+   that joins the left vss band to its lane stopped 0.5 um short of the lane, so the band's
+   Via4 array had no Metal5 over it. The IF and en wires ended at the centre of their pin's
+   via, and the Metal4 strap into each supply pin ended at the pin's centre while its Via4
+   array covered the whole pin. Each strap now runs at least 0.5 um past its last via, and
+   the next run was clean.
+
+Lanes with one end
+   mixer.py stops when a lane has a single point, which would leave a net open. It stopped on
+   en, whose reference exit had a lane but no second point, and on bias_follower and off,
+   which join the two blocks above the core and had been given a jog down to the lower
+   lanes. en now runs straight from its exit to its pin, and those two nets have upper lanes
+   only.
+
+Two blocks with the same kit cell
+   KLayout refused the first whole GDS ("A cell with name cmim_l20u_w20u already exists"),
+   because the reference holds a 20 um cap_cmim made by the same PCell call as the quad
+   couplers', under the same name. Every cell below a block's top now takes the block's name
+   as a prefix when mixer.py reads it.
