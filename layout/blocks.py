@@ -55,21 +55,30 @@ class Block:
             self.merged[layer] = gdstk.boolean(shapes, [], "or") if shapes else []
         return self.merged[layer]
 
-    def exit(self, name, side):
+    def exit(self, name, side, widest=EXIT_WIDTH):
         """A straight piece of the port's own metal from one of its labels to past the left or
         right side of the block: (metal, x0, y0, x1, y1) in the block's frame.
 
-        The label nearest that side is tried first. A piece fails where it, with the metal's
+        The label nearest that side is tried first. The piece is as wide as the strap under the
+        label, up to widest, so that a supply leaves through its block's wide strap. A piece fails where it, with the metal's
         spacing around it, would reach any other shape on that metal, so an exit never shorts
         or crowds another net of the block.
         """
         self.port(name)
         end = self.box[0] - OVERHANG if side == "left" else self.box[2] + OVERHANG
         for x, y, layer in sorted(self.labels[name], key=lambda found: abs(found[0] - end)):
-            piece = (min(x, end), y - EXIT_WIDTH / 2, max(x, end), y + EXIT_WIDTH / 2)
             own = [polygon for polygon in self.metal(layer) if polygon.contain((x, y))]
             if not own:
                 raise LayoutError(f"{self.name}: the label of {name} at ({x:g}, {y:g}) is on no {METALS[layer]} shape")
+            low, high = y - EXIT_WIDTH / 2, y + EXIT_WIDTH / 2
+            if widest > EXIT_WIDTH:
+                # as wide as the labelled strap under the label, up to widest
+                band = gdstk.rectangle((x - 0.01, y - widest / 2), (x + 0.01, y + widest / 2))
+                for piece in gdstk.boolean(own, band, "and"):
+                    (_, bottom), (_, top) = piece.bounding_box()
+                    if bottom <= y <= top:
+                        low, high = min(low, bottom), max(high, top)
+            piece = (min(x, end), low, max(x, end), high)
             space = SPACE[layer]
             corridor = gdstk.rectangle((piece[0] - space, piece[1] - space), (piece[2] + space, piece[3] + space))
             others = [polygon for polygon in self.metal(layer) if not any(polygon is mine for mine in own)]

@@ -37,7 +37,7 @@ SHIELD = (84.0, 88.0)   # vss band across each column between the RF and the LO 
 # left one. A net of the core leaves its Metal3 track straight to its lane.
 LANES = {
     "left": ["gate_p", "bleed_gate_p", "quad_gate_p", "gm_gate_bias", "lo_gate_bias", "bleed_gate_bias",
-             "out_p", "bias_gm", "bias_lo", "bias_follower", "off", "vss"],
+             "out_p", "bias_gm", "bias_lo", "bias_follower", "off"],
     "right": ["gate_n", "bleed_gate_n", "quad_gate_n", "gm_gate_bias", "lo_gate_bias", "bleed_gate_bias",
               "out_n", "bias_bleed", "quad_bias", "bleeder_bias"],
 }
@@ -50,7 +50,7 @@ EXITS = {
              "bias_bleed": "right", "quad_bias": "right", "bleeder_bias": "right",
              "vdd": "right", "vss": "both"},
     "load_buffer": {"out_p": "left", "out_n": "right", "if_p": "left", "if_n": "left",
-                    "bias_follower": "left", "off": "left", "vdd": "right", "vss": "right"},
+                    "bias_follower": "left", "off": "left", "vdd": "right", "vss": "left"},
     "reference": {"bias_gm": "left", "bias_lo": "left", "bias_bleed": "right", "quad_bias": "right",
                   "bleeder_bias": "right", "lo_gate_bias": "both", "bleed_gate_bias": "both",
                   "bias_follower": "left", "off": "left", "en": "right", "vdd": "right", "vss": "right"},
@@ -73,11 +73,14 @@ GATE_WIRE, BIAS_WIRE = -5.0, -6.5   # coupler's wires below its cap, in its own 
 # fast_hot). Via3 and Via4 carry 0.4 mA a cut, so each junction has an array of at least 12.
 TRUNK = 5.0
 BRANCH = 2.0
+EXIT_MAX = 8.0          # widest exit through a block's own supply strap
+SUPPLIES = {"vdd", "vss"}
 CUT_PITCH = 0.48        # 0.19 um cuts at the 0.29 um spacing of a via array
 SIDE_MARGIN = 3.0
 
 # PINS
 PIN = 6.0               # TopMetal2 pad, square
+PIN_SPACE = 4.0
 LINE = 2.0              # TopMetal1 RF and LO lines
 
 
@@ -145,8 +148,8 @@ def cuts(cell, layer, x0, y0, x1, y1, size=VIA, pitch=CUT_PITCH, margin=0.1):
     """An array of cuts filling a box, at least one."""
     columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch) + 1)
     rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch) + 1)
-    left = (x0 + x1) / 2 - (columns - 1) * pitch / 2
-    bottom = (y0 + y1) / 2 - (rows - 1) * pitch / 2
+    left = snap((x0 + x1) / 2 - (columns - 1) * pitch / 2)
+    bottom = snap((y0 + y1) / 2 - (rows - 1) * pitch / 2)
     for column in range(columns):
         for row in range(rows):
             square(cell, layer, left + column * pitch, bottom + row * pitch, size)
@@ -182,6 +185,16 @@ def pin(cell, net, side, position, edge, metal_y=None):
         square(cell, TOPVIA2, centre[0] + dx, centre[1], 0.9)
     label(cell, TOPMETAL2_PIN, TOPMETAL2_TEXT, net, *box)
     return centre
+
+
+def spaced(wanted):
+    """Pin levels on one edge: each net at its wanted level, moved up where the pin below
+    leaves no room."""
+    placed, last = {}, None
+    for net, level in sorted(wanted.items(), key=lambda item: item[1]):
+        level = snap(level if last is None else max(level, last + PIN + PIN_SPACE))
+        placed[net] = last = level
+    return placed
 
 
 # COUPLERS
@@ -317,8 +330,8 @@ def draw_mixer(folder, leaves, output):
     for column, net, x, y in coupler_wires:
         to_lane(column, net, x, y)
 
-    # block exits
-    supply_points = {"vdd": [], "vss": []}
+    # block exits; a supply leaves through its block's strap, as wide as that is
+    supply_points, pin_points, wires = {}, {}, []
     for name, block in blocks.items():
         dx, dy = origins[name]
         port_of = {net: port for port, net in nets_of[name].items()}
@@ -326,42 +339,45 @@ def draw_mixer(folder, leaves, output):
             if net not in port_of:
                 raise LayoutError(f"{name} has no port on the net {net}")
             for side in (("left", "right") if sides == "both" else (sides,)):
-                layer, x0, y0, x1, y1 = block.exit(port_of[net], side)
+                layer, x0, y0, x1, y1 = block.exit(port_of[net], side, widest=EXIT_MAX if net in SUPPLIES else WIRE)
                 if layer != METAL3[0]:
                     raise LayoutError(f"{name}: port {port_of[net]} is labelled on layer {layer}, not Metal3")
                 rect(top, METAL3, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
                 end = (x0 if side == "left" else x1) + dx
                 y = (y0 + y1) / 2 + dy
-                if net in supply_points and side == "right":
-                    supply_points[net].append((end, y))
+                wires.append((side, net, y0 + dy, y1 + dy))
+                if net in SUPPLIES:
+                    supply_points.setdefault((net, side), []).append((end, y, y1 - y0))
                 elif (side, net) in lower_x:
                     to_lane(side, net, end, y)
                 elif net in ("if_p", "if_n", "en"):
-                    supply_points.setdefault(net, []).append((end, y))
+                    pin_points[net] = (end, y)
                 else:
                     raise LayoutError(f"no lane for {net} on the {side}")
 
-    # outline, before the pins
+    # OUTLINE
+    # From each side edge inwards: the pins, the trunks (vss on the left; vdd and vss on the
+    # right), the jogs of the IF and en wires, and the LO line outside all blocks and lanes.
     (x0, y0), (x1, y1) = top.bounding_box()
-    edge = (snap(x0 - SIDE_MARGIN - TRUNK * 2 - PIN), snap(y0 - PIN - SIDE_MARGIN),
-            snap(x1 + SIDE_MARGIN + 2 * TRUNK + 3 + PIN), snap(y1 + PIN + SIDE_MARGIN))
+    line_x = {"left": snap(x0 - SIDE_MARGIN - LINE / 2), "right": snap(x1 + SIDE_MARGIN + LINE / 2)}
+    jogs_width = 3 * LANE_PITCH + 2 * SIDE_MARGIN
+    edge = (snap(line_x["left"] - LINE / 2 - jogs_width - TRUNK - 2 - PIN), snap(y0 - PIN - SIDE_MARGIN),
+            snap(line_x["right"] + LINE / 2 + jogs_width + 2 * TRUNK + 3 + PIN), snap(y1 + PIN + SIDE_MARGIN))
 
     # RF pins straight under their couplers' tabs
     for column, (net, (x, y)) in rf_tabs.items():
         centre = pin(top, net, "bottom", x, edge)
         vwire(top, x, centre[1], y + 0.5, width=LINE, layer=TOPMETAL1)
 
-    # LO pins above the outer side of the LO couplers; the line runs down outside them and
-    # reaches each tab from below
+    # LO pins on the top edge; each line runs down outside every block and reaches the tabs of
+    # its couplers from below
     for column, taps in lo_tabs.items():
-        net = taps[0][0]
-        outer = min(tab[2] for tab in taps) if column == "left" else max(tab[2] for tab in taps)
-        line_x = snap(outer - 4.0) if column == "left" else snap(outer + 4.0)
-        centre = pin(top, net, "top", line_x, edge)
+        net, x_line = taps[0][0], line_x[column]
+        centre = pin(top, net, "top", x_line, edge)
         lowest = min(tab[1][1] for tab in taps)
-        vwire(top, line_x, lowest - 1.5 - LINE / 2, centre[1], width=LINE, layer=TOPMETAL1)
+        vwire(top, x_line, lowest - 1.5 - LINE / 2, centre[1], width=LINE, layer=TOPMETAL1)
         for _, (x, y), _ in taps:
-            rect(top, TOPMETAL1, min(x, line_x) - LINE / 2, y - 1.5 - LINE / 2, max(x, line_x) + LINE / 2, y - 1.5 + LINE / 2)
+            rect(top, TOPMETAL1, min(x, x_line) - LINE / 2, y - 1.5 - LINE / 2, max(x, x_line) + LINE / 2, y - 1.5 + LINE / 2)
             vwire(top, x, y - 1.5, y + 0.5, width=1.8, layer=TOPMETAL1)
 
     # vss shield band across each column, on Metal5 and TopMetal1
@@ -373,12 +389,6 @@ def draw_mixer(folder, leaves, output):
         cuts(top, TOPVIA1, min(inner, outer), SHIELD[0], max(inner, outer), SHIELD[1], size=0.42, pitch=1.0, margin=0.5)
         shield_ends.append(outer)
 
-    # the left band reaches the vss lane, which the core's vss feeds
-    lane = lower_x[("left", "vss")]
-    rect(top, METAL5, lane + 0.5, SHIELD[0], -(column_edge - COLUMN_GAP), SHIELD[1])
-    cuts(top, VIA4, lane - WIRE / 2, SHIELD[0] + 0.5, lane + WIRE / 2, SHIELD[1] - 0.5)
-    lane_points[("lower", "left", "vss")] += list(SHIELD)
-
     # lanes drawn over all their points
     for (level, side, net), ys in lane_points.items():
         if len(ys) > 1:
@@ -388,38 +398,61 @@ def draw_mixer(folder, leaves, output):
     if lonely:
         raise LayoutError(f"lanes with one end only: {', '.join(lonely)}")
 
-    # supply trunks on the right, pins on the right edge
-    trunk_x = {"vss": snap(edge[2] - PIN - 2 - TRUNK / 2), "vdd": snap(edge[2] - PIN - 3 - 1.5 * TRUNK)}
-    levels = {net: [y for _, y in supply_points[net]] for net in ("vdd", "vss")}
-    levels["vss"] += [sum(SHIELD) / 2]
-    for net, x in trunk_x.items():
-        low, high = min(levels[net]) - BRANCH, max(levels[net]) + BRANCH
-        vwire(top, x, low, high, width=TRUNK, layer=METAL4)
-        for end, y in supply_points[net]:
-            start = min(end, x - TRUNK / 2)
-            hwire(top, start, max(end, x + TRUNK / 2), y, width=BRANCH)
-            cuts(top, VIA3, x - TRUNK / 2, y - BRANCH / 2, x + TRUNK / 2, y + BRANCH / 2)
-    # shield to the vss trunk
-    y = sum(SHIELD) / 2
-    rect(top, METAL5, shield_ends[1], SHIELD[0], trunk_x["vss"] + TRUNK / 2, SHIELD[1])
-    cuts(top, VIA4, trunk_x["vss"] - TRUNK / 2, SHIELD[0], trunk_x["vss"] + TRUNK / 2, SHIELD[1])
+    # SUPPLY TRUNKS
+    # vdd on the right, vss on both sides and joined below the blocks; the bands reach the
+    # vss trunks
+    trunk_x = {("vss", "right"): snap(edge[2] - PIN - 2 - TRUNK / 2), ("vdd", "right"): snap(edge[2] - PIN - 3 - 1.5 * TRUNK),
+               ("vss", "left"): snap(edge[0] + PIN + 2 + TRUNK / 2)}
+    levels = {key: [point[1] for point in points] for key, points in supply_points.items()}
+    reach = {key: max(point[1] + max(point[2], BRANCH) / 2 for point in points) + 0.5 for key, points in supply_points.items()}
+    levels[("vss", "right")].append(sum(SHIELD) / 2)
+    levels[("vss", "left")].append(sum(SHIELD) / 2)
+    bottom = snap(edge[1] + PIN + 2 + TRUNK / 2)
+    for key, x in trunk_x.items():
+        for end, y, width in supply_points.get(key, []):
+            # a branch is kept to its strap's width where another wire passes close by
+            if width < BRANCH and not any(side == key[1] and net != key[0] and abs(middle - y) < BRANCH / 2 + 0.6
+                                          for side, net, low, high in wires for middle in ((low + high) / 2,)):
+                width = BRANCH
+            hwire(top, min(end, x - TRUNK / 2), max(end, x + TRUNK / 2), y, width=width)
+            cuts(top, VIA3, x - TRUNK / 2, y - width / 2, x + TRUNK / 2, y + width / 2)
+        if key[0] == "vss":
+            cuts(top, VIA4, x - TRUNK / 2, SHIELD[0], x + TRUNK / 2, SHIELD[1])
+    rect(top, METAL5, shield_ends[1], SHIELD[0], trunk_x[("vss", "right")] + TRUNK / 2, SHIELD[1])
+    rect(top, METAL5, shield_ends[0], SHIELD[0], trunk_x[("vss", "left")] - TRUNK / 2, SHIELD[1])
+    vwire(top, trunk_x[("vss", "left")], bottom - TRUNK / 2, max(reach[("vss", "left")], SHIELD[1] + 0.5), width=TRUNK)
+    hwire(top, trunk_x[("vss", "left")] - TRUNK / 2, trunk_x[("vss", "right")] + TRUNK / 2, bottom, width=TRUNK, layer=METAL5)
+    for side in ("left", "right"):
+        x = trunk_x[("vss", side)]
+        cuts(top, VIA4, x - TRUNK / 2, bottom - TRUNK / 2, x + TRUNK / 2, bottom + TRUNK / 2)
 
+    # pins on the right and left edges, each at its net's own level where the pins leave room
+    right = spaced({"vss": max(levels[("vss", "right")]), "vdd": max(levels[("vdd", "right")]), "en": pin_points["en"][1]})
+    left = spaced({net: pin_points[net][1] for net in ("if_p", "if_n")})
     for net in ("vdd", "vss"):
-        y = snap(max(levels[net]) + 2 * PIN + (0 if net == "vss" else 2 * PIN))
+        y, x = right[net], trunk_x[(net, "right")]
         centre = pin(top, net, "right", y, edge)
-        x = trunk_x[net]
-        vwire(top, x, max(levels[net]), y + BRANCH, width=TRUNK, layer=METAL4)
-        hwire(top, x - TRUNK / 2, centre[0] + PIN / 2, y, width=BRANCH * 2, layer=METAL4)
-        cuts(top, VIA4, centre[0] - PIN / 2 + 0.3, y - BRANCH, centre[0] + PIN / 2 - 0.3, y + BRANCH)
-        rect(top, METAL5, centre[0] - PIN / 2, y - PIN / 2, centre[0] + PIN / 2, y + PIN / 2)
+        low = bottom - TRUNK / 2 if net == "vss" else min(levels[(net, "right")]) - BRANCH
+        vwire(top, x, low, y + BRANCH, width=TRUNK, layer=METAL4)
+        cuts(top, VIA4, x - TRUNK / 2, y - BRANCH, x + TRUNK / 2, y + BRANCH)
+        hwire(top, x - TRUNK / 2, centre[0] + PIN / 2, y, width=BRANCH * 2, layer=METAL5)
         cuts(top, TOPVIA1, centre[0] - PIN / 2, y - PIN / 2, centre[0] + PIN / 2, y + PIN / 2, size=0.42, pitch=1.0, margin=0.5)
 
-    # en and IF pins: the net's lane end, or its exit, up to TopMetal1 beside the pin
-    for net, side in (("en", "right"), ("if_p", "left"), ("if_n", "left")):
-        x, y = supply_points[net][0]
-        centre = pin(top, net, side, y, edge)
-        hwire(top, min(x, centre[0]) - 0.5, max(x, centre[0]) + 0.5, y)
-        up_to_top(top, centre[0], y, 3)
+    # en and IF: from the exit to a jog beside the pins, then along the pin's level
+    for index, (net, side, level) in enumerate([("en", "right", right["en"]), ("if_p", "left", left["if_p"]),
+                                                ("if_n", "left", left["if_n"])]):
+        x, y = pin_points[net]
+        centre = pin(top, net, side, level, edge)
+        if side == "right":
+            jog = snap(trunk_x[("vdd", "right")] - TRUNK / 2 - 2 - index * LANE_PITCH)
+        else:
+            jog = snap(trunk_x[("vss", "left")] + TRUNK / 2 + 2 + index * LANE_PITCH)
+        hwire(top, min(x, jog) - 0.5, max(x, jog) + 0.5, y)
+        square(top, VIA3, jog, y, VIA)
+        vwire(top, jog, min(y, level) - WIRE / 2, max(y, level) + WIRE / 2)
+        square(top, VIA3, jog, level, VIA)
+        hwire(top, min(jog, centre[0]) - 0.5, max(jog, centre[0]) + 0.5, level)
+        up_to_top(top, centre[0], level, 3)
 
     # lower left corner to the origin, as the LEF has it
     (x0, y0), _ = top.bounding_box()
