@@ -530,3 +530,28 @@ Two blocks with the same kit cell
    because the reference holds a 20 um cap_cmim made by the same PCell call as the quad
    couplers', under the same name. Every cell below a block's top now takes the block's name
    as a prefix when mixer.py reads it.
+
+Pins drawn over each other (LVS: if_p with if_n, vdd with en)
+   The first LVS run with both blocks drawn found three pairs of ports shorted. Each pin had
+   been put at the level of its block's exit, and the IF exits of the load and buffer are
+   3.8 um apart, closer than a 6 um pad, so the two IF pads overlapped. The vdd pad's Metal4
+   strap crossed the vss trunk on its own layer. Pins on one edge are now spaced by at least
+   10 um, each wire steps to its pin's level on a Metal4 jog of its own, and the supply
+   pins are reached on Metal5 over the trunks.
+
+Supply branch over a neighbouring exit (LVS: vdd with en)
+   The 2 um vdd branch of the reference was centred on its exit, 0.8 um from the en exit,
+   which it covered. A branch now keeps its block's strap width where another wire passes
+   within 1.6 um, and exits of vdd and vss take the width of the block's strap under the
+   label (8.2 um for the load and buffer's vdd), so the current leaves through the block's
+   own wide strap.
+
+Vias of the vss band on the vdd trunk (LVS: vdd with vss)
+   The loop that drops Via4 arrays from the vss bands onto the trunks ran over the vdd trunk
+   too. Only the vss trunks take them now.
+
+LO line over the load and buffer (LVS: lo_n with bias_follower)
+   The LO lines ran down on TopMetal1 just outside the coupler columns. The load and buffer,
+   at 439 um, is wider than the columns, and the lo_n line crossed the TopMetal1 top plate of
+   its 2 pF bias cap, so lo_n took every device of bias_follower. Each LO line now runs
+   outside every block and lane, and reaches its couplers' tabs from below.
