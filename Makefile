@@ -52,6 +52,7 @@ headroom: $(PYTHON)
 # drawn blocks in build/gds, then the whole mixer and its LEF abstract (build/lef)
 layout: $(PYTHON)
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/load_buffer.py
 	$(PYTHON) layout/mixer.py
 	$(PYTHON) layout/lef.py
 
