@@ -20,7 +20,7 @@ BLOCKS = ["core", "load_buffer", "reference"]
 
 # PLACEMENT
 # The core sits on the axis (x = 0 of its own frame) at the bottom, the load and buffer above
-# it and the reference above that, each centred on the axis. The couplers stand in two
+# it and the reference above that, each with its own axis on the core's. The couplers stand in two
 # columns beside the core, p on the left and n mirrored on the right: the RF coupler level
 # with the core's gate ports, a vss shield, then the quad and bleeder couplers.
 BLOCK_GAP = 6.0
@@ -294,7 +294,7 @@ def draw_mixer(folder, leaves, output):
             lo_tabs[column].append((nets["in"], tab, place((0.0, 0.0))[0]))
 
     # The load and buffer and the reference are placed above the core and the columns, each
-    # centred on the axis. A lane that reaches them steps out past the wider of the two in a
+    # with its own axis (x = 0 of its frame) on the core's. A lane that reaches them steps out past the wider of the two in a
     # band of Metal3 jogs between.
     band = max(core.box[3], coupler_top) + BLOCK_GAP
     jogs = {side: [net for net in LANES[side] if net in UPPER] for side in LANES}
@@ -302,7 +302,7 @@ def draw_mixer(folder, leaves, output):
     y = band + max(map(len, jogs.values())) * LANE_PITCH + BLOCK_GAP
     for name in ("load_buffer", "reference"):
         box = blocks[name].box
-        origins[name] = (snap(-(box[0] + box[2]) / 2), snap(y - box[1]))
+        origins[name] = (0.0, snap(y - box[1]))
         y += box[3] - box[1] + BLOCK_GAP
     for name, block in blocks.items():
         top.add(gdstk.Reference(block.cell, origins[name]))
