@@ -454,6 +454,16 @@ def draw_mixer(folder, leaves, output):
         hwire(top, min(jog, centre[0]) - 0.5, max(jog, centre[0]) + 0.5, level)
         up_to_top(top, centre[0], level, 3)
 
+    # The IF wires pass under the lo_p line on their way to the left edge. A vss plate on
+    # Metal5 between them, tied to the left trunk, keeps the LO off the IF.
+    ys = [pin_points[net][1] for net in ("if_p", "if_n")]
+    trunk = trunk_x[("vss", "left")]
+    low, high = min(ys) - 2.0, max(ys) + 2.0
+    rect(top, METAL5, trunk - TRUNK / 2, low, line_x["left"] + LINE / 2 + 1.0, high)
+    cuts(top, VIA4, trunk - TRUNK / 2, low, trunk + TRUNK / 2, high)
+    if max(ys) + 2.0 > reach[("vss", "left")]:
+        vwire(top, trunk, reach[("vss", "left")] - 1.0, high, width=TRUNK)
+
     # lower left corner to the origin, as the LEF has it
     (x0, y0), _ = top.bounding_box()
     shift = (-snap(x0), -snap(y0))
