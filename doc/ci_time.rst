@@ -412,3 +412,15 @@ still simulates the load and buffer's schematic (now without its wire loads, whi
 and the extraction enters it once the benches are shortened by the means listed above
 (signoff/pending, load_buffer_in_models). The figures printed by those two runs were unchanged
 to the rows' decimals (terminal_voltage 1.32 V, off_overstress 0 mV, gain 10.40 dB at fast_hot).
+
+The whole mixer drawn
+---------------------
+
+signoff/top.toml adds DRC, LVS, extraction and the LEF check of allquiet_mixer (about 30 s in
+all) and top_tran, one -40 dBm session of mixer_tran a corner on the whole extraction. The
+extraction holds 874 devices. In ``signoff run signoff/top.toml -j 2`` at commit bee8f36 (two
+sessions at once on a shared machine) the sessions took 685 CPU seconds at typical, 928 at
+slow_cold and 611 at fast_hot (their mixer_tran.cpu records), 37.5 CPU minutes for the whole run
+and 21.9 minutes of wall time. In .ci/run that adds about 37 CPU minutes beside the spec group,
+and the slow_cold session, 15.5 minutes alone, is a chain shorter than the model's at slow_cold.
+The same sessions on the schematic take about 22 s each.
