@@ -422,5 +422,6 @@ extraction holds 874 devices. In ``signoff run signoff/top.toml -j 2`` at commit
 sessions at once on a shared machine) the sessions took 685 CPU seconds at typical, 928 at
 slow_cold and 611 at fast_hot (their mixer_tran.cpu records), 37.5 CPU minutes for the whole run
 and 21.9 minutes of wall time. In .ci/run that adds about 37 CPU minutes beside the spec group,
-and the slow_cold session, 15.5 minutes alone, is a chain shorter than the model's at slow_cold.
+and the slow_cold session, 15.5 minutes alone, is longer than the model at slow_cold (11.0 CPU
+minutes since its seeded frozen phases), so it may set the length of .ci/run.
 The same sessions on the schematic take about 22 s each.
