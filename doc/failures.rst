@@ -594,3 +594,57 @@ Extracted currents 4% under the schematic's (open)
    LVS rule forces a change, so xcore_r keeps its size and the row is judged on the drawn
    currents. A body of about 560 um (16 segments of 35 um) would restore the schematic's resistance
    at 27 C, if the mixer's rows on the drawn reference need the schematic's currents.
+
+Drawing the whole mixer
+-----------------------
+
+Failures met while layout/mixer.py was drawn, each from ``signoff run signoff/top.toml
+--only drc,lef`` unless said otherwise. The early runs placed stand-ins for the load and
+buffer and the reference (Metal3 tracks with their port labels), because those blocks were
+still being drawn.
+
+Via ends at strap ends (M5.c1, V3.c1, V4.c1)
+   The first run found 111 via enclosure errors in the top's own straps. The Metal5 piece
+   that joins the left vss band to its lane stopped 0.5 um short of the lane, so the band's
+   Via4 array had no Metal5 over it. The IF and en wires ended at the centre of their pin's
+   via, and the Metal4 strap into each supply pin ended at the pin's centre while its Via4
+   array covered the whole pin. Each strap now runs at least 0.5 um past its last via, and
+   the next run was clean.
+
+Lanes with one end
+   mixer.py stops when a lane has a single point, which would leave a net open. It stopped on
+   en, whose reference exit had a lane but no second point, and on bias_follower and off,
+   which join the two blocks above the core and had been given a jog down to the lower
+   lanes. en now runs straight from its exit to its pin, and those two nets have upper lanes
+   only.
+
+Two blocks with the same kit cell
+   KLayout refused the first whole GDS ("A cell with name cmim_l20u_w20u already exists"),
+   because the reference holds a 20 um cap_cmim made by the same PCell call as the quad
+   couplers', under the same name. Every cell below a block's top now takes the block's name
+   as a prefix when mixer.py reads it.
+
+Pins drawn over each other (LVS: if_p with if_n, vdd with en)
+   The first LVS run with both blocks drawn found three pairs of ports shorted. Each pin had
+   been put at the level of its block's exit, and the IF exits of the load and buffer are
+   3.8 um apart, closer than a 6 um pad, so the two IF pads overlapped. The vdd pad's Metal4
+   strap crossed the vss trunk on its own layer. Pins on one edge are now spaced by at least
+   10 um, each wire steps to its pin's level on a Metal4 jog of its own, and the supply
+   pins are reached on Metal5 over the trunks.
+
+Supply branch over a neighbouring exit (LVS: vdd with en)
+   The 2 um vdd branch of the reference was centred on its exit, 0.8 um from the en exit,
+   which it covered. A branch now keeps its block's strap width where another wire passes
+   within 1.6 um, and exits of vdd and vss take the width of the block's strap under the
+   label (8.2 um for the load and buffer's vdd), so the current leaves through the block's
+   own wide strap.
+
+Vias of the vss band on the vdd trunk (LVS: vdd with vss)
+   The loop that drops Via4 arrays from the vss bands onto the trunks ran over the vdd trunk
+   too. Only the vss trunks take them now.
+
+LO line over the load and buffer (LVS: lo_n with bias_follower)
+   The LO lines ran down on TopMetal1 just outside the coupler columns. The load and buffer,
+   at 439 um, is wider than the columns, and the lo_n line crossed the TopMetal1 top plate of
+   its 2 pF bias cap, so lo_n took every device of bias_follower. Each LO line now runs
+   outside every block and lane, and reaches its couplers' tabs from below.
