@@ -87,17 +87,82 @@ def bench_inputs(args, bench):
     """Header, netlist, run folder and supply of a command bench.
 
     Under signoff they come from its environment, so the bench runs what signoff lists (the
-    extracted core among them); outside it, from the corner options and the schematic leaves.
+    extracted leaves among them), with the fingers that an extraction splits folded back by
+    fold_fingers; outside it, from the corner options and the schematic leaves.
     """
     if "SIGNOFF_HEADER" in os.environ:
-        return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+        header_text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return (header_text, fold_fingers(netlist_text, header_text),
                 pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
     label = args.corner + (f"-{args.vdd}V" if args.vdd else "") + (f"-{args.temp}C" if args.temp is not None else "")
     label += "".join(f"-{kind}_{getattr(args, kind)}" for kind in ("res", "cap", "hbt") if getattr(args, kind))
     folder = pathlib.Path(args.folder or ROOT / "build" / "sim" / f"{bench}-{label}")
     return (header(args.corner, args.temp, args.vdd, res=args.res, cap=args.cap, hbt=args.hbt), leaf_netlist(),
             folder, args.vdd or CORNERS[args.corner]["vdd"])
+
+
+# FOLDED FINGERS
+# An extraction gives each finger of a device as an instance of its own (the 1400 um followers
+# as 140 of 10 um), and ngspice evaluates every one at every time point. Fingers of one
+# subcircuit with the same kit MOS model, gate, bulk, channel nets and parameters are the same
+# device in parallel, and the kit's subcircuit passes m to the model's mult, which scales its
+# currents, charges and noise by m. They are folded into the first of them with m = their count.
+# Under a mismatch header each finger
+# draws its own sample, and nothing is folded.
+FOLD_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    """Lines with their + continuations joined."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def fold_fingers(netlist_text, header_text=""):
+    """The netlist with parallel fingers of one device folded into one instance with m."""
+    if re.search(r"^\.lib\s+\S+\s+\S*mismatch", header_text, flags=re.M | re.I):
+        return netlist_text
+    out, groups, cell = [], {}, None
+    for line in logical_lines(netlist_text):
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            cell = fields[1] if len(fields) > 1 else None
+        positional = [field for field in fields if "=" not in field]
+        if not (fields and fields[0].lower().startswith("x")
+                and any(field.lower() in FOLD_MODELS for field in positional)):
+            out.append(line)
+            continue
+        if len(positional) != 6 or positional[5].lower() not in FOLD_MODELS or "=" in "".join(fields[:6]):
+            raise NetlistError(f"cannot read the MOS instance: {line}")
+        params = dict(field.lower().split("=", 1) for field in fields[6:])
+        if "m" in params:
+            out.append(line)
+            continue
+        drain, gate, source, bulk = positional[1:5]
+        # a finger with drain and source swapped stays apart: the bench's own checks read which
+        # pin of a device sits on which net
+        sides = ((drain, params.get("ad"), params.get("pd")), (source, params.get("as"), params.get("ps")))
+        rest = tuple(sorted((key, value) for key, value in params.items() if key not in ("ad", "pd", "as", "ps")))
+        key = (cell, positional[5].lower(), gate, bulk, sides, rest)
+        if key in groups:
+            groups[key][1] += 1
+            continue
+        groups[key] = [len(out), 1]
+        out.append(line)
+    for index, count in groups.values():
+        if count > 1:
+            out[index] += f" m={count}"
+    return "\n".join(out)
 
 
 def at_value(header_text, name, given=None):

@@ -109,3 +109,103 @@ def test_complete_keeps_the_schematic_blocks_of_an_extracted_core_out():
     _, schematic = spice.complete("* title\n.include circuit/core.sp\n.end\n", "")
     for name in ("transconductor", "switch_quad", "bleeder"):
         assert f".subckt {name} " in schematic
+
+
+# FOLDED FINGERS
+FINGERS = """* extracted
+.subckt cell d g s vss
+X0 d g s vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u
+X1 s g d vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u
+X2 d g s vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u
+X3 d s s vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u
+X4 d g s vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=5u l=1u
+X5 d g s vss sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=1u
+X6 s g d vss sg13_lv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=1u
+X7 d g s vss sg13_lv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=1u
+X8 d g s vss sg13_lv_pmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u
+X9 d s vss rsil l=34.3u w=3u
+X10 d s vss rsil l=34.3u w=3u
+C0 d vss 1f
+.ends cell
+"""
+
+
+def instances(text):
+    return {line.split()[0]: line for line in text.split("\n") if line.startswith("X")}
+
+
+def test_fold_counts_parallel_fingers_of_one_orientation():
+    folded = instances(spice.fold_fingers(FINGERS))
+    # X0 and X2 are one device of two fingers; X1, the same finger with drain and source
+    # swapped, stays an instance of its own, as do X5, X6 and X7
+    assert folded["X0"].endswith(" m=2") and "X2" not in folded and "m=" not in folded["X1"]
+    for name in ("X5", "X6", "X7"):
+        assert "m=" not in folded[name]
+
+
+def test_fold_keeps_devices_that_differ():
+    folded = instances(spice.fold_fingers(FINGERS))
+    for name in ("X3", "X4", "X7", "X8", "X9", "X10"):
+        assert name in folded and "m=" not in folded[name]
+    assert "C0 d vss 1f" in spice.fold_fingers(FINGERS)
+
+
+def test_fold_keeps_cells_apart():
+    text = FINGERS + FINGERS.replace("cell", "other")
+    folded = spice.fold_fingers(text)
+    assert folded.count(" m=2") == 2 and folded.count("\nX2 ") == 0
+
+
+def test_fold_joins_continuation_lines():
+    text = ".subckt cell d g s vss\nX0 d g s vss sg13_lv_nmos w=10u\n+ l=1u\nX1 d g s vss sg13_lv_nmos w=10u l=1u\n.ends cell\n"
+    folded = spice.fold_fingers(text)
+    assert "X0 d g s vss sg13_lv_nmos w=10u l=1u m=2" in folded and "X1" not in folded
+
+
+def test_fold_leaves_a_mismatch_run_alone():
+    header = ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch\n.option seed=2\n"
+    assert spice.fold_fingers(FINGERS, header) == FINGERS
+    assert spice.fold_fingers(FINGERS, ".lib /kit/models/cornerMOSlv.lib mos_tt\n") != FINGERS
+
+
+def test_fold_leaves_a_device_with_its_own_m_alone():
+    text = ".subckt cell d g s vss\nX0 d g s vss sg13_lv_nmos w=10u l=1u m=2\nX1 d g s vss sg13_lv_nmos w=10u l=1u m=2\n.ends cell\n"
+    folded = instances(spice.fold_fingers(text))
+    assert folded["X0"].endswith("m=2") and folded["X1"].endswith("m=2")
+
+
+def test_fold_refuses_a_garbled_parameter():
+    text = ".subckt cell d g s vss\nX0 d g s vss sg13_lv_nmos w=10u l=1u\nX1 d g s vss sg13_lv_nmos w=10u l 1u\n.ends cell\n"
+    with pytest.raises(spice.NetlistError):
+        spice.fold_fingers(text)
+
+
+def test_folded_fingers_carry_the_same_current(tmp_path):
+    """Known answer from the kit: three fingers (one swapped) against one folded instance."""
+    cell = """.subckt cell d g s vss
+X0 d g s vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u
+X1 s g d vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u
+X2 d g s vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u
+.ends cell
+"""
+    folded = spice.fold_fingers(cell)
+    assert folded.count("sg13_lv_nmos") == 2 and " m=2" in folded
+    deck = f"""folded fingers
+{spice.header("typical")}
+{cell.replace("cell", "apart")}
+{folded.replace("cell", "folded")}
+vd1 d1 0 0.6
+vd2 d2 0 0.6
+vg g 0 0.55
+xa d1 g 0 0 apart
+xb d2 g 0 0 folded
+.control
+op
+print i(vd1) i(vd2)
+.endc
+.end
+"""
+    log = spice.run(deck, tmp_path, "fold")
+    apart = float(log.split("i(vd1) = ")[1].split()[0])
+    together = float(log.split("i(vd2) = ")[1].split()[0])
+    assert apart < -1e-4 and abs(together / apart - 1) < 1e-9

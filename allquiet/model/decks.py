@@ -121,7 +121,9 @@ def groups(found):
             merged[key] = Group(f"g{len(merged)}", device.model, nodes, gate, block, [], [])
         merged[key].paths.append(device.path)
         if device.model in MOS:
-            merged[key].areas.append(number(device.params.get("w", "0")) * number(device.params.get("l", "0")))
+            # a device folded with m stands for m fingers of its own area
+            area = number(device.params.get("w", "0")) * number(device.params.get("l", "0"))
+            merged[key].areas.extend([area] * int(number(device.params.get("m", "1"))))
     return list(merged.values())
 
 
