@@ -58,9 +58,10 @@ let lo = i(vlo)
 let follower = i(vfollower)
 let bleed = i(vbleed)
 let ramp = ramp_us * 1e-6
-* Two 1 us windows after the ramp. The supply current follows the supply and is flat within
-* 0.1% by the ramp's end at every corner, and runs to ramp + 40 us gave the same figures.
-let stop = ramp + 2e-6
+* Four 1 us windows after the ramp, the last two compared. The start-up gate's 1.2 pF delays
+* the start by up to about 0.8 us after a 1 us ramp, so the core may still be starting in the
+* first window after the ramp. Runs to ramp + 40 us gave the same figures (before that cap).
+let stop = ramp + 4e-6
 wrdata reference_startup_op.txt supply gm lo follower bleed stop
 
 * uic starts every node at zero, as at power-up

@@ -4,7 +4,10 @@
 .include circuit/core.sp
 .include circuit/mixer.sp
 .include benches/mixer_nodesets.sp
-.option method=gear reltol=1e-4
+* rshunt: 1 Tohm from every node to ground (about 1 nA in all against the mA of the op). On the
+* extracted load and buffer the .op at slow_cold, -40 C found the nodes between the loads' rsil
+* segments singular and failed every gmin and source step; with the shunts it converges.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * SUPPLY
 * The ramp is set in the control section, after the operating point at the full supply.

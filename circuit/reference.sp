@@ -85,4 +85,7 @@ xdecap_n nmos_gate vss cap_cmim w=20u l=20u   ; 0.6 pF
 xdecap_bleed bias_bleed vdd cap_cmim w=20u l=20u   ; 0.6 pF, 110 ohm at the LO against the filter's 1 kohm
 xdecap_on on vss cap_cmim w=10u l=10u   ; 0.15 pF
 xdecap_off off vdd cap_cmim w=26u l=26u   ; 1 pF against the pass gates' overlap
+xdecap_startup startup_gate vss cap_cmim w=28u l=28u   ; 1.2 pF: the drawn lo_gate_bias and bleed_gate_bias lines (2 mV of LO ripple in off) couple about 8 fF onto the weakly parked start-up gate, which 0.6 pF left 23 uV under vss at fast_hot; 0.6 to 0.9 us more to start
+xdecap_lo_gate lo_gate_bias vss cap_cmim w=20u l=20u   ; 0.6 pF: in off this line rests on 30 nA diodes and carries 2 mV of LO ripple, which its drawn track couples onto parked lines
+xdecap_bleed_gate bleed_gate_bias vss cap_cmim w=20u l=20u   ; 0.6 pF, the same for the bleeder couplers' bias line
 .ends reference

@@ -544,7 +544,9 @@ Extracted load and buffer too costly for the models configuration
    whole mixer simulated its 507 extracted devices (single fingers of the followers, sinks
    and headers) instead of 12, and mixer_tran at fast_hot took 19.2 CPU minutes against
    6.84 (doc/ci_time.rst). The key was taken out again until the transients are shortened,
-   and the models configuration simulates the schematic, which has lost its wire loads.
+   and the models configuration simulates the schematic, which has lost its wire loads. The
+   key is back since the command benches fold parallel fingers (section "Drawn leaves in the
+   models configuration" below).
 
 Drawing the reference
 ---------------------
@@ -648,3 +650,57 @@ LO line over the load and buffer (LVS: lo_n with bias_follower)
    at 439 um, is wider than the columns, and the lo_n line crossed the TopMetal1 top plate of
    its 2 pF bias cap, so lo_n took every device of bias_follower. Each LO line now runs
    outside every block and lane, and reaches its couplers' tabs from below.
+
+Drawn leaves in the models configuration
+----------------------------------------
+
+signoff/allquiet.toml now simulates the extractions of the core, the load and buffer and the
+reference. The figures below are from ``signoff sim signoff/allquiet.toml BENCH --corner C`` on
+the tree of commit 88746da with the two layout keys added and each change named, before these
+changes were committed.
+
+Extracted fingers too costly, folded
+   The load and buffer's 507 extracted devices made mixer_tran 2.8 times as costly (note
+   above). The command benches now fold the fingers that an extraction splits: instances of one
+   kit MOS model with the same four nets in the same order and the same parameters become one
+   instance with the kit's m, which its subcircuit passes to the model's mult
+   (allquiet/spice.py, fold_fingers). This is not the merging into one wide device that the
+   design review's case R12 found moving the gain by 0.6 dB: each folded finger keeps its own
+   width and junctions, and m only counts them. On the extracted core alone, the model at
+   typical printed the same twenty figures to every decimal and mixer_tran moved by at most
+   0.0001 dB, in 506 CPU seconds instead of 1,065 for both. The load and buffer folds from 484
+   MOS instances to 30, the core from 184 to 47 and the reference from 89 to 56, and mixer_tran
+   at fast_hot with all three leaves extracted took 7.5 CPU minutes. The deck benches that signoff
+   runs itself (startup, wakeup and the entry bench's deck) simulate the extraction unfolded.
+
+Start-up gate pulled under vss in off at fast_hot
+   With the drawn reference, off with the LO at 0 dBm printed terminal_voltage 1.320123 V at
+   fast_hot (at most 1.32), on xstart_pull between vdd and startup_gate: startup_gate, held at
+   vss in off by a weak park, swung from -0.123 to +0.211 mV. Its strap channel ran beside those
+   of lo_gate_bias and bleed_gate_bias (5.4 and 3.0 fF), which in off rest on 30 nA diodes and
+   carry 2.2 mV of LO ripple. Attempt 1, 0.6 pF from startup_gate to vss: 1.320023 V. Attempt 2,
+   1.2 pF and the start-up gate's and en's tracks at twice the pitch (layout/reference.py,
+   QUIET): 1.320004 V. Attempt 3, 0.6 pF from each of lo_gate_bias and bleed_gate_bias to vss
+   as well, against the source of the ripple: 1.320000 V and off_overstress 0 mV, as on the
+   schematic. The reference is 254.4 x 125.5 um instead of 254.4 x 118.3 um.
+
+en pulled under vss entering off
+   Entering off at fast_hot with the LO at 0 dBm, the drawn reference's en track, between those
+   of on and off (24 and 11 fF), was pulled 4.65 mV under vss as on fell, so
+   terminal_voltage_entry read 1.324650 V against 1.322014 V on the schematic. With en's track at
+   twice the pitch (attempt 2 above) it reads 1.322395 V, and with attempt 3 1.322403 V, where
+   bias_follower's undershoot sets it, as on the schematic; the row stays unmet (signoff/pending).
+
+Start-up bench's operating point singular on the extracted loads
+   benches/startup.sp's .op at slow_cold and -40 C failed on the extracted load and buffer:
+   ngspice found the nodes between the loads' rsil segments singular and failed dynamic gmin,
+   true gmin and source stepping, so both -40 C cases gave no figure. The deck now sets
+   rshunt=1e12 (1 Tohm from every node to ground, about 1 nA in all), and the same deck
+   converged and ran its 41 us in 25 CPU seconds.
+
+reference_startup's windows too early after the start-up cap
+   With 1.2 pF on startup_gate the reference starts up to about 0.8 us after a 1 us ramp ends
+   (1.22 to 1.5 us at typical, -40 C), inside the first of the two 1 us windows that the bench
+   compared, so the six 1 us cases gave no figure ("supply current of the last window differs
+   from the window before by more than 1%") and signoff run signoff/reference.toml failed. The
+   run now stops 4 us after the ramp and compares the last two windows.

@@ -29,8 +29,11 @@ PLACEMENT = {
              "xpark_bleed", "xquad_pass_p", "xbleed_pass_p"],
     "long_pmos": ["xstart_pull", "xpark_bleed_sink", "xhalf_top", "xhalf_bottom", "xbleed_half_top",
                   "xbleed_half_bottom"],
-    "passives": ["xdecap_on", "xdecap_n", "xcore_r", "xdecap_p", "xdecap_bleed", "xdecap_off"],
+    "passives": ["xdecap_on", "xdecap_n", "xcore_r", "xdecap_p", "xdecap_bleed", "xdecap_off", "xdecap_startup",
+                 "xdecap_lo_gate", "xdecap_bleed_gate"],
 }
+
+QUIET = ("startup_gate", "en")
 
 # STRAPS
 # The net that each terminal's strap carries. It must agree with circuit/reference.sp, so a
@@ -89,6 +92,9 @@ STRAPS = {
     "xdecap_bleed": "plus=bias_bleed minus=vdd",
     "xdecap_on": "plus=on minus=vss",
     "xdecap_off": "plus=off minus=vdd",
+    "xdecap_startup": "plus=startup_gate minus=vss",
+    "xdecap_lo_gate": "plus=lo_gate_bias minus=vss",
+    "xdecap_bleed_gate": "plus=bleed_gate_bias minus=vss",
 }
 
 
@@ -192,7 +198,9 @@ def draw_reference(schematic, output):
     for name, pieces in rows_by_name.items():
         cell, terminals, (y0, y1) = draw_pieces(library, cache, f"reference_{name}", pieces)
         rows.append({"name": name, "cell": cell, "terminals": terminals, "y0": y0, "y1": y1})
-    draw_channels(top, rows, ports)
+    # the start-up gate rests at vss through a weak park in off and en through its driver, so
+    # their tracks keep twice the pitch from the lines that move (LO ripple, on and off edges)
+    draw_channels(top, rows, ports, quiet=QUIET)
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
