@@ -425,3 +425,13 @@ def test_least_margin_reads_the_rest_window_only():
     margin[(time > first) & (time < last)] = np.linspace(0.1, 0.03, ((time > first) & (time < last)).sum())
     margin[time > last + 1e-9] = -0.5
     assert phases.least_margin({"time": time, "gm_margin": margin}) == pytest.approx(0.03, abs=1e-3)
+
+
+def test_groups_count_the_fingers_of_a_folded_device():
+    """A device folded with m = 2 has the mismatch areas of its two fingers, as unfolded."""
+    folded = decks.devices(spice.fold_fingers(EXTRACTED.replace(
+        "X1 common_p quad_gate_p out_p vss sg13_lv_nmos w=5u l=0.13u",
+        "X1 out_p quad_gate_p common_p vss sg13_lv_nmos w=5u l=0.13u")))
+    switch = next(group for group in decks.groups(folded) if group.model == "sg13_lv_nmos")
+    assert switch.paths == ["xdut.xcore.x0"]
+    assert switch.areas == pytest.approx([5e-6 * 0.13e-6] * 2)
