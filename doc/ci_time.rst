@@ -1,12 +1,13 @@
 CI time
 =======
 
-.ci/run runs the tests, draws the core and then runs signoff on signoff/allquiet.toml and
-signoff/core.toml side by side. signoff starts up to 8 bench runs of each configuration at once,
-some benches start two or three ngspice sessions of their own, and every session is
-single-threaded, so the run is CPU-bound on the machine's 8 cores. The whole of .ci/run aims at
-30 minutes, and this mixer must stay within 25 so that the drawn leaves and the I/Q pair have
-room.
+.ci/run draws every block and the whole mixer (``make layout``), then runs signoff on every
+configuration in signoff/ side by side (allquiet, core, load_buffer, reference and top), with the
+tests beside them. signoff starts up to 8 bench runs of each configuration at once, some benches
+start two or three ngspice sessions of their own, and every session is single-threaded, so the
+run is CPU-bound on the machine's 8 cores. The whole of .ci/run aims at 30 minutes. The section
+"The drawn leaves in the models configuration" at the end gives the present figures; the
+sections before it record how CI got there.
 
 Earlier runs
 ------------
@@ -433,6 +434,7 @@ still simulates the load and buffer's schematic (now without its wire loads, whi
 and the extraction enters it once the benches are shortened by the means listed above
 (signoff/pending, load_buffer_in_models). The figures printed by those two runs were unchanged
 to the rows' decimals (terminal_voltage 1.32 V, off_overstress 0 mV, gain 10.40 dB at fast_hot).
+Since commit 9037f31 the key is in, with the fingers folded (last section).
 
 The whole mixer drawn
 ---------------------
@@ -445,4 +447,158 @@ slow_cold and 611 at fast_hot (their mixer_tran.cpu records), 37.5 CPU minutes f
 and 21.9 minutes of wall time. In .ci/run that adds about 37 CPU minutes beside the spec group,
 and the slow_cold session, 15.5 minutes alone, is longer than the model at slow_cold (11.0 CPU
 minutes since its seeded frozen phases), so it may set the length of .ci/run.
-The same sessions on the schematic take about 22 s each.
+The same sessions on the schematic take about 22 s each. With the fingers folded (last section), they take 4.5 to 5.0 CPU
+minutes each in the clean-clone run of f05481e.
+
+
+The drawn leaves in the models configuration
+--------------------------------------------
+
+signoff/allquiet.toml now simulates the extractions of the core, the load and buffer and the
+reference. Extracted, the leaves hold 757 MOS fingers where their schematics have 63 devices, and
+with the load and buffer alone extracted mixer_tran cost 2.8 times as much (section above).
+
+Every bench of signoff/allquiet.toml is now a command that folds those fingers back
+(allquiet/spice.py, fold_fingers): the instances of one kit MOS model with the same four nets in
+the same order and the same parameters become one instance with the kit's m, which the kit's
+subcircuit passes to the model's mult, so each finger is still simulated with its own width and
+junctions and m only counts them. This is not the merging into one wide multi-finger device that
+the design review's case R12 found moving the whole mixer's gain by 0.6 dB. The folded netlists
+hold 30 MOS instances for the load and buffer (484 fingers), 47 for the core (184) and 56 for the
+reference (89). A run under a mismatch header (mixer_offset, on the schematic) folds nothing,
+because each finger draws its own sample there.
+
+What folding changed, each from a recorded run:
+
+- The model and mixer_tran at typical on the extracted core alone (``signoff sim
+  signoff/allquiet.toml model mixer_tran --corner typical`` at commit 88746da against the same at
+  f59ef46, unfolded): the model printed the same twenty figures to every decimal, mixer_tran's
+  gain moved by 0.0001 dB (9.1851 against 9.1852 dB) and its compression, power and terminal
+  voltage not at all; 506 CPU seconds for both benches instead of 1,065.
+- startup and wakeup, which signoff ran as decks on the unfolded extraction, are command benches
+  since commit f05481e. At slow_cold (``signoff sim signoff/allquiet.toml startup wakeup --corner
+  slow_cold`` on that commit against the clean-clone CI at 3480019, the same circuits unfolded) the
+  startup figures read 1.1561, 1.3119, 3.3 and 2.9 us against 1.1429, 1.3270, 3.3 and 2.9 us
+  (1 us ramp at -40 and 105 C, then 100 us ramp at -40 and 105 C); wakeup read 1.502 and 1.7539 us against 1.4152 and 1.7459 us. The settle
+  times are read on the run's own time points, so a different step sequence moves them by up to
+  0.09 us; each row's worst figure (3.3 and 1.75 us) moved by at most 0.008 us. Their sessions took
+  5 to 16 CPU seconds instead of about 27 to 125 s.
+
+The figures below are the session records of the clean-clone run of commit f05481e
+(``tools/ci_time.py``), in CPU minutes a corner, typical / slow_cold / fast_hot, with the
+clean-clone run of fccf22c (schematic load and buffer and reference, unfolded core; startup,
+wakeup and the startup fault from the table at the top, where they left no record) beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - sessions a corner
+     - CPU minutes, fccf22c
+     - CPU minutes, f05481e
+     - longest session, minutes (wall, with the machine full)
+     - peak memory a session
+   * - model
+     - 9
+     - 7.57 / 7.80 / 7.55
+     - 9.11 / 10.34 / 9.04
+     - 8.1
+     - 191 MB
+   * - mixer_tran
+     - 4
+     - 6.84 / 7.21 / 6.84
+     - 7.10 / 8.44 / 7.14
+     - 7.1
+     - 50 MB
+   * - entry
+     - 3
+     - 4.35 / 5.27 / 4.35
+     - 4.47 / 5.35 / 4.39
+     - 5.3
+     - 175 MB
+   * - off
+     - 2
+     - 3.00 / 3.01 / 2.91
+     - 3.19 / 3.23 / 2.97
+     - 2.6
+     - 83 MB
+   * - startup
+     - 4
+     - 1.4 / 1.3 / 1.3
+     - 0.72 / 0.71 / 0.70
+     - 0.36
+     - 29 MB
+   * - wakeup
+     - 2
+     - 0.4 / 0.3 / 0.4
+     - 0.17 / 0.21 / 0.19
+     - 0.11
+     - 29 MB
+   * - mixer_offset (schematic, 30 samples)
+     - 30
+     - 6.95 / 7.17 / 6.33
+     - 7.97 / 8.93 / 7.80
+     - 1.1
+     - 29 MB
+   * - core_tran (signoff/core.toml)
+     - 1
+     - 1.86 / 2.05 / 1.82
+     - 0.87 / 0.95 / 0.86
+     - 3.5
+     - 30 MB
+   * - top_tran (signoff/top.toml, new)
+     - 1
+     - none before
+     - 4.53 / 5.01 / 4.47
+     - 10.8
+     - 30 MB
+   * - fault bleeder_on_quad_bias (model)
+     - 9
+     - 7.95 / 7.99 / 7.89
+     - 8.16 / 8.17 / 8.35
+     - 3.1
+     - 191 MB
+   * - fault startup_zero_current (startup)
+     - 4
+     - 1.2 / 1.3 / 1.4
+     - 0.76 / 0.73 / 0.71
+     - 0.49
+     - 32 MB
+
+Summed, allquiet's spec group took 102.2 CPU minutes (92.3 at fccf22c), its faults 26.9 (27.6),
+core_tran 2.7 (5.7) and top_tran 14.0 (none); signoff/load_buffer.toml and signoff/reference.toml
+simulate only short decks that signoff runs itself and leave no record (their spec checks took 16
+and 23 s of wall time). ``/usr/bin/time`` on the whole .ci/run gave 159.9 CPU minutes, against
+132.1 at fccf22c. The extracted leaves cost the models' benches 1 to 25% more than the schematic
+leaves with the core unfolded did; mixer_offset does not simulate the extraction, and its
+sessions ran with the machine fuller than before. On 2 cores the run needs at least about
+80 minutes.
+
+Last clean-clone run, with the drawn leaves
+-------------------------------------------
+
+A clean clone of commit f05481e, with HOME from ``mktemp -d``, CI=true and the machine otherwise
+idle, ran ``bash .ci/run`` in 25.4 minutes (1,522 s) and exited 0: 272 tests passed and one
+listed miss, SIGNOFF OPEN allquiet (every failure on signoff/pending), SIGNOFF PASS core,
+load_buffer, reference and top. The clone had no shared/ beside it, so signoff reported the lock
+as not applicable. The stages, from signoff's report and the test summary:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall minutes
+   * - make test, beside the signoff runs
+     - 6.5
+   * - allquiet's spec group, beside the other four configurations (top's spec check 11.1
+       minutes, core's 3.6)
+     - 19.5
+   * - allquiet's faults
+     - 4.7
+   * - whole .ci/run, with make venv and make layout
+     - 25.4
+
+signoff starts allquiet's benches in the order of the file, which now lists the longest sessions
+first (model, mixer_tran, entry), so that the entry bench's LO-running sessions no longer start in
+the group's last minutes. The clean clone of 3480019, the same circuits with startup and wakeup
+still decks and the benches in the old order, took 26.7 minutes and 181.9 CPU minutes.

@@ -155,12 +155,15 @@ Results
 -------
 
 Each row is held at the worst of its corners, all three unless the row names
-one. Every figure comes from .ci/run in a clean clone at commit fccf22c
-(written CI fccf22c below), which executes ``signoff run signoff/allquiet.toml``
-and ``signoff run signoff/core.toml``. "Extracted" means that the core
-(transconductor, quad, bleeder) is simulated as extracted from its layout,
-capacitance only, and every other block from its schematic with junction
-areas and estimated wire loads. The offset row is held on the schematic of
+one. Every figure comes from .ci/run in a clean clone at commit f05481e
+(written CI f05481e below), which runs ``signoff run`` on
+signoff/allquiet.toml, core.toml, load_buffer.toml, reference.toml and
+top.toml. "Extracted leaves" means signoff/allquiet.toml, where the core
+(transconductor, quad, bleeder), the load and buffer and the reference are
+simulated as extracted from their layouts, capacitance only, and the couplers
+and the top level from their schematics. "Whole extraction" is
+signoff/top.toml, the whole drawn mixer extracted. A block's own row is
+judged on that block's extraction. The offset row is held on the schematic of
 every block, the core's too, as the specification states. Figures of the
 model are estimates, because ngspice has no periodic noise analysis. The
 model weights .noise results taken at frozen LO phases of the same netlist as
@@ -181,127 +184,152 @@ Power-down mode.
      - Status
    * - Conversion gain, typical alone (function_typical)
      - at least 6 dB
-     - 9.15 dB
+     - 9.13 dB
      - typical
-     - extracted
-     - CI fccf22c
+     - extracted leaves
+     - CI f05481e
      - met
    * - Conversion gain at RF 2.44 GHz, IF 10 MHz, LO 0 dBm (conversion_gain)
      - at least 6 dB
-     - 7.86 dB
+     - 7.82 dB
      - slow_cold
-     - extracted
-     - CI fccf22c
+     - extracted leaves
+     - CI f05481e
+     - met
+   * - Whole mixer's conversion gain, signoff/top.toml (top_gain)
+     - at least 6 dB
+     - 7.65 dB
+     - slow_cold
+     - whole extraction
+     - CI f05481e
      - met
    * - DSB noise figure at 10 MHz IF (noise_figure)
      - at most 14 dB
-     - 7.11 dB
+     - 7.18 dB
      - fast_hot
-     - model
-     - CI fccf22c
+     - model, extracted leaves
+     - CI f05481e
      - met
    * - Flicker corner (flicker_corner)
      - at most 5 MHz
-     - 0.19 MHz
+     - 0.20 MHz
      - slow_cold
-     - model
-     - CI fccf22c
+     - model, extracted leaves
+     - CI f05481e
      - met
    * - Flicker corner, stretch (flicker_corner_stretch)
      - at most 1 MHz
-     - 0.19 MHz
+     - 0.20 MHz
      - slow_cold
-     - model
-     - CI fccf22c
+     - model, extracted leaves
+     - CI f05481e
      - stretch, met, gates nothing
    * - Switch noise at 100 kHz IF under the reference mixer's (switch_noise)
      - at least 6 dB
-     - 0.40 dB
+     - 0.49 dB
      - fast_hot
-     - model
-     - CI fccf22c
+     - model, extracted leaves
+     - CI f05481e
      - out of reach, pending
    * - Compression at -18 dBm input (compression)
      - at most 1 dB
-     - 0.25 dB
+     - 0.24 dB
      - fast_hot
-     - extracted
-     - CI fccf22c
+     - extracted leaves
+     - CI f05481e
      - met
    * - IF offset, 3 sigma of 30 samples, untrimmed (offset)
      - at most 30 mV
-     - 6.56 mV
+     - 6.59 mV
      - fast_hot
      - schematic
-     - CI fccf22c
+     - CI f05481e
      - met
    * - Power, LO drive excluded (power)
      - at most 6 mW
-     - 5.31 mW
+     - 5.10 mW
      - typical
-     - extracted
-     - CI fccf22c
+     - extracted leaves
+     - CI f05481e
      - met
    * - Start-up settling, 1 and 100 us ramps at -40 and 105 C (startup)
      - at most 10 us
-     - 3.32 us
+     - 3.3 us
      - slow_cold, -40 C, 100 us ramp
-     - extracted
-     - CI fccf22c
+     - extracted leaves
+     - CI f05481e
+     - met
+   * - Reference start-up alone, signoff/reference.toml (reference_startup)
+     - at most 10 us
+     - 2.7 us
+     - slow_cold, -40 C, 100 us ramp
+     - extracted reference
+     - CI f05481e
+     - met
+   * - IF buffer gain at 10 MHz, signoff/load_buffer.toml (buffer_gain)
+     - at least -3 dB
+     - -1.90 dB
+     - fast_hot
+     - extracted load and buffer
+     - CI f05481e
      - met
    * - Model gain less the transistors' (model_agreement)
      - within 1 dB
-     - 0.28 dB
+     - 0.35 dB
      - slow_cold
-     - model
-     - CI fccf22c
+     - model, extracted leaves
+     - CI f05481e
      - met
    * - Core gain, signoff/core.toml (core_gain, own)
      - at least 6 dB
-     - 7.86 dB
+     - 7.89 dB
      - slow_cold
-     - extracted
-     - CI fccf22c
+     - extracted core
+     - CI f05481e
      - met
    * - Conversion gain at 1.08 V and 105 C (conversion_gain_hot_low_supply, own)
      - at least 6 dB
-     - 8.95 dB
+     - 8.85 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
-     - extracted
-     - CI fccf22c
+     - extracted leaves
+     - CI f05481e
      - met
    * - Compression at 1.08 V and 105 C (compression_hot_low_supply, own)
      - at most 1 dB
-     - 0.31 dB
+     - 0.30 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
-     - extracted
-     - CI fccf22c
+     - extracted leaves
+     - CI f05481e
      - met
    * - Switch-step cut (switch_step_cut, own)
      - at least 6 dB
-     - 1.09 dB
+     - 1.23 dB
      - fast_hot
-     - model's transients, extracted
-     - CI fccf22c
+     - model's transients, extracted leaves
+     - CI f05481e
      - out of reach, pending
    * - Bleeder step over switch step (bleeder_step_ratio, own)
      - at most 0.1
-     - 0.0015
+     - 0.0023
      - fast_hot
-     - model's transients, extracted
-     - CI fccf22c
+     - model's transients, extracted leaves
+     - CI f05481e
      - met
    * - Residual quad current at the crossings (crossing_current, own)
      - at most 0.2
-     - 0.106
+     - 0.111
      - slow_cold
-     - model's transients, extracted
-     - CI fccf22c
+     - model's transients, extracted leaves
+     - CI f05481e
      - met
 
+The whole extraction reads 0.17 to 0.34 dB under the extracted leaves with
+the schematic top: top_gain is 8.86, 7.65 and 9.81 dB and the conversion gain
+9.13, 7.82 and 10.15 dB at typical, slow_cold and fast_hot (CI f05481e).
+
 The model's own offset estimate, from threshold mismatch of the input side
-alone, is 4.4 to 4.8 mV (CI fccf22c), a lower bound. The switch-noise cut reads 2.13, 0.93 and 0.40 dB
-at typical, slow_cold and fast_hot and the switch-step cut 2.97, 1.48 and 1.09 dB. Both are
+alone, is 4.5 to 4.9 mV (CI f05481e), a lower bound. The switch-noise cut reads 2.05, 0.81 and 0.49 dB
+at typical, slow_cold and fast_hot and the switch-step cut 2.84, 1.40 and 1.23 dB. Both are
 upper bounds, because the reference mixer's transconductor falls under
 Vdsat + 50 mV at each crossing, and both rows are out of reach after three
 recorded attempts on the core (doc/switch_noise.rst, doc/attempts).
@@ -320,7 +348,8 @@ bleeder couplers' bias from the core's bias lines, and two long PMOS diodes hold
 vdd/2, so the LO can keep running for another block. Two short-channel PMOS headers cut the
 loads and the followers from vdd. doc/power_down.rst gives the design and its recorded
 attempts at the terminal-voltage rows. The rows below are the project's own, from the
-clean-clone CI run at commit fccf22c, with the core extracted.
+clean-clone CI run at commit f05481e, with the core, the load and buffer and the reference
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -336,25 +365,25 @@ clean-clone CI run at commit fccf22c, with the core extracted.
      - 1 uA at typical, 10 uA
      - 0.440 uA
      - 0.273 uA
-     - 4.60 uA
+     - 4.59 uA
      - met
    * - Supply current with en low, LO at 0 dBm
      - 1 uA at typical, 10 uA
      - 0.445 uA
      - 0.273 uA
-     - 4.60 uA
+     - 4.59 uA
      - met
    * - Supply current 5 us after en crosses vdd/2, LO at rest, at -40 / 105 C
        (off_entry)
      - at most 10 uA
      - 0.54 / 1.57 uA
      - 0.34 / 0.60 uA
-     - 0.85 / 4.68 uA
+     - 0.85 / 4.67 uA
      - met
    * - Largest terminal voltage, on, RF at -18 dBm (terminal_voltage)
      - at most 1.32 V
-     - 1.294 V
-     - 1.304 V
+     - 1.289 V
+     - 1.300 V
      - 1.320 V
      - met
    * - Largest terminal voltage, en low, LO at 0 dBm (terminal_voltage_off)
@@ -366,28 +395,31 @@ clean-clone CI run at commit fccf22c, with the core extracted.
    * - Largest terminal voltage over 300 ns entering off, LO at 0 dBm
        (terminal_voltage_entry)
      - at most 1.32 V
-     - 1.297 V
-     - 1.307 V
-     - 1.322 V
+     - 1.292 V
+     - 1.304 V
+     - 1.3224 V
      - unmet at fast_hot after three attempts, pending
    * - Largest terminal voltage less the supply, en low, LO at 0 dBm
        (off_overstress)
      - at most 0 mV
-     - +0.030 mV
-     - +0.032 mV
+     - +0.022 mV
+     - +0.024 mV
      - 0 mV
      - unmet after three attempts, pending
    * - Wake-up from en crossing vdd/2, LO off, at -40 / 105 C (wakeup)
      - at most 5 us
-     - 0.36 / 0.51 us
-     - 0.53 / 0.71 us
-     - 0.23 / 0.39 us
+     - 0.92 / 1.10 us
+     - 1.50 / 1.75 us
+     - 0.58 / 0.73 us
      - met
 
 The excess of off_overstress is LO ripple of a few hundredths of a mV on the reference's parked
-bias_gm line. Entering off at fast_hot, bias_follower undershoots vss by 2.0 mV about 100 ns after
-en crosses vdd/2 and the off line overshoots vdd by 1.2 mV while it rises, so that row misses by
-2.0 mV (doc/power_down.rst, doc/failures.rst). Both stand on signoff/pending.
+bias_gm line. Entering off at fast_hot, bias_follower undershoots vss by 2.4 mV about 100 ns after
+en crosses vdd/2, so that row misses by 2.4 mV (doc/power_down.rst, doc/failures.rst). Both stand
+on signoff/pending. Wake-up is slower than on the schematic leaves (0.23 to 0.71 us at CI
+fccf22c); the caps that the drawn reference gained on its start-up gate and coupler bias lines
+(doc/failures.rst, drawn leaves in the models configuration) are the likely cause, which no run
+has separated.
 
 The gain after en rises was recorded once, outside CI, with ``make wakeup-gain`` (whole mixer,
 RF at -40 dBm and LO at 0 dBm, en rising in 1 ns after 20 ns off, 6 us, schematic of every
@@ -400,7 +432,8 @@ gain           0.57 dB  10.41 dB 9.98 dB  9.71 dB  9.58 dB  9.50 dB   9.50 dB
 ============== ======== ======== ======== ======== ======== ========= =========
 
 Every period from the second on (0.1 us after the crossing) lies within 1 dB of the final
-9.50 dB, so the gain is within 1 dB at the wakeup row's printed 0.28 and 0.36 us at typical.
+9.50 dB. That run is on the schematic leaves, before the drawn reference's caps, and was not
+repeated on the extraction, whose wakeup row prints 0.92 and 1.10 us at typical.
 
 Curves
 ------
@@ -440,8 +473,18 @@ stays between 7.92 and 9.88 dB, and the supply power rises to 6.6 mW at
    :alt: Drawn core
 
    The drawn core, 76.2 x 191.3 um (14,571 um2 in signoff run
-   signoff/core.toml at CI fccf22c), drawn by tools/plot_layout.py from the
+   signoff/core.toml at CI f05481e), drawn by tools/plot_layout.py from the
    GDS that layout/core.py writes (make layout-plot).
+
+.. figure:: mixer_layout.png
+   :alt: Whole drawn mixer
+
+   The whole mixer, 540.6 x 543.9 um (294,038 um2 in signoff run
+   signoff/top.toml at CI f05481e): the core at the bottom between the
+   coupler columns, the load and buffer and the reference above it, RF pins
+   at the bottom, LO at the top, IF at the left, vdd, vss and en at the right
+   (doc/mixer_layout.rst). Drawn by tools/plot_layout.py from the GDS that
+   layout/mixer.py writes (make layout-plot).
 
 Changes from the published 0.13 um design
 -----------------------------------------
@@ -580,12 +623,14 @@ termination.
      - 3.8 dB
      - 5 dB
      - 6 dB
-     - 7.86 dB at slow_cold, 9.15 dB at typical (extracted, CI fccf22c)
+     - 7.82 dB at slow_cold, 9.13 dB at typical (extracted leaves, CI
+       f05481e); 7.65 and 8.86 dB on the whole extraction (top_gain)
    * - Noise figure at 10 MHz IF
      - 15.3 dB
      - not given
      - 13.4 dB
-     - 7.11 dB DSB at fast_hot, 6.40 dB at typical (model, CI fccf22c)
+     - 7.18 dB DSB at fast_hot, 6.45 dB at typical (model, extracted leaves,
+       CI f05481e)
    * - White-noise figure
      - 13.8 dB
      - 12 dB
@@ -595,14 +640,14 @@ termination.
      - not given
      - not given
      - 4 MHz (Chapter 5, not in Table 7)
-     - 0.19 MHz at slow_cold (model, CI fccf22c)
+     - 0.20 MHz at slow_cold (model, extracted leaves, CI f05481e)
    * - Input 1 dB compression
      - -12 dBm
      - -16 dBm
      - not given
-     - -11.0 dBm at typical, -11.2 dBm at slow_cold (extracted, make
-       sweep-rf, doc/sweeps/gain_rf_power.rst); 0.25 dB of compression at
-       -18 dBm at fast_hot (extracted, CI fccf22c)
+     - -11.0 dBm at typical, -11.2 dBm at slow_cold (extracted core, make
+       sweep-rf, doc/sweeps/gain_rf_power.rst); 0.24 dB of compression at
+       -18 dBm at fast_hot (extracted leaves, CI f05481e)
    * - IIP3
      - 2 dBm
      - not given
@@ -614,11 +659,12 @@ termination.
      - 17.4 mW
      - 14.4 mW
      - 14.4 mW
-     - 5.31 mW at typical, LO drive excluded (extracted, CI fccf22c)
+     - 5.10 mW at typical, LO drive excluded (extracted leaves, CI f05481e)
    * - Area
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
-     - 76.2 x 191.3 um, the drawn core alone (layout, signoff run
-       signoff/core.toml at CI fccf22c). Couplers, loads, followers and
-       reference are not drawn yet.
+     - 540.6 x 543.9 um (0.29 mm2), the whole drawn mixer without pads
+       (layout, signoff run signoff/top.toml at CI f05481e); the core
+       14,571 um2, the load and buffer 74,866 um2 and the reference
+       31,922 um2

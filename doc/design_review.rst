@@ -607,12 +607,25 @@ or ``wakeup`` at commit 0e74efb.
        reaches the startup row, and reference_startup could pass a
        reference resting at zero.
      - serious
-     - Not built yet: the reference is still simulated from its schematic,
-       so the start-up fault reaches the startup row today. The drawn
-       reference and its two fault entries come with its layout.
-     - The startup_zero_current fault is caught by spec:startup in the
-       clean-clone signoff run. The drawn blocks stand on signoff/pending
-       until they are drawn.
+     - reference_startup (signoff/reference.toml) loads each output with a
+       copy of the replica that it feeds and prints settle_us only when the
+       final supply current and each output's current are within 5% of the
+       same netlist's operating point (benches/reference_startup.py). The
+       start-up fault's patch changes circuit/reference.sp and
+       layout/reference.py together, and both fault entries (spec:startup in
+       signoff/allquiet.toml, which simulates the drawn reference, and
+       spec:reference_startup in signoff/reference.toml) remake the layout
+       with ``make layout`` before signoff's LVS and extraction.
+     - Clean-clone CI at commit f05481e: reference_startup met at every
+       corner on the extracted reference (worst 2.7 us at slow_cold, -40 C,
+       100 us ramp). The start-up fault, its layout remade, is caught by
+       spec:reference_startup in 7 of 12 cases (the final currents at 0.3 to
+       1% of the operating point's, or still moving) and by spec:startup in
+       signoff/allquiet.toml in 7 of 12 cases (every -40 C case still moving
+       at the stop, and at slow_cold, 105 C, 1 us ramp the mixer ending at
+       0.082 mA against 3.59 mA); at 105 C the faulty
+       reference otherwise starts by itself through leakage, and those cases
+       print a figure.
    * - P1
      - The off bench starts from the off operating point, so entering off
        from on with the LO running is never simulated. At 222d18f that

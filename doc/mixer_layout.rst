@@ -57,38 +57,51 @@ passes close by.
 Results
 -------
 
-``signoff run signoff/top.toml -j 2`` ended SIGNOFF PASS at commit bee8f36, with the reference's
-layout and schematic taken from its own branch at commit d8612ab, before that block was merged:
-DRC clean, LVS matched against the whole schematic (the parameterised coupler included, each
-instance's cap area and rsil length compared), LEF passed, and top_gain met at every corner.
+In the clean-clone CI at commit f05481e, ``signoff run signoff/top.toml`` ended SIGNOFF PASS on
+the merged blocks: DRC clean, LVS matched against the whole schematic (the parameterised coupler
+included, each instance's cap area and rsil length compared), LEF passed, and top_gain met at
+every corner. The sizes are signoff's area figures of each configuration in that run (layout).
 
 ============ ================ ============
 block        size (um)        area (um2)
 ============ ================ ============
 core         76.1 x 191.3     14,571
 load_buffer  439.3 x 170.4    74,866
-reference    254.4 x 118.3    30,090
-whole mixer  540.6 x 536.7    290,146
+reference    254.4 x 125.5    31,922
+whole mixer  540.6 x 543.9    294,038
 ============ ================ ============
 
 The load and buffer sets the width, and the whole outline is about 2.4 times the blocks' area.
-The extraction holds 874 devices (516 sg13_lv_nmos and 241 sg13_lv_pmos, one a finger, 99 rsil
-segments and 18 cap_cmim) and 1,139 capacitors.
+The extraction holds 877 devices (516 sg13_lv_nmos and 241 sg13_lv_pmos, one a finger, 99 rsil
+segments and 21 cap_cmim) and 1,137 capacitors; top_tran folds the parallel fingers into
+instances with the kit's m before it simulates them (allquiet/spice.py, fold_fingers).
 
-top_tran is mixer_tran's -40 dBm session on the whole mixer as extracted (capacitance only), and
-the schematic column is ``signoff sim signoff/top.toml top_tran --corner C --schematic`` on the
-same tree:
+top_tran is mixer_tran's -40 dBm session on the whole mixer as extracted (capacitance only). The
+second column is mixer_tran's gain in signoff/allquiet.toml in the same run, where the leaves are
+extracted and the top (couplers and the wires between blocks) is schematic, so the difference is
+the cost of the top's wiring and of the drawn couplers:
 
-=========== ================== ================ ========== ============
-corner      top_gain extracted top_gain schematic power (mW) CPU s, session
-=========== ================== ================ ========== ============
-typical     8.87 dB            9.52 dB          5.12       685
-slow_cold   7.65 dB            8.31 dB          3.20       928
-fast_hot    9.81 dB            10.46 dB         7.95       611
-=========== ================== ================ ========== ============
+=========== ================== ======================== ========== ============
+corner      top_gain, whole    conversion gain,         power (mW) CPU s, session
+            extraction         extracted leaves
+=========== ================== ======================== ========== ============
+typical     8.86 dB            9.13 dB                  5.12       268
+slow_cold   7.65 dB            7.82 dB                  3.20       301
+fast_hot    9.81 dB            10.15 dB                 7.95       272
+=========== ================== ======================== ========== ============
 
-The extraction reads about 0.65 dB under the schematic at each corner, from the wiring and from
-the fingers simulated one by one. A session costs 10 to 15 CPU minutes against well under one
-minute for the schematic, because every finger of the load and buffer's followers and sinks is a
-device of its own. The CPU seconds are each session's own record (mixer_tran.cpu) in that run,
-with two sessions at once on a shared machine.
+The top costs 0.17 to 0.34 dB. The CPU seconds are each session's own record (mixer_tran.cpu) in
+that run.
+
+Earlier, ``signoff run signoff/top.toml -j 2`` at commit bee8f36 (on the top's own branch, with
+the reference copied from its branch before the merge, fingers not folded) read 8.87, 7.65 and
+9.81 dB, and ``signoff sim signoff/top.toml top_tran --corner C --schematic`` on that tree 9.52,
+8.31 and 10.46 dB: the schematic of every block reads about 0.65 dB over the whole extraction,
+most of it from the followers and sinks simulated as drawn fingers (the kit's model is not
+finger-invariant, design review case R12). Those sessions took 611 to 928 CPU seconds unfolded.
+
+Open points of the drawing, seen and not changed: the IF pins leave on the left edge, so the IF
+pair is not mirror-symmetric about the core's axis; the IF wires cross the lo_p line there over a
+vss plate on Metal5; and the supply straps inside the core and the reference are 0.3 um wide,
+and were not checked against the blocks' own currents (tens of uA in the reference, about
+1.7 mA through the core's transconductor) and the kit's current-density rules.

@@ -42,7 +42,10 @@ replica output's leakage of about 1.2 uA takes it 31 mV under vdd. The drop keep
 ripple of about 1.7 mV that the splitters put on cascode_gate under the supply. The park is
 strong so that the splitters turn off about as fast as the transconductor when en falls (see
 Entering off). The on, off and bias_bleed lines carry cap_cmim decoupling (0.15 pF, 1 pF and
-0.6 pF), because the LO reaches them through gate overlap.
+0.6 pF), because the LO reaches them through gate overlap. The drawn reference adds 1.2 pF on the start-up gate and 0.6 pF
+on each coupler bias line (lo_gate_bias, bleed_gate_bias), because its tracks coupled the bias
+lines' LO ripple onto the parked start-up gate (doc/failures.rst, drawn leaves in the models
+configuration).
 
 The same ripple would take the on and off lines past their rails, so neither line is driven
 exactly to a rail. A 0.15/200 um NMOS with its gate on vdd joins the two lines and draws 0.1

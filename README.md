@@ -32,74 +32,89 @@ marked out of reach: it is printed at every corner and stays unmet.
 
 ## Results
 
-Figures are from `signoff run signoff/allquiet.toml` and `signoff run signoff/core.toml` by
-.ci/run in a clean clone at commit fccf22c, at the corners of the lock: typical (tt, 1.20 V,
-27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs
-passives). The core (transconductor, quad, bleeder) is simulated as extracted from its layout
-(capacitance only), and every other block from its schematic (junction areas, estimated wire
-loads). Noise figures come from the behavioural model (`benches/model.py`, doc/model.rst), which
-runs on the same netlist at each corner. ngspice has no periodic noise analysis, so every noise
-figure is an estimate from .noise at frozen LO phases.
+Figures are from .ci/run in a clean clone at commit f05481e (written CI f05481e), which runs
+`signoff run` on signoff/allquiet.toml, core.toml, load_buffer.toml, reference.toml and top.toml,
+at the corners of the lock: typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
+passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The source column says what was
+simulated: "extracted leaves" is signoff/allquiet.toml, where the core, the load and buffer and
+the reference are simulated as extracted from their layouts (capacitance only) and the couplers
+and the top level from their schematics; "whole extraction" is signoff/top.toml, the whole drawn
+mixer extracted; a block's own configuration simulates that block's extraction. Noise figures
+come from the behavioural model (`benches/model.py`, doc/model.rst), which runs on the same
+netlist at each corner. ngspice has no periodic noise analysis, so every noise figure is an
+estimate from .noise at frozen LO phases.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain, typical (function_typical) | at least 6 dB | 9.15 dB | typical | extracted core | met |
-| Conversion gain | at least 6 dB | 7.86 dB | slow_cold | extracted core | met |
-| Compression at -18 dBm | at most 1 dB | 0.25 dB | fast_hot | extracted core | met |
-| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.56 mV | fast_hot | schematic, as the row states | met |
-| Power, LO drive excluded | at most 6 mW | 5.31 mW | typical | extracted core | met |
-| Start-up settling | at most 10 us | 3.32 us | slow_cold, -40 C, 100 us ramp | extracted core | met |
-| Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.86 dB | slow_cold | extracted core | met |
-| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 8.95 dB | ss, 1.08 V, 105 C | extracted core | met |
-| Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.31 dB | ff, 1.08 V, 105 C | extracted core | met |
-| DSB noise figure at 10 MHz | at most 14 dB | 7.11 dB | fast_hot | model, extracted core | met |
-| Flicker corner | at most 5 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
-| Flicker corner, stretch | at most 1 MHz | 0.19 MHz | slow_cold | model, extracted core | met |
-| Switch noise cut at 100 kHz | at least 6 dB | 0.40 dB | fast_hot | model, extracted core | out of reach, pending |
-| Model against transistors, gain | within 1 dB | 0.28 dB | slow_cold | model and extracted core | met |
-| Switch-step cut (own row switch_step_cut) | at least 6 dB | 1.09 dB | fast_hot | model's transients, extracted core | out of reach, pending |
-| Bleeder step over switch step (own row) | at most 0.1 | 0.0015 | fast_hot | model's transients, extracted core | met |
-| Residual quad current at the crossings (own row crossing_current) | at most 0.2 | 0.106 | slow_cold | model's transients, extracted core | met |
-| Off current, LO at rest and at 0 dBm (own row off_current) | at most 1 uA | 0.445 uA | typical, LO at 0 dBm | extracted core | met |
-| Off current at every corner (own row off_current_hot) | at most 10 uA | 4.60 uA | fast_hot, LO at rest | extracted core | met |
-| Supply current 5 us after en falls, LO at rest, -40 and 105 C (own row off_entry) | at most 10 uA | 4.68 uA | fast_hot, 105 C | extracted core | met |
-| Largest terminal voltage, on, -18 dBm (own row terminal_voltage) | at most 1.32 V | 1.320 V | fast_hot | extracted core | met |
-| Largest terminal voltage, off, LO at 0 dBm (own row terminal_voltage_off) | at most 1.32 V | 1.320 V | fast_hot | extracted core | met |
-| Largest terminal voltage, 300 ns entering off, LO at 0 dBm (own row terminal_voltage_entry) | at most 1.32 V | 1.322 V | fast_hot | extracted core | unmet after three attempts, pending |
-| Terminal voltage over the supply in off, LO at 0 dBm (own row off_overstress) | at most 0 mV | +0.032 mV | slow_cold | extracted core | unmet after three attempts, pending |
-| Wake-up from en, LO off, -40 and 105 C (own row wakeup) | at most 5 us | 0.71 us | slow_cold, 105 C | extracted core | met |
+| Conversion gain, typical (function_typical) | at least 6 dB | 9.13 dB | typical | extracted leaves | met |
+| Conversion gain | at least 6 dB | 7.82 dB | slow_cold | extracted leaves | met |
+| Whole mixer's gain, signoff/top.toml (top_gain) | at least 6 dB | 7.65 dB (typical 8.86, fast_hot 9.81) | slow_cold | whole extraction | met |
+| Compression at -18 dBm | at most 1 dB | 0.24 dB | fast_hot | extracted leaves | met |
+| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.59 mV | fast_hot | schematic, as the row states | met |
+| Power, LO drive excluded | at most 6 mW | 5.10 mW | typical | extracted leaves | met |
+| Start-up settling | at most 10 us | 3.3 us | slow_cold, -40 C, 100 us ramp | extracted leaves | met |
+| Reference start-up alone, signoff/reference.toml (reference_startup) | at most 10 us | 2.7 us | slow_cold, -40 C, 100 us ramp | extracted reference | met |
+| IF buffer gain, signoff/load_buffer.toml (buffer_gain) | at least -3 dB | -1.90 dB | fast_hot | extracted load and buffer | met |
+| Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.89 dB | slow_cold | extracted core | met |
+| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 8.85 dB | ss, 1.08 V, 105 C | extracted leaves | met |
+| Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.30 dB | ff, 1.08 V, 105 C | extracted leaves | met |
+| DSB noise figure at 10 MHz | at most 14 dB | 7.18 dB | fast_hot | model, extracted leaves | met |
+| Flicker corner | at most 5 MHz | 0.20 MHz | slow_cold | model, extracted leaves | met |
+| Flicker corner, stretch | at most 1 MHz | 0.20 MHz | slow_cold | model, extracted leaves | met |
+| Switch noise cut at 100 kHz | at least 6 dB | 0.49 dB | fast_hot | model, extracted leaves | out of reach, pending |
+| Model against transistors, gain | within 1 dB | 0.35 dB | slow_cold | model and extracted leaves | met |
+| Switch-step cut (own row switch_step_cut) | at least 6 dB | 1.23 dB | fast_hot | model's transients, extracted leaves | out of reach, pending |
+| Bleeder step over switch step (own row) | at most 0.1 | 0.0023 | fast_hot | model's transients, extracted leaves | met |
+| Residual quad current at the crossings (own row crossing_current) | at most 0.2 | 0.111 | slow_cold | model's transients, extracted leaves | met |
+| Off current, LO at rest and at 0 dBm (own row off_current) | at most 1 uA | 0.445 uA | typical, LO at 0 dBm | extracted leaves | met |
+| Off current at every corner (own row off_current_hot) | at most 10 uA | 4.59 uA | fast_hot, LO at 0 dBm | extracted leaves | met |
+| Supply current 5 us after en falls, LO at rest, -40 and 105 C (own row off_entry) | at most 10 uA | 4.67 uA | fast_hot, 105 C | extracted leaves | met |
+| Largest terminal voltage, on, -18 dBm (own row terminal_voltage) | at most 1.32 V | 1.320 V | fast_hot | extracted leaves | met |
+| Largest terminal voltage, off, LO at 0 dBm (own row terminal_voltage_off) | at most 1.32 V | 1.320 V | fast_hot | extracted leaves | met |
+| Largest terminal voltage, 300 ns entering off, LO at 0 dBm (own row terminal_voltage_entry) | at most 1.32 V | 1.3224 V | fast_hot | extracted leaves | unmet after three attempts, pending |
+| Terminal voltage over the supply in off, LO at 0 dBm (own row off_overstress) | at most 0 mV | +0.024 mV | slow_cold | extracted leaves | unmet after three attempts, pending |
+| Wake-up from en, LO off, -40 and 105 C (own row wakeup) | at most 5 us | 1.75 us | slow_cold, 105 C | extracted leaves | met |
 
-The switch-noise cut is printed at every corner: 2.13, 0.93 and 0.40 dB at typical, slow_cold and fast_hot,
+The whole extraction reads 0.17 to 0.34 dB under the extracted leaves with the schematic top
+(top_gain 8.86, 7.65 and 9.81 dB against conversion gain 9.13, 7.82 and 10.15 dB at typical,
+slow_cold and fast_hot): that is the cost of the top's wiring and of the drawn couplers
+(doc/mixer_layout.rst). The drawn reference's currents are about 4% under its schematic's,
+because its folded rsil reads 3.45% high (doc/failures.rst), and the power at typical fell from
+5.31 mW on the schematic leaves (CI fccf22c) to 5.10 mW.
+
+The switch-noise cut is printed at every corner: 2.05, 0.81 and 0.49 dB at typical, slow_cold and fast_hot (CI f05481e),
 far under 6 dB. After three recorded attempts on the core the row is out of reach and stays
 printed and unmet (doc/switch_noise.rst, doc/attempts). The reference mixer's transconductor
-is in triode at the crossings (its Vds - Vdsat falls to -17 mV at typical and -39 mV at fast_hot), which inflates the
+is in triode at the crossings (its Vds - Vdsat falls to -16 mV at typical and -41 mV at fast_hot), which inflates the
 reference's noise, so each cut is an upper bound; the model would withhold a cut at or over
 6 dB in that state. The bleeder takes the quad's current away at the crossings (the quad keeps
 3% of the reference's current there at typical), but a switch's slow gate error still
 reaches IF through the common-node charge, and the splitters add flicker of their own
-(doc/failures.rst). Frozen phases alone would have read 8.5 dB at typical, which is why
+(doc/failures.rst). Frozen phases alone would have read 8.3 dB at typical, which is why
 the model takes the switches' low-frequency transfer from LO-running transients.
 
 The switch-step cut is the reference mixer's quad current shift over this mixer's for 1 mV on
-one switch gate, from the model's LO-running transients: 2.97, 1.48 and 1.09 dB at the three corners, under
+one switch gate, from the model's LO-running transients: 2.84, 1.40 and 1.23 dB at the three corners, under
 the same printing rule. The bleeder fault (its couplers' bias pins on the quad's LO bias net) is
-caught by the residual quad current, which it raises from 0.03 to 0.81 at typical
+caught by the residual quad current, which it raises from 0.03 to 0.79 at typical
 (doc/model.rst). Every unmet row and every part not built yet stands in
 [signoff/pending](signoff/pending).
 
-The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.60 uA at
+The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.59 uA at
 fast_hot and 0.445 uA at typical, with the LO at rest or running, and 5 us after en falls at most
-4.68 uA (clean-clone CI at commit fccf22c, extracted core). No kit
+4.67 uA (CI f05481e, extracted leaves). No kit
 device sees more than 1.32 V on or off, but entering off at fast_hot a parked bias line
-undershoots vss by 2.0 mV, and in off the largest terminal voltage at typical and slow_cold is
+undershoots vss by 2.4 mV, and in off the largest terminal voltage at typical and slow_cold is
 still a few hundredths of a mV over the corner's supply, from LO ripple on a line parked at a
-rail; both stand on signoff/pending. After en rises the supply current settles within 0.71 us, and a one-off
-whole-mixer run at typical shows the gain within 1 dB of its final value from 0.1 us after the
-en crossing (doc/datasheet.rst).
+rail; both stand on signoff/pending. After en rises the supply current settles within 1.75 us, against 0.71 us on the schematic leaves
+(CI fccf22c); the caps that the drawn reference gained on its start-up gate and coupler bias lines
+are the likely cause, which no run has separated. A one-off whole-mixer run at typical on the
+schematic leaves, before those caps, showed the gain within 1 dB of its final value from 0.1 us
+after the en crossing (doc/datasheet.rst); it was not repeated on the extraction.
 
-CI (`.ci/run` on 8 cores) took 21.1 minutes and 132 CPU minutes on a clean clone at commit
-fccf22c with the machine otherwise idle, within the 25 minutes that the single mixer may use
-(doc/ci_time.rst). On 2 cores the same work needs at least about 68 minutes.
+CI (`.ci/run` on 8 cores) took 25.4 minutes and 160 CPU minutes on a clean clone at commit
+f05481e with the machine otherwise idle, within its 30 minutes (doc/ci_time.rst). On 2 cores the
+same work needs at least about 80 minutes.
 
 The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
 1.08 V, passives against transistors) were run once on the schematic and are recorded in
@@ -132,11 +147,46 @@ The load and IF buffer is drawn by `layout/load_buffer.py` over the same helpers
 `layout/netlist.py`). Each rsil load is cut into ten 34.3 um segments laid A B B A with the other
 load's, so both share one centroid, and each filter capacitor sits beside its own output end. The
 followers form one common-centroid array, and the sinks another with the sink diode at its centre,
-both with dummies. The block is 439.3 x 170.4 um (74,866 um2); signoff run signoff/load_buffer.toml
-at commit 45b1249 passed DRC and LVS, and its row buffer_gain (the followers' gain from out to IF at
-10 MHz, at least -3 dB) read -1.870, -1.849 and -1.900 dB on the extraction at typical, slow_cold
-and fast_hot. Its bench biases the buffer from the reference's schematic and stands in for the quad
-with a kit mirror from bias_gm. The reference and the whole mixer are not drawn yet (signoff/pending).
+both with dummies. Its own row, buffer_gain (the followers' gain from out to IF at 10 MHz, at least
+-3 dB), is judged by signoff/load_buffer.toml on the extraction, with the buffer biased from the
+reference's schematic and a kit mirror from bias_gm standing in for the quad.
+
+The reference is drawn by `layout/reference.py`: the beta multiplier's pair and its mirrors
+common-centroid, each output mirror in the array of the device that it copies, its rsil folded,
+and the start-up, enable and park devices in rows beside it. The start-up gate and en run on
+tracks at twice the pitch, and the start-up gate and both coupler bias lines carry decoupling
+caps, because the drawn tracks coupled LO ripple onto the parked start-up gate in off
+(doc/failures.rst). Its row, reference_startup (signoff/reference.toml), loads each output with
+a copy of the replica that it feeds and counts only a start that reaches the operating point's
+currents.
+
+The whole mixer, `allquiet_mixer`, is drawn by `layout/mixer.py` from the three drawn blocks and
+the six couplers, which it draws from the kit's cap_cmim and rsil beside the pins that they serve
+(doc/mixer_layout.rst). RF enters at the bottom edge, the LO at the top, the IF at the left and
+vdd, vss and en at the right, on TopMetal2 pads. The LO lines run on TopMetal1 outside every
+block, with vss bands between the LO and RF couplers. `layout/lef.py` writes its LEF abstract, and
+signoff/top.toml judges the whole extraction: DRC, LVS against the whole schematic, the LEF, and
+top_gain, mixer_tran's -40 dBm session on the whole extracted mixer.
+
+![Whole mixer](doc/mixer_layout.png)
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| core | 76.1 x 191.3 | 14,571 |
+| load and buffer | 439.3 x 170.4 | 74,866 |
+| reference | 254.4 x 125.5 | 31,922 |
+| whole mixer, with the couplers and pins | 540.6 x 543.9 | 294,038 |
+
+The areas are signoff's figures in the clean-clone CI at commit f05481e (layout). The published
+0.13 um design gives only its chip, 0.85 x 0.89 mm (0.76 mm2 with pads); the drawn mixer
+without pads is 0.29 mm2. The load and buffer sets the width, and the outline is about 2.4 times
+the three blocks' area, because the couplers stand in columns beside the core and the blocks are
+stacked on one axis.
+
+Every drawn block is DRC clean in KLayout and matched by netgen LVS in its own configuration
+(signoff/core.toml, signoff/load_buffer.toml, signoff/reference.toml, signoff/top.toml), and
+signoff/allquiet.toml simulates the extractions of the core, the load and buffer and the reference
+(capacitance only) with the couplers' schematic.
 
 ## Pins
 
@@ -166,17 +216,21 @@ The tests:
     make test
 
 `make wakeup-gain` runs the one-off whole-mixer transient from en rising (about 6 us, outside
-CI). `make layout` draws build/gds/core.gds, `make signoff` runs `signoff run` on every configuration
+CI). `make layout` draws the core, the load and buffer and the reference into build/gds/, then the
+whole mixer (build/gds/allquiet_mixer.gds) and its LEF abstract (build/lef/allquiet_mixer.lef);
+`make layout-plot` draws doc/core_layout.png and doc/mixer_layout.png from them. `make signoff` runs `signoff run` on every configuration
 in signoff/, `make gmid` regenerates the gm/ID tables in gmid/tables, `make findings` repeats the
 runs recorded in doc/design_review.rst and doc/switch_noise.rst, and `make -k -j3 crossings`
 repeats the runs of doc/crossings.rst. `make sweeps` repeats the transistor sweeps of
 doc/sweeps/ (gain against LO power, RF power, supply and temperature), and `make model-sweeps`
 the model's (NF against LO power, output noise and NF against IF); `make model-grid` runs the
-model with its phase grid doubled and shifted by half a step. CI (`.ci/run`) draws the core, runs
-signoff on both configurations side by side with the tests beside them, and prints
-signoff/pending. Every ngspice session that the project's scripts start leaves its CPU time, wall
+model with its phase grid doubled and shifted by half a step. CI (`.ci/run`) draws every block and the
+whole mixer, runs signoff on every configuration in signoff/ side by side with the tests beside
+them, and prints signoff/pending. Every ngspice session that the project's scripts start leaves its CPU time, wall
 time and peak memory in a `.cpu` file beside its log, and `tools/ci_time.py build/signoff/allquiet
-build/signoff/core` sums them by bench and corner.
+build/signoff/core` sums them by bench and corner. The command benches fold the fingers that an
+extraction splits into one instance with the kit's m (allquiet/spice.py, fold_fingers), which
+leaves their figures unchanged and halves their CPU time on the extracted core (doc/ci_time.rst).
 
 ## Layout of the repository
 
@@ -185,7 +239,7 @@ build/signoff/core` sums them by bench and corner.
 | circuit | one subcircuit a file: coupler, transconductor, switch_quad, bleeder, load_buffer, reference, with core.sp and mixer.sp (top `allquiet_mixer`) above them |
 | benches | ngspice decks and command benches: mixer_tran, mixer_offset, startup, model, off, entry and wakeup (the signoff benches), bias_step and wakeup_gain (outside signoff), block benches and the runs of the design review |
 | allquiet | Python: running ngspice at a corner, the measurements of the benches, DC steps at the mixer's gates, and the behavioural model (allquiet/model: phases, transfers, noise, figures) |
-| layout | the gdstk script of the drawn core and its PCell helper |
+| layout | the gdstk scripts of the drawn blocks (core.py, load_buffer.py, reference.py) and of the whole mixer (mixer.py, with blocks.py reading the blocks' ports), the LEF writer (lef.py), and their shared helpers: device.py (the kit's PCells under `$PYTHON_EXE`), netlist.py (kit devices of a subcircuit) and draw.py (units, taps, passives, rows, channel straps, labels) |
 | gmid | gm/ID table generator and the generated tables (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 to 2 um, three corners) |
 | signoff | the configurations, the locked limits and the pending list |
 | doc | datasheet, design review, design failures, switch noise at the common node, power-down mode, CI time, crossings, behavioural model, sweep tables, plots |
