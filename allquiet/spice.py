@@ -1,9 +1,12 @@
 """Run ngspice decks with the kit's models at one of the lock's corners."""
+import argparse
 import os
 import pathlib
 import re
 import subprocess
 import time
+
+from allquiet import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -108,8 +111,7 @@ def bench_inputs(args, bench):
 # subcircuit with the same kit MOS model, gate, bulk, channel nets and parameters are the same
 # device in parallel, and the kit's subcircuit passes m to the model's mult, which scales its
 # currents, charges and noise by m. They are folded into the first of them with m = their count.
-# Under a mismatch header each finger
-# draws its own sample, and nothing is folded.
+# Under a mismatch header each finger draws its own sample, and nothing is folded.
 FOLD_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -163,6 +165,23 @@ def fold_fingers(netlist_text, header_text=""):
         if count > 1:
             out[index] += f" m={count}"
     return "\n".join(out)
+
+
+def deck_bench(bench, deck, evaluate, description):
+    """A command bench that runs one deck on the cells signoff lists (fingers folded) and
+    reports evaluate(folder, vdd), the figures that the deck's own post script reads."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--run", action="store_true", required=True)
+    add_corner_arguments(parser)
+    args = parser.parse_args()
+    header_text, netlist_text, folder, vdd = bench_inputs(args, bench)
+    deck_text, netlist_text = complete(pathlib.Path(deck).read_text(), netlist_text)
+
+    def figures():
+        run(assemble(deck_text, header_text, netlist_text), folder, bench)
+        return evaluate(folder, vdd)
+
+    return measure.report(bench, figures, errors=(SimulationError,))
 
 
 def at_value(header_text, name, given=None):

@@ -12,15 +12,8 @@ class WiringError(ValueError):
     """The netlist does not hold the devices or instances that a step needs."""
 
 
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+# one joiner of '+' continuations for the package
+logical_lines = spice.logical_lines
 
 
 def coupler_pins(mixer_text, gate):

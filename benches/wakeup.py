@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Print settle_us from the run of benches/wakeup.sp in $SIGNOFF_DIR (or a given folder), or with
 --run make that run first (the command bench of signoff/allquiet.toml)."""
-import argparse
 import os
 import pathlib
 import sys
@@ -35,26 +34,9 @@ def settle_us(folder, vdd):
     return 1e6 * measure.settle_after(time, current, start, WINDOW)
 
 
-def run():
-    """Run benches/wakeup.sp on the cells that signoff lists, with the extraction's fingers folded, and
-    print settle_us from that run."""
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", action="store_true", required=True)
-    spice.add_corner_arguments(parser)
-    args = parser.parse_args()
-    header, netlist, folder, vdd = spice.bench_inputs(args, "wakeup")
-    deck_text, netlist = spice.complete(DECK.read_text(), netlist)
-
-    def figures():
-        spice.run(spice.assemble(deck_text, header, netlist), folder, "wakeup")
-        return {"settle_us": settle_us(folder, vdd)}
-
-    return measure.report("wakeup", figures, errors=(spice.SimulationError,))
-
-
 def main():
     if "--run" in sys.argv[1:]:
-        return run()
+        return spice.deck_bench("wakeup", DECK, lambda folder, vdd: {"settle_us": settle_us(folder, vdd)}, __doc__)
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     vdd = float(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_VDD"])
     return measure.report("wakeup", lambda: {"settle_us": settle_us(folder, vdd)})

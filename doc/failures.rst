@@ -671,7 +671,16 @@ Extracted fingers too costly, folded
    0.0001 dB, in 506 CPU seconds instead of 1,065 for both. The load and buffer folds from 484
    MOS instances to 30, the core from 184 to 47 and the reference from 89 to 56, and mixer_tran
    at fast_hot with all three leaves extracted took 7.5 CPU minutes. The deck benches that signoff
-   runs itself (startup, wakeup and the entry bench's deck) simulate the extraction unfolded.
+   runs itself simulated the extraction unfolded; startup and wakeup became command benches on
+   the folded extraction at commit f05481e (doc/ci_time.rst).
+
+Folded fingers hid the model's stepped device
+   The first fold also joined fingers with drain and source swapped (the same device, as the
+   kit's model is symmetric). ``signoff sim signoff/allquiet.toml model mixer_tran --corner
+   typical`` on that tree ended the model with "no finger of common_p/gate_p/vss has its drain
+   pin on common_p": the instance kept for the group had its source there, and the model finds
+   the transconductor finger that it steps by which pin sits on which net. Fingers now fold only
+   with their nets in the same order, and the rerun printed the figures above.
 
 Start-up gate pulled under vss in off at fast_hot
    With the drawn reference, off with the LO at 0 dBm printed terminal_voltage 1.320123 V at
@@ -695,12 +704,16 @@ Start-up bench's operating point singular on the extracted loads
    benches/startup.sp's .op at slow_cold and -40 C failed on the extracted load and buffer:
    ngspice found the nodes between the loads' rsil segments singular and failed dynamic gmin,
    true gmin and source stepping, so both -40 C cases gave no figure. The deck now sets
-   rshunt=1e12 (1 Tohm from every node to ground, about 1 nA in all), and the same deck
-   converged and ran its 41 us in 25 CPU seconds.
+   rshunt=1e12 (1 Tohm from every node to ground, about 1 nA in all). The failing deck that
+   ``signoff sim signoff/allquiet.toml startup wakeup --corner slow_cold`` wrote, rerun by hand
+   with ngspice with only that option added, converged and ran its 41 us in 25 CPU seconds;
+   without it the same rerun failed again after 238 CPU seconds. The cause below the symptom
+   (why those nodes are singular in the first Newton steps) was not found.
 
 reference_startup's windows too early after the start-up cap
    With 1.2 pF on startup_gate the reference starts up to about 0.8 us after a 1 us ramp ends
    (1.22 to 1.5 us at typical, -40 C), inside the first of the two 1 us windows that the bench
-   compared, so the six 1 us cases gave no figure ("supply current of the last window differs
-   from the window before by more than 1%") and signoff run signoff/reference.toml failed. The
-   run now stops 4 us after the ramp and compares the last two windows.
+   compared, so five of the six 1 us cases gave no figure ("supply current of the last window
+   differs from the window before by more than 1%") and ``signoff run signoff/reference.toml``
+   failed on the tree with the cap. The run now stops 4 us after the ramp and compares the last
+   two windows; the same command then passed, and so did the clean-clone CI at f05481e.

@@ -363,7 +363,6 @@ def rows_of(placement, devices_by_key):
 def draw_row(library, devices, name, groups):
     """One row cell named name: its groups laid out from the axis outwards; returns the cell
     centred on the axis, its terminals and its height."""
-    row = library.new_cell(name)
     pieces = []
     for group, members in groups.items():
         kinds = {item["kind"] for item in members}
@@ -397,32 +396,14 @@ def draw_row(library, devices, name, groups):
             pieces.insert(0, dict(piece, entries=entries[:half]))
             pieces.append(dict(piece, entries=entries[half:]))
 
-    terminals, x, previous = [], 0.0, None
+    # a passive group is laid as one piece an item, GROUP_GAP[kind] apart, as draw_pieces does
+    laid = []
     for piece in pieces:
-        kind = piece["kind"]
-        if previous is not None:
-            x += max(GROUP_GAP[kind], GROUP_GAP[previous])
-        if kind in ("nmos", "pmos"):
-            found, x = draw_piece(row, devices, piece["entries"], x, kind, piece["tap"], piece["dummy"])
-            terminals += found
+        if piece["kind"] in ("nmos", "pmos"):
+            laid.append(piece)
         else:
-            for index, item in enumerate(piece["entries"]):
-                if index:
-                    x += GROUP_GAP[kind]
-                draw = draw_resistor if kind == "rsil" else draw_capacitor
-                found, x = draw(row, devices, item, x)
-                terminals += found
-        previous = kind
-
-    # centre on the axis
-    (x0, y0), (x1, y1) = row.bounding_box()
-    shift = snap(-(x0 + x1) / 2)
-    centred = library.new_cell(f"{name}_row")
-    centred.add(gdstk.Reference(row, (shift, 0)))
-    for terminal in terminals:
-        terminal.low += shift
-        terminal.high += shift
-    return centred, terminals, (y0, y1)
+            laid += [{"kind": piece["kind"], "item": item} for item in piece["entries"]]
+    return draw_pieces(library, devices, name, laid)
 
 
 def label(cell, pin_layer, text_layer, net, x0, y0, x1, y1):
