@@ -598,6 +598,14 @@ as not applicable. The stages, from signoff's report and the test summary:
    * - whole .ci/run, with make venv and make layout
      - 25.4
 
+A clean clone of commit e92dc77, which shares a few helpers between the benches and layout
+scripts and changes no circuit, bench result or layout (its commit says how that was checked), ran
+the same way in 21.5 minutes (1,288 s) and 136.6 CPU minutes and exited 0, with every figure of
+the five reports the same as at f05481e and the same verdicts; its session records sum to 124.6
+CPU minutes against 145.7. Its allquiet spec group took 16.7 minutes and its faults 3.9. The two
+runs differ only in the machine's speed on the day, so the table above keeps f05481e's, the
+slower, figures.
+
 signoff starts allquiet's benches in the order of the file, which now lists the longest sessions
 first (model, mixer_tran, entry), so that the entry bench's LO-running sessions no longer start in
 the group's last minutes. The clean clone of 3480019, the same circuits with startup and wakeup

@@ -113,7 +113,8 @@ schematic leaves, before those caps, showed the gain within 1 dB of its final va
 after the en crossing (doc/datasheet.rst); it was not repeated on the extraction.
 
 CI (`.ci/run` on 8 cores) took 25.4 minutes and 160 CPU minutes on a clean clone at commit
-f05481e with the machine otherwise idle, within its 30 minutes (doc/ci_time.rst). On 2 cores the
+f05481e with the machine otherwise idle, and 21.5 minutes and 137 CPU minutes at e92dc77 with the
+same figures, within its 30 minutes (doc/ci_time.rst). On 2 cores the
 same work needs at least about 80 minutes.
 
 The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
