@@ -641,6 +641,13 @@ termination.
      - not given
      - 4 MHz (Chapter 5, not in Table 7)
      - 0.20 MHz at slow_cold (model, extracted leaves, CI f05481e)
+   * - Switch-noise cut at 100 kHz IF
+     - not given
+     - not observed (Section 4.2.4)
+     - not given
+     - 2.05 dB at typical, 0.81 dB at slow_cold and 0.49 dB at fast_hot
+       (model, extracted leaves, CI f05481e), against the specification's
+       6 dB; out of reach, see below
    * - Input 1 dB compression
      - -12 dBm
      - -16 dBm
@@ -668,3 +675,21 @@ termination.
        (layout, signoff run signoff/top.toml at CI f05481e); the core
        14,571 um2, the load and buffer 74,866 um2 and the reference
        31,922 um2
+
+Switch noise against the literature
+   The switch-noise row asks for a cut of at least 6 dB at 100 kHz, and our
+   best figures are those above, with the reference mixer's transconductor
+   in triode at the crossings, so each cut is an upper bound. The thesis
+   expected its bleeder to cut the flicker corner and reports that the
+   effect was not observed before its circuit failed (Section 4.2.4). The
+   published bleeding mixer with a large flicker cut that we cite (Park, Lee,
+   Kim and Laskar, "Design and analysis of low flicker-noise CMOS mixers for
+   direct-conversion receivers", IEEE Trans. Microwave Theory and
+   Techniques, 2006) places inductors that resonate the node between the
+   bleeder and the switches. The capacitance of that node is what limits
+   our cut, because it passes a switch's slow gate error to IF as charge
+   (doc/switch_noise.rst). The kit has no inductor
+   model and the specification names no inductor, so we made no attempt
+   beyond the three recorded ones (doc/attempts), and the row stays printed
+   and unmet on signoff/pending. We cite the paper by its title and did not
+   read it here.
