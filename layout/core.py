@@ -6,7 +6,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from draw import ROOT, run_script, Devices, draw_channels, draw_row, rows_of  # noqa: E402
+import draw  # noqa: E402
+from draw import METAL, ROOT, run_script, Devices, draw_row, metal_path, rows_of  # noqa: E402
 from netlist import LayoutError, leaf_devices, subcircuits  # noqa: E402
 BLOCKS = ["transconductor", "switch_quad", "bleeder"]
 
@@ -48,6 +49,22 @@ PLACEMENT = {
 # capacitance passes a switch's gate error to IF.
 QUIET = {"common_p", "common_n"}
 
+# STRAP WIDTHS (um)
+# Tracks and risers carry a net's whole current, at 2 mA/um of Metal3 and Metal4 (the kit's
+# maximum at 105 C) with about 15% to spare over the fast_hot operating point. Stubs of these
+# nets are 1 um apart, so each stub, its vias and the Metal1 bar it lands on carry about
+# 0.3 mA at most.
+WIDTHS = {
+    "vdd": 1.8,              # bleeder 3.0 mA at the crossing
+    "vss": 1.8,              # transconductor and replicas 3.1 mA
+    "xbleeder.mid": 1.7,     # bleeder 3.0 mA
+    "xbleeder.bleed": 1.7,
+    "common_p": 1.0,         # one transconductor side 1.5 mA
+    "common_n": 1.0,
+}
+PITCHES = {net: 1.0 for net in WIDTHS}
+
+
 def core_netlist(folder):
     """Ports of core and every device of its leaves, with nodes renamed to the nets of core."""
     cells = subcircuits((folder / "core.sp").read_text())
@@ -68,9 +85,14 @@ def core_netlist(folder):
         mapping = dict(zip(leaf_ports, nodes))
         for item in leaf:
             item["key"] = f"{block}.{item['name']}"
+            item["path"] = f"{instance}.{item['name']}"
             item["nets"] = [mapping.get(node, f"{instance}.{node}") for node in item["nodes"]]
             devices.append(item)
     return ports, devices
+
+
+def draw_channels(top, rows, ports, quiet):
+    return draw.draw_channels(top, rows, ports, quiet, WIDTHS, PITCHES)
 
 
 def draw_core(folder, output):
@@ -79,6 +101,7 @@ def draw_core(folder, output):
     library = gdstk.Library("allquiet_core", unit=1e-6, precision=1e-9)
     devices = Devices(library, output.parent.parent / "layout" / "devices")
     top = library.new_cell("core")
+    METAL.reset()
 
     rows = []
     for name, groups in rows_of(PLACEMENT, devices_by_key).items():
@@ -89,6 +112,7 @@ def draw_core(folder, output):
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
+    METAL.write(metal_path(output), "core")
     return top
 
 

@@ -2,6 +2,7 @@
 their bars, taps and wells, folded rsil, cap_cmim with their plate tabs, via stacks, rows of
 common-centroid groups and port labels."""
 import argparse
+import json
 import math
 import os
 import pathlib
@@ -126,13 +127,103 @@ def square(cell, layer, x, y, size):
 class Terminal:
     """Where a stub leaves a row: its net, direction, start and the span its x may take."""
 
-    def __init__(self, net, direction, y, low, high, start_layer):
+    def __init__(self, net, direction, y, low, high, start_layer, carries=(), bar=None):
         self.net, self.direction, self.y = net, direction, y
         self.low, self.high, self.start_layer = low, high, start_layer
+        self.carries = tuple(carries)   # (device, terminal, share) whose DC passes here
+        self.bar = bar                  # (layer, width) of the strap that the stubs land on
+
+
+# METAL RECORD
+# Each drawing helper records, for the net of every strap and cut array it draws, the narrowest
+# strap on each metal and the smallest array on each cut layer. A path is a net and what bounds
+# its current: the whole net in the cell (carries None), or terminals of devices (device path,
+# terminal, share of that terminal's current). tools/metal_currents.py reads the record.
+LAYER_NAMES = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4", METAL5: "Metal5",
+               TOPMETAL1: "TopMetal1", (134, 0): "TopMetal2", CONT: "Cont", VIA1: "Via1", VIA2: "Via2",
+               VIA3: "Via3", VIA4: "Via4", TOPVIA1: "TopVia1", (133, 0): "TopVia2"}
+
+
+class MetalRecord:
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.paths, self.devices, self.blocks = {}, {}, {}
+
+    def _path(self, net, carries):
+        if not net:
+            raise LayoutError("a strap or cut array is drawn without its net")
+        scope = None if carries is None else [[device, terminal, round(share, 6)] for device, terminal, share in carries]
+        key = (net, json.dumps(scope))
+        return self.paths.setdefault(key, {"net": net, "carries": scope, "straps": {}, "cuts": {}})
+
+    def device(self, path, nets):
+        """A device's DC terminals and their nets in this cell."""
+        self.devices.setdefault(path, {}).update(nets)
+
+    def block(self, instance, cell, nets):
+        """A drawn block placed whole: its ports and the nets of this cell on them."""
+        self.blocks[instance] = {"cell": cell, "nets": dict(nets)}
+
+    def strap(self, net, layer, width, carries=None):
+        if carries is not None and not carries:
+            return
+        straps = self._path(net, carries)["straps"]
+        name = LAYER_NAMES[layer]
+        straps[name] = round(min(straps.get(name, width), width), 4)
+
+    def cuts(self, net, layer, count, carries=None):
+        if carries is not None and not carries:
+            return
+        cuts = self._path(net, carries)["cuts"]
+        name = LAYER_NAMES[layer]
+        cuts[name] = min(cuts.get(name, count), count)
+
+    def write(self, path, cell):
+        record = {"cell": cell, "devices": self.devices, "blocks": self.blocks,
+                  "paths": sorted(self.paths.values(), key=lambda item: (item["net"], json.dumps(item["carries"])))}
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+METAL = MetalRecord()
+
+
+def metal_path(gds):
+    return gds.with_name(f"{gds.stem}.metal.json")
+
+
+def contacts_in(cell, x0, x1, y0=None, y1=None):
+    """Contacts of a device cell inside an x span (and a y span, where given)."""
+    return sum(1 for b in boxes(cell, CONT) if b[0] >= x0 - 1e-3 and b[2] <= x1 + 1e-3
+               and (y0 is None or (b[1] >= y0 - 1e-3 and b[3] <= y1 + 1e-3)))
+
+
+def record_resistor(row, item, terminals):
+    """Record an rsil's end pads as drawn: the wing beside each pad and the pad's contacts."""
+    cell = row.references[-1].cell
+    dx = row.references[-1].origin[0]
+    path = item.get("path", item["key"])
+    ends = item.get("ends", ("1", "2"))   # a segment of a folded rsil names only its outer ends
+    METAL.device(path, {name: net for name, net in zip(ends, item["nets"]) if name})
+    for terminal, name in zip(terminals, ends):
+        carries = [(path, name or "1", 1.0)]
+        terminal.carries = tuple(carries)
+        centre = (terminal.low + terminal.high) / 2 - dx
+        pads = [b for b in boxes(cell, METAL1) if b[0] <= centre <= b[2] and b[1] <= terminal.y <= b[3]]
+        if not pads:
+            raise LayoutError(f"{item['key']}: no end pad under terminal {name}")
+        pad = min(pads, key=lambda b: b[2] - b[0])
+        terminal.bar = (METAL1, round(pad[3] - pad[1], 4))
+        count = contacts_in(cell, pad[0], pad[2], pad[1], pad[3])
+        if not count:
+            raise LayoutError(f"{item['key']}: no contact in the end pad of terminal {name}")
+        METAL.cuts(terminal.net, CONT, count, carries)
 
 
 # MOS UNITS
-def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
+def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0, path=None, share=1.0):
     """Place one MOS unit with its left active edge at x and draw its bars; return its terminals,
     the span of its gate bar and its strips.
 
@@ -180,14 +271,25 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
     source = inner_strips if inner == "s" else outer_strips
     drain = outer_strips if inner == "s" else inner_strips
 
+    # DC record: a strip carries the fingers on either side of it
+    METAL.device(path, {"d": nets["d"], "s": nets["s"]})
+    carried = {"s": [(path, "s", share)], "d": [(path, "d", share)]}
+
+    def strip_share(strip, terminal):
+        index = strips.index(strip)
+        sides = (index > 0) + (index < len(gates))
+        return [(path, terminal, share * sides / len(gates))]
+
     # source bar below the active area
     for s0, s1 in source:
         rect(row, METAL1, s0, -0.30, s1, strip_bottom)
+        METAL.strap(nets["s"], METAL1, s1 - s0, strip_share((s0, s1), "s"))
+        METAL.cuts(nets["s"], CONT, contacts_in(cell, s0 - dx, s1 - dx, ay0, ay1), strip_share((s0, s1), "s"))
     bar0, bar1 = source[0][0], source[-1][1]
     if bar1 - bar0 < 0.6:
         bar0, bar1 = (bar0 + bar1) / 2 - 0.3, (bar0 + bar1) / 2 + 0.3
     rect(row, METAL1, bar0, -0.56, bar1, -0.30)
-    terminals.append(Terminal(nets["s"], -1, -0.43, bar0 + 0.15, bar1 - 0.15, 1))
+    terminals.append(Terminal(nets["s"], -1, -0.43, bar0 + 0.15, bar1 - 0.15, 1, carried["s"], (METAL1, 0.26)))
 
     # drain bar across the middle
     middle = height / 2
@@ -195,6 +297,10 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
         centre = (s0 + s1) / 2
         rect(row, METAL1, centre - 0.105, middle - 0.145, centre + 0.105, middle + 0.145)
         square(row, VIA1, centre, middle, VIA)
+        # the via sits at the strip's middle, so each half of the strip carries half its current
+        METAL.strap(nets["d"], METAL1, s1 - s0, [(device, name, part / 2) for device, name, part in strip_share((s0, s1), "d")])
+        METAL.cuts(nets["d"], CONT, contacts_in(cell, s0 - dx, s1 - dx, ay0, ay1), strip_share((s0, s1), "d"))
+        METAL.cuts(nets["d"], VIA1, 1, strip_share((s0, s1), "d"))
 
         # The pad of a short strip is widened away from the gate to the Metal1 minimum area.
         if height < 0.45:
@@ -207,7 +313,7 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0):
     bar0 = min((drain[0][0] + drain[0][1]) / 2 - 0.15, poly0 - wing)
     bar1 = max((drain[-1][0] + drain[-1][1]) / 2 + 0.15, poly1 + wing)
     rect(row, METAL2, bar0, middle - 0.15, bar1, middle + 0.15)
-    terminals.append(Terminal(nets["d"], +1, middle, bar0 + 0.15, bar1 - 0.15, 2))
+    terminals.append(Terminal(nets["d"], +1, middle, bar0 + 0.15, bar1 - 0.15, 2, carried["d"], (METAL2, 0.30)))
     terminals.append(Terminal(nets["g"], +1, top + 0.33, poly0 - wing + 0.20, poly1 + wing - 0.20, 1))
     return terminals, (poly0, poly1), strips
 
@@ -227,7 +333,8 @@ def draw_piece(row, devices, pattern, x, kind, tap_net, dummy):
             if nets["b"] != tap_net:
                 raise LayoutError(f"{item['key']}: body {nets['b']} differs from its group's tap {tap_net}")
             wing = 1.0 if len(pattern) == 1 else 0.0
-            found, span, strips = draw_mos(row, cell, x, nets, item["inner"], wing=wing)
+            found, span, strips = draw_mos(row, cell, x, nets, item["inner"], wing=wing,
+                                           path=item.get("path", item["key"]), share=fingers / item["ng"])
             terminals += found
             units.append(("device", span, strips, drawn_height(cell, finger), nets))
         x = span[1] + UNIT_GAP + 0.10
@@ -471,15 +578,21 @@ def choose_x(stubs):
 
 
 def split_terminal(terminal, pitch):
-    """A terminal cut into pieces of about pitch along its span, one stub each."""
+    """A terminal cut into pieces of about pitch along its span, one stub each.
+
+    Each piece carries the share of the terminal's current that its own stretch of strips
+    collects, because that current reaches the nearest stub.
+    """
     count = max(1, int((terminal.high - terminal.low) // pitch) + 1)
     step = (terminal.high - terminal.low) / count
+    carries = [(device, name, share / count) for device, name, share in terminal.carries]
     return [Terminal(terminal.net, terminal.direction, terminal.y, terminal.low + index * step,
-                     terminal.low + (index + 1) * step, terminal.start_layer) for index in range(count)]
+                     terminal.low + (index + 1) * step, terminal.start_layer, carries, terminal.bar)
+            for index in range(count)]
 
 
 def via_array(cell, layer, x0, y0, x1, y1):
-    """As many vias as fit in a box, 0.1 um inside its edges."""
+    """As many vias as fit in a box, 0.1 um inside its edges; returns their count."""
     columns = max(1, int((x1 - x0 - 0.2 - VIA) // VIA_PITCH) + 1)
     rows = max(1, int((y1 - y0 - 0.2 - VIA) // VIA_PITCH) + 1)
     xs = (x0 + x1) / 2 - (columns - 1) * VIA_PITCH / 2
@@ -487,18 +600,20 @@ def via_array(cell, layer, x0, y0, x1, y1):
     for column in range(columns):
         for row in range(rows):
             square(cell, layer, xs + column * VIA_PITCH, ys + row * VIA_PITCH, VIA)
+    return columns * rows
 
 
-def draw_channels(top, rows, ports, quiet=(), widths=None):
+def draw_channels(top, rows, ports, quiet=(), widths=None, pitches=None):
     """Place the rows from the bottom up with a channel of Metal3 tracks below every row and above
     the last, draw a Metal2 stub from each terminal to its net's track, join the tracks of a net on
     several channels by a Metal4 riser left of everything, and label the ports on their first track.
 
     Each row is a dict with its cell, terminals, y0 and y1; its offset is set here. Tracks of the
     nets in quiet keep twice the pitch to their neighbours. widths gives a track and riser width
-    for nets that carry current; their terminals get a stub every STUB_PITCH.
+    for nets that carry current; their terminals get a stub every STUB_PITCH, or every
+    pitches[net] where given.
     """
-    widths = widths or {}
+    widths, pitches = widths or {}, pitches or {}
 
     def width(net):
         return widths.get(net, STRAP)
@@ -550,7 +665,9 @@ def draw_channels(top, rows, ports, quiet=(), widths=None):
             for whole in row["terminals"]:
                 if whole.direction != direction:
                     continue
-                pieces = split_terminal(whole, STUB_PITCH) if whole.net in widths else [whole]
+                # a tap carries no DC, so it keeps the usual stub pitch
+                pitch = pitches.get(whole.net, STUB_PITCH) if whole.carries else STUB_PITCH
+                pieces = split_terminal(whole, pitch) if whole.net in widths else [whole]
                 for terminal in pieces:
                     start = terminal.y + row["offset"]
                     track = channel["tracks"][terminal.net]
@@ -562,12 +679,19 @@ def draw_channels(top, rows, ports, quiet=(), widths=None):
         for stub in choose_x(stubs):
             x, terminal = stub["x"], stub["terminal"]
             rect(top, METAL2, x - STRAP / 2, stub["y0"], x + STRAP / 2, stub["y1"])
+            METAL.strap(terminal.net, METAL2, STRAP, terminal.carries)
+            if terminal.bar:
+                METAL.strap(terminal.net, *terminal.bar, terminal.carries)
             if terminal.start_layer == 1:
                 square(top, VIA1, x, stub["start"], VIA)
+                METAL.cuts(terminal.net, VIA1, 1, terminal.carries)
             elif terminal.start_layer == 5:
                 stack(top, x, stub["start"])
+                for layer in (VIA2, VIA3, VIA4):
+                    METAL.cuts(terminal.net, layer, 1, terminal.carries)
             track = channel["tracks"][stub["net"]]
             square(top, VIA2, x, track, VIA)
+            METAL.cuts(terminal.net, VIA2, 1, terminal.carries)
             tracks.setdefault(stub["net"], {}).setdefault(index, []).append(x)
 
     # risers for nets on several channels, left of everything
@@ -589,15 +713,18 @@ def draw_channels(top, rows, ports, quiet=(), widths=None):
             if net in riser_x:
                 x0 = riser_x[net]
                 if net in widths:
-                    via_array(top, VIA3, x0 - half, track - half, x0 + half, track + half)
+                    METAL.cuts(net, VIA3, via_array(top, VIA3, x0 - half, track - half, x0 + half, track + half))
                 else:
                     square(top, VIA3, x0, track, VIA)
+                    METAL.cuts(net, VIA3, 1)
             if x1 - x0 < 0.6:
                 x1 = x0 + 0.6
             rect(top, METAL3, x0 - reach, track - half, x1 + 0.25, track + half)
+            METAL.strap(net, METAL3, 2 * half)
         if net in riser_x:
             ys = [channels[index]["tracks"][net] for index in by_channel]
             rect(top, METAL4, riser_x[net] - half, min(ys) - reach, riser_x[net] + half, max(ys) + reach)
+            METAL.strap(net, METAL4, 2 * half)
 
     # port labels on their first track
     for port in ports:
@@ -649,6 +776,8 @@ def draw_pieces(library, devices, name, pieces):
         else:
             draw = draw_resistor if kind == "rsil" else draw_capacitor
             found, x = draw(row, devices, piece["item"], x)
+            if kind == "rsil":
+                record_resistor(row, piece["item"], found)
         terminals += found
         previous = kind
 

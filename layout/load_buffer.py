@@ -6,7 +6,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from draw import ROOT, run_script, Devices, draw_channels, draw_row, rows_of, segments  # noqa: E402
+from draw import METAL, ROOT, run_script, Devices, draw_channels, draw_row, metal_path, rows_of, segments  # noqa: E402
 from netlist import LayoutError, leaf_devices  # noqa: E402
 
 # PLACEMENT
@@ -38,8 +38,9 @@ QUIET = {"out_p", "out_n"}
 
 # STRAP WIDTHS (um)
 # Sized at 0.5 mA per um of Metal3 and Metal4 for the fast_hot currents, which are about 1.5
-# times those at typical. The kit's own current-density table was not at hand, so 0.5 mA/um is a
-# conservative figure for thin aluminium at 105 C.
+# times those at typical. The kit allows 2 mA/um on Metal2 to Metal5 wider than 0.3 um and
+# 0.4 mA a via at 105 C, so these tracks keep four times that margin. The header stubs are 1 um
+# apart, so each stub, its vias and the Metal1 bar under it carry about 0.3 mA.
 WIDTHS = {
     "vdd": 8.2,              # followers 3.3 mA and loads 0.8 mA
     "vss": 6.8,              # sinks 3.3 mA and the diode
@@ -48,13 +49,14 @@ WIDTHS = {
     "if_n": 3.3,
     "load_supply": 1.6,      # both loads, 0.8 mA
 }
+PITCHES = {"vdd": 1.0, "follower_supply": 1.0}
 
 
 def buffer_netlist(path):
     """Ports of load_buffer and its kit devices, each keyed by its instance name."""
     ports, devices = leaf_devices(path.read_text(), "load_buffer")
     for item in devices:
-        item["key"] = item["name"]
+        item["key"] = item["path"] = item["name"]
         item["nets"] = list(item["nodes"])
     return ports, devices
 
@@ -88,7 +90,10 @@ def fold(first, second):
             ends = [nodes[index], nodes[index + 1]]
             if index % 2:
                 ends.reverse()
-            chain.append(dict(item, key=f"{item['key']}.{index}", l=piece, nets=ends + [item["nets"][2]]))
+            names = ["1" if index == 0 else None, "2" if index == count - 1 else None]
+            if index % 2:
+                names.reverse()
+            chain.append(dict(item, key=f"{item['key']}.{index}", l=piece, nets=ends + [item["nets"][2]], ends=names))
         chains.append(chain)
     chains[1].reverse()
     return [chains[resistor][index] for resistor, index in interdigitate(count)]
@@ -100,6 +105,7 @@ def draw_buffer(circuit, output):
     library = gdstk.Library("allquiet_load_buffer", unit=1e-6, precision=1e-9)
     devices = Devices(library, output.parent.parent / "layout" / "devices")
     top = library.new_cell("load_buffer")
+    METAL.reset()
 
     placed = rows_of(PLACEMENT, devices_by_key)
     row_name, group = INTERDIGITATED
@@ -112,10 +118,11 @@ def draw_buffer(circuit, output):
     for name, groups in placed.items():
         cell, terminals, (y0, y1) = draw_row(library, devices, f"load_buffer_{name}", groups)
         rows.append({"name": name, "cell": cell, "terminals": terminals, "y0": y0, "y1": y1})
-    draw_channels(top, rows, ports, QUIET, WIDTHS)
+    draw_channels(top, rows, ports, QUIET, WIDTHS, PITCHES)
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
+    METAL.write(metal_path(output), "load_buffer")
     return top
 
 

@@ -11,7 +11,8 @@ import gdstk
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from blocks import Block  # noqa: E402
 from draw import (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4,  # noqa: E402
-                  ROOT, Devices, draw_capacitor, draw_resistor, label, rect, snap, square)
+                  METAL, ROOT, Devices, draw_capacitor, draw_resistor, label, metal_path, rect, record_resistor,
+                  snap, square)
 from netlist import LayoutError, device, logical_lines, subcircuits  # noqa: E402
 
 TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
@@ -136,16 +137,23 @@ def coupler_devices(folder, nets, given):
 
 
 # STRAPS
-def hwire(cell, x0, x1, y, width=WIRE, layer=METAL3):
+def hwire(cell, x0, x1, y, width=WIRE, layer=METAL3, net=None):
     rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
+    METAL.strap(net, layer, width)
 
 
-def vwire(cell, x, y0, y1, width=WIRE, layer=METAL4):
+def vwire(cell, x, y0, y1, width=WIRE, layer=METAL4, net=None):
     rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+    METAL.strap(net, layer, width)
 
 
-def cuts(cell, layer, x0, y0, x1, y1, size=VIA, pitch=CUT_PITCH, margin=0.1):
-    """An array of cuts filling a box, at least one."""
+def via(cell, layer, x, y, net):
+    square(cell, layer, x, y, VIA)
+    METAL.cuts(net, layer, 1)
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size=VIA, pitch=CUT_PITCH, margin=0.1, net=None, carries=None):
+    """An array of cuts filling a box, at least one; returns their count."""
     columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch) + 1)
     rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch) + 1)
     left = snap((x0 + x1) / 2 - (columns - 1) * pitch / 2)
@@ -153,17 +161,20 @@ def cuts(cell, layer, x0, y0, x1, y1, size=VIA, pitch=CUT_PITCH, margin=0.1):
     for column in range(columns):
         for row in range(rows):
             square(cell, layer, left + column * pitch, bottom + row * pitch, size)
+    METAL.cuts(net, layer, columns * rows, carries)
+    return columns * rows
 
 
-def up_to_top(cell, x, y, start):
+def up_to_top(cell, x, y, start, net):
     """Pads and vias from metal start (3, 4 or 5) up to TopMetal1 at one point."""
     if start <= 3:
-        square(cell, VIA3, x, y, VIA)
+        via(cell, VIA3, x, y, net)
         square(cell, METAL4, x, y, 0.6)
     if start <= 4:
-        square(cell, VIA4, x, y, VIA)
+        via(cell, VIA4, x, y, net)
     square(cell, METAL5, x, y, 1.0)
     square(cell, TOPVIA1, x, y, 0.42)
+    METAL.cuts(net, TOPVIA1, 1)
     square(cell, TOPMETAL1, x, y, 2.0)
 
 
@@ -180,9 +191,12 @@ def pin(cell, net, side, position, edge, metal_y=None):
         box = (x1 - PIN, position - PIN / 2, x1, position + PIN / 2)
     rect(cell, TOPMETAL2, *box)
     rect(cell, TOPMETAL1, *box)
+    METAL.strap(net, TOPMETAL2, PIN)
+    METAL.strap(net, TOPMETAL1, PIN)
     centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     for dx in (-1.0, 1.0):
         square(cell, TOPVIA2, centre[0] + dx, centre[1], 0.9)
+    METAL.cuts(net, TOPVIA2, 2)
     label(cell, TOPMETAL2_PIN, TOPMETAL2_TEXT, net, *box)
     return centre
 
@@ -210,15 +224,17 @@ def draw_coupler(library, devices, name, capacitor, resistor):
     ends, end = draw_resistor(cell, devices, resistor, x + CAP_TO_RESISTOR)
     if ends[0].net != resistor["nets"][0] or ends[1].net != resistor["nets"][1]:
         raise LayoutError(f"{name}: the rsil ends are not where the coupler expects them")
+    record_resistor(cell, resistor, ends)
+    gate, bias = resistor["nets"][:2]
     end = snap(end + 0.6)
 
     # gate: the bottom plate's margin, down to the gate wire
     gate_x = snap(right - 1.0)
-    square(cell, VIA4, gate_x, minus.y, VIA)
+    via(cell, VIA4, gate_x, minus.y, gate)
     square(cell, METAL4, gate_x, minus.y, 0.5)
-    vwire(cell, gate_x, GATE_WIRE - 0.25, minus.y + 0.25, width=0.5)
-    square(cell, VIA3, gate_x, GATE_WIRE, VIA)
-    hwire(cell, gate_x - 0.25, end, GATE_WIRE)
+    vwire(cell, gate_x, GATE_WIRE - 0.25, minus.y + 0.25, width=0.5, net=gate)
+    via(cell, VIA3, gate_x, GATE_WIRE, gate)
+    hwire(cell, gate_x - 0.25, end, GATE_WIRE, net=gate)
 
     # rsil ends: Metal2 down to their wires
     for terminal, wire in zip(ends, (GATE_WIRE, BIAS_WIRE)):
@@ -226,8 +242,11 @@ def draw_coupler(library, devices, name, capacitor, resistor):
         square(cell, VIA1, x_end, terminal.y, VIA)
         rect(cell, METAL2, x_end - 0.15, wire - 0.2, x_end + 0.15, terminal.y + 0.15)
         square(cell, VIA2, x_end, wire, VIA)
+        METAL.cuts(terminal.net, VIA1, 1, terminal.carries)
+        METAL.strap(terminal.net, METAL2, 0.30, terminal.carries)
+        METAL.cuts(terminal.net, VIA2, 1, terminal.carries)
     x_bias = snap((ends[1].low + ends[1].high) / 2)
-    hwire(cell, x_bias - 0.25, end, BIAS_WIRE)
+    hwire(cell, x_bias - 0.25, end, BIAS_WIRE, net=bias)
     return cell, {"in": (plus.low, -3.10), "gate": (end, GATE_WIRE), "bias": (end, BIAS_WIRE)}
 
 
@@ -237,6 +256,7 @@ def draw_mixer(folder, leaves, output):
     library = gdstk.Library("allquiet_mixer", unit=1e-6, precision=1e-9)
     devices = Devices(library, ROOT / "build" / "layout" / "devices")
     top = library.new_cell("allquiet_mixer")
+    METAL.reset()
 
     # blocks, each net of the mixer on its ports
     blocks, origins, nets_of = {}, {}, {}
@@ -244,6 +264,7 @@ def draw_mixer(folder, leaves, output):
         if cell in BLOCKS:
             blocks[cell] = Block(library, leaves / f"{cell}.gds", cell)
             nets_of[cell] = nets
+            METAL.block(instance, cell, nets)
     missing = [name for name in BLOCKS if name not in blocks]
     if missing:
         raise LayoutError(f"mixer.sp places no {', '.join(missing)}")
@@ -272,6 +293,7 @@ def draw_mixer(folder, leaves, output):
             raise LayoutError(f"{instance} is no coupler")
         capacitor, resistor = coupler_devices(folder, nets, given)
         capacitor["key"], resistor["key"] = f"{instance}.xcap", f"{instance}.xres"
+        resistor["path"] = f"{instance}.{resistor['name']}"
         cell, points = draw_coupler(library, devices, instance, capacitor, resistor)
         origin_y = snap(gate_y - GATE_WIRE) if bottom is None else snap(bottom - BIAS_WIRE + 0.5)
         width = points["gate"][0]
@@ -313,9 +335,9 @@ def draw_mixer(folder, leaves, output):
         for index, net in enumerate(jogs[side]):
             y = snap(band + (index + 0.5) * LANE_PITCH)
             low, high = lower_x[(side, net)], upper_x[(side, net)]
-            hwire(top, min(low, high) - WIRE / 2, max(low, high) + WIRE / 2, y)
-            square(top, VIA3, low, y, VIA)
-            square(top, VIA3, high, y, VIA)
+            hwire(top, min(low, high) - WIRE / 2, max(low, high) + WIRE / 2, y, net=net)
+            via(top, VIA3, low, y, net)
+            via(top, VIA3, high, y, net)
             lane_points.setdefault(("lower", side, net), []).append(y)
             lane_points.setdefault(("upper", side, net), []).append(y)
 
@@ -323,8 +345,8 @@ def draw_mixer(folder, leaves, output):
         """A Metal3 wire from (x, y) to the net's lane, with its via."""
         level = "upper" if y > band else "lower"
         lane = (upper_x if level == "upper" else lower_x)[(side, net)]
-        hwire(top, min(x, lane) - WIRE / 2, max(x, lane) + WIRE / 2, y)
-        square(top, VIA3, lane, y, VIA)
+        hwire(top, min(x, lane) - WIRE / 2, max(x, lane) + WIRE / 2, y, net=net)
+        via(top, VIA3, lane, y, net)
         lane_points.setdefault((level, side, net), []).append(y)
 
     for column, net, x, y in coupler_wires:
@@ -332,6 +354,7 @@ def draw_mixer(folder, leaves, output):
 
     # block exits; a supply leaves through its block's strap, as wide as that is
     supply_points, pin_points, wires = {}, {}, []
+    instance_of = {cell: instance for instance, (cell, _, _) in instances.items()}
     for name, block in blocks.items():
         dx, dy = origins[name]
         port_of = {net: port for port, net in nets_of[name].items()}
@@ -343,11 +366,13 @@ def draw_mixer(folder, leaves, output):
                 if layer != METAL3[0]:
                     raise LayoutError(f"{name}: port {port_of[net]} is labelled on layer {layer}, not Metal3")
                 rect(top, METAL3, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+                carries = [(instance_of[name], port_of[net], 1.0)]
+                METAL.strap(net, METAL3, y1 - y0, carries)
                 end = (x0 if side == "left" else x1) + dx
                 y = (y0 + y1) / 2 + dy
                 wires.append((side, net, y0 + dy, y1 + dy))
                 if net in SUPPLIES:
-                    supply_points.setdefault((net, side), []).append((end, y, y1 - y0))
+                    supply_points.setdefault((net, side), []).append((end, y, y1 - y0, carries))
                 elif (side, net) in lower_x:
                     to_lane(side, net, end, y)
                 elif net in ("if_p", "if_n", "en"):
@@ -367,7 +392,7 @@ def draw_mixer(folder, leaves, output):
     # RF pins straight under their couplers' tabs
     for column, (net, (x, y)) in rf_tabs.items():
         centre = pin(top, net, "bottom", x, edge)
-        vwire(top, x, centre[1], y + 0.5, width=LINE, layer=TOPMETAL1)
+        vwire(top, x, centre[1], y + 0.5, width=LINE, layer=TOPMETAL1, net=net)
 
     # LO pins on the top edge; each line runs down outside every block and reaches the tabs of
     # its couplers from below
@@ -375,10 +400,10 @@ def draw_mixer(folder, leaves, output):
         net, x_line = taps[0][0], line_x[column]
         centre = pin(top, net, "top", x_line, edge)
         lowest = min(tab[1][1] for tab in taps)
-        vwire(top, x_line, lowest - 1.5 - LINE / 2, centre[1], width=LINE, layer=TOPMETAL1)
+        vwire(top, x_line, lowest - 1.5 - LINE / 2, centre[1], width=LINE, layer=TOPMETAL1, net=net)
         for _, (x, y), _ in taps:
-            rect(top, TOPMETAL1, min(x, x_line) - LINE / 2, y - 1.5 - LINE / 2, max(x, x_line) + LINE / 2, y - 1.5 + LINE / 2)
-            vwire(top, x, y - 1.5, y + 0.5, width=1.8, layer=TOPMETAL1)
+            hwire(top, min(x, x_line) - LINE / 2, max(x, x_line) + LINE / 2, y - 1.5, width=LINE, layer=TOPMETAL1, net=net)
+            vwire(top, x, y - 1.5, y + 0.5, width=1.8, layer=TOPMETAL1, net=net)
 
     # vss shield band across each column, on Metal5 and TopMetal1
     shield_ends = []
@@ -386,14 +411,16 @@ def draw_mixer(folder, leaves, output):
         inner, outer = sign * (column_edge - COLUMN_GAP), sign * (abs(edge[0 if sign < 0 else 2]) - PIN - 1.0)
         rect(top, METAL5, inner, SHIELD[0], outer, SHIELD[1])
         rect(top, TOPMETAL1, inner, SHIELD[0], outer, SHIELD[1])
-        cuts(top, TOPVIA1, min(inner, outer), SHIELD[0], max(inner, outer), SHIELD[1], size=0.42, pitch=1.0, margin=0.5)
+        METAL.strap("vss", METAL5, SHIELD[1] - SHIELD[0])
+        METAL.strap("vss", TOPMETAL1, SHIELD[1] - SHIELD[0])
+        cuts(top, TOPVIA1, min(inner, outer), SHIELD[0], max(inner, outer), SHIELD[1], size=0.42, pitch=1.0, margin=0.5, net="vss")
         shield_ends.append(outer)
 
     # lanes drawn over all their points
     for (level, side, net), ys in lane_points.items():
         if len(ys) > 1:
             x = (upper_x if level == "upper" else lower_x)[(side, net)]
-            vwire(top, x, min(ys) - WIRE / 2, max(ys) + WIRE / 2)
+            vwire(top, x, min(ys) - WIRE / 2, max(ys) + WIRE / 2, net=net)
     lonely = [f"{net} ({level}, {side})" for (level, side, net), ys in lane_points.items() if len(ys) < 2]
     if lonely:
         raise LayoutError(f"lanes with one end only: {', '.join(lonely)}")
@@ -409,22 +436,23 @@ def draw_mixer(folder, leaves, output):
     levels[("vss", "left")].append(sum(SHIELD) / 2)
     bottom = snap(edge[1] + PIN + 2 + TRUNK / 2)
     for key, x in trunk_x.items():
-        for end, y, width in supply_points.get(key, []):
+        for end, y, width, carries in supply_points.get(key, []):
             # a branch is kept to its strap's width where another wire passes close by
             if width < BRANCH and not any(side == key[1] and net != key[0] and abs(middle - y) < BRANCH / 2 + 0.6
                                           for side, net, low, high in wires for middle in ((low + high) / 2,)):
                 width = BRANCH
-            hwire(top, min(end, x - TRUNK / 2), max(end, x + TRUNK / 2), y, width=width)
-            cuts(top, VIA3, x - TRUNK / 2, y - width / 2, x + TRUNK / 2, y + width / 2)
+            rect(top, METAL3, min(end, x - TRUNK / 2), y - width / 2, max(end, x + TRUNK / 2), y + width / 2)
+            METAL.strap(key[0], METAL3, width, carries)
+            cuts(top, VIA3, x - TRUNK / 2, y - width / 2, x + TRUNK / 2, y + width / 2, net=key[0], carries=carries)
         if key[0] == "vss":
-            cuts(top, VIA4, x - TRUNK / 2, SHIELD[0], x + TRUNK / 2, SHIELD[1])
+            cuts(top, VIA4, x - TRUNK / 2, SHIELD[0], x + TRUNK / 2, SHIELD[1], net="vss")
     rect(top, METAL5, shield_ends[1], SHIELD[0], trunk_x[("vss", "right")] + TRUNK / 2, SHIELD[1])
     rect(top, METAL5, shield_ends[0], SHIELD[0], trunk_x[("vss", "left")] - TRUNK / 2, SHIELD[1])
-    vwire(top, trunk_x[("vss", "left")], bottom - TRUNK / 2, max(reach[("vss", "left")], SHIELD[1] + 0.5), width=TRUNK)
-    hwire(top, trunk_x[("vss", "left")] - TRUNK / 2, trunk_x[("vss", "right")] + TRUNK / 2, bottom, width=TRUNK, layer=METAL5)
+    vwire(top, trunk_x[("vss", "left")], bottom - TRUNK / 2, max(reach[("vss", "left")], SHIELD[1] + 0.5), width=TRUNK, net="vss")
+    hwire(top, trunk_x[("vss", "left")] - TRUNK / 2, trunk_x[("vss", "right")] + TRUNK / 2, bottom, width=TRUNK, layer=METAL5, net="vss")
     for side in ("left", "right"):
         x = trunk_x[("vss", side)]
-        cuts(top, VIA4, x - TRUNK / 2, bottom - TRUNK / 2, x + TRUNK / 2, bottom + TRUNK / 2)
+        cuts(top, VIA4, x - TRUNK / 2, bottom - TRUNK / 2, x + TRUNK / 2, bottom + TRUNK / 2, net="vss")
 
     # pins on the right and left edges, each at its net's own level where the pins leave room
     right = spaced({"vss": max(levels[("vss", "right")]), "vdd": max(levels[("vdd", "right")]), "en": pin_points["en"][1]})
@@ -433,10 +461,10 @@ def draw_mixer(folder, leaves, output):
         y, x = right[net], trunk_x[(net, "right")]
         centre = pin(top, net, "right", y, edge)
         low = bottom - TRUNK / 2 if net == "vss" else min(levels[(net, "right")]) - BRANCH
-        vwire(top, x, low, y + BRANCH, width=TRUNK, layer=METAL4)
-        cuts(top, VIA4, x - TRUNK / 2, y - BRANCH, x + TRUNK / 2, y + BRANCH)
-        hwire(top, x - TRUNK / 2, centre[0] + PIN / 2, y, width=BRANCH * 2, layer=METAL5)
-        cuts(top, TOPVIA1, centre[0] - PIN / 2, y - PIN / 2, centre[0] + PIN / 2, y + PIN / 2, size=0.42, pitch=1.0, margin=0.5)
+        vwire(top, x, low, y + BRANCH, width=TRUNK, layer=METAL4, net=net)
+        cuts(top, VIA4, x - TRUNK / 2, y - BRANCH, x + TRUNK / 2, y + BRANCH, net=net)
+        hwire(top, x - TRUNK / 2, centre[0] + PIN / 2, y, width=BRANCH * 2, layer=METAL5, net=net)
+        cuts(top, TOPVIA1, centre[0] - PIN / 2, y - PIN / 2, centre[0] + PIN / 2, y + PIN / 2, size=0.42, pitch=1.0, margin=0.5, net=net)
 
     # en and IF: from the exit to a jog beside the pins, then along the pin's level
     for index, (net, side, level) in enumerate([("en", "right", right["en"]), ("if_p", "left", left["if_p"]),
@@ -447,12 +475,12 @@ def draw_mixer(folder, leaves, output):
             jog = snap(trunk_x[("vdd", "right")] - TRUNK / 2 - 2 - index * LANE_PITCH)
         else:
             jog = snap(trunk_x[("vss", "left")] + TRUNK / 2 + 2 + index * LANE_PITCH)
-        hwire(top, min(x, jog) - 0.5, max(x, jog) + 0.5, y)
-        square(top, VIA3, jog, y, VIA)
-        vwire(top, jog, min(y, level) - WIRE / 2, max(y, level) + WIRE / 2)
-        square(top, VIA3, jog, level, VIA)
-        hwire(top, min(jog, centre[0]) - 0.5, max(jog, centre[0]) + 0.5, level)
-        up_to_top(top, centre[0], level, 3)
+        hwire(top, min(x, jog) - 0.5, max(x, jog) + 0.5, y, net=net)
+        via(top, VIA3, jog, y, net)
+        vwire(top, jog, min(y, level) - WIRE / 2, max(y, level) + WIRE / 2, net=net)
+        via(top, VIA3, jog, level, net)
+        hwire(top, min(jog, centre[0]) - 0.5, max(jog, centre[0]) + 0.5, level, net=net)
+        up_to_top(top, centre[0], level, 3, net)
 
     # The IF wires pass under the lo_p line on their way to the left edge. A vss plate on
     # Metal5 between them, tied to the left trunk, keeps the LO off the IF.
@@ -460,9 +488,9 @@ def draw_mixer(folder, leaves, output):
     trunk = trunk_x[("vss", "left")]
     low, high = min(ys) - 2.0, max(ys) + 2.0
     rect(top, METAL5, trunk - TRUNK / 2, low, line_x["left"] + LINE / 2 + 1.0, high)
-    cuts(top, VIA4, trunk - TRUNK / 2, low, trunk + TRUNK / 2, high)
+    cuts(top, VIA4, trunk - TRUNK / 2, low, trunk + TRUNK / 2, high, net="vss")
     if max(ys) + 2.0 > reach[("vss", "left")]:
-        vwire(top, trunk, reach[("vss", "left")] - 1.0, high, width=TRUNK)
+        vwire(top, trunk, reach[("vss", "left")] - 1.0, high, width=TRUNK, net="vss")
 
     # lower left corner to the origin, as the LEF has it
     (x0, y0), _ = top.bounding_box()
@@ -480,6 +508,7 @@ def draw_mixer(folder, leaves, output):
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
+    METAL.write(metal_path(output), "allquiet_mixer")
     return top, boxes
 
 

@@ -6,7 +6,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from draw import ROOT, Devices, draw_channels, draw_pieces, run_script, split_units  # noqa: E402
+from draw import METAL, ROOT, Devices, draw_channels, draw_pieces, metal_path, run_script, split_units  # noqa: E402
 from netlist import LayoutError, leaf_devices  # noqa: E402
 
 SUBSTRATE = "vss"
@@ -152,7 +152,7 @@ def pieces_of(placement, devices):
                 if name not in by_name:
                     raise LayoutError(f"row {row} places {name}, which the netlist does not have")
                 item = by_name[name]
-                item["key"], item["inner"] = name, "d"
+                item["key"], item["path"], item["inner"] = name, name, "d"
                 members.append(item)
                 if item["kind"] not in ("nmos", "pmos"):
                     if count or len(text.split()) > 1:
@@ -194,6 +194,7 @@ def draw_reference(schematic, output):
     library = gdstk.Library("allquiet_reference", unit=1e-6, precision=1e-9)
     cache = Devices(library, output.parent.parent / "layout" / "devices")
     top = library.new_cell("reference")
+    METAL.reset()
     rows = []
     for name, pieces in rows_by_name.items():
         cell, terminals, (y0, y1) = draw_pieces(library, cache, f"reference_{name}", pieces)
@@ -204,6 +205,7 @@ def draw_reference(schematic, output):
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
+    METAL.write(metal_path(output), "reference")
     return top
 
 
