@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test signoff findings headroom layout layout-plot crossings model-sweeps model-grid two-tone block-diagram clean wakeup-gain
+.PHONY: all venv gmid sim test signoff findings headroom layout layout-plot metal-currents crossings model-sweeps model-grid two-tone block-diagram clean wakeup-gain
 .PHONY: sweeps sweep-core sweep-lo sweep-rf sweep-supply sweep-plots
 
 all: test
@@ -56,6 +56,11 @@ layout: $(PYTHON)
 	$(PYTHON) layout/reference.py
 	$(PYTHON) layout/mixer.py
 	$(PYTHON) layout/lef.py
+
+# each drawn DC path against the kit's current limits over the three corners; the table in
+# doc/mixer_layout.rst is a generated section, and the target fails while a path is over
+metal-currents: layout
+	$(PYTHON) tools/metal_currents.py --simulate --doc doc/mixer_layout.rst
 
 # doc/core_layout.png and doc/mixer_layout.png, committed as generated files
 layout-plot: layout

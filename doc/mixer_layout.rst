@@ -101,7 +101,13 @@ most of it from the followers and sinks simulated as drawn fingers (the kit's mo
 finger-invariant, design review case R12). Those sessions took 611 to 928 CPU seconds unfolded.
 
 Open points of the drawing, seen and not changed: the IF pins leave on the left edge, so the IF
-pair is not mirror-symmetric about the core's axis; the IF wires cross the lo_p line there over a
-vss plate on Metal5; and the supply straps inside the core and the reference are 0.3 um wide,
-and were not checked against the blocks' own currents (tens of uA in the reference, about
-1.7 mA through the core's transconductor) and the kit's current-density rules.
+pair is not mirror-symmetric about the core's axis, and the IF wires cross the lo_p line there
+over a vss plate on Metal5.
+
+The core's supply, bleeder and common-node tracks are drawn 1 to 1.8 um wide, with a stub every
+1 um on the devices that carry them, and the load and buffer's header stubs are 1 um apart, so
+that every path the scripts draw is within the kit's current limits (section Metal currents).
+The reference carries under 0.3 mA and keeps its 0.3 um straps. Two paths stay about 3% over,
+both inside the kit's PCells: the source strips of the bleeder's splitters (Metal1 0.16 um, two
+fingers of 0.37 mA at fast_hot at rest) and the head contact bar of each load rsil (0.31 mA at
+slow_cold), which the table counts as one contact.

@@ -79,7 +79,12 @@ class Devices:
             python = os.environ.get("PYTHON_EXE")
             if not python:
                 raise LayoutError("PYTHON_EXE (a Python with the klayout module) is not set")
-            env = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
+            # The kit's PCell library writes preprocessed modules under fixed names in the
+            # temporary folder, so layout runs of two checkouts on one machine race there.
+            scratch = self.folder / "tmp"
+            scratch.mkdir(exist_ok=True)
+            env = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"),
+                       TMPDIR=str(scratch))
             command = [python, str(ROOT / "layout" / "device.py"), pcell, str(path)]
             command += [f"{key}={params[key]}" for key in sorted(params)]
             result = subprocess.run(command, capture_output=True, text=True, env=env)
