@@ -37,10 +37,10 @@ INTERDIGITATED = ("loads", "loads")
 QUIET = {"out_p", "out_n"}
 
 # STRAP WIDTHS (um)
-# Sized at 0.5 mA per um of Metal3 and Metal4 for the fast_hot currents, which are about 1.5
-# times those at typical. The kit allows 2 mA/um on Metal2 to Metal5 wider than 0.3 um and
-# 0.4 mA a via at 105 C, so these tracks keep four times that margin. The header stubs are 1 um
-# apart, so each stub, its vias and the Metal1 bar under it carry about 0.3 mA.
+# The kit allows 2 mA per um of Metal2 to Metal5 wider than 0.3 um and 0.4 mA a via at 105 C
+# (SG13G2 Process Specification, Maximum Current Densities). These tracks and risers carry about
+# a quarter of that at fast_hot. The header stubs are 1 um apart, so each stub, its vias and the
+# Metal1 bar under it carry about 0.3 mA.
 WIDTHS = {
     "vdd": 8.2,              # followers 3.3 mA and loads 0.8 mA
     "vss": 6.8,              # sinks 3.3 mA and the diode
