@@ -51,18 +51,19 @@ QUIET = {"common_p", "common_n"}
 
 # STRAP WIDTHS (um)
 # Tracks and risers carry a net's whole current, at 2 mA/um of Metal3 and Metal4 (the kit's
-# maximum at 105 C) with about 15% to spare over the fast_hot operating point. Stubs of these
-# nets are 1 um apart, so each stub, its vias and the Metal1 bar it lands on carry about
-# 0.3 mA at most.
+# maximum at 105 C) with 8 to 20% to spare over the fast_hot operating point. Stubs of these
+# nets are 1 um apart, 2.5 um on the bleeder's wide units, so each stub, its vias and the
+# Metal1 bar it lands on carry about 0.3 mA at most.
 WIDTHS = {
     "vdd": 1.8,              # bleeder 3.0 mA at the crossing
     "vss": 1.8,              # transconductor and replicas 3.1 mA
     "xbleeder.mid": 1.7,     # bleeder 3.0 mA
     "xbleeder.bleed": 1.7,
-    "common_p": 1.0,         # one transconductor side 1.5 mA
-    "common_n": 1.0,
+    "common_p": 0.8,         # one transconductor side 1.5 mA
+    "common_n": 0.8,
 }
 PITCHES = {net: 1.0 for net in WIDTHS}
+PITCHES.update({"vdd": 2.5, "xbleeder.mid": 2.5})   # the bleeder's wide units need fewer stubs
 
 
 def core_netlist(folder):
