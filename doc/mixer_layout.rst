@@ -105,13 +105,11 @@ pair is not mirror-symmetric about the core's axis, and the IF wires cross the l
 over a vss plate on Metal5.
 
 The core's supply, bleeder and common-node tracks are drawn 0.8 to 1.8 um wide, with a stub
-every 1 to 2.5 um on the devices that carry them, and the load and buffer's header stubs are
-1 um apart, so that the paths the scripts draw are within the kit's current limits (section
-Metal currents).
-The reference carries under 0.3 mA and keeps its 0.3 um straps. Two paths stay about 3% over,
-both inside the kit's PCells: the source strips of the bleeder's splitters (Metal1 0.16 um, two
-fingers of 0.37 mA at fast_hot at rest) and the head contact bar of each load rsil (0.31 mA at
-slow_cold), which the table counts as one contact.
+every 1 to 2.5 um on the devices that carry them, Metal1 0.4 um wide covers the splitters'
+source strips, and the load and buffer's header stubs are 1 um apart (section Metal currents).
+The reference carries under 0.3 mA and keeps its 0.3 um straps. One path stays over, inside the
+kit's PCell: each head of a load rsil has a single contact bar, which the table counts as one
+contact, and carries up to 0.31 mA (slow_cold, running).
 
 .. metal-currents begin
 

@@ -65,6 +65,10 @@ WIDTHS = {
 PITCHES = {net: 1.0 for net in WIDTHS}
 PITCHES.update({"vdd": 2.5, "xbleeder.mid": 2.5})   # the bleeder's wide units need fewer stubs
 
+# Metal1 over the splitters' source strips, 0.4 um wide: two fingers give 0.37 mA at fast_hot,
+# over the 0.36 mA of a strip under 0.36 um, and 0.4 um keeps 0.2 um to the drain pads.
+SOURCE_STRIPS = {"bleeder.xsplit_p": 0.40, "bleeder.xsplit_n": 0.40}
+
 
 def core_netlist(folder):
     """Ports of core and every device of its leaves, with nodes renamed to the nets of core."""
@@ -99,6 +103,8 @@ def draw_channels(top, rows, ports, quiet):
 def draw_core(folder, output):
     ports, items = core_netlist(folder)
     devices_by_key = {item["key"]: item for item in items}
+    for key, width in SOURCE_STRIPS.items():
+        devices_by_key[key]["source_strip"] = width
     library = gdstk.Library("allquiet_core", unit=1e-6, precision=1e-9)
     devices = Devices(library, output.parent.parent / "layout" / "devices")
     top = library.new_cell("core")

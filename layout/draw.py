@@ -228,7 +228,7 @@ def record_resistor(row, item, terminals):
 
 
 # MOS UNITS
-def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0, path=None, share=1.0):
+def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0, path=None, share=1.0, source_strip=None):
     """Place one MOS unit with its left active edge at x and draw its bars; return its terminals,
     the span of its gate bar and its strips.
 
@@ -236,6 +236,7 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0, path=None, sha
     it and the drain strips by a Metal2 bar across the middle. inner names the terminal on the
     strips between gates. A dummy has every strip and its gate on dummy_net. A unit alone in its
     piece gets wings on its gate and drain bars, so that its two upward straps fit side by side.
+    source_strip widens the source strips to that width (um) with Metal1 over them.
     """
     ax0, ay0, ax1, ay1 = extent(cell, ACTIV)
     dx = x - ax0
@@ -287,8 +288,14 @@ def draw_mos(row, cell, x, nets, inner, dummy_net=None, wing=0.0, path=None, sha
 
     # source bar below the active area
     for s0, s1 in source:
-        rect(row, METAL1, s0, -0.30, s1, strip_bottom)
-        METAL.strap(nets["s"], METAL1, s1 - s0, strip_share((s0, s1), "s"))
+        # A source strip carries all of its fingers' current at its foot, so a strip of a unit
+        # that carries much is widened over its whole length.
+        w0, w1 = s0, s1
+        if source_strip:
+            w0, w1 = (s0 + s1 - source_strip) / 2, (s0 + s1 + source_strip) / 2
+            rect(row, METAL1, w0, strip_bottom, w1, ay1)
+        rect(row, METAL1, w0, -0.30, w1, strip_bottom)
+        METAL.strap(nets["s"], METAL1, w1 - w0, strip_share((s0, s1), "s"))
         METAL.cuts(nets["s"], CONT, contacts_in(cell, s0 - dx, s1 - dx, ay0, ay1), strip_share((s0, s1), "s"))
     bar0, bar1 = source[0][0], source[-1][1]
     if bar1 - bar0 < 0.6:
@@ -339,9 +346,10 @@ def draw_piece(row, devices, pattern, x, kind, tap_net, dummy):
                 raise LayoutError(f"{item['key']}: body {nets['b']} differs from its group's tap {tap_net}")
             wing = 1.0 if len(pattern) == 1 else 0.0
             found, span, strips = draw_mos(row, cell, x, nets, item["inner"], wing=wing,
-                                           path=item.get("path", item["key"]), share=fingers / item["ng"])
+                                           path=item.get("path", item["key"]), share=fingers / item["ng"],
+                                           source_strip=item.get("source_strip"))
             terminals += found
-            units.append(("device", span, strips, drawn_height(cell, finger), nets))
+            units.append(("device", span, strips, drawn_height(cell, finger), nets, found))
         x = span[1] + UNIT_GAP + 0.10
     x0 = min(unit[1][0] for unit in units)
     x1 = max(unit[1][1] for unit in units)
@@ -365,6 +373,11 @@ def draw_piece(row, devices, pattern, x, kind, tap_net, dummy):
         for unit in units:
             if unit[0] == "device":
                 rect(row, METAL1, unit[1][0], metal_y1 - 0.10, unit[1][1], -0.30)
+
+                # the source bar lies in this sheet, so its stubs land on the sheet's height
+                for terminal in unit[5]:
+                    if terminal.direction < 0:
+                        terminal.bar = (METAL1, round(-0.30 - (metal_y1 - 0.10), 4))
             else:
                 rect(row, METAL1, unit[2][0][0], metal_y1 - 0.10, unit[2][-1][1], 0.10)
     else:
