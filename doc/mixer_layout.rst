@@ -111,6 +111,11 @@ The reference carries under 0.3 mA and keeps its 0.3 um straps. One path stays o
 kit's PCell: each head of a load rsil has a single contact bar, which the table counts as one
 contact, and carries up to 0.31 mA (slow_cold, running).
 
+The wider straps cost about 0.1 dB of gain on the extraction at typical. ``signoff sim
+signoff/top.toml top_tran --corner typical`` read 8.86 dB and 5.12 mW at commit 280f701 and
+8.75 dB and 5.12 mW at c155e1c, and ``signoff sim signoff/core.toml core_tran --corner typical``
+9.19 and 9.09 dB. buffer_gain (load_buffer_ac) stayed at -1.870 dB.
+
 .. metal-currents begin
 
 Metal currents

@@ -242,3 +242,40 @@ def test_missing_printed_current_fails():
         metal_currents.read_values(log, names, lambda vector: f"i({vector})")
     found = metal_currents.read_values(log + "i(v.xdut.vmc_xm_s) = -1.0e-3\n", names, lambda vector: f"i({vector})")
     assert found == {"xm": {"d": 1.0e-3, "s": -1.0e-3}}
+
+
+# RECORD
+def record_module():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import draw
+    return draw
+
+
+def test_record_keeps_the_narrowest_strap_and_smallest_array(tmp_path):
+    draw = record_module()
+    record = draw.MetalRecord()
+    carries = [("xm", "d", 0.5)]
+    for width in (0.8, 0.3, 0.5):
+        record.strap("out", draw.METAL2, width, carries)
+    for count in (4, 2, 9):
+        record.cuts("out", draw.VIA1, count, carries)
+    record.strap("out", draw.METAL3, 1.2)
+    record.strap("gate", draw.METAL2, 0.3, [])   # no DC, nothing recorded
+    record.write(tmp_path / "cell.metal.json", "cell")
+    written = json.loads((tmp_path / "cell.metal.json").read_text())
+    paths = {json.dumps(entry["carries"]): entry for entry in written["paths"]}
+    assert paths[json.dumps([["xm", "d", 0.5]])]["straps"] == {"Metal2": 0.3}
+    assert paths[json.dumps([["xm", "d", 0.5]])]["cuts"] == {"Via1": 2}
+    assert paths["null"]["straps"] == {"Metal3": 1.2}
+    assert {entry["net"] for entry in written["paths"]} == {"out"}
+    with pytest.raises(draw.LayoutError):
+        record.strap(None, draw.METAL3, 0.3)
+
+
+def test_split_stubs_share_the_terminal_current():
+    draw = record_module()
+    whole = draw.Terminal("vdd", -1, 0.0, 0.0, 4.5, 1, [("xm", "s", 0.5)], (draw.METAL1, 0.26))
+    pieces = draw.split_terminal(whole, 1.0)
+    assert len(pieces) == 5
+    assert sum(piece.carries[0][2] for piece in pieces) == pytest.approx(0.5)
+    assert all(piece.bar == (draw.METAL1, 0.26) for piece in pieces)
