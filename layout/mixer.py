@@ -243,6 +243,7 @@ def draw_coupler(library, devices, name, capacitor, resistor):
         rect(cell, METAL2, x_end - 0.15, wire - 0.2, x_end + 0.15, terminal.y + 0.15)
         square(cell, VIA2, x_end, wire, VIA)
         METAL.cuts(terminal.net, VIA1, 1, terminal.carries)
+        METAL.strap(terminal.net, *terminal.bar, terminal.carries)
         METAL.strap(terminal.net, METAL2, 0.30, terminal.carries)
         METAL.cuts(terminal.net, VIA2, 1, terminal.carries)
     x_bias = snap((ends[1].low + ends[1].high) / 2)

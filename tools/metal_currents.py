@@ -5,10 +5,12 @@ import json
 import math
 import pathlib
 import re
+import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from allquiet import spice  # noqa: E402
 
 # KIT LIMITS
 # SG13G2 Process Specification, maximum current densities at 105 C (mA, um)
@@ -78,8 +80,6 @@ AVERAGE_PERIODS = 100   # the running state: the mean over the last 100 LO perio
 
 def probed(netlist_text):
     """The netlist with probe sources, and the probes: (subcircuit, source name, device, terminal)."""
-    from allquiet import spice
-
     lines, probes, subcircuit = [], [], None
     for line in spice.logical_lines(netlist_text):
         words = line.split(";", 1)[0].split()
@@ -103,8 +103,6 @@ def probed(netlist_text):
 
 def instances(netlist_text, top="allquiet_mixer"):
     """Paths below xdut of each subcircuit instance: subcircuit -> [path]."""
-    from allquiet import spice
-
     children, subcircuit = {}, None
     for line in spice.logical_lines(netlist_text):
         words = line.split(";", 1)[0].split()
@@ -130,8 +128,6 @@ def instances(netlist_text, top="allquiet_mixer"):
 
 def probe_names():
     """The probed netlist and (vector, device path below xdut, terminal) of every probe."""
-    from allquiet import spice
-
     leaves = spice.leaf_netlist()
     netlist, probes = probed(leaves)
     levels = "".join((ROOT / "circuit" / f"{level}.sp").read_text() + "\n" for level in ("core", "mixer"))
@@ -149,8 +145,6 @@ def simulate(corner, folder, states=("rest", "running")):
     """Signed DC current into every probed terminal at one corner, in two states: at rest
     (benches/mixer_op.sp) and running (the mean over the last LO periods of benches/mixer_tran.sp
     at -40 dBm). Returns {state: {device path: {terminal: A}}}."""
-    from allquiet import spice
-
     netlist, names = probe_names()
     header = spice.header(corner)
     folder = pathlib.Path(folder)
@@ -492,8 +486,6 @@ def write_section(doc, text):
 
 def source_state():
     """The commit of the tree, marked where the tree has changes."""
-    import subprocess
-
     def git(*args):
         return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
