@@ -107,9 +107,11 @@ over a vss plate on Metal5.
 The core's supply, bleeder and common-node tracks are drawn 0.8 to 1.8 um wide, with a stub
 every 1 to 2.5 um on the devices that carry them, Metal1 0.4 um wide covers the splitters'
 source strips, and the load and buffer's header stubs are 1 um apart (section Metal currents).
-The reference carries under 0.3 mA and keeps its 0.3 um straps. One path stays over, inside the
-kit's PCell: each head of a load rsil has a single contact bar, which the table counts as one
-contact, and carries up to 0.31 mA (slow_cold, running).
+The reference carries under 0.3 mA and keeps its 0.3 um straps. Each head of a load rsil is a
+single contact bar of the kit's PCell, 2.86 um long, and carries up to 0.31 mA (slow_cold,
+running). The kit gives its limit for a contact, not for a bar, so the table rates a bar as the
+row of minimum contacts that it replaces (eight, 2.4 mA). Counted as one contact the head would be
+3% over its 0.3 mA.
 
 The wider straps cost about 0.1 dB of gain on the extraction at typical. ``signoff sim
 signoff/top.toml top_tran --corner typical`` read 8.86 dB and 5.12 mW at commit 280f701 and

@@ -24,6 +24,8 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 # RULES AND PITCHES (um)
 VIA = 0.19
+CONT_SIZE = 0.16       # Cnt.a
+CONT_SPACE = 0.18      # Cnt.b
 STRAP = 0.30            # width of stubs, tracks and risers
 UNIT_GAP = 0.60
 GROUP_GAP = {"nmos": 4.0, "pmos": 4.0, "rsil": 2.0, "cmim": 3.0}
@@ -199,9 +201,16 @@ def metal_path(gds):
     return gds.with_name(f"{gds.stem}.metal.json")
 
 
+def contact_count(box):
+    """Minimum contacts that a drawn contact stands for: one for a square, and for a bar (the
+    rsil PCell's heads) the row of minimum contacts at the minimum pitch that it replaces."""
+    length = max(box[2] - box[0], box[3] - box[1])
+    return max(1, math.floor((length + CONT_SPACE) / (CONT_SIZE + CONT_SPACE) + 1e-6))
+
+
 def contacts_in(cell, x0, x1, y0=None, y1=None):
-    """Contacts of a device cell inside an x span (and a y span, where given)."""
-    return sum(1 for b in boxes(cell, CONT) if b[0] >= x0 - 1e-3 and b[2] <= x1 + 1e-3
+    """Contacts of a device cell inside an x span (and a y span, where given), in minimum contacts."""
+    return sum(contact_count(b) for b in boxes(cell, CONT) if b[0] >= x0 - 1e-3 and b[2] <= x1 + 1e-3
                and (y0 is None or (b[1] >= y0 - 1e-3 and b[3] <= y1 + 1e-3)))
 
 

@@ -162,3 +162,14 @@ def test_block_exit_keeps_clear_of_other_metal(tmp_path):
     assert (y0, y1) == (pytest.approx(4.0), pytest.approx(4.3))
     with pytest.raises(core.LayoutError, match="no clear exit for track to the right"):
         block.exit("track", "right")   # another net's Metal3 stands at x = 16.5
+
+
+# CONTACT BARS
+@pytest.mark.parametrize("box, count", [
+    ((0.0, 0.0, 0.16, 0.16), 1),          # minimum contact
+    ((0.07, -0.28, 2.93, -0.12), 8),      # head of a w=3u rsil
+    ((0.0, 0.0, 0.16, 0.50), 2),          # bar along y
+    ((0.0, 0.0, 0.16, 0.49), 1),
+])
+def test_contact_bar_rated_as_minimum_contacts(box, count):
+    assert draw.contact_count(box) == count
