@@ -8,10 +8,10 @@ vlo_p lo_source_p 0 sin(0 {lo_peak} 2.43g)
 vlo_n lo_source_n 0 sin(0 {-lo_peak} 2.43g)
 rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
-xcouple_quad_p lo_p quad_gate_p lo_gate_bias coupler cap_w=45u cap_l=45u res_l=360u
-xcouple_quad_n lo_n quad_gate_n lo_gate_bias coupler cap_w=45u cap_l=45u res_l=360u
-xcouple_bleed_p lo_p bleed_gate_p bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=360u
-xcouple_bleed_n lo_n bleed_gate_n bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=360u
+xcouple_quad_p lo_p quad_gate_p lo_gate_bias coupler cap_w=45u cap_l=45u res_l=43.83u
+xcouple_quad_n lo_n quad_gate_n lo_gate_bias coupler cap_w=45u cap_l=45u res_l=43.83u
+xcouple_bleed_p lo_p bleed_gate_p bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=43.83u
+xcouple_bleed_n lo_n bleed_gate_n bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=43.83u
 
 * RF, -40 dBm AVAILABLE FROM 50 OHM A SIDE
 vrf_p rf_source_p 0 sin(0 {rf_peak} 2.44g)

@@ -63,8 +63,9 @@ meas ac zcm_out_4g86 find zcm_out at=4.86e9
 noise v(if_p, if_n) iquad_p dec 10 10k 100meg 1
 setplot noise2
 let total = onoise_spectrum^2
-let rsil = onoise_n.xlb.xrl_p.nr1^2 + onoise_n.xlb.xrl_n.nr1^2
-let rsil_flicker = "onoise_n.xlb.xrl_p.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n.nr1_body 1/f noise"^2
+* each load is a chain of ten segments
+let rsil = onoise_n.xlb.xrl_p1.nr1^2 + onoise_n.xlb.xrl_p2.nr1^2 + onoise_n.xlb.xrl_p3.nr1^2 + onoise_n.xlb.xrl_p4.nr1^2 + onoise_n.xlb.xrl_p5.nr1^2 + onoise_n.xlb.xrl_p6.nr1^2 + onoise_n.xlb.xrl_p7.nr1^2 + onoise_n.xlb.xrl_p8.nr1^2 + onoise_n.xlb.xrl_p9.nr1^2 + onoise_n.xlb.xrl_p10.nr1^2 + onoise_n.xlb.xrl_n1.nr1^2 + onoise_n.xlb.xrl_n2.nr1^2 + onoise_n.xlb.xrl_n3.nr1^2 + onoise_n.xlb.xrl_n4.nr1^2 + onoise_n.xlb.xrl_n5.nr1^2 + onoise_n.xlb.xrl_n6.nr1^2 + onoise_n.xlb.xrl_n7.nr1^2 + onoise_n.xlb.xrl_n8.nr1^2 + onoise_n.xlb.xrl_n9.nr1^2 + onoise_n.xlb.xrl_n10.nr1^2
+let rsil_flicker = "onoise_n.xlb.xrl_p1.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_p2.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_p3.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_p4.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_p5.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_p6.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_p7.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_p8.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_p9.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_p10.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n1.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n2.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n3.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n4.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n5.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n6.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n7.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n8.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n9.nr1_body 1/f noise"^2 + "onoise_n.xlb.xrl_n10.nr1_body 1/f noise"^2
 let followers = onoise_n.xlb.xmf_p.nsg13_lv_nmos^2 + onoise_n.xlb.xmf_n.nsg13_lv_nmos^2
 let sinks = onoise_n.xlb.xms_p.nsg13_lv_nmos^2 + onoise_n.xlb.xms_n.nsg13_lv_nmos^2
 let if_load = onoise_rif^2

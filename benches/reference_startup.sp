@@ -23,23 +23,31 @@ vbleed bleed_in bias_bleed 0
 * TRANSCONDUCTOR REPLICA
 xgm_rep gm_drain gm_in 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xgm_level gm_in gm_drain 0 rsil w=0.5u l=21u b=0
-xgm_filter gm_in gm_gate_bias 0 rsil w=0.5u l=72u b=0
+xgm_filter1 gm_in gm_filter_1 0 rsil w=0.5u l=35.33u b=0
+xgm_filter2 gm_filter_1 gm_gate_bias 0 rsil w=0.5u l=35.33u b=0
 xgm_cap gm_gate_bias 0 cap_cmim w=30u l=30u
 
 * SWITCH REPLICA, DRIVING quad_bias
 xlo_rep lo_in lo_in lo_copy 0 sg13_lv_nmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u
-xlo_copy lo_copy 0 0 rsil w=0.5u l=178u b=0
-xlo_filter lo_in quad_bias 0 rsil w=0.5u l=72u b=0
+xlo_copy1 lo_copy lo_copy_1 0 rsil w=0.5u l=43.5u b=0
+xlo_copy2 lo_copy_1 lo_copy_2 0 rsil w=0.5u l=43.5u b=0
+xlo_copy3 lo_copy_2 lo_copy_3 0 rsil w=0.5u l=43.5u b=0
+xlo_copy4 lo_copy_3 0 0 rsil w=0.5u l=43.5u b=0
+xlo_filter1 lo_in lo_filter_1 0 rsil w=0.5u l=35.33u b=0
+xlo_filter2 lo_filter_1 quad_bias 0 rsil w=0.5u l=35.33u b=0
 xlo_cap quad_bias 0 cap_cmim w=30u l=30u
 
 * BLEEDER REPLICA, DRIVING bleeder_bias
 xbleed_top_rep bleed_mid_rep bleed_diode vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xbleed_bottom_rep bleed_rep bleed_diode bleed_mid_rep bleed_mid_rep sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xbleed_split_rep bleed_diode bleed_in bleed_rep bleed_rep sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-xbleed_level bleed_diode bleed_in 0 rsil w=0.5u l=86u b=0
-xbleed_filter bleed_diode bleeder_bias 0 rsil w=0.5u l=72u b=0
+xbleed_level1 bleed_diode bleed_level_1 0 rsil w=0.5u l=42.33u b=0
+xbleed_level2 bleed_level_1 bleed_in 0 rsil w=0.5u l=42.33u b=0
+xbleed_filter1 bleed_diode bleed_filter_1 0 rsil w=0.5u l=35.33u b=0
+xbleed_filter2 bleed_filter_1 bleeder_bias 0 rsil w=0.5u l=35.33u b=0
 xbleed_cap bleeder_bias vdd cap_cmim w=30u l=30u
-xbleed_filter_cascode bleed_in cascode_gate 0 rsil w=0.5u l=72u b=0
+xbleed_filter_cascode1 bleed_in bleed_filter_cascode_1 0 rsil w=0.5u l=35.33u b=0
+xbleed_filter_cascode2 bleed_filter_cascode_1 cascode_gate 0 rsil w=0.5u l=35.33u b=0
 xbleed_cap_cascode cascode_gate vdd cap_cmim w=30u l=30u
 
 * FOLLOWER SINK DIODE

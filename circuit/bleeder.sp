@@ -22,13 +22,18 @@ xbottom_rep bleed_rep diode mid_rep mid_rep sg13_lv_pmos w=2.5u l=0.13u ng=1 as=
 xsplit_rep diode bias_in bleed_rep bleed_rep sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; 40 uA at the splitters' 55 uA/um
 
 * CASCODE LEVEL
-* 40 uA in rsil sets the splitter gate 50 mV under the pair's gate
-xlevel diode bias_in vss rsil w=0.5u l=86u b=0    ; 1.2 kohm
+* 40 uA in rsil sets the splitter gate 50 mV under the pair's gate. Drawn rsil are chains of
+* segments, each with its own heads, so each segment is shorter than an even split of the one
+* device's length (27 C typical, benches/rsil_value.py).
+xlevel1 diode level_1 vss rsil w=0.5u l=42.33u b=0   ; 1.2 kohm
+xlevel2 level_1 bias_in vss rsil w=0.5u l=42.33u b=0
 
 * GATE BIAS FILTERS
-xfilter diode bias_gate vss rsil w=0.5u l=72u b=0   ; 1 kohm
+xfilter1 diode filter_1 vss rsil w=0.5u l=35.33u b=0   ; 1 kohm
+xfilter2 filter_1 bias_gate vss rsil w=0.5u l=35.33u b=0
 xcap bias_gate vdd cap_cmim w=30u l=30u                   ; 1.35 pF
-xfilter_cascode bias_in cascode_gate vss rsil w=0.5u l=72u b=0
+xfilter_cascode1 bias_in filter_cascode_1 vss rsil w=0.5u l=35.33u b=0
+xfilter_cascode2 filter_cascode_1 cascode_gate vss rsil w=0.5u l=35.33u b=0
 xcap_cascode cascode_gate vdd cap_cmim w=30u l=30u
 
 .ends bleeder

@@ -1,7 +1,27 @@
 .subckt load_buffer vdd out_p out_n if_p if_n bias_in off vss
 * LOADS
-xrl_p load_supply out_p vss rsil w=3u l=343u b=0   ; 800 ohm, 0.30 V drop at 0.37 mA
-xrl_n load_supply out_n vss rsil w=3u l=343u b=0   ; 800 ohm
+* Each load is ten 33.14 um segments, drawn interdigitated with the other's, for the 798 ohm of
+* one 343 um device (27 C typical, benches/rsil_value.py).
+xrl_p1 load_supply rl_p_1 vss rsil w=3u l=33.14u b=0   ; 800 ohm, 0.30 V drop at 0.37 mA
+xrl_p2 rl_p_1 rl_p_2 vss rsil w=3u l=33.14u b=0
+xrl_p3 rl_p_2 rl_p_3 vss rsil w=3u l=33.14u b=0
+xrl_p4 rl_p_3 rl_p_4 vss rsil w=3u l=33.14u b=0
+xrl_p5 rl_p_4 rl_p_5 vss rsil w=3u l=33.14u b=0
+xrl_p6 rl_p_5 rl_p_6 vss rsil w=3u l=33.14u b=0
+xrl_p7 rl_p_6 rl_p_7 vss rsil w=3u l=33.14u b=0
+xrl_p8 rl_p_7 rl_p_8 vss rsil w=3u l=33.14u b=0
+xrl_p9 rl_p_8 rl_p_9 vss rsil w=3u l=33.14u b=0
+xrl_p10 rl_p_9 out_p vss rsil w=3u l=33.14u b=0
+xrl_n1 load_supply rl_n_1 vss rsil w=3u l=33.14u b=0   ; 800 ohm
+xrl_n2 rl_n_1 rl_n_2 vss rsil w=3u l=33.14u b=0
+xrl_n3 rl_n_2 rl_n_3 vss rsil w=3u l=33.14u b=0
+xrl_n4 rl_n_3 rl_n_4 vss rsil w=3u l=33.14u b=0
+xrl_n5 rl_n_4 rl_n_5 vss rsil w=3u l=33.14u b=0
+xrl_n6 rl_n_5 rl_n_6 vss rsil w=3u l=33.14u b=0
+xrl_n7 rl_n_6 rl_n_7 vss rsil w=3u l=33.14u b=0
+xrl_n8 rl_n_7 rl_n_8 vss rsil w=3u l=33.14u b=0
+xrl_n9 rl_n_8 rl_n_9 vss rsil w=3u l=33.14u b=0
+xrl_n10 rl_n_9 out_n vss rsil w=3u l=33.14u b=0
 
 * HEADERS
 * In off the follower gates would rest at vdd through the loads, and their gate tunnelling (3 uA a

@@ -6,10 +6,10 @@ xrf_p rf_p gate_p gm_gate_bias coupler
 xrf_n rf_n gate_n gm_gate_bias coupler
 
 * LO COUPLERS
-xquad_p lo_p quad_gate_p lo_gate_bias coupler cap_w=20u cap_l=20u res_l=360u   ; 0.6 pF, 0.37 V peak on two 30 um switch gates
-xquad_n lo_n quad_gate_n lo_gate_bias coupler cap_w=20u cap_l=20u res_l=360u
-xbleed_p lo_p bleed_gate_p bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=360u   ; 3.75 pF, full LO swing on the 135 um pair
-xbleed_n lo_n bleed_gate_n bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=360u
+xquad_p lo_p quad_gate_p lo_gate_bias coupler cap_w=20u cap_l=20u res_l=43.83u   ; 0.6 pF, 0.37 V peak on two 30 um switch gates
+xquad_n lo_n quad_gate_n lo_gate_bias coupler cap_w=20u cap_l=20u res_l=43.83u
+xbleed_p lo_p bleed_gate_p bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=43.83u   ; 3.75 pF, full LO swing on the 135 um pair
+xbleed_n lo_n bleed_gate_n bleed_gate_bias coupler cap_w=50u cap_l=50u res_l=43.83u
 
 * CORE
 xcore vdd vss gate_p gate_n quad_gate_p quad_gate_n bleed_gate_p bleed_gate_n out_p out_n

@@ -8,7 +8,24 @@ xcore_pd pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=18.52u l=0.5u ng=2 as=6.297p
 xcore_pm nmos_gate pmos_gate vdd vdd sg13_lv_pmos w=18.52u l=0.5u ng=2 as=6.297p ad=3.519p ps=38.4u pd=19.28u   ; 10 uA, gm/ID 18 from the L=0.5 table
 xcore_nd nmos_gate nmos_gate vss vss sg13_lv_nmos w=13u l=2u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u   ; 10 uA, gm/ID 16 from the L=2 table
 xcore_nk pmos_gate nmos_gate degeneration vss sg13_lv_nmos w=52u l=2u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u   ; K = 4, gm/ID 24 from the L=2 table
-xcore_r degeneration vss vss rsil w=0.5u l=580u b=0   ; 7.83 kohm at 27 C in the kit model (benches/rsil_value.sp), gm of xcore_nd 1.27/R
+* The degeneration is drawn as 16 segments, each with its own heads, so each is 35 um, not
+* 580/16, for the 7.83 kohm of one 580 um device (27 C typical, benches/rsil_value.py).
+xcore_r1 degeneration core_r_1 vss rsil w=0.5u l=35u b=0   ; 7.83 kohm, gm of xcore_nd 1.27/R
+xcore_r2 core_r_1 core_r_2 vss rsil w=0.5u l=35u b=0
+xcore_r3 core_r_2 core_r_3 vss rsil w=0.5u l=35u b=0
+xcore_r4 core_r_3 core_r_4 vss rsil w=0.5u l=35u b=0
+xcore_r5 core_r_4 core_r_5 vss rsil w=0.5u l=35u b=0
+xcore_r6 core_r_5 core_r_6 vss rsil w=0.5u l=35u b=0
+xcore_r7 core_r_6 core_r_7 vss rsil w=0.5u l=35u b=0
+xcore_r8 core_r_7 core_r_8 vss rsil w=0.5u l=35u b=0
+xcore_r9 core_r_8 core_r_9 vss rsil w=0.5u l=35u b=0
+xcore_r10 core_r_9 core_r_10 vss rsil w=0.5u l=35u b=0
+xcore_r11 core_r_10 core_r_11 vss rsil w=0.5u l=35u b=0
+xcore_r12 core_r_11 core_r_12 vss rsil w=0.5u l=35u b=0
+xcore_r13 core_r_12 core_r_13 vss rsil w=0.5u l=35u b=0
+xcore_r14 core_r_13 core_r_14 vss rsil w=0.5u l=35u b=0
+xcore_r15 core_r_14 core_r_15 vss rsil w=0.5u l=35u b=0
+xcore_r16 core_r_15 vss vss rsil w=0.5u l=35u b=0
 
 * START-UP
 * The pull-up draws about 1 uA while en is high. Once the core runs, the sense device holds startup_gate within 15 mV of vss and the kick device is off.

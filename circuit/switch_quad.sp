@@ -15,10 +15,16 @@ xm_nn out_p quad_gate_n common_n vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.7p ad=
 * point with the bleeder running, because at 1.08 V and 105 C a higher LO common mode
 * drives the conducting switch into triode at the LO peak.
 xrep bias_in bias_in copy vss sg13_lv_nmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u   ; 40 uA, 15.7 uA/um, gm/ID 11.3 from the L=0.13 table
-xcopy copy vss vss rsil w=0.5u l=178u b=0             ; 2.5 kohm, 0.10 V at 40 uA
+* Drawn rsil are chains of segments, each with its own heads, so each segment is shorter than an
+* even split of the one device's length (27 C typical, benches/rsil_value.py).
+xcopy1 copy copy_1 vss rsil w=0.5u l=43.5u b=0   ; 2.5 kohm, 0.10 V at 40 uA
+xcopy2 copy_1 copy_2 vss rsil w=0.5u l=43.5u b=0
+xcopy3 copy_2 copy_3 vss rsil w=0.5u l=43.5u b=0
+xcopy4 copy_3 vss vss rsil w=0.5u l=43.5u b=0
 
 * GATE BIAS FILTER
-xfilter bias_in bias_gate vss rsil w=0.5u l=72u b=0   ; 1 kohm
+xfilter1 bias_in filter_1 vss rsil w=0.5u l=35.33u b=0   ; 1 kohm
+xfilter2 filter_1 bias_gate vss rsil w=0.5u l=35.33u b=0
 xcap bias_gate vss cap_cmim w=30u l=30u               ; 1.35 pF
 
 .ends switch_quad

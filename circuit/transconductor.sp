@@ -14,7 +14,10 @@ xrep drain_rep bias_in vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p 
 xlevel bias_in drain_rep vss rsil w=0.5u l=21u b=0    ; 300 ohm, 25 mV at 85 uA
 
 * GATE BIAS FILTER
-xfilter bias_in bias_gate vss rsil w=0.5u l=72u b=0   ; 1 kohm
+* Drawn as two segments, each with its own heads, so each is 35.33 um for the 1 kohm of one
+* 72 um device (27 C typical, benches/rsil_value.py).
+xfilter1 bias_in filter_1 vss rsil w=0.5u l=35.33u b=0   ; 1 kohm
+xfilter2 filter_1 bias_gate vss rsil w=0.5u l=35.33u b=0
 xcap bias_gate vss cap_cmim w=30u l=30u               ; 1.35 pF
 
 .ends transconductor

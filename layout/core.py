@@ -7,7 +7,7 @@ import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from draw import ROOT, run_script, Devices, draw_channels, draw_row, rows_of  # noqa: E402
-from netlist import LayoutError, leaf_devices, subcircuits  # noqa: E402
+from netlist import LayoutError, leaf_devices, series_chains, subcircuits  # noqa: E402
 BLOCKS = ["transconductor", "switch_quad", "bleeder"]
 
 # PLACEMENT
@@ -63,6 +63,7 @@ def core_netlist(folder):
         if block not in BLOCKS:
             raise LayoutError(f"core instance {instance} of {block}, which the layout does not draw")
         leaf_ports, leaf = leaf_devices((folder / f"{block}.sp").read_text(), block)
+        leaf = series_chains(leaf, leaf_ports)
         if len(nodes) != len(leaf_ports):
             raise LayoutError(f"{instance}: {len(nodes)} nodes for the {len(leaf_ports)} ports of {block}")
         mapping = dict(zip(leaf_ports, nodes))

@@ -28,7 +28,7 @@ UNIT_GAP = 0.60
 GROUP_GAP = {"nmos": 4.0, "pmos": 4.0, "rsil": 2.0, "cmim": 3.0}
 M2_SPACE = 0.26
 GRID = 0.005
-SEGMENT_MAX = 45.0      # longest rsil segment before the PCell folds it
+SEGMENT_MAX = 45.0      # longest rsil segment that a row holds
 WING = 0.60             # Metal1 reach beside an rsil end pad
 
 
@@ -270,19 +270,21 @@ def draw_piece(row, devices, pattern, x, kind, tap_net, dummy):
 
 
 # PASSIVES
-def segments(length):
-    """Series segments of an rsil and the length of each, on the 10 nm grid."""
-    count = max(1, math.ceil(length / SEGMENT_MAX - 1e-9))
-    for trial in range(count, count + 4):
-        piece = length / trial
-        if abs(piece / 0.01 - round(piece / 0.01)) < 1e-6:
-            return trial, round(piece, 3)
-    raise LayoutError(f"rsil l={length} um does not split into segments on the 10 nm grid")
+def segment_length(item):
+    """The drawn length of each segment of an rsil item; fails where the PCell cannot draw it as given."""
+    piece = item["l"]
+    if piece > SEGMENT_MAX + 1e-9:
+        raise LayoutError(f"{item['key']}: an rsil segment of l={piece:g} um is longer than {SEGMENT_MAX:g} um; "
+                          "write it in the schematic as a chain of segments")
+    if abs(piece / 0.01 - round(piece / 0.01)) > 1e-6:
+        raise LayoutError(f"{item['key']}: rsil l={piece:g} um is off the 10 nm grid")
+    return round(piece, 3)
 
 
 def draw_resistor(row, devices, item, x):
-    """An rsil folded by its PCell into series segments; terminal 1 is the first segment's foot."""
-    count, piece = segments(item["l"])
+    """An rsil, or a chain of them (item["segments"]) folded by its PCell into series segments of
+    the schematic's length; terminal 1 is the first segment's foot."""
+    count, piece = item.get("segments", 1), segment_length(item)
     params = {"w": microns(item["w"]), "l": microns(piece)}
     if count > 1:
         params.update(NumberOfSegments=str(count), SegmentConnection="Serial")

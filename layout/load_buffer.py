@@ -6,8 +6,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from draw import ROOT, run_script, Devices, draw_channels, draw_row, rows_of, segments  # noqa: E402
-from netlist import LayoutError, leaf_devices  # noqa: E402
+from draw import ROOT, run_script, Devices, draw_channels, draw_row, rows_of  # noqa: E402
+from netlist import LayoutError, leaf_devices, series_chains  # noqa: E402
 
 # PLACEMENT
 # instance: (row, group, units, strips between the gates)
@@ -29,7 +29,7 @@ PLACEMENT = {
     "xload_header": ("loads", "load_header", 2, "d"),
 }
 
-# The two loads of the group loads are cut into single-segment rsil and interdigitated.
+# The two loads of the group loads are rsil chains, drawn as their single segments interdigitated.
 INTERDIGITATED = ("loads", "loads")
 
 # Output tracks keep twice the track pitch to their neighbours, because out_p and out_n are the
@@ -53,6 +53,7 @@ WIDTHS = {
 def buffer_netlist(path):
     """Ports of load_buffer and its kit devices, each keyed by its instance name."""
     ports, devices = leaf_devices(path.read_text(), "load_buffer")
+    devices = series_chains(devices, ports)
     for item in devices:
         item["key"] = item["name"]
         item["nets"] = list(item["nodes"])
@@ -70,28 +71,32 @@ def interdigitate(count):
 
 
 def fold(first, second):
-    """The two loads as single-segment items, interdigitated, each chained in series.
+    """The segments of the two load chains as single-segment items, interdigitated.
 
-    Segment k of a load joins chain node k to node k + 1. Even segments have node k at the
-    bottom and odd ones at the top, so the jumpers alternate between the two channels and both
-    ends of each load are at the bottom. The second load runs from right to left, so out_p and
-    out_n leave at the two ends of the array.
+    Each segment keeps its schematic name and nodes. Even segments have their first node at
+    the bottom and odd ones at the top, so the jumpers alternate between the two channels and
+    both ends of each load are at the bottom. The second load runs from right to left, so out_p
+    and out_n leave at the two ends of the array.
     """
-    if (first["w"], first["l"]) != (second["w"], second["l"]):
-        raise LayoutError(f"{first['key']} and {second['key']} differ in size and cannot be interdigitated")
-    count, piece = segments(first["l"])
     chains = []
     for item in (first, second):
-        nodes = [item["nets"][0]] + [f"{item['key']}_{index}" for index in range(1, count)] + [item["nets"][1]]
-        chain = []
-        for index in range(count):
-            ends = [nodes[index], nodes[index + 1]]
+        members = item.get("members")
+        if not members:
+            raise LayoutError(f"{item['key']} is a single rsil, and the loads are drawn from their schematic segments")
+        chains.append(members)
+    if [(item["w"], item["l"]) for item in chains[0]] != [(item["w"], item["l"]) for item in chains[1]]:
+        raise LayoutError(f"{first['key']} and {second['key']} differ in size or segments and cannot be interdigitated")
+    folded = []
+    for chain in chains:
+        pieces = []
+        for index, segment in enumerate(chain):
+            ends = list(segment["nodes"][:2])
             if index % 2:
                 ends.reverse()
-            chain.append(dict(item, key=f"{item['key']}.{index}", l=piece, nets=ends + [item["nets"][2]]))
-        chains.append(chain)
-    chains[1].reverse()
-    return [chains[resistor][index] for resistor, index in interdigitate(count)]
+            pieces.append(dict(segment, key=segment["name"], nets=ends + [segment["nodes"][2]]))
+        folded.append(pieces)
+    folded[1].reverse()
+    return [folded[resistor][index] for resistor, index in interdigitate(len(chains[0]))]
 
 
 def draw_buffer(circuit, output):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from blocks import Block  # noqa: E402
 from draw import (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4,  # noqa: E402
                   ROOT, Devices, draw_capacitor, draw_resistor, label, rect, snap, square)
-from netlist import LayoutError, device, logical_lines, subcircuits  # noqa: E402
+from netlist import LayoutError, device, logical_lines, series_chains, subcircuits  # noqa: E402
 
 TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
 TOPMETAL2_PIN, TOPMETAL2_TEXT = (134, 2), (134, 25)
@@ -124,15 +124,15 @@ def coupler_devices(folder, nets, given):
     text = (folder / "coupler.sp").read_text()
     header = next(line for line in logical_lines(text) if line.lower().startswith(".subckt coupler"))
     values = parameters(header) | given
+    ports, body = subcircuits(text)["coupler"]
+    found = [device(re.sub(r"\{(\w+)\}", lambda match: values[match.group(1).lower()], line)) for line in body]
     devices = {}
-    for line in subcircuits(text)["coupler"][1]:
-        line = re.sub(r"\{(\w+)\}", lambda match: values[match.group(1).lower()], line)
-        item = device(line)
+    for item in series_chains(found, ports):
         item["nets"] = [nets.get(node, node) for node in item["nodes"]]
-        devices[item["kind"]] = item
-    if set(devices) != {"cmim", "rsil"}:
-        raise LayoutError("coupler.sp must hold one cap_cmim and one rsil")
-    return devices["cmim"], devices["rsil"]
+        devices.setdefault(item["kind"], []).append(item)
+    if sorted(devices) != ["cmim", "rsil"] or len(devices["cmim"]) != 1 or len(devices["rsil"]) != 1:
+        raise LayoutError("coupler.sp must hold one cap_cmim and one rsil or rsil chain")
+    return devices["cmim"][0], devices["rsil"][0]
 
 
 # STRAPS

@@ -93,3 +93,49 @@ def leaf_devices(text, block):
             continue
         devices.append(device(line))
     return ports, devices
+
+
+# RESISTOR CHAINS
+def series_chains(devices, ports):
+    """The devices with each chain of rsil segments merged into one item.
+
+    A chain is the rsil named NAME1 .. NAMEk (k of 2 or more), each from the node where the one
+    before it ends, all of one size and body, with nodes between them that no other device and no
+    port touches. Its item is named NAME, runs from the first segment's start to the last one's
+    end, has the segment's l and k segments, and lists the segments as members.
+    """
+    found = {}
+    for item in devices:
+        match = re.fullmatch(r"(\w*?[a-z_])(\d+)", item["name"], flags=re.I)
+        if item["kind"] == "rsil" and match:
+            found.setdefault(match.group(1), {})[int(match.group(2))] = item
+    chains = {}
+    for name, members in found.items():
+        if len(members) < 2:
+            continue
+        if sorted(members) != list(range(1, len(members) + 1)):
+            raise LayoutError(f"rsil chain {name}: segments {sorted(members)} are not numbered 1 to {len(members)}")
+        chain = [members[index] for index in range(1, len(members) + 1)]
+        sizes = {(item["w"], item["l"], item["nodes"][2]) for item in chain}
+        if len(sizes) != 1:
+            raise LayoutError(f"rsil chain {name}: its segments differ in size or body")
+        for previous, item in zip(chain, chain[1:]):
+            node = previous["nodes"][1]
+            if item["nodes"][0] != node:
+                raise LayoutError(f"{item['name']} does not start where {previous['name']} ends")
+            touching = [other["name"] for other in devices if node in other["nodes"]]
+            if node in ports or len(touching) != 2:
+                raise LayoutError(f"rsil chain {name}: the node {node} between segments is not private to them")
+        chains[name] = chain
+
+    result, done = [], set()
+    for item in devices:
+        chain = next((name for name, members in chains.items() if any(item is member for member in members)), None)
+        if chain is None:
+            result.append(item)
+        elif chain not in done:
+            done.add(chain)
+            first, last = chains[chain][0], chains[chain][-1]
+            result.append(dict(first, name=chain, nodes=[first["nodes"][0], last["nodes"][1], first["nodes"][2]],
+                               segments=len(chains[chain]), members=chains[chain]))
+    return result

@@ -7,7 +7,7 @@ import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from draw import ROOT, Devices, draw_channels, draw_pieces, run_script, split_units  # noqa: E402
-from netlist import LayoutError, leaf_devices  # noqa: E402
+from netlist import LayoutError, leaf_devices, series_chains  # noqa: E402
 
 SUBSTRATE = "vss"
 TERMINALS = {"nmos": ["d", "g", "s", "b"], "pmos": ["d", "g", "s", "b"], "rsil": ["1", "2", "b"], "cmim": ["plus", "minus"]}
@@ -45,7 +45,7 @@ STRAPS = {
     "xcore_pm": "d=nmos_gate g=pmos_gate s=vdd b=vdd",
     "xcore_nd": "d=nmos_gate g=nmos_gate s=vss b=vss",
     "xcore_nk": "d=pmos_gate g=nmos_gate s=degeneration b=vss",
-    "xcore_r": "1=degeneration 2=vss b=vss",
+    "xcore_r": "1=degeneration 2=vss b=vss",   # the ends of the chain xcore_r1 .. xcore_r16
 
     # start-up
     "xstart_pull": "d=startup_gate g=off s=vdd b=vdd",
@@ -186,8 +186,14 @@ def pieces_of(placement, devices):
     return rows
 
 
+def reference_netlist(text):
+    """Ports of reference and its kit devices, each rsil chain as one item under its own name."""
+    ports, devices = leaf_devices(text, "reference")
+    return ports, series_chains(devices, ports)
+
+
 def draw_reference(schematic, output):
-    ports, devices = leaf_devices(schematic.read_text(), "reference")
+    ports, devices = reference_netlist(schematic.read_text())
     check_straps(devices, STRAPS)
     rows_by_name = pieces_of(PLACEMENT, devices)
 

@@ -85,6 +85,63 @@ def test_core_nets_through_the_hierarchy(tmp_path):
     assert devices[1]["nets"] == ["common", "xtransconductor.inner", "vss"]
 
 
+
+# RESISTOR CHAINS
+def chain_lines(name="xr", count=3, length="35u", start="top", end="bottom"):
+    nodes = [start] + [f"r_{index}" for index in range(1, count)] + [end]
+    return [f"{name}{index + 1} {nodes[index]} {nodes[index + 1]} vss rsil w=0.5u l={length} b=0" for index in range(count)]
+
+
+def read(lines):
+    return [netlist.device(line) for line in lines]
+
+
+def test_series_segments_merge_into_one_chain():
+    devices = read(["xm top g vss vss sg13_lv_nmos w=1u l=0.13u ng=1", *chain_lines()])
+    merged = netlist.series_chains(devices, ["top", "bottom", "vss"])
+    assert [item["name"] for item in merged] == ["xm", "xr"]
+    chain = merged[1]
+    assert chain["nodes"] == ["top", "bottom", "vss"]
+    assert (chain["segments"], chain["l"]) == (3, pytest.approx(35.0))
+    assert [member["name"] for member in chain["members"]] == ["xr1", "xr2", "xr3"]
+
+
+def test_a_lone_numbered_rsil_is_no_chain():
+    merged = netlist.series_chains(read(["xr1 top bottom vss rsil w=0.5u l=21u b=0"]), ["top", "bottom"])
+    assert merged[0]["name"] == "xr1" and "segments" not in merged[0]
+
+
+@pytest.mark.parametrize("lines, ports", [
+    (chain_lines()[:1] + chain_lines()[2:], ["top", "bottom"]),                              # a segment missing
+    (chain_lines()[:2] + ["xr3 r_2 bottom vss rsil w=0.5u l=36u b=0"], ["top", "bottom"]),   # unequal segment
+    (chain_lines() + ["xcap r_1 vss cap_cmim w=10u l=10u"], ["top", "bottom"]),               # tapped between segments
+    (chain_lines(), ["top", "bottom", "r_2"]),                                               # a port between segments
+    (["xr1 top r_1 vss rsil w=0.5u l=35u b=0", "xr2 top bottom vss rsil w=0.5u l=35u b=0"], ["top", "bottom"]),  # not in series
+])
+def test_broken_chain_fails(lines, ports):
+    with pytest.raises(netlist.LayoutError):
+        netlist.series_chains(read(lines), ports)
+
+
+def test_segment_is_drawn_at_its_schematic_length_or_fails():
+    item = netlist.device("xr top bottom vss rsil w=0.5u l=43.83u b=0")
+    item["key"] = "xr"
+    assert draw.segment_length(item) == pytest.approx(43.83)
+    with pytest.raises(netlist.LayoutError, match="chain"):
+        draw.segment_length(dict(item, l=72.0))
+    with pytest.raises(netlist.LayoutError, match="grid"):
+        draw.segment_length(dict(item, l=35.333))
+
+
+def test_core_draws_the_schematic_chains():
+    _, devices = core.core_netlist(core.ROOT / "circuit")
+    found = {item["key"]: item for item in devices if item["kind"] == "rsil"}
+    assert (found["transconductor.xfilter"]["segments"], found["transconductor.xfilter"]["l"]) == (2, pytest.approx(35.33))
+    assert (found["switch_quad.xcopy"]["segments"], found["switch_quad.xcopy"]["l"]) == (4, pytest.approx(43.5))
+    assert found["switch_quad.xcopy"]["nets"] == ["xquad.copy", "vss", "vss"]
+    assert "segments" not in found["transconductor.xlevel"]
+
+
 # WHOLE MIXER: LEF AND BLOCK PORTS
 lef = load("lef")
 blocks = load("mixer") and __import__("blocks")

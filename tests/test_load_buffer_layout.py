@@ -7,8 +7,11 @@ import draw  # noqa: E402
 import netlist  # noqa: E402
 
 
-def resistor(name, first, second, length="343u"):
-    item = netlist.device(f"{name} {first} {second} vss rsil w=3u l={length} b=0")
+def resistor(name, first, second, length="33.14u", count=10):
+    """A load as the layout reads it: a chain of count rsil segments from first to second."""
+    nodes = [first] + [f"{name}_{index}" for index in range(1, count)] + [second]
+    lines = [f"{name}{index + 1} {nodes[index]} {nodes[index + 1]} vss rsil w=3u l={length} b=0" for index in range(count)]
+    [item] = netlist.series_chains([netlist.device(line) for line in lines], [first, second])
     item["key"], item["nets"] = name, item["nodes"]
     return item
 
@@ -40,7 +43,7 @@ def test_interdigitation_is_a_b_b_a():
 
 def test_folded_loads_alternate_and_share_a_centroid():
     order = buffer.fold(resistor("xrl_p", "supply", "out_p"), resistor("xrl_n", "supply", "out_n"))
-    names = [item["key"].split(".")[0] for item in order]
+    names = [item["key"].rstrip("0123456789") for item in order]
     assert len(order) == 20
     assert names[:4] == ["xrl_p", "xrl_n", "xrl_n", "xrl_p"]
     positions = {name: [index for index, other in enumerate(names) if other == name] for name in ("xrl_p", "xrl_n")}
@@ -50,8 +53,9 @@ def test_folded_loads_alternate_and_share_a_centroid():
 def test_folded_loads_chain_in_series_end_to_end():
     order = buffer.fold(resistor("xrl_p", "supply", "out_p"), resistor("xrl_n", "supply", "out_n"))
     for name, end in (("xrl_p", "out_p"), ("xrl_n", "out_n")):
-        chain = sorted((item for item in order if item["key"].startswith(name + ".")), key=lambda item: int(item["key"].split(".")[1]))
-        assert [item["l"] for item in chain] == [pytest.approx(34.3)] * 10
+        chain = sorted((item for item in order if item["key"].rstrip("0123456789") == name),
+                       key=lambda item: int(item["key"][len(name):]))
+        assert [item["l"] for item in chain] == [pytest.approx(33.14)] * 10
         assert chain[0]["nets"][0] == "supply" and chain[-1]["nets"][0] == end
         for previous, item in zip(chain, chain[1:]):
             assert set(previous["nets"][:2]) & set(item["nets"][:2])
@@ -66,7 +70,24 @@ def test_p_and_n_outputs_leave_at_opposite_ends():
 
 def test_unequal_loads_fail():
     with pytest.raises(netlist.LayoutError):
-        buffer.fold(resistor("xrl_p", "supply", "out_p"), resistor("xrl_n", "supply", "out_n", "300u"))
+        buffer.fold(resistor("xrl_p", "supply", "out_p"), resistor("xrl_n", "supply", "out_n", "30u"))
+    with pytest.raises(netlist.LayoutError):
+        buffer.fold(resistor("xrl_p", "supply", "out_p"), resistor("xrl_n", "supply", "out_n", count=8))
+
+
+def test_single_load_fails():
+    item = netlist.device("xrl_n supply out_n vss rsil w=3u l=343u b=0")
+    item["key"], item["nets"] = "xrl_n", item["nodes"]
+    with pytest.raises(netlist.LayoutError, match="xrl_n"):
+        buffer.fold(resistor("xrl_p", "supply", "out_p"), item)
+
+
+def test_loads_of_the_schematic_are_chains_of_its_segments():
+    _, items = buffer.buffer_netlist(ROOT / "circuit" / "load_buffer.sp")
+    loads = {item["key"]: item for item in items if item["key"] in ("xrl_p", "xrl_n")}
+    for name, end in (("xrl_p", "out_p"), ("xrl_n", "out_n")):
+        assert loads[name]["nets"][:2] == ["load_supply", end]
+        assert [member["name"] for member in loads[name]["members"]] == [f"{name}{index}" for index in range(1, 11)]
 
 
 def test_terminal_split_covers_its_span():

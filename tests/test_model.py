@@ -333,7 +333,8 @@ def test_reference_mixer_keeps_the_bleeder_coupler_capacitors_on_the_lo_line():
             assert capacitors[f"xdut.xquad_{side}.xcap"][:2] == [f"lo_{side}", f"xdut.quad_gate_{side}"]
         resistors = {device.path: device.nodes for device in found if device.model == "rsil"}
         # the offset source between the bias leg and its net is what moves to vdd
-        assert resistors["xdut.xbleed_p.xres"][:2] == ["xdut.bleed_gate_p", "xdut.bleed_gate_p_bias_step"]
+        assert resistors["xdut.xbleed_p.xres1"][0] == "xdut.bleed_gate_p"
+        assert resistors["xdut.xbleed_p.xres8"][1] == "xdut.bleed_gate_p_bias_step"
 
 
 EXTRACTED = """.subckt core vdd vss quad_gate_p out_p common_p

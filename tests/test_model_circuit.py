@@ -9,7 +9,8 @@ from allquiet import spice
 
 MIXER = spice.ROOT / "circuit" / "mixer.sp"
 COUPLER_LINE = re.compile(r"^(xrf_[pn] rf_[pn] gate_[pn] gm_gate_bias coupler)$", re.M)
-SCALES = {"base": None, "times_10": "3600u", "times_0p1": "36u"}
+# segment lengths of the eight-segment coupler chain for ten times and a tenth of its 4.86 kohm
+SCALES = {"base": None, "times_10": "450.3u", "times_0p1": "3.18u"}
 
 
 def model_nf(folder, mixer):

@@ -33,7 +33,7 @@ def test_straps_give_the_netlist_nets():
 
 
 def test_drawn_reference_straps_agree_with_its_schematic():
-    ports, items = reference.leaf_devices((ROOT / "circuit" / "reference.sp").read_text(), "reference")
+    ports, items = reference.reference_netlist((ROOT / "circuit" / "reference.sp").read_text())
     reference.check_straps(items, reference.STRAPS)
     rows = reference.pieces_of(reference.PLACEMENT, items)
     assert list(rows) == list(reference.PLACEMENT)
@@ -121,7 +121,7 @@ def test_start_up_fault_patch_moves_schematic_and_strap_together():
     assert "+++ b/circuit/reference.sp" in text and "+++ b/layout/reference.py" in text
     straps = copy.deepcopy(reference.STRAPS)
     straps["xstart_kick"] = straps["xstart_kick"].replace("d=pmos_gate", "d=nmos_gate")
-    items = reference.leaf_devices((ROOT / "circuit" / "reference.sp").read_text(), "reference")[1]
+    items = reference.reference_netlist((ROOT / "circuit" / "reference.sp").read_text())[1]
     with pytest.raises(reference.LayoutError, match="xstart_kick.d carries nmos_gate"):
         reference.check_straps(items, straps)
 
