@@ -385,3 +385,80 @@ def test_mixer_tran_prints_nothing_when_one_level_misses(monkeypatch, capsys, tm
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "stop time" in captured.err
+
+
+# RSIL SEGMENT LENGTHS
+rsil_value = load("rsil_value")
+
+
+def segment_ohm(length, heads=17.0, per_um=13.5):
+    return heads + per_um * length
+
+
+def test_segment_length_is_predicted_from_two_readings():
+    single = segment_ohm(580.0, heads=0.0) + 17.0      # one device of 580 um has one pair of heads
+    guess = rsil_value.predicted(single, (36.25, segment_ohm(36.25)), (34.25, segment_ohm(34.25)), 16)
+    assert 16 * segment_ohm(guess) == pytest.approx(single)
+    assert guess == pytest.approx(36.25 - 15 * 17.0 / 16 / 13.5)
+
+
+def test_predicted_length_needs_a_rising_reading():
+    with pytest.raises(ValueError):
+        rsil_value.predicted(1000.0, (36.0, 500.0), (36.0, 500.0), 2)
+    with pytest.raises(ValueError):
+        rsil_value.predicted(1000.0, (36.0, 500.0), (34.0, 520.0), 2)
+
+
+def test_nearest_chain_in_either_order():
+    assert rsil_value.nearest(1000.0, {35.32: 998.0, 35.33: 1000.5, 35.34: 1003.0}) == pytest.approx(35.33)
+    assert rsil_value.nearest(1000.0, {35.34: 1003.0, 35.33: 1000.5, 35.32: 998.0}) == pytest.approx(35.33)
+    assert rsil_value.nearest(1000.0, {35.33: 1001.0, 35.32: 999.0}) == pytest.approx(35.32)
+    with pytest.raises(ValueError):
+        rsil_value.nearest(1000.0, {})
+
+
+def test_chain_readings_come_from_the_echoed_currents():
+    log = "ohm r0_single -1e-06\nohm r1_split -2e-06\nsomething else\n"
+    found = rsil_value.readings(log)
+    assert found["r0_single"] == pytest.approx(10000.0) and found["r1_split"] == pytest.approx(5000.0)
+    with pytest.raises(spice.SimulationError):
+        rsil_value.readings("ohm r0_single 0\n")
+
+
+# REFERENCE ON ITS SCHEMATIC AND ITS EXTRACTION
+reference_match = load("reference_match")
+REFERENCE_LOG = "i_gm_ua = 8.5e+01\ni_lo_ua = 4.0e+01\ni_follower_ua = 5.5e+01\ni_bleed_ua = 4.0e+01\n"
+
+
+def test_reference_currents_are_read_from_the_log():
+    assert reference_match.currents(REFERENCE_LOG) == {"i_gm_ua": 85.0, "i_lo_ua": 40.0, "i_follower_ua": 55.0,
+                                                       "i_bleed_ua": 40.0}
+
+
+@pytest.mark.parametrize("log", [
+    REFERENCE_LOG.replace("i_lo_ua = 4.0e+01\n", ""),          # missing
+    REFERENCE_LOG.replace("4.0e+01", "4.0e+0l", 1),            # garbled
+    REFERENCE_LOG.replace("8.5e+01", "0.0e+00"),               # no current
+    "",
+])
+def test_missing_or_garbled_reference_current_fails(log):
+    with pytest.raises(measure.MeasurementError):
+        reference_match.currents(log)
+
+
+def test_reference_differences_and_worst_in_either_order():
+    schematic = {"i_gm_ua": 85.0, "i_lo_ua": 40.0, "i_follower_ua": 55.0, "i_bleed_ua": 40.0}
+    extracted = {"i_gm_ua": 81.6, "i_lo_ua": 40.2, "i_follower_ua": 55.0, "i_bleed_ua": 39.0}
+    found = reference_match.differences(schematic, extracted)
+    assert found["i_gm_ua"] == pytest.approx(-0.04) and found["i_lo_ua"] == pytest.approx(0.005)
+    assert reference_match.worst(found) == "i_gm_ua"
+    swapped = reference_match.differences(extracted, schematic)
+    assert swapped["i_gm_ua"] == pytest.approx(85.0 / 81.6 - 1)
+    assert reference_match.worst(swapped) == "i_gm_ua"
+    assert reference_match.worst({"i_gm_ua": 0.001, "i_lo_ua": -0.002}) == "i_lo_ua"
+    assert reference_match.worst({"i_lo_ua": -0.002, "i_gm_ua": 0.001}) == "i_lo_ua"
+
+
+def test_extraction_deck_drops_device_probes():
+    text = "let i = i(vsense)\nlet margin = @n.xref.xout_gm.nsg13_lv_pmos[vds]\nprint i\n"
+    assert reference_match.deck_for_extraction(text) == "let i = i(vsense)\nprint i\n"
