@@ -2,7 +2,6 @@
 their bars, taps and wells, folded rsil, cap_cmim with their plate tabs, via stacks, rows of
 common-centroid groups and port labels."""
 import argparse
-import math
 import os
 import pathlib
 import subprocess

@@ -142,6 +142,20 @@ def test_core_draws_the_schematic_chains():
     assert "segments" not in found["transconductor.xlevel"]
 
 
+
+def test_coupler_rsil_is_its_chain_sized_by_the_mixer(tmp_path):
+    mixer = load("mixer")
+    nets = {"in": "lo_p", "gate": "bleed_gate_p", "bias": "bleed_gate_bias"}
+    capacitor, resistor = mixer.coupler_devices(core.ROOT / "circuit", nets, {"res_l": "40u"})
+    assert resistor["segments"] == 8 and resistor["l"] == pytest.approx(40.0)
+    assert resistor["nets"] == ["bleed_gate_p", "bleed_gate_bias", "bleed_gate_bias"]
+    assert capacitor["nets"] == ["lo_p", "bleed_gate_p"]
+    (tmp_path / "coupler.sp").write_text((core.ROOT / "circuit" / "coupler.sp").read_text().replace(
+        "xres4 res_3 res_4 bias", "xres4 res_3 res_4x bias"))
+    with pytest.raises(netlist.LayoutError):
+        mixer.coupler_devices(tmp_path, nets, {})
+
+
 # WHOLE MIXER: LEF AND BLOCK PORTS
 lef = load("lef")
 blocks = load("mixer") and __import__("blocks")
