@@ -126,6 +126,47 @@ def settle_after(time, current, start, window, tolerance=0.02):
     return float(time[last + 1] - start)
 
 
+def line_dbm(peak, resistance=SOURCE_OHM):
+    """Power (dBm) that a sine of this peak voltage delivers into resistance."""
+    if peak <= 0:
+        raise MeasurementError("power of a zero amplitude")
+    return 10 * math.log10(peak ** 2 / (2 * resistance) / 1e-3)
+
+
+def whole_periods(window, frequency):
+    """The number of periods of frequency in window; raise unless it is a whole number."""
+    periods = window * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6 * periods:
+        raise MeasurementError(f"window of {window:.6g} s holds {periods:.6g} periods of {frequency:.6g} Hz, not a whole number")
+    return round(periods)
+
+
+# LO-ONLY FIGURES
+# One LO-only session (RF source at rest) gives the receiver's figures of the mixer: the LO
+# leaking out of the RF pins, the IF offset without mismatch and the LO residue at the IF.
+LO_ONLY_COLUMNS = ["rf_diff", "if_diff", "supply_current"]
+
+
+def lo_only_figures(path, lo_hz, stop, window):
+    """lo_leakage_rf_dbm (into the source's 100 ohm), offset_drawn_mv, if_lo_line and if_2lo_line (mV peak).
+
+    Every figure is read over the window of whole LO periods that ends at stop, once the run
+    reached stop with its supply current settled over that window against the one before.
+    """
+    whole_periods(window, lo_hz)
+    waves = read_wrdata(path, LO_ONLY_COLUMNS)
+    time = waves["time"]
+    check_run(time, waves["supply_current"], stop, window)
+    start = stop - window
+    leakage = abs(fourier_term(time, waves["rf_diff"], lo_hz, start, stop))
+    return {
+        "lo_leakage_rf_dbm": line_dbm(leakage),
+        "offset_drawn_mv": 1e3 * window_mean(time, waves["if_diff"], start, stop),
+        "if_lo_line": 1e3 * abs(fourier_term(time, waves["if_diff"], lo_hz, start, stop)),
+        "if_2lo_line": 1e3 * abs(fourier_term(time, waves["if_diff"], 2 * lo_hz, start, stop)),
+    }
+
+
 def rising_crossing(time, values, level):
     """First time that values rise through level, interpolated between samples."""
     below = values < level

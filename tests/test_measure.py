@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -172,3 +173,51 @@ def test_report_fails_on_unreadable_input(capsys):
         raise measure.MeasurementError("garbled")
     assert measure.report("bench", garbled) == 1
     assert capsys.readouterr().out == ""
+
+
+# LO-ONLY FIGURES
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+CASE_LO_HZ = 2.43e9
+CASE_STOP = 10 / CASE_LO_HZ
+CASE_WINDOW = 4 / CASE_LO_HZ
+
+
+def test_line_dbm_of_one_volt_into_100_ohm():
+    assert measure.line_dbm(1.0) == pytest.approx(6.9897, abs=1e-3)
+    assert 10 ** (measure.line_dbm(1.0) / 10) == pytest.approx(5.0, rel=1e-6)
+    assert measure.line_dbm(2.0) - measure.line_dbm(1.0) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.line_dbm(0.0)
+
+
+def test_lo_only_figures_read_known_lines():
+    values = measure.lo_only_figures(CASES / "lo_only_run.txt", CASE_LO_HZ, CASE_STOP, CASE_WINDOW)
+    assert values["lo_leakage_rf_dbm"] == pytest.approx(measure.line_dbm(0.02), abs=0.1)
+    assert values["lo_leakage_rf_dbm"] == pytest.approx(-26.99, abs=0.1)
+    assert 20 * math.log10(values["if_lo_line"] / 6.0) == pytest.approx(0, abs=0.1)
+    assert 20 * math.log10(values["if_2lo_line"] / 2.5) == pytest.approx(0, abs=0.1)
+
+
+def test_lo_only_offset_keeps_sign():
+    values = measure.lo_only_figures(CASES / "lo_only_run.txt", CASE_LO_HZ, CASE_STOP, CASE_WINDOW)
+    assert values["offset_drawn_mv"] == pytest.approx(-1.8, abs=0.01)
+
+
+def test_lo_only_refuses_window_of_part_periods():
+    with pytest.raises(measure.MeasurementError, match="not a whole number"):
+        measure.lo_only_figures(CASES / "lo_only_run.txt", CASE_LO_HZ, CASE_STOP, 4.5 / CASE_LO_HZ)
+
+
+def test_lo_only_refuses_missing_run(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        measure.lo_only_figures(tmp_path / "mixer_lo_only.txt", CASE_LO_HZ, CASE_STOP, CASE_WINDOW)
+
+
+def test_lo_only_refuses_garbled_run():
+    with pytest.raises(measure.MeasurementError):
+        measure.lo_only_figures(CASES / "lo_only_garbled.txt", CASE_LO_HZ, CASE_STOP, CASE_WINDOW)
+
+
+def test_lo_only_gives_no_figure_for_truncated_run():
+    with pytest.raises(measure.NoFigure):
+        measure.lo_only_figures(CASES / "lo_only_run.txt", CASE_LO_HZ, 12 / CASE_LO_HZ, CASE_WINDOW)
