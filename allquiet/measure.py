@@ -148,7 +148,7 @@ LO_ONLY_COLUMNS = ["rf_diff", "if_diff", "supply_current"]
 
 
 def lo_only_figures(path, lo_hz, stop, window):
-    """lo_leakage_rf_dbm (into the source's 100 ohm), offset_drawn_mv, if_lo_line and if_2lo_line (mV peak).
+    """lo_leakage_rf_dbm (into the source's 100 ohm), offset_drawn_mv, if_lo_line and if_2lo_line (uV peak).
 
     Every figure is read over the window of whole LO periods that ends at stop, once the run
     reached stop with its supply current settled over that window against the one before.
@@ -162,8 +162,8 @@ def lo_only_figures(path, lo_hz, stop, window):
     return {
         "lo_leakage_rf_dbm": line_dbm(leakage),
         "offset_drawn_mv": 1e3 * window_mean(time, waves["if_diff"], start, stop),
-        "if_lo_line": 1e3 * abs(fourier_term(time, waves["if_diff"], lo_hz, start, stop)),
-        "if_2lo_line": 1e3 * abs(fourier_term(time, waves["if_diff"], 2 * lo_hz, start, stop)),
+        "if_lo_line": 1e6 * abs(fourier_term(time, waves["if_diff"], lo_hz, start, stop)),
+        "if_2lo_line": 1e6 * abs(fourier_term(time, waves["if_diff"], 2 * lo_hz, start, stop)),
     }
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print lo_leakage_rf_dbm, offset_drawn_mv, if_lo_line and if_2lo_line (mV peak) from the run of
+"""Print lo_leakage_rf_dbm, offset_drawn_mv, if_lo_line and if_2lo_line (uV peak) from the run of
 benches/mixer_lo_only.sp in $SIGNOFF_DIR (or a given folder), or with --run make that run first
 on the cells signoff lists (the command bench of signoff/top.toml)."""
 import os

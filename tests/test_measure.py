@@ -194,8 +194,8 @@ def test_lo_only_figures_read_known_lines():
     values = measure.lo_only_figures(CASES / "lo_only_run.txt", CASE_LO_HZ, CASE_STOP, CASE_WINDOW)
     assert values["lo_leakage_rf_dbm"] == pytest.approx(measure.line_dbm(0.02), abs=0.1)
     assert values["lo_leakage_rf_dbm"] == pytest.approx(-26.99, abs=0.1)
-    assert 20 * math.log10(values["if_lo_line"] / 6.0) == pytest.approx(0, abs=0.1)
-    assert 20 * math.log10(values["if_2lo_line"] / 2.5) == pytest.approx(0, abs=0.1)
+    assert 20 * math.log10(values["if_lo_line"] / 6000.0) == pytest.approx(0, abs=0.1)
+    assert 20 * math.log10(values["if_2lo_line"] / 2500.0) == pytest.approx(0, abs=0.1)
 
 
 def test_lo_only_offset_keeps_sign():
