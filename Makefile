@@ -3,7 +3,7 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv gmid sim test signoff findings headroom layout layout-plot crossings model-sweeps model-grid two-tone block-diagram clean wakeup-gain
-.PHONY: sweeps sweep-core sweep-lo sweep-rf sweep-supply sweep-plots
+.PHONY: sweeps sweep-core sweep-lo sweep-rf sweep-supply sweep-plots iip2
 
 all: test
 
@@ -151,6 +151,10 @@ model-sweeps: sweep-core
 # doc/sweeps/iip3.rst: two-tone transients of the transistors, since the model gives no IIP3
 two-tone: sweep-core
 	$(PYTHON) tools/two_tone.py --core $(SWEEP_CORE)
+
+# doc/sweeps/iip2.rst: two-tone IIP2 of the schematic at typical over 30 mismatch samples, outside CI
+iip2: $(PYTHON)
+	$(PYTHON) tools/iip2.py
 
 model-grid: $(PYTHON)
 	$(PYTHON) benches/model.py --corner $(CORNER) --folder build/model_grid/base
