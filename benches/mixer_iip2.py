@@ -4,9 +4,11 @@ and rf_sign of $SIGNOFF_HEADER (or --rf-dbm and --rf-sign outside signoff): want
 wanted_high_mv (30 and 40 MHz), im2_uv (10 MHz), im3_low_uv and im3_high_uv (20 and 50 MHz), all
 peak, and the real and imaginary parts of the first three.
 
-rf_sign = -1 inverts both tones. The mean of a pair of runs of opposite sign holds only the
-terms of even order in the RF, so it separates IM2 from what else lands at 10 MHz: the fifth-order
-product 3 x 30 - 2 x 40 MHz and the tail of the start, which both follow the RF's sign.
+rf_sign = -1 inverts both tones, and rf_sign = 0 leaves the RF source at rest. The mean of a pair
+of runs of opposite sign holds only the terms of even order in the RF, so it separates IM2 from
+what else lands at 10 MHz: the fifth-order product 3 x 30 - 2 x 40 MHz and the tail of the start,
+which both follow the RF's sign. The run at rest gives the term of order zero, the tail of the
+offset's settling, which the pair keeps.
 """
 import argparse
 import pathlib
@@ -78,7 +80,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     spice.add_corner_arguments(parser)
     parser.add_argument("--rf-dbm", type=float, help="outside signoff: the level of each tone")
-    parser.add_argument("--rf-sign", type=float, choices=(1.0, -1.0), help="outside signoff: -1 inverts both tones")
+    parser.add_argument("--rf-sign", type=float, choices=(1.0, -1.0, 0.0),
+                        help="outside signoff: -1 inverts both tones, 0 leaves the RF at rest")
     args = parser.parse_args()
     header, netlist, folder, _ = spice.bench_inputs(args, "mixer_iip2")
     try:
@@ -86,8 +89,8 @@ def main():
         sign, header = spice.at_value(header, "rf_sign", args.rf_sign)
     except ValueError as error:
         parser.error(str(error))
-    if sign not in (1.0, -1.0):
-        parser.error(f"rf_sign is {sign:g}, not 1 or -1")
+    if sign not in (1.0, -1.0, 0.0):
+        parser.error(f"rf_sign is {sign:g}, not 1, -1 or 0")
 
     def figures():
         deck_text, cells = spice.complete(two_tone_deck(DECK.read_text()), netlist)

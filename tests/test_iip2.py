@@ -55,7 +55,7 @@ def test_sample_with_wanted_slope_of_one_and_a_half_fails():
 def test_sample_missing_a_level_fails():
     levels = points(35.0)
     del levels[iip2.LEVELS[1]]
-    with pytest.raises(measure.MeasurementError, match="no run at -30"):
+    with pytest.raises(measure.MeasurementError, match="no run at -40"):
         iip2.sample_result(levels)
 
 
@@ -74,16 +74,19 @@ def test_pair_lines_separate_im2_from_odd_terms():
     wanted = {"wanted_low": 0.02 + 0.01j, "wanted_high": -0.015j}
     odd_at_10mhz = 1.4e-6 - 0.3e-6j
     im2 = 2e-6 + 1e-6j
-    plus = {**wanted, "im2": im2 + odd_at_10mhz}
-    minus = {**{name: -value for name, value in wanted.items()}, "im2": im2 - odd_at_10mhz}
-    amplitude, product = iip2.pair_lines(plus, minus)
+    at_rest = 0.2e-6 - 0.1e-6j
+    plus = {**wanted, "im2": im2 + odd_at_10mhz + at_rest}
+    minus = {**{name: -value for name, value in wanted.items()}, "im2": im2 - odd_at_10mhz + at_rest}
+    rest = {"wanted_low": 0, "wanted_high": 0, "im2": at_rest}
+    amplitude, product = iip2.pair_lines(plus, minus, rest)
     assert amplitude == pytest.approx(math.sqrt(abs(0.02 + 0.01j) * 0.015))
     assert product == pytest.approx(abs(im2))
 
 
 def test_pair_lines_refuse_a_missing_term():
     with pytest.raises(measure.MeasurementError, match="im2"):
-        iip2.pair_lines({"wanted_low": 1, "wanted_high": 1}, {"wanted_low": -1, "wanted_high": -1, "im2": 0})
+        iip2.pair_lines({"wanted_low": 1, "wanted_high": 1}, {"wanted_low": -1, "wanted_high": -1, "im2": 0},
+                        {"wanted_low": 0, "wanted_high": 0, "im2": 0})
 
 
 # RUN FOLDERS
@@ -110,12 +113,12 @@ def test_read_run_refuses_garbled_log():
         iip2.read_run(CASES / "iip2_garbled")
 
 
-def copy_run(tmp_path, name, level, sign, scale_wanted, im2):
-    """The case run at another level and sign, wanted terms scaled and the IM2 term given (uV)."""
-    folder = tmp_path / name
+def copy_run(parent, name, level, sign, scale_wanted, im2, seed=2):
+    """The case run at another level, sign and seed, wanted terms scaled and the IM2 term given (uV)."""
+    folder = parent / name
     shutil.copytree(CASES / "iip2_run", folder)
     header = (folder / "header.spice").read_text()
-    (folder / "header.spice").write_text(header.replace("rf_sign=1.0", f"rf_sign={sign}"))
+    (folder / "header.spice").write_text(header.replace("seed=2", f"seed={seed}"))
     lines = []
     for line in (folder / "command.log").read_text().splitlines():
         name_, value = line.split(" = ")
@@ -135,29 +138,35 @@ def copy_run(tmp_path, name, level, sign, scale_wanted, im2):
 
 
 def test_collect_pairs_signs_and_keeps_failures(tmp_path):
-    odd = 1.0 + 0.5j
-    copy_run(tmp_path, "low_plus", -40.0, 1.0, 1.0, 3 - 4j + odd)
-    copy_run(tmp_path, "low_minus", -40.0, -1.0, 1.0, 3 - 4j - odd)
-    copy_run(tmp_path, "high_plus", -30.0, 1.0, 10 ** 0.5, 30 - 40j + 10 ** 0.5 * odd)
-    copy_run(tmp_path, "high_minus", -30.0, -1.0, 10 ** 0.5, 30 - 40j - 10 ** 0.5 * odd)
-    shutil.copytree(CASES / "iip2_garbled", tmp_path / "garbled")
-    results, errors = iip2.collect(tmp_path, samples=3)
+    odd, at_rest = 1.0 + 0.5j, 0.2 - 0.1j
+    low, high = iip2.LEVELS
+    copy_run(tmp_path / "signs", "low_plus", low, 1.0, 1.0, 3 - 4j + odd + at_rest)
+    copy_run(tmp_path / "signs", "low_minus", low, -1.0, 1.0, 3 - 4j - odd + at_rest)
+    copy_run(tmp_path / "signs", "high_plus", high, 1.0, 10 ** 0.5, 30 - 40j + 10 ** 0.5 * odd + at_rest)
+    copy_run(tmp_path / "signs", "high_minus", high, -1.0, 10 ** 0.5, 30 - 40j - 10 ** 0.5 * odd + at_rest)
+    copy_run(tmp_path / "rest", "rest_2", low, 0.0, 0.0, at_rest)
+    copy_run(tmp_path / "rest", "rest_1", low, 0.0, 0.0, at_rest, seed=1)
+    shutil.copytree(CASES / "iip2_garbled", tmp_path / "signs" / "garbled")
+    results, errors = iip2.collect([tmp_path / "signs", tmp_path / "rest"], samples=3)
     assert sorted(results) == [1, 2, 3]
     assert results[2]["failure"] == ""
     assert results[2]["im2_slope"] == pytest.approx(2.0, abs=1e-4)
     assert results[2]["wanted_slope"] == pytest.approx(1.0, abs=1e-4)
     wanted = math.sqrt(abs(13.5e-3 + 18e-3j) * 20e-3)
-    assert results[2]["iip2_dbm"] == pytest.approx(-40 + 20 * math.log10(wanted / 5e-6), abs=1e-3)
-    assert "no run at -40, -30" in results[1]["failure"]
+    assert results[2]["iip2_dbm"] == pytest.approx(low + 20 * math.log10(wanted / 5e-6), abs=1e-3)
+    assert "no run at -50, -40" in results[1]["failure"]
+    assert results[3]["failure"] == "no run with the RF at rest"
     assert list(errors) == ["garbled"]
 
 
 def test_collect_fails_a_sample_without_its_inverted_run(tmp_path):
-    copy_run(tmp_path, "low_plus", -40.0, 1.0, 1.0, 3 - 4j)
-    copy_run(tmp_path, "low_minus", -40.0, -1.0, 1.0, 3 - 4j)
-    copy_run(tmp_path, "high_plus", -30.0, 1.0, 10 ** 0.5, 30 - 40j)
-    results, _ = iip2.collect(tmp_path, samples=2)
-    assert "no run at -30 dBm with both signs" in results[2]["failure"]
+    low, high = iip2.LEVELS
+    copy_run(tmp_path, "low_plus", low, 1.0, 1.0, 3 - 4j)
+    copy_run(tmp_path, "low_minus", low, -1.0, 1.0, 3 - 4j)
+    copy_run(tmp_path, "high_plus", high, 1.0, 10 ** 0.5, 30 - 40j)
+    copy_run(tmp_path, "rest", low, 0.0, 0.0, 0j)
+    results, _ = iip2.collect([tmp_path], samples=2)
+    assert "no run at -40 dBm with both signs" in results[2]["failure"]
 
 
 # RECORD
@@ -165,18 +174,18 @@ def test_record_lists_failures_and_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.setattr(iip2, "DOC", tmp_path / "iip2.rst")
     results = {1: {**iip2.sample_result(points(40.0)), "points": points(40.0)},
                2: {**iip2.sample_result(points(30.0, im2_slope=1.5)), "points": points(30.0, im2_slope=1.5)},
-               3: {"failure": "no run at -30 dBm", "points": {}}}
-    assert iip2.record(results, {}, 0) == 1
+               3: {"failure": "no run at -40 dBm", "points": {}}}
+    assert iip2.record(results, {}, {"signs": 0, "rest": 0}) == 1
     text = (tmp_path / "iip2.rst").read_text()
     assert "Worst sample: seed 2" in text
-    assert "- seed 2: IM2 slope 1.50" in text and "- seed 3: no run at -30 dBm" in text
+    assert "- seed 2: IM2 slope 1.50" in text and "- seed 3: no run at -40 dBm" in text
 
 
 def test_record_of_clean_samples_exits_zero(tmp_path, monkeypatch):
     monkeypatch.setattr(iip2, "DOC", tmp_path / "iip2.rst")
     results = {seed: {**iip2.sample_result(points(value)), "points": points(value)}
                for seed, value in ((1, 40.0), (2, 30.0), (3, 50.0))}
-    assert iip2.record(results, {}, 0) == 0
+    assert iip2.record(results, {}, {"signs": 0, "rest": 0}) == 0
     text = (tmp_path / "iip2.rst").read_text()
     assert "Median: 40.0 dBm" in text and "Worst sample: seed 2, 30.0 dBm" in text
 
