@@ -158,8 +158,9 @@ two-tone: sweep-core
 	$(PYTHON) tools/two_tone.py --core $(SWEEP_CORE)
 
 # doc/sweeps/iip2.rst: two-tone IIP2 of the schematic at typical over 30 mismatch samples, outside CI
+IIP2_JOBS ?= 3
 iip2: $(PYTHON)
-	$(PYTHON) tools/iip2.py
+	$(PYTHON) tools/iip2.py --jobs $(IIP2_JOBS)
 
 model-grid: $(PYTHON)
 	$(PYTHON) benches/model.py --corner $(CORNER) --folder build/model_grid/base
