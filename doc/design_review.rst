@@ -753,3 +753,122 @@ signoff/allquiet.toml BENCH --corner CORNER`` on the extracted core at the commi
        budget of CPU minutes before it lands.
      - The pair is not built yet and stands on signoff/pending (iq_pair);
        its limits file is in signoff/ and in no configuration.
+
+Review of the drawn mixer
+-------------------------
+
+The drawn mixer at bd21ec7 was read against the kit's maximum current densities and against
+what a direct-conversion receiver asks of its mixer. Five cases came out of it. Figures below
+name their run; "extracted" is the whole mixer or the block extracted from its layout
+(capacitance only), "schematic" the netlists in circuit/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - R16
+     - No DC path was held to the kit's current limits at 105 C (SG13G2
+       Process Specification, Maximum Current Densities). The supply straps
+       inside the core and the reference were 0.3 um wide, and the core's
+       vss carries the transconductor's 1.7 mA at typical and 3.1 mA at
+       fast_hot, where a 0.3 um strap is allowed 0.36 mA on Metal1 or
+       0.6 mA on Metal2 to Metal5.
+     - serious
+     - The layout scripts record, as they draw, the narrowest strap and the
+       smallest contact and via arrays of every DC path (build/gds/CELL.metal.json).
+       tools/metal_currents.py (``make metal-currents``) sets them against the
+       kit's limits at the largest current over the three corners, from the
+       schematic's operating point at rest and its LO-running mean, and writes
+       the table in doc/mixer_layout.rst. The core's supply, bleeder and
+       common-node tracks are now 0.8 to 1.8 um with a stub every 1 to 2.5 um,
+       Metal1 0.4 um covers the splitters' source strips, and the load and
+       buffer's header stubs are 1 um apart. A contact bar (an rsil head) is
+       rated as the row of minimum contacts that it replaces, because the kit
+       gives its figure for a contact.
+     - ``make metal-currents`` at 818ee82: every path within its limit, the
+       nearest the load and buffer's vdd on a 0.16 um Metal1 strip (0.347 of
+       0.36 mA) and the common nodes (1.473 of 1.6 mA), both at fast_hot. The
+       load rsil heads carry 0.311 mA at slow_cold, against 2.4 mA for their
+       2.86 um bars; counted as one contact they would be 3% over.
+       tests/test_metal_currents.py holds the limits, an over strap, a net
+       with no current or no strap, and garbled records. ``signoff run
+       signoff/CONFIG.toml --only drawn`` for core, load_buffer, reference and
+       top at 818ee82: DRC, LVS and extraction pass. ``signoff sim
+       signoff/top.toml top_tran --corner typical``: 8.865 dB at 280f701,
+       8.752 dB with the wider straps alone (aa94224), power 5.12 mW both.
+   * - R17
+     - The reference's degeneration rsil was drawn as 16 segments of
+       36.25 um, each with its own heads, so the extraction read 3.45% over
+       the schematic's single 580 um device and every bias current was about
+       4% low (power 5.10 mW extracted against 5.31 mW on the schematic). The
+       loads, couplers and filters were cut the same way.
+     - serious
+     - Every folded rsil is written in its schematic as the chain that is
+       drawn, at the segment length where the chain reads the single
+       device's resistance (benches/rsil_value.py, typical, 27 C): xcore_r
+       16 x 35.00 um, the loads 10 x 33.14 um, the couplers 8 x 43.83 um,
+       xcopy 4 x 43.50 um, the bleeder's level 2 x 42.33 um, the filters
+       2 x 35.33 um. The layout draws the schematic's chains
+       (layout/netlist.py series_chains) and refuses a segment over 45 um.
+     - benches/reference_match.py at 8bdc289, typical: bias_gm 85.684 uA on
+       both schematic and extraction, bias_lo 38.675, bias_follower 55.613,
+       bias_bleed 44.572 and 44.573 uA (within 0.001%). With the old
+       36.25 um segments forced into the extraction it reads 3.7 to 4.1% low
+       and fails. ``signoff sim signoff/top.toml top_tran --corner typical``
+       at 8bdc289: 8.871 dB and 5.325 mW. LVS matches on every drawn cell.
+   * - R18
+     - The drawn top leaves the IF on the left edge, so the IF pair is not
+       mirror-symmetric about the core's axis and crosses lo_p only; the
+       outline is 2.4 times the blocks' area; and draw_channels chooses each
+       channel's tracks itself.
+     - moderate
+     - Taken in the next drawing of a top, the I/Q pair's: each channel's
+       tracks a table in the block's script, the IF pins mirror-symmetric,
+       no LO line across an IF wire. The single mixer's drawing is not
+       changed.
+     - Not built; the I/Q pair stands on signoff/pending (iq_pair). The
+       single mixer's own IF offset, which the asymmetry would show first,
+       is now a row (R19).
+   * - R19
+     - A receiver's first questions about its mixer had no figure: the LO
+       leaking out of the RF pins, the drawn mixer's own IF offset without
+       mismatch, the LO and 2LO left at the IF pins, and IIP2 under
+       mismatch.
+     - serious
+     - Bench top_lo_only in signoff/top.toml: one LO-only session of the
+       whole extraction (LO at 0 dBm, RF source at rest, 97 LO periods read
+       up to 150 ns), with rows lo_leakage_rf (at most -60 dBm into the
+       source's 100 ohm) and offset_drawn (at most 3 mV in magnitude), and
+       the IF lines printed. ``make iip2`` for IIP2 on the schematic over 30
+       mismatch samples. The plan's tones put the fifth-order product
+       3 f1 - 2 f2 on the IM2 line as well, so each level runs with the
+       tones as given and inverted, and the odd orders cancel in the sum.
+     - ``signoff sim signoff/top.toml top_lo_only --corner CORNER`` at
+       8a3a0d0, before the rsil chains: -76.93, -76.63 and -77.31 dBm;
+       -0.246, -0.210 and -0.277 mV at typical, slow_cold and fast_hot.
+       CI figures in the README. tests/test_measure.py holds a known line,
+       the power of 1 V peak into 100 ohm, the sign of a DC level, a window
+       that is not whole periods, and garbled runs; tests/test_iip2.py the
+       intercept and slopes. ``make iip2`` at 55850a6 (schematic, typical,
+       30 samples): median 44.1 dBm, worst sample 28.6 dBm, six samples
+       failing the slope check where IM2 is within the simulator's noise
+       (doc/sweeps/iip2.rst, doc/failures.rst, signoff/pending).
+   * - R20
+     - The switch-noise row is out of reach after three attempts, and the
+       datasheet did not say what the literature needed for it.
+     - minor
+     - The datasheet's comparison now gives the row's best figures beside
+       the published design's and names what the literature used for a
+       large flicker cut with bleeding: inductors resonating the node
+       between the bleeder and the switches (Park, Lee, Kim and Laskar,
+       "Design and analysis of low flicker-noise CMOS mixers for
+       direct-conversion receivers", IEEE Trans. Microwave Theory and
+       Techniques, 2006). The kit has no inductor model and the
+       specification names none, so no new attempt.
+     - doc/datasheet.rst at 280f701. The paper is cited by its title; it was
+       not read here.

@@ -587,7 +587,7 @@ Gate strap over the drain bar of a short unit
    On a 0.3 um active area the gate strap starts 0.18 um above the drain's Metal2 bar, against
    0.21 um (M2.b, 4 places). The gate bar of a unit under 0.36 um is lifted by 0.05 um.
 
-Extracted currents 4% under the schematic's (open)
+Extracted currents 4% under the schematic's
    The drawn xcore_r is 16 rsil segments of 36.25 um in series, the PCell's folding at most
    45 um a segment on the 10 nm grid. Each of the 15 extra joints adds the model's end
    resistance, so the drawn resistor is 8.096 kohm against 7.826 kohm for one 580 um body
@@ -596,6 +596,11 @@ Extracted currents 4% under the schematic's (open)
    LVS rule forces a change, so xcore_r keeps its size and the row is judged on the drawn
    currents. A body of about 560 um (16 segments of 35 um) would restore the schematic's resistance
    at 27 C, if the mixer's rows on the drawn reference need the schematic's currents.
+   Fixed later by writing every folded rsil in its schematic as the chain that is drawn, with
+   the segment length at which the chain reads the single device's resistance
+   (benches/rsil_value.py): xcore_r is 16 x 35.00 um, and benches/reference_match.py at 8bdc289
+   reads the four output currents on the extraction within 0.001% of the schematic's. See
+   section "The drawn mixer for a receiver".
 
 Drawing the whole mixer
 -----------------------
@@ -717,3 +722,67 @@ reference_startup's windows too early after the start-up cap
    differs from the window before by more than 1%") and ``signoff run signoff/reference.toml``
    failed on the tree with the cap. The run now stops 4 us after the ramp and compares the last
    two windows; the same command then passed, and so did the clean-clone CI at f05481e.
+
+The drawn mixer for a receiver
+------------------------------
+
+Failures met while the drawn metal was held to the kit's current limits, the folded rsil were
+written as drawn and the receiver figures were added. Each names the run that showed it.
+
+PCell scripts of two checkouts colliding in /tmp
+   ``make layout`` failed with FileNotFoundError on /tmp/via_stack_code_pre.py while another
+   checkout drew its layout. The kit's PCell library writes its preprocessed modules under fixed
+   names in /tmp. Devices.get now sets TMPDIR to the checkout's build/layout/devices/tmp.
+
+Splitters' source strips over the Metal1 limit
+   Each source strip of the bleeder's splitters, Metal1 0.16 um as the PCell draws it, collects
+   two fingers, 0.370 mA at fast_hot against 0.36 mA (the table of ``make metal-currents`` at
+   commit 052cf95). Metal1 0.4 um is now drawn over those strips.
+
+Core stub pitch taking the room of out_n
+   Drawing a vss stub every 1 um also split the quad row's tap stubs, which carry no DC, and left
+   out_n no room for its track. Only terminals that carry DC now take the finer pitch.
+
+Load rsil heads over one contact's limit
+   Each head of a load rsil is one contact bar 2.86 um long, drawn by the kit's PCell, and carried
+   0.308 mA at slow_cold with the LO running (the table at commit c155e1c; 0.311 mA with the rsil
+   chains, 818ee82). Counted as one contact, as the table first did, it was 3% over the kit's
+   0.3 mA. The kit gives its figure for a minimum contact, so a bar is now
+   rated as the row of minimum contacts (0.16 um, 0.18 um apart) that it replaces, eight for
+   these heads (2.4 mA), and the table says so.
+
+ngspice vector names from a loop variable
+   In a .control foreach, ``$segment.nr1`` reads a variable named segment.nr1 and ``${segment}``
+   is not expanded, so the load noise sums of benches/load_buffer_ac.sp over the rsil chains
+   failed. They are written out segment by segment.
+
+LO-only session of the extraction not settled at 100 ns
+   top_lo_only stopped at 100 ns, like mixer_offset on the schematic, printed no figure: the
+   extraction's supply current over the last 97 LO periods differed from the 97 before by more
+   than 1% (``signoff sim signoff/top.toml top_lo_only --corner typical`` on the bench's first
+   version, before commit edd2467). It now stops at 150 ns.
+
+Other products on the IM2 line
+   With the plan's tones (LO 2.43 GHz, 2.46 and 2.47 GHz) the fifth-order product
+   3 x 30 - 2 x 40 MHz falls on the 10 MHz IM2 line, and so does a tail of the start from the
+   operating point that follows the RF. The symmetric schematic, which has no IM2, read 4.6 uV at
+   10 MHz at -40 dBm a tone over 100 to 200 ns, and the first IM2 slopes were 0.85 and 1.37
+   (tools/iip2.py's first version, before commit b17fe48).
+   Each level now runs with the tones as given and inverted, whose half sum cancels the odd
+   orders, the window is 300 to 400 ns, and the 10 MHz term of a run with the RF at rest is
+   subtracted.
+
+IM2 off its 2:1 slope at -40 and -30 dBm
+   The IM2 of a balanced mixer is the small difference of its two halves and left 2:1 well below
+   compression (seed 2 rose 1.51:1 between -40 and -30 dBm a tone while its wanted line rose
+   1:1). The levels are -50 and -40 dBm.
+
+IIP2 of small IM2 within the simulator's tolerance (open)
+   Six of the 30 samples of ``make iip2`` at commit 55850a6 fail the slope check, each with an
+   IM2 of 0.16 uV or less at -50 dBm a tone (IIP2 44 to 58 dBm). At b17fe48, before the rsil
+   chains changed the mismatch draws, seven failed in the same way, and two samples were rerun at
+   tighter tolerances: seed 14 read IM2 of 0.41 and 1.16 uV at reltol 1e-5 against 0.067 and
+   0.225 uV at 1e-4, and seed 11 read 33.7, 29.6 and 33.2 dBm at reltol 1e-4, 1e-5 and 1e-6. The
+   10 MHz term carries numerical noise of a few tenths of a uV, so a sample's IIP2 above about
+   45 dBm is not resolved. The failed samples are kept and listed; running the 30 at reltol 1e-6
+   (about 3.5 CPU minutes a session, 150 sessions) is the next step.

@@ -145,16 +145,16 @@ each common node.
 ![Drawn core](doc/core_layout.png)
 
 The load and IF buffer is drawn by `layout/load_buffer.py` over the same helpers (`layout/draw.py`,
-`layout/netlist.py`). Each rsil load is cut into ten 34.3 um segments laid A B B A with the other
-load's, so both share one centroid, and each filter capacitor sits beside its own output end. The
+`layout/netlist.py`). Each rsil load is a chain of ten 33.14 um segments in its schematic, and the
+segments are laid A B B A with the other load's, so both share one centroid, and each filter capacitor sits beside its own output end. The
 followers form one common-centroid array, and the sinks another with the sink diode at its centre,
 both with dummies. Its own row, buffer_gain (the followers' gain from out to IF at 10 MHz, at least
 -3 dB), is judged by signoff/load_buffer.toml on the extraction, with the buffer biased from the
 reference's schematic and a kit mirror from bias_gm standing in for the quad.
 
 The reference is drawn by `layout/reference.py`: the beta multiplier's pair and its mirrors
-common-centroid, each output mirror in the array of the device that it copies, its rsil folded,
-and the start-up, enable and park devices in rows beside it. The start-up gate and en run on
+common-centroid, each output mirror in the array of the device that it copies, its rsil folded
+as the schematic's chain of 16 segments, and the start-up, enable and park devices in rows beside it. The start-up gate and en run on
 tracks at twice the pitch, and the start-up gate and both coupler bias lines carry decoupling
 caps, because the drawn tracks coupled LO ripple onto the parked start-up gate in off
 (doc/failures.rst). Its row, reference_startup (signoff/reference.toml), loads each output with
@@ -183,6 +183,14 @@ The areas are signoff's figures in the clean-clone CI at commit f05481e (layout)
 without pads is 0.29 mm2. The load and buffer sets the width, and the outline is about 2.4 times
 the three blocks' area, because the couplers stand in columns beside the core and the blocks are
 stacked on one axis.
+
+Every rsil longer than 45 um is written in its schematic as the chain of segments that is drawn,
+at the segment length where the chain reads the single device's resistance
+(`benches/rsil_value.py`), so schematic and extraction agree on it: the reference's output
+currents on its extraction are within 0.001% of its schematic's (`benches/reference_match.py`).
+Every strap, contact and via array that carries DC is within the kit's maximum current density
+at 105 C at the largest current over the three corners. The layout scripts record what they draw,
+and `make metal-currents` writes the table of every DC path in doc/mixer_layout.rst.
 
 Every drawn block is DRC clean in KLayout and matched by netgen LVS in its own configuration
 (signoff/core.toml, signoff/load_buffer.toml, signoff/reference.toml, signoff/top.toml), and
