@@ -32,7 +32,7 @@ marked out of reach: it is printed at every corner and stays unmet.
 
 ## Results
 
-Figures are from .ci/run in a clean clone at commit f05481e (written CI f05481e), which runs
+Figures are from .ci/run in a clean clone at commit 1fb9dcf (written CI 1fb9dcf), which runs
 `signoff run` on signoff/allquiet.toml, core.toml, load_buffer.toml, reference.toml and top.toml,
 at the corners of the lock: typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
 passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The source column says what was
@@ -46,43 +46,57 @@ estimate from .noise at frozen LO phases.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain, typical (function_typical) | at least 6 dB | 9.13 dB | typical | extracted leaves | met |
-| Conversion gain | at least 6 dB | 7.82 dB | slow_cold | extracted leaves | met |
-| Whole mixer's gain, signoff/top.toml (top_gain) | at least 6 dB | 7.65 dB (typical 8.86, fast_hot 9.81) | slow_cold | whole extraction | met |
-| Compression at -18 dBm | at most 1 dB | 0.24 dB | fast_hot | extracted leaves | met |
-| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.59 mV | fast_hot | schematic, as the row states | met |
-| Power, LO drive excluded | at most 6 mW | 5.10 mW | typical | extracted leaves | met |
+| Conversion gain, typical (function_typical) | at least 6 dB | 9.07 dB | typical | extracted leaves | met |
+| Conversion gain | at least 6 dB | 7.78 dB | slow_cold | extracted leaves | met |
+| Whole mixer's gain, signoff/top.toml (top_gain) | at least 6 dB | 7.57 dB (typical 8.76, fast_hot 9.67) | slow_cold | whole extraction | met |
+| LO at the RF pins into the source's 100 ohm, LO at 0 dBm, RF at rest (own row lo_leakage_rf, signoff/top.toml) | at most -60 dBm | -76.3 dBm | slow_cold | whole extraction | met |
+| IF offset of the drawn mixer, no mismatch, LO at 0 dBm, RF at rest (own row offset_drawn, signoff/top.toml) | magnitude at most 3 mV | -0.285 mV | fast_hot | whole extraction | met |
+| Compression at -18 dBm | at most 1 dB | 0.25 dB | fast_hot | extracted leaves | met |
+| IF offset, 3 sigma of 30 samples at each corner | at most 30 mV | 6.83 mV | fast_hot | schematic, as the row states | met |
+| Power, LO drive excluded | at most 6 mW | 5.31 mW | typical | extracted leaves | met |
 | Start-up settling | at most 10 us | 3.3 us | slow_cold, -40 C, 100 us ramp | extracted leaves | met |
 | Reference start-up alone, signoff/reference.toml (reference_startup) | at most 10 us | 2.7 us | slow_cold, -40 C, 100 us ramp | extracted reference | met |
 | IF buffer gain, signoff/load_buffer.toml (buffer_gain) | at least -3 dB | -1.90 dB | fast_hot | extracted load and buffer | met |
-| Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.89 dB | slow_cold | extracted core | met |
-| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 8.85 dB | ss, 1.08 V, 105 C | extracted leaves | met |
-| Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.30 dB | ff, 1.08 V, 105 C | extracted leaves | met |
-| DSB noise figure at 10 MHz | at most 14 dB | 7.18 dB | fast_hot | model, extracted leaves | met |
-| Flicker corner | at most 5 MHz | 0.20 MHz | slow_cold | model, extracted leaves | met |
-| Flicker corner, stretch | at most 1 MHz | 0.20 MHz | slow_cold | model, extracted leaves | met |
-| Switch noise cut at 100 kHz | at least 6 dB | 0.49 dB | fast_hot | model, extracted leaves | out of reach, pending |
-| Model against transistors, gain | within 1 dB | 0.35 dB | slow_cold | model and extracted leaves | met |
-| Switch-step cut (own row switch_step_cut) | at least 6 dB | 1.23 dB | fast_hot | model's transients, extracted leaves | out of reach, pending |
-| Bleeder step over switch step (own row) | at most 0.1 | 0.0023 | fast_hot | model's transients, extracted leaves | met |
-| Residual quad current at the crossings (own row crossing_current) | at most 0.2 | 0.111 | slow_cold | model's transients, extracted leaves | met |
+| Core gain, signoff/core.toml (core_gain) | at least 6 dB | 7.81 dB | slow_cold | extracted core | met |
+| Gain at 1.08 V, 105 C, tt, ss and ff (own row) | at least 6 dB | 8.80 dB | ss, 1.08 V, 105 C | extracted leaves | met |
+| Compression at 1.08 V, 105 C, tt, ss and ff (own row) | at most 1 dB | 0.31 dB | ff, 1.08 V, 105 C | extracted leaves | met |
+| DSB noise figure at 10 MHz | at most 14 dB | 7.12 dB | fast_hot | model, extracted leaves | met |
+| Flicker corner | at most 5 MHz | 0.21 MHz | slow_cold | model, extracted leaves | met |
+| Flicker corner, stretch | at most 1 MHz | 0.21 MHz | slow_cold | model, extracted leaves | met |
+| Switch noise cut at 100 kHz | at least 6 dB | 0.18 dB | fast_hot | model, extracted leaves | out of reach, pending |
+| Model against transistors, gain | within 1 dB | 0.37 dB | slow_cold | model and extracted leaves | met |
+| Switch-step cut (own row switch_step_cut) | at least 6 dB | 0.83 dB | fast_hot | model's transients, extracted leaves | out of reach, pending |
+| Bleeder step over switch step (own row) | at most 0.1 | 0.0017 | fast_hot | model's transients, extracted leaves | met |
+| Residual quad current at the crossings (own row crossing_current) | at most 0.2 | 0.113 | slow_cold | model's transients, extracted leaves | met |
 | Off current, LO at rest and at 0 dBm (own row off_current) | at most 1 uA | 0.445 uA | typical, LO at 0 dBm | extracted leaves | met |
-| Off current at every corner (own row off_current_hot) | at most 10 uA | 4.59 uA | fast_hot, LO at 0 dBm | extracted leaves | met |
+| Off current at every corner (own row off_current_hot) | at most 10 uA | 4.60 uA | fast_hot, LO at 0 dBm | extracted leaves | met |
 | Supply current 5 us after en falls, LO at rest, -40 and 105 C (own row off_entry) | at most 10 uA | 4.67 uA | fast_hot, 105 C | extracted leaves | met |
 | Largest terminal voltage, on, -18 dBm (own row terminal_voltage) | at most 1.32 V | 1.320 V | fast_hot | extracted leaves | met |
 | Largest terminal voltage, off, LO at 0 dBm (own row terminal_voltage_off) | at most 1.32 V | 1.320 V | fast_hot | extracted leaves | met |
 | Largest terminal voltage, 300 ns entering off, LO at 0 dBm (own row terminal_voltage_entry) | at most 1.32 V | 1.3224 V | fast_hot | extracted leaves | unmet after three attempts, pending |
-| Terminal voltage over the supply in off, LO at 0 dBm (own row off_overstress) | at most 0 mV | +0.024 mV | slow_cold | extracted leaves | unmet after three attempts, pending |
-| Wake-up from en, LO off, -40 and 105 C (own row wakeup) | at most 5 us | 1.75 us | slow_cold, 105 C | extracted leaves | met |
+| Terminal voltage over the supply in off, LO at 0 dBm (own row off_overstress) | at most 0 mV | +0.018 mV | typical | extracted leaves | unmet after three attempts, pending |
+| Wake-up from en, LO off, -40 and 105 C (own row wakeup) | at most 5 us | 1.74 us | slow_cold, 105 C | extracted leaves | met |
 
-The whole extraction reads 0.17 to 0.34 dB under the extracted leaves with the schematic top
-(top_gain 8.86, 7.65 and 9.81 dB against conversion gain 9.13, 7.82 and 10.15 dB at typical,
+The whole extraction reads 0.20 to 0.40 dB under the extracted leaves with the schematic top
+(top_gain 8.76, 7.57 and 9.67 dB against conversion gain 9.07, 7.78 and 10.07 dB at typical,
 slow_cold and fast_hot): that is the cost of the top's wiring and of the drawn couplers
-(doc/mixer_layout.rst). The drawn reference's currents are about 4% under its schematic's,
-because its folded rsil reads 3.45% high (doc/failures.rst), and the power at typical fell from
-5.31 mW on the schematic leaves (CI fccf22c) to 5.10 mW.
+(doc/mixer_layout.rst). Every folded rsil is now written in its schematic as its drawn segments,
+so the drawn reference's currents agree with its schematic's and the power at typical is
+5.31 mW on the extracted leaves and 5.33 mW on the whole extraction (CI 1fb9dcf), against 5.10
+and 5.12 mW at f05481e, when the drawn reference read 3.45% high. The straps widened for the
+kit's current limits cost about 0.1 dB of the whole extraction's gain (doc/mixer_layout.rst).
 
-The switch-noise cut is printed at every corner: 2.05, 0.81 and 0.49 dB at typical, slow_cold and fast_hot (CI f05481e),
+For a direct-conversion receiver, the whole extraction with the LO at 0 dBm and the RF source at
+rest sends -76.6, -76.3 and -77.0 dBm of LO out of the RF pins into the source's 100 ohm and
+holds its own IF offset at -0.255, -0.219 and -0.285 mV at typical, slow_cold and fast_hot,
+without mismatch (bench top_lo_only, CI 1fb9dcf). The LO line left at the IF pins is 302, 287
+and 315 uV peak differential, the 2LO line 2.8, 2.9 and 2.6 uV. IIP2 on the schematic at
+typical over 30 mismatch samples (`make iip2`, doc/sweeps/iip2.rst, commit 55850a6) has a median
+of 44.1 dBm and a worst sample of 28.6 dBm. Six samples miss the 2:1 slope check where their
+IM2 is within the simulator's numerical noise, so IIP2 above about 45 dBm is not resolved; that
+check stands on signoff/pending.
+
+The switch-noise cut is printed at every corner: 1.92, 0.77 and 0.18 dB at typical, slow_cold and fast_hot (CI 1fb9dcf),
 far under 6 dB. After three recorded attempts on the core the row is out of reach and stays
 printed and unmet (doc/switch_noise.rst, doc/attempts). The reference mixer's transconductor
 is in triode at the crossings (its Vds - Vdsat falls to -16 mV at typical and -41 mV at fast_hot), which inflates the
@@ -102,7 +116,7 @@ caught by the residual quad current, which it raises from 0.03 to 0.79 at typica
 
 The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.59 uA at
 fast_hot and 0.445 uA at typical, with the LO at rest or running, and 5 us after en falls at most
-4.67 uA (CI f05481e, extracted leaves). No kit
+4.67 uA (CI 1fb9dcf, extracted leaves). No kit
 device sees more than 1.32 V on or off, but entering off at fast_hot a parked bias line
 undershoots vss by 2.4 mV, and in off the largest terminal voltage at typical and slow_cold is
 still a few hundredths of a mV over the corner's supply, from LO ripple on a line parked at a
