@@ -155,8 +155,8 @@ Results
 -------
 
 Each row is held at the worst of its corners, all three unless the row names
-one. Every figure comes from .ci/run in a clean clone at commit f05481e
-(written CI f05481e below), which runs ``signoff run`` on
+one. Every figure comes from .ci/run in a clean clone at commit 1fb9dcf
+(written CI 1fb9dcf below), which runs ``signoff run`` on
 signoff/allquiet.toml, core.toml, load_buffer.toml, reference.toml and
 top.toml. "Extracted leaves" means signoff/allquiet.toml, where the core
 (transconductor, quad, bleeder), the load and buffer and the reference are
@@ -184,152 +184,191 @@ Power-down mode.
      - Status
    * - Conversion gain, typical alone (function_typical)
      - at least 6 dB
-     - 9.13 dB
+     - 9.07 dB
      - typical
      - extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Conversion gain at RF 2.44 GHz, IF 10 MHz, LO 0 dBm (conversion_gain)
      - at least 6 dB
-     - 7.82 dB
+     - 7.78 dB
      - slow_cold
      - extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Whole mixer's conversion gain, signoff/top.toml (top_gain)
      - at least 6 dB
-     - 7.65 dB
+     - 7.57 dB
      - slow_cold
      - whole extraction
-     - CI f05481e
+     - CI 1fb9dcf
+     - met
+   * - LO at the RF pins into the source's 100 ohm, LO at 0 dBm, RF at rest, signoff/top.toml (lo_leakage_rf, own)
+     - at most -60 dBm
+     - -76.3 dBm
+     - slow_cold
+     - whole extraction
+     - CI 1fb9dcf
+     - met
+   * - IF offset of the drawn mixer without mismatch, LO at 0 dBm, RF at rest, signoff/top.toml (offset_drawn, own)
+     - magnitude at most 3 mV
+     - -0.285 mV
+     - fast_hot
+     - whole extraction
+     - CI 1fb9dcf
      - met
    * - DSB noise figure at 10 MHz IF (noise_figure)
      - at most 14 dB
-     - 7.18 dB
+     - 7.12 dB
      - fast_hot
      - model, extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Flicker corner (flicker_corner)
      - at most 5 MHz
-     - 0.20 MHz
+     - 0.21 MHz
      - slow_cold
      - model, extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Flicker corner, stretch (flicker_corner_stretch)
      - at most 1 MHz
-     - 0.20 MHz
+     - 0.21 MHz
      - slow_cold
      - model, extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - stretch, met, gates nothing
    * - Switch noise at 100 kHz IF under the reference mixer's (switch_noise)
      - at least 6 dB
-     - 0.49 dB
+     - 0.18 dB
      - fast_hot
      - model, extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - out of reach, pending
    * - Compression at -18 dBm input (compression)
      - at most 1 dB
-     - 0.24 dB
+     - 0.25 dB
      - fast_hot
      - extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - IF offset, 3 sigma of 30 samples, untrimmed (offset)
      - at most 30 mV
-     - 6.59 mV
+     - 6.83 mV
      - fast_hot
      - schematic
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Power, LO drive excluded (power)
      - at most 6 mW
-     - 5.10 mW
+     - 5.31 mW
      - typical
      - extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Start-up settling, 1 and 100 us ramps at -40 and 105 C (startup)
      - at most 10 us
      - 3.3 us
      - slow_cold, -40 C, 100 us ramp
      - extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Reference start-up alone, signoff/reference.toml (reference_startup)
      - at most 10 us
      - 2.7 us
      - slow_cold, -40 C, 100 us ramp
      - extracted reference
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - IF buffer gain at 10 MHz, signoff/load_buffer.toml (buffer_gain)
      - at least -3 dB
      - -1.90 dB
      - fast_hot
      - extracted load and buffer
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Model gain less the transistors' (model_agreement)
      - within 1 dB
-     - 0.35 dB
+     - 0.37 dB
      - slow_cold
      - model, extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Core gain, signoff/core.toml (core_gain, own)
      - at least 6 dB
-     - 7.89 dB
+     - 7.81 dB
      - slow_cold
      - extracted core
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Conversion gain at 1.08 V and 105 C (conversion_gain_hot_low_supply, own)
      - at least 6 dB
-     - 8.85 dB
+     - 8.80 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Compression at 1.08 V and 105 C (compression_hot_low_supply, own)
      - at most 1 dB
-     - 0.30 dB
+     - 0.31 dB
      - 1.08 V, 105 C, worst of tt, ss and ff
      - extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Switch-step cut (switch_step_cut, own)
      - at least 6 dB
-     - 1.23 dB
+     - 0.83 dB
      - fast_hot
      - model's transients, extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - out of reach, pending
    * - Bleeder step over switch step (bleeder_step_ratio, own)
      - at most 0.1
-     - 0.0023
+     - 0.0017
      - fast_hot
      - model's transients, extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
    * - Residual quad current at the crossings (crossing_current, own)
      - at most 0.2
-     - 0.111
+     - 0.113
      - slow_cold
      - model's transients, extracted leaves
-     - CI f05481e
+     - CI 1fb9dcf
      - met
 
-The whole extraction reads 0.17 to 0.34 dB under the extracted leaves with
-the schematic top: top_gain is 8.86, 7.65 and 9.81 dB and the conversion gain
-9.13, 7.82 and 10.15 dB at typical, slow_cold and fast_hot (CI f05481e).
+The whole extraction reads 0.20 to 0.39 dB under the extracted leaves with
+the schematic top: top_gain is 8.76, 7.57 and 9.67 dB and the conversion gain
+9.07, 7.78 and 10.07 dB at typical, slow_cold and fast_hot (CI 1fb9dcf).
+Every folded rsil is written in its schematic as its drawn segments, so the
+drawn reference's currents agree with its schematic's, and the power at
+typical is 5.31 mW on the extracted leaves and 5.33 mW on the whole
+extraction, against 5.10 and 5.12 mW at f05481e, when the drawn reference's
+resistor read 3.45% high.
+
+Receiver figures of the whole extraction, from one LO-only session (LO at
+0 dBm, RF source at rest with its 100 ohm, bench top_lo_only, CI 1fb9dcf):
+
+========= ================= ============= ============== ===============
+corner    LO at RF pins     IF offset     IF LO line     IF 2LO line
+          (dBm, own row     (mV, own row  (uV peak,      (uV peak,
+          at most -60)      within 3)     printed)       printed)
+========= ================= ============= ============== ===============
+typical   -76.6             -0.255        302            2.8
+slow_cold -76.3             -0.219        287            2.9
+fast_hot  -77.0             -0.285        315            2.6
+========= ================= ============= ============== ===============
+
+IIP2 on the schematic at typical over 30 fixed-seed mismatch samples, from
+two tones at 2.46 and 2.47 GHz (IM2 at 10 MHz), is 44.1 dBm at the median
+and 28.6 dBm at the worst sample (``make iip2`` at commit 55850a6,
+doc/sweeps/iip2.rst). Six samples miss the 2:1 slope check where their IM2
+is within the simulator's numerical noise, so a figure above about 45 dBm is
+not resolved (signoff/pending).
 
 The model's own offset estimate, from threshold mismatch of the input side
-alone, is 4.5 to 4.9 mV (CI f05481e), a lower bound. The switch-noise cut reads 2.05, 0.81 and 0.49 dB
-at typical, slow_cold and fast_hot and the switch-step cut 2.84, 1.40 and 1.23 dB. Both are
+alone, is 4.5 to 4.9 mV (CI 1fb9dcf), a lower bound. The switch-noise cut reads 1.92, 0.77 and 0.18 dB
+at typical, slow_cold and fast_hot and the switch-step cut 2.73, 1.38 and 0.83 dB. Both are
 upper bounds, because the reference mixer's transconductor falls under
 Vdsat + 50 mV at each crossing, and both rows are out of reach after three
 recorded attempts on the core (doc/switch_noise.rst, doc/attempts).
@@ -348,7 +387,7 @@ bleeder couplers' bias from the core's bias lines, and two long PMOS diodes hold
 vdd/2, so the LO can keep running for another block. Two short-channel PMOS headers cut the
 loads and the followers from vdd. doc/power_down.rst gives the design and its recorded
 attempts at the terminal-voltage rows. The rows below are the project's own, from the
-clean-clone CI run at commit f05481e, with the core, the load and buffer and the reference
+clean-clone CI run at commit 1fb9dcf, with the core, the load and buffer and the reference
 extracted.
 
 .. list-table::
@@ -371,19 +410,19 @@ extracted.
      - 1 uA at typical, 10 uA
      - 0.445 uA
      - 0.273 uA
-     - 4.59 uA
+     - 4.60 uA
      - met
    * - Supply current 5 us after en crosses vdd/2, LO at rest, at -40 / 105 C
        (off_entry)
      - at most 10 uA
      - 0.54 / 1.57 uA
-     - 0.34 / 0.60 uA
+     - 0.35 / 0.60 uA
      - 0.85 / 4.67 uA
      - met
    * - Largest terminal voltage, on, RF at -18 dBm (terminal_voltage)
      - at most 1.32 V
-     - 1.289 V
-     - 1.300 V
+     - 1.297 V
+     - 1.307 V
      - 1.320 V
      - met
    * - Largest terminal voltage, en low, LO at 0 dBm (terminal_voltage_off)
@@ -395,22 +434,22 @@ extracted.
    * - Largest terminal voltage over 300 ns entering off, LO at 0 dBm
        (terminal_voltage_entry)
      - at most 1.32 V
-     - 1.292 V
-     - 1.304 V
+     - 1.300 V
+     - 1.310 V
      - 1.3224 V
      - unmet at fast_hot after three attempts, pending
    * - Largest terminal voltage less the supply, en low, LO at 0 dBm
        (off_overstress)
      - at most 0 mV
-     - +0.022 mV
-     - +0.024 mV
+     - +0.018 mV
+     - +0.013 mV
      - 0 mV
      - unmet after three attempts, pending
    * - Wake-up from en crossing vdd/2, LO off, at -40 / 105 C (wakeup)
      - at most 5 us
-     - 0.92 / 1.10 us
-     - 1.50 / 1.75 us
-     - 0.58 / 0.73 us
+     - 0.92 / 1.11 us
+     - 1.50 / 1.74 us
+     - 0.58 / 0.72 us
      - met
 
 The excess of off_overstress is LO ripple of a few hundredths of a mV on the reference's parked
@@ -472,15 +511,15 @@ stays between 7.92 and 9.88 dB, and the supply power rises to 6.6 mW at
 .. figure:: core_layout.png
    :alt: Drawn core
 
-   The drawn core, 76.2 x 191.3 um (14,571 um2 in signoff run
-   signoff/core.toml at CI f05481e), drawn by tools/plot_layout.py from the
+   The drawn core, 79.1 x 204.5 um (16,190 um2 in signoff run
+   signoff/core.toml at CI 1fb9dcf), drawn by tools/plot_layout.py from the
    GDS that layout/core.py writes (make layout-plot).
 
 .. figure:: mixer_layout.png
    :alt: Whole drawn mixer
 
-   The whole mixer, 540.6 x 543.9 um (294,038 um2 in signoff run
-   signoff/top.toml at CI f05481e): the core at the bottom between the
+   The whole mixer, 540.6 x 542.6 um (293,308 um2 in signoff run
+   signoff/top.toml at CI 1fb9dcf): the core at the bottom between the
    coupler columns, the load and buffer and the reference above it, RF pins
    at the bottom, LO at the top, IF at the left, vdd, vss and en at the right
    (doc/mixer_layout.rst). Drawn by tools/plot_layout.py from the GDS that
@@ -623,14 +662,14 @@ termination.
      - 3.8 dB
      - 5 dB
      - 6 dB
-     - 7.82 dB at slow_cold, 9.13 dB at typical (extracted leaves, CI
-       f05481e); 7.65 and 8.86 dB on the whole extraction (top_gain)
+     - 7.78 dB at slow_cold, 9.07 dB at typical (extracted leaves, CI
+       1fb9dcf); 7.57 and 8.76 dB on the whole extraction (top_gain)
    * - Noise figure at 10 MHz IF
      - 15.3 dB
      - not given
      - 13.4 dB
-     - 7.18 dB DSB at fast_hot, 6.45 dB at typical (model, extracted leaves,
-       CI f05481e)
+     - 7.12 dB DSB at fast_hot, 6.40 dB at typical (model, extracted leaves,
+       CI 1fb9dcf)
    * - White-noise figure
      - 13.8 dB
      - 12 dB
@@ -640,41 +679,48 @@ termination.
      - not given
      - not given
      - 4 MHz (Chapter 5, not in Table 7)
-     - 0.20 MHz at slow_cold (model, extracted leaves, CI f05481e)
+     - 0.21 MHz at slow_cold (model, extracted leaves, CI 1fb9dcf)
    * - Switch-noise cut at 100 kHz IF
      - not given
      - not observed (Section 4.2.4)
      - not given
-     - 2.05 dB at typical, 0.81 dB at slow_cold and 0.49 dB at fast_hot
-       (model, extracted leaves, CI f05481e), against the specification's
+     - 1.92 dB at typical, 0.77 dB at slow_cold and 0.18 dB at fast_hot
+       (model, extracted leaves, CI 1fb9dcf), against the specification's
        6 dB; out of reach, see below
    * - Input 1 dB compression
      - -12 dBm
      - -16 dBm
      - not given
      - -11.0 dBm at typical, -11.2 dBm at slow_cold (extracted core, make
-       sweep-rf, doc/sweeps/gain_rf_power.rst); 0.24 dB of compression at
-       -18 dBm at fast_hot (extracted leaves, CI f05481e)
+       sweep-rf, doc/sweeps/gain_rf_power.rst); 0.25 dB of compression at
+       -18 dBm at fast_hot (extracted leaves, CI 1fb9dcf)
    * - IIP3
      - 2 dBm
      - not given
      - not given
      - -3.0 dBm at typical (extracted, two-tone transients at -30 dBm a
-       tone, ``make two-tone``, doc/sweeps/iip3.rst); the model gives none
+       tone, ``make two-tone``, doc/sweeps/iip3.rst, whose third-order line
+       at 5 MHz is also the IM2 line, signoff/pending); the model gives none
        (doc/design_review.rst, case M1)
+   * - IIP2
+     - not given
+     - not given
+     - not given
+     - 44.1 dBm median, 28.6 dBm at the worst of 30 mismatch samples
+       (schematic, typical, ``make iip2`` at 55850a6, doc/sweeps/iip2.rst)
    * - Power
      - 17.4 mW
      - 14.4 mW
      - 14.4 mW
-     - 5.10 mW at typical, LO drive excluded (extracted leaves, CI f05481e)
+     - 5.31 mW at typical, LO drive excluded (extracted leaves, CI 1fb9dcf)
    * - Area
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
      - 0.85 x 0.89 mm2, chip
-     - 540.6 x 543.9 um (0.29 mm2), the whole drawn mixer without pads
-       (layout, signoff run signoff/top.toml at CI f05481e); the core
-       14,571 um2, the load and buffer 74,866 um2 and the reference
-       31,922 um2
+     - 540.6 x 542.6 um (0.29 mm2), the whole drawn mixer without pads
+       (layout, signoff run signoff/top.toml at CI 1fb9dcf); the core
+       16,190 um2, the load and buffer 74,866 um2 and the reference
+       31,604 um2
 
 Switch noise against the literature
    The switch-noise row asks for a cut of at least 6 dB at 100 kHz, and our

@@ -800,7 +800,10 @@ name their run; "extracted" is the whole mixer or the block extracted from its l
        signoff/CONFIG.toml --only drawn`` for core, load_buffer, reference and
        top at 818ee82: DRC, LVS and extraction pass. ``signoff sim
        signoff/top.toml top_tran --corner typical``: 8.865 dB at 280f701,
-       8.752 dB with the wider straps alone (aa94224), power 5.12 mW both.
+       8.752 dB with the wider straps alone (aa94224), power 5.12 mW both;
+       clean-clone CI at 1fb9dcf, with the rsil chains too: top_gain 8.76,
+       7.57 and 9.67 dB, core_gain 9.10, 7.81 and 10.11 dB, buffer_gain
+       -1.87, -1.85 and -1.90 dB at typical, slow_cold and fast_hot.
    * - R17
      - The reference's degeneration rsil was drawn as 16 segments of
        36.25 um, each with its own heads, so the extraction read 3.45% over
@@ -821,6 +824,8 @@ name their run; "extracted" is the whole mixer or the block extracted from its l
        36.25 um segments forced into the extraction it reads 3.7 to 4.1% low
        and fails. ``signoff sim signoff/top.toml top_tran --corner typical``
        at 8bdc289: 8.871 dB and 5.325 mW. LVS matches on every drawn cell.
+       Clean-clone CI at 1fb9dcf: power 5.31 mW on the extracted leaves
+       (5.10 mW at f05481e).
    * - R18
      - The drawn top leaves the IF on the left edge, so the IF pair is not
        mirror-symmetric about the core's axis and crosses lo_p only; the
@@ -851,7 +856,8 @@ name their run; "extracted" is the whole mixer or the block extracted from its l
      - ``signoff sim signoff/top.toml top_lo_only --corner CORNER`` at
        8a3a0d0, before the rsil chains: -76.93, -76.63 and -77.31 dBm;
        -0.246, -0.210 and -0.277 mV at typical, slow_cold and fast_hot.
-       CI figures in the README. tests/test_measure.py holds a known line,
+       Clean-clone CI at 1fb9dcf: -76.58, -76.26 and -77.01 dBm; -0.255,
+       -0.219 and -0.285 mV; both rows met at every corner. tests/test_measure.py holds a known line,
        the power of 1 V peak into 100 ohm, the sign of a DC level, a window
        that is not whole periods, and garbled runs; tests/test_iip2.py the
        intercept and slopes. ``make iip2`` at 55850a6 (schematic, typical,

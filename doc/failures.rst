@@ -786,3 +786,14 @@ IIP2 of small IM2 within the simulator's tolerance (open)
    10 MHz term carries numerical noise of a few tenths of a uV, so a sample's IIP2 above about
    45 dBm is not resolved. The failed samples are kept and listed; running the 30 at reltol 1e-6
    (about 3.5 CPU minutes a session, 150 sessions) is the next step.
+
+CI over 30 minutes with the rsil chains
+   The clean-clone CI of 1fb9dcf took 32.4 minutes and 211 CPU minutes, against 25.4 and 160 at
+   f05481e. The coupler chains (eight rsil a coupler) cost the model 54% more: ``signoff sim
+   signoff/allquiet.toml model --corner typical -j 3`` took 670 CPU seconds with the chains and
+   436 with one rsil a coupler, on the same tree with the machine otherwise idle, and the model
+   runs in the spec group, in the bleeder fault and in the tests. top_lo_only added 12.8 CPU
+   minutes. The next run (ce41cc5) put every configuration but allquiet, and the tests, at nice
+   10: allquiet's spec group fell from 1,501 to 1,204 s and the run to 27.9 minutes, but
+   top_lo_only at slow_cold, starved, passed its 20-minute time-out and top failed. top now runs
+   at normal priority beside allquiet, and top_lo_only has the 40 minutes that top_tran has.

@@ -57,7 +57,7 @@ passes close by.
 Results
 -------
 
-In the clean-clone CI at commit f05481e, ``signoff run signoff/top.toml`` ended SIGNOFF PASS on
+In the clean-clone CI at commit 1fb9dcf, ``signoff run signoff/top.toml`` ended SIGNOFF PASS on
 the merged blocks: DRC clean, LVS matched against the whole schematic (the parameterised coupler
 included, each instance's cap area and rsil length compared), LEF passed, and top_gain met at
 every corner. The sizes are signoff's area figures of each configuration in that run (layout).
@@ -65,15 +65,15 @@ every corner. The sizes are signoff's area figures of each configuration in that
 ============ ================ ============
 block        size (um)        area (um2)
 ============ ================ ============
-core         76.1 x 191.3     14,571
+core         79.1 x 204.5     16,190
 load_buffer  439.3 x 170.4    74,866
-reference    254.4 x 125.5    31,922
-whole mixer  540.6 x 543.9    294,038
+reference    254.4 x 124.2    31,604
+whole mixer  540.6 x 542.6    293,308
 ============ ================ ============
 
 The load and buffer sets the width, and the whole outline is about 2.4 times the blocks' area.
 The extraction holds 877 devices (516 sg13_lv_nmos and 241 sg13_lv_pmos, one a finger, 99 rsil
-segments and 21 cap_cmim) and 1,137 capacitors; top_tran folds the parallel fingers into
+segments and 21 cap_cmim) and 1,233 capacitors; top_tran folds the parallel fingers into
 instances with the kit's m before it simulates them (allquiet/spice.py, fold_fingers).
 
 top_tran is mixer_tran's -40 dBm session on the whole mixer as extracted (capacitance only). The
@@ -85,13 +85,13 @@ the cost of the top's wiring and of the drawn couplers:
 corner      top_gain, whole    conversion gain,         power (mW) CPU s, session
             extraction         extracted leaves
 =========== ================== ======================== ========== ============
-typical     8.86 dB            9.13 dB                  5.12       268
-slow_cold   7.65 dB            7.82 dB                  3.20       301
-fast_hot    9.81 dB            10.15 dB                 7.95       272
+typical     8.76 dB            9.07 dB                  5.33       255
+slow_cold   7.57 dB            7.78 dB                  3.34       524
+fast_hot    9.67 dB            10.07 dB                 8.27       254
 =========== ================== ======================== ========== ============
 
-The top costs 0.17 to 0.34 dB. The CPU seconds are each session's own record (mixer_tran.cpu) in
-that run.
+The top costs 0.20 to 0.39 dB. The CPU seconds are each session's own record (mixer_tran.cpu) in
+that run; the slow_cold session ran while the machine was fullest (doc/ci_time.rst).
 
 Earlier, ``signoff run signoff/top.toml -j 2`` at commit bee8f36 (on the top's own branch, with
 the reference copied from its branch before the merge, fingers not folded) read 8.87, 7.65 and

@@ -77,7 +77,7 @@ estimate from .noise at frozen LO phases.
 | Terminal voltage over the supply in off, LO at 0 dBm (own row off_overstress) | at most 0 mV | +0.018 mV | typical | extracted leaves | unmet after three attempts, pending |
 | Wake-up from en, LO off, -40 and 105 C (own row wakeup) | at most 5 us | 1.74 us | slow_cold, 105 C | extracted leaves | met |
 
-The whole extraction reads 0.20 to 0.40 dB under the extracted leaves with the schematic top
+The whole extraction reads 0.20 to 0.39 dB under the extracted leaves with the schematic top
 (top_gain 8.76, 7.57 and 9.67 dB against conversion gain 9.07, 7.78 and 10.07 dB at typical,
 slow_cold and fast_hot): that is the cost of the top's wiring and of the drawn couplers
 (doc/mixer_layout.rst). Every folded rsil is now written in its schematic as its drawn segments,
@@ -108,19 +108,19 @@ reaches IF through the common-node charge, and the splitters add flicker of thei
 the model takes the switches' low-frequency transfer from LO-running transients.
 
 The switch-step cut is the reference mixer's quad current shift over this mixer's for 1 mV on
-one switch gate, from the model's LO-running transients: 2.84, 1.40 and 1.23 dB at the three corners, under
+one switch gate, from the model's LO-running transients: 2.73, 1.38 and 0.83 dB at the three corners, under
 the same printing rule. The bleeder fault (its couplers' bias pins on the quad's LO bias net) is
-caught by the residual quad current, which it raises from 0.03 to 0.79 at typical
+caught by the residual quad current, which it raises from 0.03 to 0.80 at typical
 (doc/model.rst). Every unmet row and every part not built yet stands in
 [signoff/pending](signoff/pending).
 
-The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.59 uA at
+The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.60 uA at
 fast_hot and 0.445 uA at typical, with the LO at rest or running, and 5 us after en falls at most
 4.67 uA (CI 1fb9dcf, extracted leaves). No kit
 device sees more than 1.32 V on or off, but entering off at fast_hot a parked bias line
 undershoots vss by 2.4 mV, and in off the largest terminal voltage at typical and slow_cold is
 still a few hundredths of a mV over the corner's supply, from LO ripple on a line parked at a
-rail; both stand on signoff/pending. After en rises the supply current settles within 1.75 us, against 0.71 us on the schematic leaves
+rail; both stand on signoff/pending. After en rises the supply current settles within 1.74 us, against 0.71 us on the schematic leaves
 (CI fccf22c); the caps that the drawn reference gained on its start-up gate and coupler bias lines
 are the likely cause, which no run has separated. A one-off whole-mixer run at typical on the
 schematic leaves, before those caps, showed the gain within 1 dB of its final value from 0.1 us
@@ -152,9 +152,9 @@ The core is drawn by `layout/core.py`, a gdstk script that places the kit's own 
 at a time by `layout/device.py` under `$PYTHON_EXE`) and draws the straps by hand. The
 transconductor pair, each switch pair and the splitter pair are common-centroid, the bleeder's
 series pair sits on the axis, and every array has dummies at its ends and its own taps. The core
-is 76.2 x 191.3 um (14,571 um2), clean in KLayout DRC and matched by netgen LVS (signoff run
-signoff/core.toml). Its extraction puts 413 fF of wiring capacitance on the core, 30 fF of it on
-each common node.
+is 79.1 x 204.5 um (16,190 um2), clean in KLayout DRC and matched by netgen LVS (signoff run
+signoff/core.toml). Its extraction puts 459 fF of wiring capacitance on the core (CI 1fb9dcf),
+against 413 fF before its straps were widened for the kit's current limits.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -187,12 +187,12 @@ top_gain, mixer_tran's -40 dBm session on the whole extracted mixer.
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| core | 76.1 x 191.3 | 14,571 |
+| core | 79.1 x 204.5 | 16,190 |
 | load and buffer | 439.3 x 170.4 | 74,866 |
-| reference | 254.4 x 125.5 | 31,922 |
-| whole mixer, with the couplers and pins | 540.6 x 543.9 | 294,038 |
+| reference | 254.4 x 124.2 | 31,604 |
+| whole mixer, with the couplers and pins | 540.6 x 542.6 | 293,308 |
 
-The areas are signoff's figures in the clean-clone CI at commit f05481e (layout). The published
+The areas are signoff's figures in the clean-clone CI at commit 1fb9dcf (layout). The published
 0.13 um design gives only its chip, 0.85 x 0.89 mm (0.76 mm2 with pads); the drawn mixer
 without pads is 0.29 mm2. The load and buffer sets the width, and the outline is about 2.4 times
 the three blocks' area, because the couplers stand in columns beside the core and the blocks are
