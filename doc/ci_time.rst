@@ -6,8 +6,8 @@ configuration in signoff/ side by side (allquiet, core, load_buffer, reference a
 tests beside them. signoff starts up to 8 bench runs of each configuration at once, some benches
 start two or three ngspice sessions of their own, and every session is single-threaded, so the
 run is CPU-bound on the machine's 8 cores. The whole of .ci/run aims at 30 minutes. The section
-"The drawn leaves in the models configuration" at the end gives the present figures; the
-sections before it record how CI got there.
+"Rsil chains and the receiver bench" at the end gives the present figures; the sections before
+it record how CI got there.
 
 Earlier runs
 ------------
@@ -610,3 +610,86 @@ signoff starts allquiet's benches in the order of the file, which now lists the 
 first (model, mixer_tran, entry), so that the entry bench's LO-running sessions no longer start in
 the group's last minutes. The clean clone of 3480019, the same circuits with startup and wakeup
 still decks and the benches in the old order, took 26.7 minutes and 181.9 CPU minutes.
+
+Rsil chains and the receiver bench
+----------------------------------
+
+Three changes added CPU time: every folded rsil is a chain of segments in its schematic, so the
+couplers, which signoff/allquiet.toml simulates as schematic, carry eight rsil each instead of
+one; top.toml gained top_lo_only, one 150 ns LO-only session of the whole extraction a corner;
+and the core's wider straps add wiring capacitance. The model is the bench that the chains cost
+most: ``signoff sim signoff/allquiet.toml model --corner typical -j 3`` took 670 CPU seconds with
+the chains and 436 s with one rsil a coupler, on the same tree with the machine otherwise idle.
+The model runs in allquiet's spec group, in the bleeder fault and three times in the tests.
+
+Session records of the clean-clone run of 1fb9dcf (``tools/ci_time.py``), CPU minutes a corner,
+typical / slow_cold / fast_hot, against f05481e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU minutes, f05481e
+     - CPU minutes, 1fb9dcf
+   * - model
+     - 9.11 / 10.34 / 9.04
+     - 12.90 / 14.73 / 12.90
+   * - mixer_tran
+     - 7.10 / 8.44 / 7.14
+     - 6.88 / 8.10 / 6.92
+   * - entry
+     - 4.47 / 5.35 / 4.39
+     - 4.83 / 5.77 / 4.78
+   * - off
+     - 3.19 / 3.23 / 2.97
+     - 3.13 / 3.48 / 3.25
+   * - mixer_offset (schematic, 30 samples)
+     - 7.97 / 8.93 / 7.80
+     - 9.52 / 12.15 / 8.87
+   * - fault bleeder_on_quad_bias (model)
+     - 7.95 / 7.99 / 7.89
+     - 11.45 / 11.24 / 11.25
+   * - top_tran
+     - 4.53 / 5.01 / 4.47
+     - 4.25 / 8.73 / 4.23
+   * - top_lo_only (new)
+     - none
+     - 3.13 / 6.48 / 3.14
+   * - core_tran
+     - 0.87 / 0.95 / 0.86
+     - 0.87 / 0.97 / 0.86
+
+top_lo_only's session takes 165 and 188 CPU seconds at typical and slow_cold alone
+(``signoff sim signoff/top.toml top_lo_only --corner C -j 1`` at 8a3a0d0); the slow_cold
+sessions of top ran while the machine was fullest.
+
+Three clean clones, each with HOME from ``mktemp -d``, CI=true and the machine otherwise idle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - priorities
+     - allquiet spec, faults (s)
+     - whole run
+     - result
+   * - 1fb9dcf
+     - all equal
+     - 1,501, 375
+     - 32.4 minutes, 211 CPU minutes
+     - exit 0; SIGNOFF PASS core, load_buffer, reference and top, SIGNOFF OPEN allquiet
+   * - ce41cc5
+     - all but allquiet at nice 10
+     - 1,204, 383
+     - 27.9 minutes, 201 CPU minutes
+     - exit 1; top_lo_only at slow_cold passed its 20-minute time-out, so top failed
+   * - eeadc19
+     - top and allquiet at nice 0, the rest at nice 10; top_lo_only 40 minutes
+     - 1,486, 421
+     - 33.1 minutes, 224 CPU minutes
+     - exit 0; SIGNOFF PASS core, load_buffer, reference and top, SIGNOFF OPEN allquiet; 362 tests passed and one listed miss
+
+Every figure of the five reports was the same in the three runs, except top's at slow_cold at
+ce41cc5, which gave none. With the present scheduling the run is over its 30 minutes, and the
+item stands on signoff/pending (ci_time). Starving top alone brought the run under 30 minutes;
+the next step is that scheduling with top_lo_only's longer time-out, run once on a clean clone.

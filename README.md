@@ -126,10 +126,12 @@ are the likely cause, which no run has separated. A one-off whole-mixer run at t
 schematic leaves, before those caps, showed the gain within 1 dB of its final value from 0.1 us
 after the en crossing (doc/datasheet.rst); it was not repeated on the extraction.
 
-CI (`.ci/run` on 8 cores) took 25.4 minutes and 160 CPU minutes on a clean clone at commit
-f05481e with the machine otherwise idle, and 21.5 minutes and 137 CPU minutes at e92dc77 with the
-same figures, within its 30 minutes (doc/ci_time.rst). On 2 cores the
-same work needs at least about 80 minutes.
+CI (`.ci/run` on 8 cores) took 33.1 minutes and 224 CPU minutes on a clean clone at commit
+eeadc19 with the machine otherwise idle, and 32.4 minutes and 211 CPU minutes at 1fb9dcf with the
+same figures, over its 30 minutes: the couplers' rsil chains cost the behavioural model 54% more,
+and the receiver bench adds 13 CPU minutes (doc/ci_time.rst). That stands on signoff/pending. At
+f05481e, before both, it took 25.4 minutes and 160 CPU minutes. On 2 cores the same work needs
+at least about 100 minutes.
 
 The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
 1.08 V, passives against transistors) were run once on the schematic and are recorded in
