@@ -131,7 +131,7 @@ eeadc19 with the machine otherwise idle, and 32.4 minutes and 211 CPU minutes at
 same figures, over its 30 minutes: the couplers' rsil chains cost the behavioural model 54% more,
 and the receiver bench adds 13 CPU minutes (doc/ci_time.rst). That stands on signoff/pending. At
 f05481e, before both, it took 25.4 minutes and 160 CPU minutes. On 2 cores the same work needs
-at least about 100 minutes.
+at least about 110 minutes.
 
 The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
 1.08 V, passives against transistors) were run once on the schematic and are recorded in
