@@ -688,8 +688,13 @@ Three clean clones, each with HOME from ``mktemp -d``, CI=true and the machine o
      - 1,486, 421
      - 33.1 minutes, 224 CPU minutes
      - exit 0; SIGNOFF PASS core, load_buffer, reference and top, SIGNOFF OPEN allquiet; 362 tests passed and one listed miss
+   * - 810453e
+     - all but allquiet at nice 10; top_lo_only 40 minutes
+     - 1,030, 382
+     - 24.8 minutes, 184 CPU minutes
+     - exit 0; the same verdicts and tests
 
 Every figure of the five reports was the same in the three runs, except top's at slow_cold at
-ce41cc5, which gave none. With the present scheduling the run is over its 30 minutes, and the
-item stands on signoff/pending (ci_time). Starving top alone brought the run under 30 minutes;
-the next step is that scheduling with top_lo_only's longer time-out, run once on a clean clone.
+ce41cc5, which gave none. The present scheduling puts every configuration but allquiet, and
+the tests, at nice 10, with top_lo_only's 40-minute time-out, and its clean clone (810453e) ran
+in 24.8 minutes, within the 30.

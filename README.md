@@ -126,11 +126,11 @@ are the likely cause, which no run has separated. A one-off whole-mixer run at t
 schematic leaves, before those caps, showed the gain within 1 dB of its final value from 0.1 us
 after the en crossing (doc/datasheet.rst); it was not repeated on the extraction.
 
-CI (`.ci/run` on 8 cores) took 33.1 minutes and 224 CPU minutes on a clean clone at commit
-eeadc19 with the machine otherwise idle, and 32.4 minutes and 211 CPU minutes at 1fb9dcf with the
-same figures, over its 30 minutes: the couplers' rsil chains cost the behavioural model 54% more,
-and the receiver bench adds 13 CPU minutes (doc/ci_time.rst). That stands on signoff/pending. At
-f05481e, before both, it took 25.4 minutes and 160 CPU minutes. On 2 cores the same work needs
+CI (`.ci/run` on 8 cores) took 24.8 minutes and 184 CPU minutes on a clean clone at commit
+810453e with the machine otherwise idle, within its 30 minutes, with every configuration but
+allquiet and the tests at a lower priority (doc/ci_time.rst). The couplers' rsil chains cost the
+behavioural model 54% more and the receiver bench adds 13 CPU minutes, so with every
+configuration at one priority it took 32.4 minutes (1fb9dcf). At f05481e, before both, it took 25.4 minutes and 160 CPU minutes. On 2 cores the same work needs
 at least about 110 minutes.
 
 The crossings of the supply and temperature ranges (slow and cold at 1.32 V, fast and hot at
