@@ -452,27 +452,17 @@ extracted.
      - 0.58 / 0.72 us
      - met
 
-The excess of off_overstress is LO ripple of a few hundredths of a mV on the reference's parked
-bias_gm line. Entering off at fast_hot, bias_follower undershoots vss by 2.4 mV about 100 ns after
-en crosses vdd/2, so that row misses by 2.4 mV (doc/power_down.rst, doc/failures.rst). Both stand
-on signoff/pending. Wake-up is slower than on the schematic leaves (0.23 to 0.71 us at CI
-fccf22c); the caps that the drawn reference gained on its start-up gate and coupler bias lines
-(doc/failures.rst, drawn leaves in the models configuration) are the likely cause, which no run
-has separated.
+No kit device sees more than 1.32 V on or off, but waking or powering up with the LO running
+fails that rule. The excess of off_overstress is LO ripple of a few hundredths of a mV on the
+reference's parked bias_gm line. Entering off at fast_hot, bias_follower undershoots vss by
+2.4 mV about 100 ns after en crosses vdd/2, so that row misses by 2.4 mV (doc/power_down.rst,
+doc/failures.rst). Both stand on signoff/pending. Wake-up is slower than on the schematic leaves
+(0.23 to 0.71 us at CI fccf22c); the caps that the drawn reference gained on its start-up gate
+and coupler bias lines (doc/failures.rst, drawn leaves in the models configuration) are the
+likely cause, which no run has separated.
 
-The gain after en rises was recorded once, outside CI, with ``make wakeup-gain`` (whole mixer,
-RF at -40 dBm and LO at 0 dBm, en rising in 1 ns after 20 ns off, 6 us, schematic of every
-block, typical, commit 501c9cb). The gain of each 100 ns IF period after en crossed vdd/2:
-
-============== ======== ======== ======== ======== ======== ========= =========
-period ending  100 ns   200 ns   300 ns   400 ns   500 ns   1000 ns   5900 ns
-============== ======== ======== ======== ======== ======== ========= =========
-gain           0.57 dB  10.41 dB 9.98 dB  9.71 dB  9.58 dB  9.50 dB   9.50 dB
-============== ======== ======== ======== ======== ======== ========= =========
-
-Every period from the second on (0.1 us after the crossing) lies within 1 dB of the final
-9.50 dB. That run is on the schematic leaves, before the drawn reference's caps, and was not
-repeated on the extraction, whose wakeup row prints 0.92 and 1.10 us at typical.
+On the present circuit the gain is not within 1 dB 0.1 us after en rises (failing): the IF
+output returns only once the reference has started, which the 1.2 pF on its start-up gate delays.
 
 Curves
 ------

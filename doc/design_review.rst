@@ -753,6 +753,13 @@ signoff/allquiet.toml BENCH --corner CORNER`` on the extracted core at the commi
        budget of CPU minutes before it lands.
      - The pair is not built yet and stands on signoff/pending (iq_pair);
        its limits file is in signoff/ and in no configuration.
+   * - R21
+     - Waking or powering up with the LO running, quad gates swing under vss
+       until the reference starts, out_p and out_n pass vdd at fast_hot, and
+       gain returns only after start-up.
+     - serious
+     - None; documents corrected.
+     - No row holds it.
 
 Review of the drawn mixer
 -------------------------

@@ -144,7 +144,9 @@ Terminal voltage in every state
 -------------------------------
 
 No kit device may see more than 1.32 V, the top of the supply range, between any two of its
-terminals in any state. Each state has its own row, because a row reads one bench's figure:
+terminals in any state. Waking (en rising) or powering up with the LO running fails this rule:
+until the reference has started, the quad gates swing under vss, and at fast_hot out_p and out_n
+rise above vdd. Each state has its own row, because a row reads one bench's figure:
 
 - terminal_voltage: on, from mixer_tran's -18 dBm session, over its 100 ns gain window (243 LO
   periods and one IF period, so the IF peak is in it),
@@ -190,7 +192,9 @@ reference resting at zero current cannot pass.
 The gain after en rises is recorded once, outside CI, by ``make wakeup-gain`` (whole mixer,
 RF at -40 dBm and LO at 0 dBm, about 6 us of transient on the schematic). It prints the gain of
 each IF period after the crossing and ``within_1db_us``, the time after which every period is
-within 1 dB of the last one.
+within 1 dB of the last one. On the present circuit the gain is not within 1 dB 0.1 us after en
+rises (failing): the IF output returns only once the reference has started, which the 1.2 pF on
+its start-up gate delays.
 
 Results
 -------
@@ -255,11 +259,6 @@ The startup row at typical (``signoff sim signoff/allquiet.toml startup --corner
 reads 0.133, 0.143, 3.1 and 2.52 us at 1 us and 100 us ramps and -40 and 105 C at 0e74efb,
 against 0.119, 0.140, 3.12 and 2.52 us at eaa0485. The 1 us ramp at -40 C is 14 ns slower,
 and its cause was not run down.
-
-The wake-up gain record was run only as a 300 ns check on the schematic at typical
-(``make wakeup-gain WAKEUP_STOP_US=0.3``, 57 s): 2.0 dB over the first IF period after en
-crosses vdd/2 and 9.96 dB over the second. The full 6 us run is about 19 minutes of one session
-on the schematic at that rate.
 
 Benches
 -------

@@ -115,16 +115,17 @@ caught by the residual quad current, which it raises from 0.03 to 0.80 at typica
 [signoff/pending](signoff/pending).
 
 The mixer has a power-down mode (doc/power_down.rst). With en low it draws at most 4.60 uA at
-fast_hot and 0.445 uA at typical, with the LO at rest or running, and 5 us after en falls at most
-4.67 uA (CI 1fb9dcf, extracted leaves). No kit
-device sees more than 1.32 V on or off, but entering off at fast_hot a parked bias line
-undershoots vss by 2.4 mV, and in off the largest terminal voltage at typical and slow_cold is
-still a few hundredths of a mV over the corner's supply, from LO ripple on a line parked at a
-rail; both stand on signoff/pending. After en rises the supply current settles within 1.74 us, against 0.71 us on the schematic leaves
-(CI fccf22c); the caps that the drawn reference gained on its start-up gate and coupler bias lines
-are the likely cause, which no run has separated. A one-off whole-mixer run at typical on the
-schematic leaves, before those caps, showed the gain within 1 dB of its final value from 0.1 us
-after the en crossing (doc/datasheet.rst); it was not repeated on the extraction.
+fast_hot and 0.445 uA at typical, with the LO at rest or running, and 5 us after en falls at
+most 4.67 uA (CI 1fb9dcf, extracted leaves). No kit device sees more than 1.32 V on or off, but
+waking or powering up with the LO running fails that rule. Entering off at fast_hot a parked
+bias line undershoots vss by 2.4 mV, and in off the largest terminal voltage at typical and
+slow_cold is still a few hundredths of a mV over the corner's supply, from LO ripple on a line
+parked at a rail; both stand on signoff/pending. After en rises the supply current settles
+within 1.74 us, against 0.71 us on the schematic leaves (CI fccf22c); the caps that the drawn
+reference gained on its start-up gate and coupler bias lines are the likely cause, which no run
+has separated. On the present circuit the gain is not within 1 dB 0.1 us after en rises
+(failing): the IF output returns only once the reference has started, which the 1.2 pF on its
+start-up gate delays.
 
 CI (`.ci/run` on 8 cores) took 24.8 minutes and 184 CPU minutes on a clean clone at commit
 810453e with the machine otherwise idle, within its 30 minutes, with every configuration but
