@@ -452,11 +452,11 @@ extracted.
      - 0.58 / 0.72 us
      - met
 
-No kit device sees more than 1.32 V on or off, but waking or powering up with the LO running
-fails that rule. The excess of off_overstress is LO ripple of a few hundredths of a mV on the
-reference's parked bias_gm line. Entering off at fast_hot, bias_follower undershoots vss by
-2.4 mV about 100 ns after en crosses vdd/2, so that row misses by 2.4 mV (doc/power_down.rst,
-doc/failures.rst). Both stand on signoff/pending. Wake-up is slower than on the schematic leaves
+The excess of off_overstress is LO ripple of a few hundredths of a mV on the reference's parked
+bias_gm line. Entering off at fast_hot, bias_follower undershoots vss by 2.4 mV about 100 ns
+after en crosses vdd/2, so that row misses by 2.4 mV (doc/power_down.rst, doc/failures.rst).
+Both stand on signoff/pending. No kit device sees more than 1.32 V on or off, but waking or
+powering up with the LO running fails that rule. Wake-up is slower than on the schematic leaves
 (0.23 to 0.71 us at CI fccf22c); the caps that the drawn reference gained on its start-up gate
 and coupler bias lines (doc/failures.rst, drawn leaves in the models configuration) are the
 likely cause, which no run has separated.

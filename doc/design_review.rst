@@ -756,10 +756,10 @@ signoff/allquiet.toml BENCH --corner CORNER`` on the extracted core at the commi
    * - R21
      - Waking or powering up with the LO running, quad gates swing under vss
        until the reference starts, out_p and out_n pass vdd at fast_hot, and
-       gain returns only after start-up.
+       gain is absent.
      - serious
      - None; documents corrected.
-     - No row holds it.
+     - Later runs outside signoff. No row.
 
 Review of the drawn mixer
 -------------------------
