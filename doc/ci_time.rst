@@ -698,3 +698,78 @@ Every figure of the five reports was the same in the three runs, except top's at
 ce41cc5, which gave none. The present scheduling puts every configuration but allquiet, and
 the tests, at nice 10, with top_lo_only's 40-minute time-out, and its clean clone (810453e) ran
 in 24.8 minutes, within the 30.
+
+Clean clone of 10d1ebb
+----------------------
+
+A clean clone of commit 10d1ebb, with HOME from ``mktemp -d``, CI=true, the present priorities
+and the machine otherwise idle, ran ``bash .ci/run`` in 26.4 minutes (1,583 s) and 192 CPU
+minutes and exited 0: 362 tests passed and one listed miss (18.0 minutes at nice 10), SIGNOFF
+OPEN allquiet on its four pending rows, SIGNOFF PASS core, load_buffer, reference and top.
+allquiet's spec group took 1,089 s and its faults 371 s, top's spec check 1,510 s. Each figure
+that the reports print (for example lo_leakage_rf -76.26 dBm and offset_drawn -0.285 mV at their
+worst corners, off_overstress +0.0177 mV, terminal_voltage_entry 1.322378 V) is the same as at
+1fb9dcf.
+
+Session records of that run (``tools/ci_time.py`` on build/signoff/allquiet, top, core,
+load_buffer and reference), CPU minutes a corner, typical / slow_cold / fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - sessions a corner
+     - CPU minutes
+     - peak memory
+   * - model
+     - 9
+     - 11.36 / 12.87 / 11.30
+     - 217 MB
+   * - fault bleeder_on_quad_bias (model)
+     - 9
+     - 11.27 / 11.19 / 11.31
+     - 217 MB
+   * - mixer_offset (schematic, 30 samples)
+     - 30
+     - 8.51 / 9.70 / 7.51
+     - 28 MB
+   * - mixer_tran
+     - 4
+     - 6.22 / 7.20 / 6.22
+     - 63 MB
+   * - entry
+     - 3
+     - 4.00 / 4.85 / 3.95
+     - 250 MB
+   * - off
+     - 2
+     - 2.75 / 3.01 / 2.62
+     - 114 MB
+   * - startup
+     - 4
+     - 0.57 / 0.59 / 0.60
+     - 29 MB
+   * - fault startup_zero_current (startup)
+     - 4
+     - 0.80 / 0.69 / 0.69
+     - 29 MB
+   * - wakeup
+     - 2
+     - 0.16 / 0.16 / 0.16
+     - 29 MB
+   * - top_tran
+     - 1
+     - 4.04 / 8.08 / 3.86
+     - 29 MB
+   * - top_lo_only
+     - 1
+     - 2.88 / 5.82 / 2.87
+     - 28 MB
+   * - core_tran
+     - 1
+     - 0.86 / 0.96 / 0.85
+     - 29 MB
+
+load_buffer_ac and reference_startup, and the startup fault's rerun of reference_startup, are
+decks that signoff runs itself, so they leave no session record. The sessions sum to 170.5 CPU
+minutes of the 192; the rest is make venv, make layout, DRC, LVS, extraction and the tests.
