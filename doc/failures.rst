@@ -656,6 +656,16 @@ LO line over the load and buffer (LVS: lo_n with bias_follower)
    its 2 pF bias cap, so lo_n took every device of bias_follower. Each LO line now runs
    outside every block and lane, and reaches its couplers' tabs from below.
 
+TopVia1 out of Metal5 at the supply pins (TV1.c)
+   The TopVia1 array under each supply pin filled the 6 um pin, but the Metal5 there was the
+   4 um branch from the trunk, so the top and bottom rows (20 cuts on vdd and vss) stood
+   0.21 um out of the Metal5. The kit's TV1.c is an enclosure check, which measures only the
+   cut edges that lie inside Metal5, and it passed the drawn mixer of c4f6d25 (KLayout's
+   enclosed check on that GDS, through the klayout module, found no cut). A check of each
+   cut for any part outside the metal above and below it (Metal1 only for Cont) found the 20,
+   and no other cut. Each supply pin now has Metal5 the size of the pin under its TopVia1
+   array (supply_climb in layout/mixer.py), and the same check finds none.
+
 Drawn leaves in the models configuration
 ----------------------------------------
 

@@ -201,6 +201,17 @@ def pin(cell, net, side, position, edge, metal_y=None):
     return centre
 
 
+def supply_climb(cell, net, x, centre):
+    """From a supply's Metal4 trunk at x up to its pin at centre: Via4, a Metal5 branch, and
+    TopVia1 under the whole pin, in a Metal5 pad the pin's size (the kit's TV1.c asks 0.1 um of
+    Metal5 round each TopVia1)."""
+    y = centre[1]
+    cuts(cell, VIA4, x - TRUNK / 2, y - BRANCH, x + TRUNK / 2, y + BRANCH, net=net)
+    hwire(cell, x - TRUNK / 2, centre[0] + PIN / 2, y, width=BRANCH * 2, layer=METAL5, net=net)
+    square(cell, METAL5, centre[0], y, PIN)
+    cuts(cell, TOPVIA1, centre[0] - PIN / 2, y - PIN / 2, centre[0] + PIN / 2, y + PIN / 2, size=0.42, pitch=1.0, margin=0.5, net=net)
+
+
 def spaced(wanted):
     """Pin levels on one edge: each net at its wanted level, moved up where the pin below
     leaves no room."""
@@ -463,9 +474,7 @@ def draw_mixer(folder, leaves, output):
         centre = pin(top, net, "right", y, edge)
         low = bottom - TRUNK / 2 if net == "vss" else min(levels[(net, "right")]) - BRANCH
         vwire(top, x, low, y + BRANCH, width=TRUNK, layer=METAL4, net=net)
-        cuts(top, VIA4, x - TRUNK / 2, y - BRANCH, x + TRUNK / 2, y + BRANCH, net=net)
-        hwire(top, x - TRUNK / 2, centre[0] + PIN / 2, y, width=BRANCH * 2, layer=METAL5, net=net)
-        cuts(top, TOPVIA1, centre[0] - PIN / 2, y - PIN / 2, centre[0] + PIN / 2, y + PIN / 2, size=0.42, pitch=1.0, margin=0.5, net=net)
+        supply_climb(top, net, x, centre)
 
     # en and IF: from the exit to a jog beside the pins, then along the pin's level
     for index, (net, side, level) in enumerate([("en", "right", right["en"]), ("if_p", "left", left["if_p"]),

@@ -156,6 +156,29 @@ def test_coupler_rsil_is_its_chain_sized_by_the_mixer(tmp_path):
         mixer.coupler_devices(tmp_path, nets, {})
 
 
+def cuts_outside(cell, cut, metal, enclosure):
+    """Centres of the cuts on layer cut that are not inside layer metal by enclosure um."""
+    inner = gdstk.offset([p for p in cell.polygons if (p.layer, p.datatype) == metal], -enclosure)
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == cut and gdstk.boolean(polygon, inner, "not"):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3)))
+    return found
+
+
+def test_supply_climb_keeps_each_topvia1_in_metal5():
+    mixer = load("mixer")
+    cell = gdstk.Cell("climb")
+    mixer.supply_climb(cell, "vdd", 80.0, (100.0, 50.0))
+    assert len([p for p in cell.polygons if (p.layer, p.datatype) == mixer.TOPVIA1]) == 25
+    assert cuts_outside(cell, mixer.TOPVIA1, mixer.METAL5, 0.1) == []
+    # the check sees a cut that leaves the Metal5, and one 0.05 um from its edge
+    mixer.square(cell, mixer.TOPVIA1, 103.0, 50.0, 0.42)
+    mixer.square(cell, mixer.TOPVIA1, 102.74, 50.5, 0.42)
+    assert cuts_outside(cell, mixer.TOPVIA1, mixer.METAL5, 0.1) == [(103.0, 50.0), (102.74, 50.5)]
+
+
 # WHOLE MIXER: LEF AND BLOCK PORTS
 lef = load("lef")
 blocks = load("mixer") and __import__("blocks")
