@@ -156,29 +156,6 @@ def test_coupler_rsil_is_its_chain_sized_by_the_mixer(tmp_path):
         mixer.coupler_devices(tmp_path, nets, {})
 
 
-def cuts_outside(cell, cut, metal, enclosure):
-    """Centres of the cuts on layer cut that are not inside layer metal by enclosure um."""
-    inner = gdstk.offset([p for p in cell.polygons if (p.layer, p.datatype) == metal], -enclosure)
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == cut and gdstk.boolean(polygon, inner, "not"):
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3)))
-    return found
-
-
-def test_supply_climb_keeps_each_topvia1_in_metal5():
-    mixer = load("mixer")
-    cell = gdstk.Cell("climb")
-    mixer.supply_climb(cell, "vdd", 80.0, (100.0, 50.0))
-    assert len([p for p in cell.polygons if (p.layer, p.datatype) == mixer.TOPVIA1]) == 25
-    assert cuts_outside(cell, mixer.TOPVIA1, mixer.METAL5, 0.1) == []
-    # the check sees a cut that leaves the Metal5, and one 0.05 um from its edge
-    mixer.square(cell, mixer.TOPVIA1, 103.0, 50.0, 0.42)
-    mixer.square(cell, mixer.TOPVIA1, 102.74, 50.5, 0.42)
-    assert cuts_outside(cell, mixer.TOPVIA1, mixer.METAL5, 0.1) == [(103.0, 50.0), (102.74, 50.5)]
-
-
 # WHOLE MIXER: LEF AND BLOCK PORTS
 lef = load("lef")
 blocks = load("mixer") and __import__("blocks")
@@ -247,6 +224,29 @@ def test_block_port_reader_fails_on_a_missing_port(tmp_path):
     assert block.port("track") == (3, 4.15, 30)
     with pytest.raises(core.LayoutError, match="port out_p of block is not labelled"):
         block.port("out_p")
+
+
+def cuts_outside(cell, cut, metal, enclosure):
+    """Centres of the cuts on layer cut that are not inside layer metal by enclosure um."""
+    inner = gdstk.offset(cell.get_polygons(layer=metal[0], datatype=metal[1]), -enclosure)
+    found = []
+    for polygon in cell.get_polygons(layer=cut[0], datatype=cut[1]):
+        if gdstk.boolean(polygon, inner, "not"):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3)))
+    return found
+
+
+def test_supply_climb_keeps_each_topvia1_in_metal5():
+    mixer = load("mixer")
+    cell = gdstk.Cell("climb")
+    mixer.supply_climb(cell, "vdd", 80.0, (100.0, 50.0))
+    assert len(cell.get_polygons(layer=mixer.TOPVIA1[0], datatype=mixer.TOPVIA1[1])) == 25
+    assert cuts_outside(cell, mixer.TOPVIA1, mixer.METAL5, 0.1) == []
+    # the check sees a cut that leaves the Metal5, and one 0.05 um from its edge
+    mixer.square(cell, mixer.TOPVIA1, 103.0, 50.0, 0.42)
+    mixer.square(cell, mixer.TOPVIA1, 102.74, 50.5, 0.42)
+    assert cuts_outside(cell, mixer.TOPVIA1, mixer.METAL5, 0.1) == [(103.0, 50.0), (102.74, 50.5)]
 
 
 def test_block_exit_keeps_clear_of_other_metal(tmp_path):
