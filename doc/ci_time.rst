@@ -5,9 +5,8 @@ CI time
 configuration in signoff/ side by side (allquiet, core, load_buffer, reference and top), with the
 tests beside them. signoff starts up to 8 bench runs of each configuration at once, some benches
 start two or three ngspice sessions of their own, and every session is single-threaded, so the
-run is CPU-bound on the machine's 8 cores. The whole of .ci/run aims at 30 minutes. The section
-"Rsil chains and the receiver bench" at the end gives the present figures; the sections before
-it record how CI got there.
+run is CPU-bound on the machine's 8 cores. The whole of .ci/run aims at 30 minutes. The last
+section gives the present figures; the sections before it record how CI got there.
 
 Earlier runs
 ------------
@@ -773,3 +772,78 @@ load_buffer and reference), CPU minutes a corner, typical / slow_cold / fast_hot
 load_buffer_ac and reference_startup, and the startup fault's rerun of reference_startup, are
 decks that signoff runs itself, so they leave no session record. The sessions sum to 170.5 CPU
 minutes of the 192; the rest is make venv, make layout, DRC, LVS, extraction and the tests.
+
+Clean clone of 78d77ab
+----------------------
+
+A clean clone of commit 78d77ab (Metal5 under each supply pin's whole TopVia1 array), with HOME
+from ``mktemp -d``, CI=true, the present priorities and the machine otherwise idle, ran ``bash
+.ci/run`` in 24.2 minutes (1,453 s) and 180 CPU minutes and exited 0: 363 tests passed and one
+listed miss (16.2 minutes at nice 10), SIGNOFF OPEN allquiet on its four pending rows, SIGNOFF
+PASS core, load_buffer, reference and top. allquiet's spec group took 1,006 s and its faults
+367 s, top's spec check 1,392 s. The figures that the reports print are those of 10d1ebb (for
+example lo_leakage_rf -76.26 dBm and offset_drawn -0.285 mV at their worst corners,
+off_overstress +0.0177 mV, terminal_voltage_entry 1.322378 V).
+
+Session records of that run (``tools/ci_time.py`` on build/signoff/allquiet, top, core,
+load_buffer and reference), CPU minutes a corner, typical / slow_cold / fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - sessions a corner
+     - CPU minutes
+     - peak memory
+   * - model
+     - 9
+     - 10.11 / 11.94 / 10.12
+     - 216 MB
+   * - fault bleeder_on_quad_bias (model)
+     - 9
+     - 10.99 / 11.13 / 11.07
+     - 217 MB
+   * - mixer_offset (schematic, 30 samples)
+     - 30
+     - 7.17 / 7.95 / 6.80
+     - 28 MB
+   * - mixer_tran
+     - 4
+     - 6.11 / 6.92 / 5.94
+     - 63 MB
+   * - entry
+     - 3
+     - 4.10 / 4.88 / 4.01
+     - 250 MB
+   * - off
+     - 2
+     - 2.69 / 3.01 / 2.67
+     - 114 MB
+   * - startup
+     - 4
+     - 0.52 / 0.53 / 0.53
+     - 29 MB
+   * - fault startup_zero_current (startup)
+     - 4
+     - 0.55 / 0.58 / 0.59
+     - 29 MB
+   * - wakeup
+     - 2
+     - 0.17 / 0.17 / 0.17
+     - 29 MB
+   * - top_tran
+     - 1
+     - 4.45 / 7.57 / 4.50
+     - 30 MB
+   * - top_lo_only
+     - 1
+     - 3.18 / 5.63 / 3.22
+     - 29 MB
+   * - core_tran
+     - 1
+     - 0.72 / 0.80 / 0.71
+     - 29 MB
+
+load_buffer_ac and reference_startup, and the startup fault's rerun of reference_startup, are
+decks that signoff runs itself, so they leave no session record. The sessions sum to 162.2 CPU
+minutes of the 180; the rest is make venv, make layout, DRC, LVS, extraction and the tests.

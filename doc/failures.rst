@@ -664,7 +664,8 @@ TopVia1 out of Metal5 at the supply pins (TV1.c)
    enclosed check on that GDS, through the klayout module, found no cut). A check of each
    cut for any part outside the metal above and below it (Metal1 only for Cont) found the 20,
    and no other cut. Each supply pin now has Metal5 the size of the pin under its TopVia1
-   array (supply_climb in layout/mixer.py), and the same check finds none.
+   array (supply_climb in layout/mixer.py), and the same check finds none on the drawn mixer of
+   78d77ab.
 
 Drawn leaves in the models configuration
 ----------------------------------------

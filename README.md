@@ -127,8 +127,8 @@ has separated. On the present circuit the gain is not within 1 dB 0.1 us after e
 (failing): the IF output returns only once the reference has started, which the 1.2 pF on its
 start-up gate delays.
 
-CI (`.ci/run` on 8 cores) took 26.4 minutes and 192 CPU minutes on a clean clone at commit
-10d1ebb with the machine otherwise idle (24.8 minutes at 810453e), within its 30 minutes, with every configuration but
+CI (`.ci/run` on 8 cores) took 24.2 minutes and 180 CPU minutes on a clean clone at commit
+78d77ab with the machine otherwise idle (26.4 minutes at 10d1ebb), within its 30 minutes, with every configuration but
 allquiet and the tests at a lower priority (doc/ci_time.rst). The couplers' rsil chains cost the
 behavioural model 54% more and the receiver bench adds 13 CPU minutes, so with every
 configuration at one priority it took 32.4 minutes (1fb9dcf). At f05481e, before both, it took 25.4 minutes and 160 CPU minutes. On 2 cores the same work needs
